@@ -1,0 +1,39 @@
+PYTHON := .venv/bin/python
+SIZING := build/sizing.json
+
+.PHONY: all venv sizing netlist gds test clean
+
+all: venv sizing netlist gds
+
+# VIRTUAL ENVIRONMENT
+venv: .venv/installed
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q -e .
+	touch $@
+
+# SIZING
+# The sizer is not built yet, so the hand-written sizing stands in for its output.
+sizing: $(SIZING)
+
+$(SIZING): tool/hand_sizing.json
+	mkdir -p build
+	cp $< $@
+
+# NETLISTS
+netlist: build/cells/sbmixer.spice
+
+build/cells/sbmixer.spice: $(SIZING) cells/sbmixer.spice.j2 tool/netlist.py venv
+	$(PYTHON) -m tool.netlist --sizing $(SIZING) --out build/cells
+
+include layout/layout.mk
+
+# TESTS AND SIGN-OFF
+test: all
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) -m pytest -q tests
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sbmixer.toml; status=$$?; \
+	echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+# LAYOUT
+gds:
+	@echo "layout flow not built yet" >&2; exit 1
