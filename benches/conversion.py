@@ -1,0 +1,97 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+RF_HZ = 2.41e9
+LO_HZ = 2.40e9
+IF_HZ = RF_HZ - LO_HZ
+WAVEFORM = "conversion.txt"
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_waveform(path):
+    """Time and the value columns of an ngspice wrdata file (time, value pairs)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"waveform {path} not found")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}")
+    if len(rows) < 16:
+        raise MeasurementError(f"{path} holds {len(rows)} rows, too few for a spectrum")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1 or widths.pop() % 2:
+        raise MeasurementError(f"{path}: rows are not time and value pairs of one width")
+    data = numpy.array(rows)
+    time = data[:, 0]
+    if not numpy.allclose(data[:, 0::2], time[:, None], rtol=0, atol=1e-15):
+        raise MeasurementError(f"{path}: the columns do not share one time axis")
+    return time, data[:, 1::2].T
+
+
+def uniform_window(time):
+    """Number of samples in one periodic window; the last point repeats the first when the span is closed."""
+    steps = numpy.diff(time)
+    step = steps.mean()
+    if step <= 0 or numpy.max(numpy.abs(steps - step)) > 1e-3 * step:
+        raise MeasurementError("time points are not evenly spaced (linearize the waveform first)")
+    return len(time) - 1, step
+
+
+def tone_amplitude(time, values, frequency):
+    """Peak amplitude of one tone from an unwindowed FFT over a coherent window."""
+    count, step = uniform_window(time)
+    span = count * step
+    cycles = frequency * span
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise MeasurementError(f"{frequency:.6g} Hz makes {cycles:.4f} cycles in the {span:.4g} s window, not a whole number")
+    if round(cycles) >= count / 2:
+        raise MeasurementError(f"{frequency:.6g} Hz is above half the sampling rate")
+    spectrum = numpy.fft.rfft(values[:count])
+    return 2.0 * abs(spectrum[int(round(cycles))]) / count
+
+
+def measure(path):
+    time, (difference, rf) = read_waveform(path)
+    if_amplitude = tone_amplitude(time, difference, IF_HZ)
+    rf_amplitude = tone_amplitude(time, rf, RF_HZ)
+    lo_amplitude = tone_amplitude(time, difference, LO_HZ)
+    if rf_amplitude <= 0 or if_amplitude <= 0:
+        raise MeasurementError("no RF or IF tone in the waveform")
+    return {
+        "gain_db": 20 * math.log10(if_amplitude / rf_amplitude),
+        "lo_feedthrough_dbc": 20 * math.log10(max(lo_amplitude, 1e-30) / if_amplitude),
+        "if_mv": 1e3 * if_amplitude,
+        "rf_mv": 1e3 * rf_amplitude,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("conversion: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        figures = measure(Path(folder) / WAVEFORM)
+    except MeasurementError as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    print(f"IF tone {figures['if_mv']:.4f} mV peak, RF at the pin {figures['rf_mv']:.4f} mV peak")
+    print(f"gain_db = {figures['gain_db']:.4f}")
+    print(f"lo_feedthrough_dbc = {figures['lo_feedthrough_dbc']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
