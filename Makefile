@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 SIZING := build/sizing.json
 
-.PHONY: all venv sizing netlist gds test clean
+.PHONY: all venv sizing netlist gds test clean operating-point
 
 all: venv sizing netlist gds
 
@@ -37,3 +37,18 @@ test: all
 
 clean:
 	rm -rf build
+
+# SCHEMATIC OPERATING POINTS
+# Prints the operating points that the hand sizing note quotes, one ngspice run per corner.
+OPERATING_CORNERS := tt:mos_tt:res_typ:cap_typ:27 slow_hot:mos_ss:res_bcs:cap_wcs:85 fast_cold:mos_ff:res_wcs:cap_bcs:-20 ss_cold:mos_ss:res_bcs:cap_wcs:-20
+
+operating-point: netlist
+	mkdir -p build/operating_point
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/operating_point/
+	@for entry in $(OPERATING_CORNERS); do \
+	  set -- $$(echo $$entry | tr : ' '); \
+	  { echo "* $$1"; echo ".lib cornerMOSlv.lib $$2"; echo ".lib cornerRES.lib $$3"; echo ".lib cornerCAP.lib $$4"; \
+	    echo ".temp $$5"; echo ".include $(CURDIR)/build/cells/sbmixer.spice"; sed 1d benches/operating_point.sp; } > build/operating_point/$$1.sp; \
+	  (cd build/operating_point && PDK=ihp-sg13g2 ngspice -b $$1.sp > $$1.txt 2>&1) || exit 1; \
+	  echo "== $$1"; grep -E '^[a-z0-9_]+ += ' build/operating_point/$$1.txt; \
+	done
