@@ -1,0 +1,74 @@
+Design review table
+===================
+
+We keep one row for each finding of the plan's design review (R1 to R10, from "Design review of the plan") and for each case of the second review that held for the plan (S1 and S2). Each row names the failing case, its severity, our fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names the part that brings it, and the item is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The constant-gm reference rises at slow_hot and M1 needs more current there to hold gm*RL, which took the plan's sizing over 3 mA.
+     - high
+     - Budget of 1.75 mA at tt and 2.7 mA at slow_hot. The hand sizing draws 1.27 mA at tt and 1.48 mA at slow_hot under the LO, and its reference rises 1.20 times, not 1.61.
+     - The supply_current row on the conversion bench at all three corners. The sizer's per-corner current ratio comes with the sizer.
+   * - R2
+     - Headroom, output swing and P1dB bind at slow_hot, not fast_cold.
+     - high
+     - The hand sizing checks headroom at slow_hot and at ss, -20 C (hand sizing note, Headroom). M1 keeps 118 mV over vdss at slow_hot and the LO replica sits 0.25 V under VDD.
+     - The headroom figures of the compression bench, which comes with that bench (pending).
+   * - R3
+     - The gain model left out the RF coupling divider and M1's output conductance.
+     - high
+     - CRF is 3.9 pF against 0.30 pF of gate capacitance. The hand calculation carries both terms and lands 0.34 to 0.43 dB above the schematic.
+     - The gain_prediction row, which comes with the mixer model (pending).
+   * - R4
+     - PSP's cgg leaves out the overlaps, and vdss is not the overdrive of the lecture.
+     - medium
+     - The hand calculation adds cgsol and cgdol to cgg for M1's input capacitance and takes VGS - VT for the switch overdrive.
+     - The table tests against a second ngspice run, which come with the gm/ID tables (pending).
+   * - R5
+     - The SAR truncates, and an LSB that follows sigma grows past 2 mV.
+     - high
+     - None yet. The trim DAC and the offset bench are not built.
+     - The trimmed_offset and trim_coverage rows, which come with the trim DAC and the offset bench (pending).
+   * - R6
+     - Sizing faults planted in the sizer stop or are repaired by it.
+     - medium
+     - The M1 and M3 faults will go into the cell template and the layout generator after sizing, with a build that remakes netlist and GDS only.
+     - The faults come with the parts they test (pending).
+   * - R7
+     - The prediction needs the res and cap corner and must print magnitudes.
+     - medium
+     - None yet. The startup post script already refuses a corner that the sizing does not name, the same rule the prediction will follow.
+     - The prediction rows and their post script tests, which come with the mixer model (pending).
+   * - R8
+     - The compression sweep ends before the 1 dB point.
+     - medium
+     - None yet. The compression bench is not built.
+     - The input_p1db row, which comes with the compression bench (pending).
+   * - R9
+     - One IF pole leaves the LO near -5 dBc at the output.
+     - low
+     - A second rppd and cap_cmim pole on each side (about 2 kohm and 1.45 pF, 41 MHz). The schematic gives -44.3 to -46.9 dBc.
+     - The lo_feedthrough stretch row on the conversion bench at all three corners.
+   * - R10
+     - A small LO coupling capacitor divides the LO at the switch gates.
+     - medium
+     - CLOP and CLON are 1.02 pF, about 20 times the switch gate capacitance (0.95 divider). The 50 ohm LO source against that capacitor costs a further 22 % of the LO at 2.40 GHz, which the hand calculation carries in the switching factor (0.19 dB at tt).
+     - The conversion_gain row at all three corners. The model's LO divider comes with the mixer model (pending).
+   * - S1
+     - The startup bench divided by an operating point that could itself sit in the zero-current state, so a reference that never started could show a ratio of 1.
+     - high
+     - The operating point now starts in the live state from a nodeset, and the reference_current row of our configuration holds that current to the sizing's reference current for the corner within 10 %. A schematic run at tt with the start-up kick removed still started, so the stuck state was not shown in simulation.
+     - The bias_startup and reference_current rows at all three corners, and the startup post script tests (a zero-current operating point gives over 90 % error).
+   * - S2
+     - The polarity of the sign bit D4 was never defined, so a controller written from the port table could double the offset.
+     - medium
+     - D4 = 1 sinks the DAC current from IFP and lowers V(IFP) - V(IFN). D4 = 0 sinks from IFN (hand sizing note, Trim DAC).
+     - The trim DAC, the SAR bench, the Verilog-A model and the datasheet, which come later and follow this rule (pending).
