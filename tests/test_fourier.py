@@ -1,0 +1,39 @@
+import math
+import re
+import shutil
+import subprocess
+
+import numpy
+import pytest
+
+import conversion
+from conftest import ROOT
+
+DECK = ROOT / "tests" / "cases" / "fourier_check.sp"
+
+
+def fourier_fundamental(output, node):
+    """Magnitude of harmonic 1 in ngspice's fourier table for one node."""
+    match = re.search(rf"Fourier analysis for {re.escape(node)}:.*?\n\s*1\s+\S+\s+(\S+)", output, re.S)
+    if not match:
+        raise AssertionError(f"no fourier table for {node} in the ngspice output")
+    return float(match.group(1))
+
+
+def test_post_script_agrees_with_ngspice_fourier(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr[-2000:]
+    if_fourier = fourier_fundamental(result.stdout, "v(difference)")
+    rf_fourier = fourier_fundamental(result.stdout, "v(rf)")
+
+    # Fourier takes the last IF period, 50 to 150 ns, so the post script gets the same window.
+    rows = numpy.loadtxt(tmp_path / "conversion.txt")
+    window = rows[rows[:, 0] >= 50e-9 - 1e-15]
+    numpy.savetxt(tmp_path / "window.txt", window, fmt="%.12e")
+    figures = conversion.measure(tmp_path / "window.txt")
+
+    assert figures["if_mv"] == pytest.approx(1e3 * if_fourier, rel=0.005)
+    assert figures["rf_mv"] == pytest.approx(1e3 * rf_fourier, rel=0.005)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(if_fourier / rf_fourier), abs=0.05)
