@@ -112,3 +112,16 @@ slow_hot binds headroom (design review, R2).
 - The LO replica is 0.946 V at slow_hot, 0.25 V under VDD, against the plan's 0.15 V.
 
 The compression bench, which measures the headroom at the IF trough, is not built yet and is on the pending list.
+
+## Crossing corners
+
+The specification's corners move transistors and passives together. We ran the conversion and startup benches once at the crossings, which `signoff/crossing.toml` adds as corners, with `signoff sim signoff/crossing.toml BENCH --schematic --corner NAME`. All hold the plan's budgets, so none is kept as a corner of the specification run.
+
+| Corner | Process, temperature, res, cap | Gain (dB) | Supply (mA) | LO feedthrough (dBc) | bias_ratio |
+|---|---|---|---|---|---|
+| slow_cold | ss, -20 C, bcs, wcs | 9.10 | 1.10 | -46.9 | 1.000 |
+| fast_hot | ff, 85 C, wcs, bcs | 10.15 | 1.51 | -44.2 | 1.000 |
+| slow_hot_high_r | ss, 85 C, wcs, bcs | 9.00 | 1.20 | -44.9 | 1.000 |
+| fast_cold_low_r | ff, -20 C, bcs, wcs | 10.45 | 1.39 | -46.3 | 1.000 |
+
+The startup post script refuses these corners, because the sizing carries reference currents for the specification's three corners only, so reference_current has no figure here.
