@@ -4,7 +4,7 @@ toko-mixsize sizes CMOS active downconversion mixers on IHP SG13G2 1.2 V devices
 
 ## Status
 
-The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. It is sized by hand (doc/hand_sizing.md) until the sizer exists, and the hand-written sizing stands in for the sizer's output. The trim DAC, the gm/ID tables, the model, the sizer and the other benches come later. `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
+The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. Its sizes come from a hand calculation (the hand sizing note) until the sizer exists, and the hand-written sizing stands in for the sizer's output. The trim DAC, the gm/ID tables, the model, the sizer and the other benches come later. `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
 
 ## Commands
 

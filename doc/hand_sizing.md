@@ -1,6 +1,6 @@
 # sbmixer hand sizing
 
-The sizer is not built yet, so sbmixer is sized by hand. The result is `tool/hand_sizing.json`, in the format that the sizer will write to `build/sizing.json`, and `make` copies it there. The file says that it is hand-written. The cell template `cells/sbmixer.spice.j2` renders it into `build/cells/sbmixer.spice`.
+The sizer is not built yet, so the sizes of sbmixer come from a hand calculation, checked by schematic runs at each corner. The result is `tool/hand_sizing.json`, in the format that the sizer will write to `build/sizing.json`, and `make` copies it there. The file says that it is hand-written. The cell template `cells/sbmixer.spice.j2` renders it into `build/cells/sbmixer.spice`.
 
 ## The circuit
 
