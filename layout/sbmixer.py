@@ -1,0 +1,731 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Rect, Text
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import templates as kit  # noqa: E402
+from variants import SWITCHES, SizingError, device_variant, dummy_variant, load_sizing, tag  # noqa: E402
+
+ROOT = HERE.parent
+CELL = "sbmixer"
+PORTS = ("VDD", "VSS", "RF", "LOP", "LON", "IFP", "IFN")
+# Text purpose that the kit's LVS deck and Magic read as net labels.
+LABEL_DATATYPE = 25
+LAYER_NUMBERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
+                 "Metal5": 67, "TopMetal1": 126, "NWell": 31, "pSD": 14}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+# RULES AND SPACINGS (nm)
+CONTACT = 160
+POLY_ENCLOSURE = 70
+METAL1_ENDCAP = 50
+GATE_BAR = 300
+PIECE_GAP = 600
+DEVICE_GAP = 600
+TILE = 2000
+RING = 1000
+RING_MARGIN = 1000
+TRACK = 420
+NARROW = 500
+CAP_GAP = 3400
+COLUMN_PITCH = 1800
+# A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
+PIN_CLEARANCE = 460
+TAB_HALF = 850
+
+
+class LayoutError(Exception):
+    pass
+
+
+def snap(value, pitch=10):
+    return int(round(value / pitch)) * pitch
+
+
+def transformed(box, transform, xy):
+    x0, y0, x1, y1 = box
+    if transform == "R0":
+        corners = [(x0, y0), (x1, y1)]
+    elif transform == "MY":
+        corners = [(-x0, y0), (-x1, y1)]
+    elif transform == "MX":
+        corners = [(x0, -y0), (x1, -y1)]
+    elif transform == "R90":
+        corners = [(-y0, x0), (-y1, x1)]
+    elif transform == "R180":
+        corners = [(-x0, -y0), (-x1, -y1)]
+    else:
+        raise LayoutError(f"unknown transform {transform}")
+    xs = sorted(x + xy[0] for x, _ in corners)
+    ys = sorted(y + xy[1] for _, y in corners)
+    return [xs[0], ys[0], xs[1], ys[1]]
+
+
+class Placed:
+    """An instance with its terminal boxes in block coordinates."""
+
+    def __init__(self, instance, template, nets):
+        self.instance = instance
+        self.template = template
+        self.nets = nets
+
+    @property
+    def xy(self):
+        return [int(v) for v in self.instance.xy]
+
+    @property
+    def transform(self):
+        return self.instance.transform
+
+    def box(self, local):
+        return transformed(local, self.transform, self.xy)
+
+    def terminal(self, name):
+        return self.box(self.template.pins()[name].bbox.flatten().tolist())
+
+    def layer(self, name):
+        return [self.box(box) for box in self.template.layers.get(name, [])]
+
+    def bbox(self):
+        return self.box(self.template.bbox().flatten().tolist())
+
+    def activ(self):
+        found = self.layer("Activ")
+        if not found:
+            raise LayoutError(f"{self.instance.name} has no Activ")
+        return found[0]
+
+
+class Block:
+    def __init__(self, pcells):
+        self.templates = kit.templates(pcells)
+        self.grid = kit.placement_grid()
+        self.routing = kit.routing_grids(self.templates)
+        self.design = Design(name=CELL, libname="toko_mixsize")
+        self.placed = {}
+        self.wires = []
+        self.labels = []
+        self.groups = {}
+        self.pins = []
+        self.count = 0
+
+    # PRIMITIVES
+    def place(self, variant, name, x, y, transform="R0", nets=None, group=None):
+        if variant not in self.templates:
+            raise LayoutError(f"the variant {variant} was not captured; run the capture step again")
+        template = self.templates[variant]
+        instance = template.generate(name=name, transform=transform)
+        mn = self.grid.mn([snap(x), snap(y)])
+        self.design.place(inst=instance, grid=self.grid, mn=mn)
+        placed = Placed(instance, template, nets or {})
+        self.placed[name] = placed
+        if group:
+            self.groups.setdefault(group, []).append(name)
+        return placed
+
+    def rect(self, layer, box, net):
+        x0, y0, x1, y1 = [int(v) for v in box]
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty {layer} rectangle {box} on {net}")
+        shape = Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"], netname=net)
+        self.design.append(shape)
+        self.wires.append((layer, [x0, y0, x1, y1], net))
+        return shape
+
+    def via(self, kind, x, y, net):
+        self.count += 1
+        return self.place(kind, f"{kind}_{self.count}", x, y, nets={"bottom": net, "top": net})
+
+    def stack(self, x, y, bottom, top, net):
+        order = METALS[:4]
+        low, high = order.index(bottom), order.index(top)
+        kinds = ["via12", "via23", "via34"]
+        for level in range(low, high):
+            self.via(kinds[level], x, y, net)
+
+    def label(self, layer, text, x, y):
+        self.labels.append((layer, text, int(x), int(y)))
+        self.design.append(Text(xy=np.array([[int(x), int(y)], [int(x), int(y)]]), layer=[layer, "label"], text=text))
+
+    def pin(self, net, x, y, side):
+        """A Metal4 line that starts at (x, y) and runs to the routing channel, from below or from above."""
+        self.pins.append({"net": net, "x": int(x), "y": int(y), "side": side})
+
+    # DEVICE WIRING
+    def gate_bar(self, device, net, side="top", reach=None):
+        """Joins all gates of a transistor by a poly bar with contacts and a Metal1 strap; returns the strap."""
+        gates = [device.terminal(name) for name in device.template.pins() if name.startswith("g")]
+        centres = [(g[0] + g[2]) // 2 for g in gates]
+        if side == "top":
+            y0 = max(g[3] for g in gates) - 10
+            bar = [y0, y0 + GATE_BAR + 10]
+        else:
+            y1 = min(g[1] for g in gates) + 10
+            bar = [y1 - GATE_BAR - 10, y1]
+        cy0 = (bar[0] + bar[1]) // 2 - CONTACT // 2
+        x0 = min(min(g[0] for g in gates), min(centres) - CONTACT // 2 - POLY_ENCLOSURE)
+        x1 = max(max(g[2] for g in gates), max(centres) + CONTACT // 2 + POLY_ENCLOSURE)
+        self.rect("GatPoly", [x0, bar[0], x1, bar[1]], net)
+        for c in centres:
+            self.rect("Cont", [c - CONTACT // 2, cy0, c + CONTACT // 2, cy0 + CONTACT], net)
+        strap = [min(centres) - CONTACT // 2 - METAL1_ENDCAP, cy0, max(centres) + CONTACT // 2 + METAL1_ENDCAP, cy0 + CONTACT]
+        if reach is not None:
+            strap = [min(strap[0], reach - 145), strap[1], max(strap[2], reach + 145), strap[3]]
+        self.rect("Metal1", strap, net)
+        return strap, centres
+
+    def strips(self, device):
+        names = sorted((n for n in device.template.pins() if n.startswith("sd")), key=lambda n: int(n[2:]))
+        return [device.terminal(n) for n in names]
+
+
+def centre(box):
+    return ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+
+
+# CORE: TRANSCONDUCTOR, SWITCHING QUAD AND LOADS
+def build_core(block, sizing, cx, y0):
+    devices = sizing["devices"]
+    for name in SWITCHES:
+        if int(devices[name].get("count", 1)) != 4:
+            raise LayoutError(f"{name} must come in 4 pieces for the common centroid, not {devices[name].get('count')}")
+    if int(devices["M1"].get("count", 1)) != 2:
+        raise LayoutError("M1 must come in two halves")
+    variant = {name: device_variant(devices[name])[0] for name in ("M1", "M2", "M3", "RLP", "RLN", "R2P", "R2N")}
+    dummy = dummy_variant(sizing)[0]
+    t = block.templates
+    height = min(t[variant[n]].layers["Activ"][0][3] for n in SWITCHES)
+    if height < 1400:
+        raise LayoutError(f"switch fingers of {height} nm do not fit three straps; 1.4 um is the least")
+    lines = {"DP": snap(0.175 * height), "T": snap(0.5 * height), "DN": snap(0.825 * height)}
+    strap_y = {"top": height + 330, "bottom": -330}
+
+    # ROWS
+    # Row A holds ABBA and row B holds BAAB, A being M2 and B being M3.
+    rows = {"A": ["M2", "M3", "M3", "M2"], "B": ["M3", "M2", "M2", "M3"]}
+    widths = [t[variant[name]].layers["Activ"][0][2] for name in rows["A"]]
+    dummy_width = t[dummy].layers["Activ"][0][2]
+    total = 2 * dummy_width + sum(widths) + 5 * PIECE_GAP
+    left = snap(cx - total // 2)
+    row_pitch = height + 1200
+    row_y = {"A": y0, "B": y0 + row_pitch}
+    pieces = {"A": [], "B": []}
+    dummies = {"A": [], "B": []}
+    for row, order in rows.items():
+        x = left
+        dummies[row].append(block.place(dummy, f"MD{row}_0", x, row_y[row], nets={}, group="dummy"))
+        x += dummy_width + PIECE_GAP
+        counters = {"M2": sum(1 for r in "AB" if r < row for n in rows[r] if n == "M2"),
+                    "M3": sum(1 for r in "AB" if r < row for n in rows[r] if n == "M3")}
+        for name in order:
+            index = counters[name]
+            counters[name] += 1
+            piece = block.place(variant[name], f"{name}_{index}", x, row_y[row], group=name)
+            piece.role = name
+            pieces[row].append(piece)
+            x += t[variant[name]].layers["Activ"][0][2] + PIECE_GAP
+        dummies[row].append(block.place(dummy, f"MD{row}_1", x, row_y[row], nets={}, group="dummy"))
+
+    # VERTICAL LINKS
+    dl, dr = dummies["A"][0].activ(), dummies["A"][1].activ()
+    x_gp = (dl[0] + dl[2]) // 2
+    x_dp = x_gp + 480
+    x_tl = x_gp - 480
+    x_gn = (dr[0] + dr[2]) // 2
+    x_dn = x_gn - 480
+    x_tr = x_gn + 480
+    drain = {"M2": "DP", "M3": "DN"}
+    gate = {"M2": "GP", "M3": "GN"}
+    gate_side = {"M2": "top", "M3": "bottom"}
+
+    for row in "AB":
+        base = row_y[row]
+        spans = {net: [] for net in ("DP", "DN", "T", "GP", "GN")}
+        for piece in pieces[row]:
+            for index, strip in enumerate(block.strips(piece)):
+                sx = (strip[0] + strip[2]) // 2
+                net = "T" if index % 2 == 0 else drain[piece.role]
+                y = base + lines[net]
+                block.via("via12", sx, y, net)
+                spans[net].append(sx)
+            strap, centres = block.gate_bar(piece, gate[piece.role], gate_side[piece.role])
+            y = base + strap_y[gate_side[piece.role]]
+            for c in centres:
+                block.via("via12", c, y, gate[piece.role])
+            spans[gate[piece.role]].extend(centres)
+        ends = {"DP": (x_dp, None), "GP": (x_gp, None), "DN": (None, x_dn), "GN": (None, x_gn)}
+        for net, (lo, hi) in ends.items():
+            xs = spans[net] + [v for v in (lo, hi) if v is not None]
+            y = base + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"])
+            block.rect("Metal2", [min(xs) - 145, y - 100, max(xs) + 145, y + 100], net)
+            link = lo if lo is not None else hi
+            block.stack(link, y, "Metal2", "Metal4", net)
+        y = base + lines["T"]
+        if row == "B":
+            block.rect("Metal2", [x_tl - 145, y - 100, x_tr + 145, y + 100], "T")
+        block.stack(x_tl, y, "Metal2", "Metal4", "T")
+        block.stack(x_tr, y, "Metal2", "Metal4", "T")
+    for x, net in ((x_tl, "T"), (x_tr, "T")):
+        block.rect("Metal4", [x - 100, row_y["A"] + lines["T"] - 100, x + 100, row_y["B"] + lines["T"] + 100], net)
+
+    # DUMMIES
+    # Each dummy's gate, source and drain are one net, tied to VSS, so that LVS drops it as a shorted dummy.
+    for side in (0, 1):
+        lower, upper = dummies["A"][side], dummies["B"][side]
+        for device in (lower, upper):
+            strap, _ = block.gate_bar(device, "VSS", "bottom")
+            for strip in block.strips(device):
+                block.rect("Metal1", [strip[0], strap[1], strip[2], strip[3]], "VSS")
+            block.rect("Metal1", [min(s[0] for s in block.strips(device)), strap[1],
+                                  max(s[2] for s in block.strips(device)), strap[3]], "VSS")
+        upper_strap_bottom = row_y["B"] + strap_y["bottom"] - 80
+        for strip in block.strips(lower):
+            block.rect("Metal1", [strip[0], strip[3] - 10, strip[2], upper_strap_bottom + 10], "VSS")
+
+    # TRANSCONDUCTOR HALVES
+    # M1's halves sit in row A, mirrored about the centre line.
+    m1 = t[variant["M1"]]
+    m1_width = m1.layers["Activ"][0][2]
+    strips_local = sorted(m1.pins()[n].bbox.flatten().tolist() for n in m1.pins() if n.startswith("sd"))
+    last_source = strips_local[-1]
+    # The last source strip sits 500 nm left of the left T link.
+    m1_left_x = x_tl - 500 - (last_source[0] + last_source[2]) // 2
+    halves = [block.place(variant["M1"], "M1_0", m1_left_x, y0, group="M1"),
+              block.place(variant["M1"], "M1_1", 2 * cx - m1_left_x, y0, transform="MY", group="M1")]
+    outer_pins = []
+    for half in halves:
+        strips = block.strips(half)
+        for index, strip in enumerate(strips):
+            sx = (strip[0] + strip[2]) // 2
+            net = "VSS" if index % 2 == 0 else "T"
+            block.via("via12", sx, y0 + (lines["DP"] if net == "VSS" else lines["T"]), net)
+        strap, centres = block.gate_bar(half, "G1", "top")
+        for c in centres:
+            block.via("via12", c, y0 + strap_y["top"], "G1")
+        xs = [(s[0] + s[2]) // 2 for s in strips]
+        block.rect("Metal2", [min(xs) - 145, y0 + lines["DP"] - 100, max(xs) + 145, y0 + lines["DP"] + 100], "VSS")
+        block.rect("Metal2", [min(centres) - 145, y0 + strap_y["top"] - 100, max(centres) + 145, y0 + strap_y["top"] + 100], "G1")
+        # Tie each row-A dummy to the nearest source strip of M1.
+        near = min(strips, key=lambda s: abs((s[0] + s[2]) // 2 - cx))
+        dummy = dummies["A"][0] if near[0] < cx else dummies["A"][1]
+        dstrap = [min(s[0] for s in block.strips(dummy)), y0 - 410, max(s[2] for s in block.strips(dummy)), y0 - 250]
+        block.rect("Metal1", [near[0], y0 - 410, near[2], near[3]], "VSS")
+        block.rect("Metal1", [min(near[0], dstrap[0]), y0 - 410, max(near[2], dstrap[2]), y0 - 250], "VSS")
+        # Channel pins over the half, away from the centre line.
+        far = sorted(xs, key=lambda v: abs(v - cx), reverse=True)
+        g1_x = centres[len(centres) // 2]
+        vss_x = min((v for i, v in enumerate(xs) if i % 2 == 0), key=lambda v: abs(v - g1_x - 1200))
+        outer_pins.append((g1_x, vss_x))
+        del far
+    row_t = y0 + lines["T"]
+    t_xs = []
+    for half in halves:
+        t_xs += [(s[0] + s[2]) // 2 for i, s in enumerate(block.strips(half)) if i % 2 == 1]
+    block.rect("Metal2", [min(t_xs) - 145, row_t - 100, max(t_xs) + 145, row_t + 100], "T")
+
+    top = row_y["B"] + height + 600
+    for g1_x, vss_x in outer_pins:
+        block.stack(g1_x, y0 + strap_y["top"], "Metal2", "Metal4", "G1")
+        block.pin("G1", g1_x, y0 + strap_y["top"], "below")
+        block.stack(vss_x, y0 + lines["DP"], "Metal2", "Metal4", "VSS")
+        block.pin("VSS", vss_x, y0 + lines["DP"], "below")
+
+    # LOADS
+    # RLP and R2P sit between the DP link and the centre line; RLN and R2N mirror them.
+    base = top + 1000
+    for side, (x_link, load, pole, dnet, inet) in enumerate(((x_dp, "RLP", "R2P", "DP", "IFP"), (x_dn, "RLN", "R2N", "DN", "IFN"))):
+        sign = 1 if side == 0 else -1
+        heads = []
+        x = x_link + sign * 900
+        for name, far_net in ((load, "VDD"), (pole, inet)):
+            res = t[variant[name]]
+            width = res.layers["PolyRes"][0][2]
+            if side == 0:
+                placed = block.place(variant[name], name, x, base + 610, group="loads")
+                x += width + 1400
+            else:
+                placed = block.place(variant[name], name, x, base + 610, transform="MY", group="loads")
+                x -= width + 1400
+            near_head = placed.terminal("plus")
+            far_head = placed.terminal("minus")
+            heads.append(near_head)
+            hx, hy = centre(far_head)
+            block.stack(hx, hy, "Metal1", "Metal4", far_net)
+            block.pin(far_net, hx, hy, "below")
+        y = centre(heads[0])[1]
+        xs = [x_link]
+        for head in heads:
+            hx, hy = centre(head)
+            block.stack(hx, hy, "Metal1", "Metal3", dnet)
+            xs.append(hx)
+        block.rect("Metal3", [min(xs) - 145, y - 100, max(xs) + 145, y + 100], dnet)
+        block.via("via34", x_link, y, dnet)
+    for x, net in ((x_dp, "DP"), (x_gp, "GP"), (x_dn, "DN"), (x_gn, "GN")):
+        block.pin(net, x, row_y["A"] + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"]), "below")
+    block.core_bbox = None
+    return {"left": min(h.bbox()[0] for h in halves), "right": max(h.bbox()[2] for h in halves)}
+
+
+# SMALL DEVICES
+def small_device(block, variant, name, x, y, nets, group):
+    """Places one transistor and brings each terminal up to the channel on Metal4. nets: {"s", "d", "g"}."""
+    device = block.place(variant, name, x, y, group=group)
+    strips = block.strips(device)
+    xs = [(s[0] + s[2]) // 2 for s in strips]
+    height = device.activ()[3] - device.activ()[1]
+    gate_pins = []
+    gates = [device.terminal(n) for n in device.template.pins() if n.startswith("g")]
+    gate_x = [(g[0] + g[2]) // 2 for g in gates]
+    # A short single gate sits too near its strips for three Metal4 lines; its pin moves left of the device.
+    if min(abs(g - s) for g in gate_x for s in xs) < NARROW:
+        reach = device.activ()[0] - 700
+    else:
+        reach = None
+    strap, centres = block.gate_bar(device, nets["g"], "top", reach)
+    gy = (strap[1] + strap[3]) // 2
+    gx = reach if reach is not None else centres[0]
+    block.stack(gx, gy, "Metal1", "Metal4", nets["g"])
+    block.pin(nets["g"], gx, gy, "below")
+    gate_pins.append(gx)
+    sy = device.activ()[1] + height // 2
+    for index, sx in enumerate(xs):
+        net = nets["s"] if index % 2 == 0 else nets["d"]
+        block.stack(sx, sy, "Metal1", "Metal4", net)
+        block.pin(net, sx, sy, "below")
+    return device, strap
+
+
+def tile_ring(block, variant, box, net, prefix):
+    """A closed ring of 1 um by 2 um tap tiles on the even-micron box (x0, y0, x1, y1)."""
+    x0, y0, x1, y1 = box
+    if (x1 - x0) % TILE or (y1 - y0) % TILE:
+        raise LayoutError(f"the {prefix} ring box {box} is not a whole number of tiles")
+    count = 0
+    for y in range(y0, y1, TILE):
+        for x in (x0, x1 - RING):
+            block.place(variant, f"{prefix}_{count}", x, y, group=prefix)
+            count += 1
+    for x in range(x0 + RING, x1 - RING, TILE):
+        for y in (y0, y1 - RING):
+            block.place(variant, f"{prefix}_{count}", x + TILE, y, transform="R90", group=prefix)
+            count += 1
+    inset = 80
+    block.rect("Metal1", [x0 + inset, y0 + inset, x0 + RING - inset, y1 - inset], net)
+    block.rect("Metal1", [x1 - RING + inset, y0 + inset, x1 - inset, y1 - inset], net)
+    block.rect("Metal1", [x0 + inset, y0 + inset, x1 - inset, y0 + RING - inset], net)
+    block.rect("Metal1", [x0 + inset, y1 - RING + inset, x1 - inset, y1 - inset], net)
+
+
+def even_micron(value, up=True):
+    return (int(np.ceil(value / TILE)) if up else int(np.floor(value / TILE))) * TILE
+
+
+def build_pmos(block, sizing, x0, y0):
+    """The PMOS of the reference, in one NWell with an ntap ring tied to VDD. Returns the ring box."""
+    devices = sizing["devices"]
+    plan = [("MP1", {"s": "VDD", "d": "NB", "g": "PB"}), ("MP2", {"s": "VDD", "d": "PB", "g": "PB"}),
+            ("MP3", {"s": "VDD", "d": "BM", "g": "PB"}), ("MP4", {"s": "VDD", "d": "VLO", "g": "PB"}),
+            ("MSU1", {"s": "VDD", "d": "X", "g": "VSS"})]
+    inner = RING + 1200
+    x = x0 + inner + 700
+    y = y0 + inner + 400
+    tops = []
+    for name, nets in plan:
+        variant = device_variant(devices[name])[0]
+        for index in range(int(devices[name].get("count", 1))):
+            label = f"{name}_{index}" if int(devices[name].get("count", 1)) > 1 else name
+            template = block.templates[variant]
+            device, strap = small_device(block, variant, label, x, y, nets, "pmos")
+            tops.append(strap[3])
+            x = device.activ()[2] + DEVICE_GAP + 700
+    x1 = even_micron(x - 700 + inner - x0) + x0
+    y1 = even_micron(max(tops) + 1000 + RING - y0) + y0
+    tile = [n for n in block.templates if n.startswith("ntap")][0]
+    tile_ring(block, tile, [x0, y0, x1, y1], "VDD", "ntap")
+    block.rect("NWell", [x0 - 240, y0 - 240, x1 + 240, y1 + 240], "VDD")
+    vx = x0 + RING + 500
+    block.stack(vx, y1 - RING // 2, "Metal1", "Metal4", "VDD")
+    block.pin("VDD", vx, y1 - RING // 2, "below")
+    del template
+    return [x0, y0, x1, y1]
+
+
+def build_nmos(block, sizing, x0, y0):
+    devices = sizing["devices"]
+    plan = [("MN1", {"s": "VSS", "d": "NB", "g": "NB"}), ("MN2", {"s": "SR", "d": "PB", "g": "NB"}),
+            ("MSU2", {"s": "VSS", "d": "X", "g": "NB"}), ("MSU3", {"s": "VSS", "d": "PB", "g": "X"}),
+            ("MB", {"s": "VSS", "d": "BM", "g": "BM"}), ("MR", {"s": "TR", "d": "VLO", "g": "VLO"})]
+    x = x0 + 700
+    right, top = x0, y0
+    for name, nets in plan:
+        variant = device_variant(devices[name])[0]
+        count = int(devices[name].get("count", 1))
+        for index in range(count):
+            label = f"{name}_{index}" if count > 1 else name
+            device, strap = small_device(block, variant, label, x, y0, nets, "nmos")
+            x = device.activ()[2] + DEVICE_GAP + 700
+            right, top = device.activ()[2], max(top, strap[3])
+    return [x0, y0, right, top]
+
+
+# CAPACITORS AND COLUMN RESISTORS
+def bottom_tab(block, cap, net, x, side):
+    """A Metal5 tab off the bottom plate with a Metal4 landing, on the given side."""
+    plate = cap.terminal("bottom")
+    if side == "below":
+        y = plate[1] - 700
+        block.rect("Metal5", [x - 400, y - 300, x + 400, plate[1] + 10], net)
+    else:
+        raise LayoutError(side)
+    block.via("via45", x, y, net)
+    return y
+
+
+def top_tab(block, cap, net, x, y):
+    """A TopMetal1 tab off the top plate to a via stack down to Metal4 at x, beside the capacitor."""
+    plate = cap.terminal("top")
+    mim = cap.layer("MIM")[0]
+    # The landing pad keeps 0.6 um from the MIM edge (MIM.e).
+    if min(abs(x - mim[0]), abs(x - mim[2])) < 1420:
+        raise LayoutError(f"the {net} landing at x={x} is too near its MIM edge")
+    if x < plate[0]:
+        block.rect("TopMetal1", [x - 820, y - TAB_HALF, plate[0] + 10, y + TAB_HALF], net)
+    else:
+        block.rect("TopMetal1", [plate[2] - 10, y - TAB_HALF, x + 820, y + TAB_HALF], net)
+    block.via("via4t", x, y, net)
+
+
+def plate_label(block, cap, text):
+    cx, cy = centre(cap.terminal("top"))
+    block.rect("TopMetal1", [cx - 1000, cy - 1000, cx + 1000, cy + 1000], text)
+    block.label("TopMetal1", text, cx, cy)
+
+
+def column_resistor(block, variant, name, x, y, near_net, far_net, group):
+    res = block.place(variant, name, x, y, group=group)
+    near = res.terminal("plus")
+    far = res.terminal("minus")
+    nx, ny = centre(near)
+    block.stack(nx, ny, "Metal1", "Metal4", near_net)
+    block.pin(near_net, nx, ny, "above")
+    fx, fy = centre(far)
+    block.stack(fx, fy, "Metal1", "Metal3", far_net)
+    jog = fx + 700
+    block.rect("Metal3", [fx - 145, fy - 100, jog + 145, fy + 100], far_net)
+    block.via("via34", jog, fy, far_net)
+    block.pin(far_net, jog, fy, "above")
+    return res
+
+
+# CHANNEL ROUTING
+def track_y(grid, index):
+    return int(np.asarray(grid.hgrid[index]).reshape(-1)[0])
+
+
+def route_channel(block, y_bottom, x_range, ring_nets):
+    """One Metal3 track per net, ordered so that no two Metal4 pin lines of different nets overlap."""
+    nets = sorted({p["net"] for p in block.pins})
+    above = {}
+    for a in block.pins:
+        for b in block.pins:
+            if a["net"] == b["net"] or abs(a["x"] - b["x"]) >= PIN_CLEARANCE:
+                continue
+            if a["side"] == b["side"]:
+                raise LayoutError(f"pins of {a['net']} and {b['net']} at x={a['x']} and {b['x']} both come from {a['side']}")
+            low, high = (a, b) if a["side"] == "below" else (b, a)
+            above.setdefault(high["net"], set()).add(low["net"])
+    order = []
+    waiting = set(nets)
+    while waiting:
+        ready = sorted(n for n in waiting if not (above.get(n, set()) & waiting))
+        if not ready:
+            raise LayoutError(f"the channel's track order has a cycle among {sorted(waiting)}")
+        # Nets with most pins from below go lowest.
+        ready.sort(key=lambda n: -sum(1 for p in block.pins if p["net"] == n and p["side"] == "below"))
+        order.append(ready[0])
+        waiting.discard(ready[0])
+    grid = block.routing["Metal4_Metal3"]
+    first = int(np.ceil(y_bottom / kit.PITCH["Metal3"]))
+    tracks = {}
+    for index, net in enumerate(order):
+        y = track_y(grid, first + index)
+        xs = [p["x"] for p in block.pins if p["net"] == net]
+        lo, hi = min(xs), max(xs)
+        if net in ring_nets:
+            lo, hi = x_range
+        tracks[net] = (y, lo, hi)
+        block.rect("Metal3", [lo - 145, y - 100, hi + 145, y + 100], net)
+        for p in block.pins:
+            if p["net"] != net:
+                continue
+            block.via("via34", p["x"], y, net)
+            y0, y1 = sorted((p["y"], y))
+            block.rect("Metal4", [p["x"] - 100, y0 - 100, p["x"] + 100, y1 + 100], net)
+    return tracks, track_y(grid, first + len(order) - 1) + 100
+
+
+# BLOCK
+def build(sizing, pcells):
+    block = Block(pcells)
+    devices = sizing["devices"]
+    t = block.templates
+    v = {name: device_variant(dev)[0] for name, dev in devices.items()}
+
+    # CAPACITOR ROWS
+    # The upper row holds C2P, CIF and C2N, the lower row CLOP, CRF and CLON, with the column resistors beside.
+    def footprint(name):
+        box = t[v[name]].bbox().flatten().tolist()
+        return box[2] - box[0]
+
+    half_upper = footprint("CIF") // 2 + CAP_GAP + max(footprint("C2P"), footprint("C2N"))
+    half_lower = footprint("CRF") // 2 + CAP_GAP + max(footprint("CLOP"), footprint("CLON")) + CAP_GAP + 2 * COLUMN_PITCH + 700
+    half = max(half_upper, half_lower)
+    inner_left = RING + RING_MARGIN
+    # The ring is whole 2 um tiles, so the centre line falls on a whole micron.
+    cx = snap(inner_left + half, TILE // 2)
+
+    # DEVICE BAND
+    band_y = RING + RING_MARGIN + 600
+    core = build_core(block, sizing, cx, band_y + 500)
+    pmos_box = build_pmos(block, sizing, even_micron(inner_left), even_micron(band_y - 600, up=False))
+    if pmos_box[2] + 1000 > core["left"]:
+        raise LayoutError(f"the PMOS group reaches x={pmos_box[2]} over the core at {core['left']}")
+    nmos_box = build_nmos(block, sizing, core["right"] + 1500, band_y + 500)
+
+    band_top = max(max(b.bbox()[3] for b in block.placed.values()), pmos_box[3]) + 800
+    # Channel tracks wait for the pins of the capacitors and columns, which sit above the channel.
+    pending_bottom = band_top
+    nets_count = 17
+    channel_top = pending_bottom + 400 + nets_count * TRACK + 1600
+
+    # LOWER CAPACITOR ROW
+    def place_cap(name, x_left, y_bottom, group="caps", transform="R0"):
+        box = t[v[name]].bbox().flatten().tolist()
+        if transform == "R0":
+            return block.place(v[name], name, x_left - box[0], y_bottom - box[1], group=group)
+        return block.place(v[name], name, x_left + box[2], y_bottom - box[1], transform="MY", group=group)
+
+    lower_y = channel_top
+    crf = place_cap("CRF", cx - footprint("CRF") // 2, lower_y)
+    clop = place_cap("CLOP", cx - footprint("CRF") // 2 - CAP_GAP - footprint("CLOP"), lower_y)
+    clon = place_cap("CLON", cx + footprint("CRF") // 2 + CAP_GAP, lower_y, transform="MY")
+    for cap, net in ((crf, "G1"), (clop, "GP"), (clon, "GN")):
+        plate = cap.terminal("bottom")
+        for x in (plate[0] + 3000, (plate[0] + plate[2]) // 2, plate[2] - 3000):
+            y = bottom_tab(block, cap, net, x, "below")
+            block.pin(net, x, y, "above")
+    for cap, text in ((crf, "RF"), (clop, "LOP"), (clon, "LON")):
+        plate_label(block, cap, text)
+
+    # COLUMN RESISTORS
+    column_left = clop.bbox()[0] - CAP_GAP // 2 - 2 * COLUMN_PITCH
+    column_right = clon.bbox()[2] + CAP_GAP // 2
+    column_y = lower_y + 1200
+    column_resistor(block, v["RB1"], "RB1", column_left, column_y, "BM", "G1", "columns")
+    column_resistor(block, v["RLOP"], "RLOP", column_left + COLUMN_PITCH, column_y, "VLO", "GP", "columns")
+    column_resistor(block, v["RLON"], "RLON", column_right, column_y, "VLO", "GN", "columns")
+    column_resistor(block, v["RT"], "RT", column_right + COLUMN_PITCH, column_y, "TR", "VSS", "columns")
+    column_resistor(block, v["RS"], "RS", column_right + 2 * COLUMN_PITCH, column_y, "SR", "VSS", "columns")
+
+    # UPPER CAPACITOR ROW
+    upper_y = max(crf.bbox()[3], clop.bbox()[3], clon.bbox()[3],
+                  max(block.placed[n].bbox()[3] for n in ("RB1", "RLOP", "RLON", "RT", "RS"))) + 1000
+    cif = place_cap("CIF", cx - footprint("CIF") // 2, upper_y)
+    c2p = place_cap("C2P", cx - footprint("CIF") // 2 - CAP_GAP - footprint("C2P"), upper_y)
+    c2n = place_cap("C2N", cx + footprint("CIF") // 2 + CAP_GAP, upper_y, transform="MY")
+    gap_left = (c2p.bbox()[2] + cif.bbox()[0]) // 2
+    gap_right = (cif.bbox()[2] + c2n.bbox()[0]) // 2
+    ty = upper_y + 3000
+    for cap, net, x, y in ((c2p, "IFP", gap_left - 480, ty), (cif, "DP", gap_left + 480, ty + 3600),
+                           (c2n, "IFN", gap_right + 480, ty)):
+        top_tab(block, cap, net, x, y)
+        block.pin(net, x, y, "above")
+    # CIF's bottom plate and the grounded plates of C2P and C2N reach the gaps on Metal5.
+    for cap, net, x, y in ((cif, "DN", gap_right - 480, ty + 3600), (c2p, "VSS", gap_left, ty + 6000), (c2n, "VSS", gap_right, ty + 6000)):
+        plate = cap.terminal("bottom")
+        if x < plate[0]:
+            block.rect("Metal5", [x - 300, y - 300, plate[0] + 10, y + 300], net)
+        else:
+            block.rect("Metal5", [plate[2] - 10, y - 300, x + 300, y + 300], net)
+        block.via("via45", x, y, net)
+        block.pin(net, x, y, "above")
+
+    # CHANNEL
+    width_hint = 2 * cx
+    tracks, channel_end = route_channel(block, pending_bottom + 400, (RING // 2, width_hint - RING // 2), {"VSS"})
+    if channel_end > lower_y - 1300:
+        raise LayoutError(f"the channel ends at {channel_end}, over the capacitor row at {lower_y}")
+
+    # GUARD RING
+    top = max(b.bbox()[3] for b in block.placed.values())
+    width = even_micron(2 * cx)
+    if width // 2 != cx:
+        raise LayoutError(f"the centre line {cx} is not half the ring width {width}")
+    height = even_micron(top + RING_MARGIN + RING)
+    tile = [n for n in block.templates if n.startswith("ptap")][0]
+    tile_ring(block, tile, [0, 0, width, height], "VSS", "ptap")
+    y = tracks["VSS"][0]
+    for x in (RING // 2, width - RING // 2):
+        block.stack(x, y, "Metal1", "Metal3", "VSS")
+
+    # LABELS
+    block.label("Metal1", "VSS", RING // 2, height // 2)
+    for net in ("VDD", "IFP", "IFN"):
+        y, lo, hi = tracks[net]
+        block.label("Metal3", net, (lo + hi) // 2, y)
+    block.size = (width, height)
+    block.centre = cx
+    return block
+
+
+def export(block, sizing, out):
+    instances = []
+    for name, placed in block.placed.items():
+        template = placed.template
+        instances.append({"name": name, "variant": template.cellname, "pcell": template.pcell, "params": template.params,
+                          "xy": placed.xy, "transform": placed.transform, "group": next(
+                              (g for g, members in block.groups.items() if name in members), None)})
+    document = {
+        "generated": "by layout/sbmixer.py from the sizing and the captured PCells; do not edit",
+        "cell": CELL,
+        "unit_nm": 1,
+        "size_nm": list(block.size),
+        "centre_x_nm": block.centre,
+        "layers": LAYER_NUMBERS,
+        "label_datatype": LABEL_DATATYPE,
+        "instances": instances,
+        "rects": [{"layer": layer, "box": box, "net": net} for layer, box, net in block.wires],
+        "labels": [{"layer": layer, "text": text, "xy": [x, y]} for layer, text, x, y in block.labels],
+    }
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(document, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Place and route sbmixer on the captured PCells.")
+    parser.add_argument("--sizing", default=str(ROOT / "build" / "sizing.json"))
+    parser.add_argument("--pcells", default=str(ROOT / "build" / "layout" / "pcells.json"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "layout" / "sbmixer.json"))
+    arguments = parser.parse_args(argv)
+    try:
+        sizing = load_sizing(arguments.sizing)
+        block = build(sizing, arguments.pcells)
+        export(block, sizing, Path(arguments.out))
+    except (SizingError, LayoutError, kit.TemplateError) as error:
+        print(f"sbmixer: {error}", file=sys.stderr)
+        return 1
+    width, height = block.size
+    print(f"sbmixer: {width / 1000:.1f} um by {height / 1000:.1f} um, {width * height / 1e6:.0f} um2, "
+          f"{len(block.placed)} instances, {len(block.wires)} wires")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
