@@ -39,6 +39,8 @@ COLUMN_PITCH = 1800
 # A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
 PIN_CLEARANCE = 460
 TAB_HALF = 850
+PAD_HALF = 250
+STRAP_MIN = 600
 
 
 class LayoutError(Exception):
@@ -149,6 +151,9 @@ class Block:
         kinds = ["via12", "via23", "via34"]
         for level in range(low, high):
             self.via(kinds[level], x, y, net)
+        # A via pad alone is under the minimum metal area (M2.d, M3.d), so each inner pad is lengthened.
+        for level in range(low + 1, high):
+            self.rect(order[level], [x - 145, y - PAD_HALF, x + 145, y + PAD_HALF], net)
 
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, int(x), int(y)))
@@ -178,6 +183,9 @@ class Block:
         strap = [min(centres) - CONTACT // 2 - METAL1_ENDCAP, cy0, max(centres) + CONTACT // 2 + METAL1_ENDCAP, cy0 + CONTACT]
         if reach is not None:
             strap = [min(strap[0], reach - 145), strap[1], max(strap[2], reach + 145), strap[3]]
+        if strap[2] - strap[0] < STRAP_MIN:
+            grow = (STRAP_MIN - strap[2] + strap[0] + 1) // 2
+            strap = [strap[0] - grow, strap[1], strap[2] + grow, strap[3]]
         self.rect("Metal1", strap, net)
         return strap, centres
 
@@ -402,25 +410,36 @@ def small_device(block, variant, name, x, y, nets, group):
     return device, strap
 
 
-def tile_ring(block, variant, box, net, prefix):
-    """A closed ring of 1 um by 2 um tap tiles on the even-micron box (x0, y0, x1, y1)."""
+def tile_ring(block, variant, box, net, prefix, implant=None):
+    """A closed ring of tap tiles on the even-micron box (x0, y0, x1, y1), 1 um wide.
+
+    The kit's tiles put contacts 70 nm from their ends, so abutted tiles break Cnt.b. We leave 100 nm between
+    tiles and close the ring with our own Activ (and implant) under them.
+    """
     x0, y0, x1, y1 = box
     if (x1 - x0) % TILE or (y1 - y0) % TILE:
         raise LayoutError(f"the {prefix} ring box {box} is not a whole number of tiles")
+    length = block.templates[variant].layers["Activ"][0][3]
+    space = (TILE - length) // 2
+    if space < 50:
+        raise LayoutError(f"the {variant} tile is {length} nm long; it needs 100 nm to the next one")
     count = 0
     for y in range(y0, y1, TILE):
         for x in (x0, x1 - RING):
-            block.place(variant, f"{prefix}_{count}", x, y, group=prefix)
+            block.place(variant, f"{prefix}_{count}", x, y + space, group=prefix)
             count += 1
     for x in range(x0 + RING, x1 - RING, TILE):
         for y in (y0, y1 - RING):
-            block.place(variant, f"{prefix}_{count}", x + TILE, y, transform="R90", group=prefix)
+            block.place(variant, f"{prefix}_{count}", x + space + length, y, transform="R90", group=prefix)
             count += 1
+    sides = [[x0, y0, x0 + RING, y1], [x1 - RING, y0, x1, y1], [x0, y0, x1, y0 + RING], [x0, y1 - RING, x1, y1]]
+    for side in sides:
+        block.rect("Activ", side, net)
+        if implant:
+            block.rect(implant, [side[0] - 30, side[1] - 30, side[2] + 30, side[3] + 30], net)
     inset = 80
-    block.rect("Metal1", [x0 + inset, y0 + inset, x0 + RING - inset, y1 - inset], net)
-    block.rect("Metal1", [x1 - RING + inset, y0 + inset, x1 - inset, y1 - inset], net)
-    block.rect("Metal1", [x0 + inset, y0 + inset, x1 - inset, y0 + RING - inset], net)
-    block.rect("Metal1", [x0 + inset, y1 - RING + inset, x1 - inset, y1 - inset], net)
+    for side in sides:
+        block.rect("Metal1", [side[0] + inset, side[1] + inset, side[2] - inset, side[3] - inset], net)
 
 
 def even_micron(value, up=True):
@@ -670,7 +689,7 @@ def build(sizing, pcells):
         raise LayoutError(f"the centre line {cx} is not half the ring width {width}")
     height = even_micron(top + RING_MARGIN + RING)
     tile = [n for n in block.templates if n.startswith("ptap")][0]
-    tile_ring(block, tile, [0, 0, width, height], "VSS", "ptap")
+    tile_ring(block, tile, [0, 0, width, height], "VSS", "ptap", implant="pSD")
     y = tracks["VSS"][0]
     for x in (RING // 2, width - RING // 2):
         block.stack(x, y, "Metal1", "Metal3", "VSS")

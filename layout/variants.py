@@ -6,7 +6,7 @@ from pathlib import Path
 MOS_CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 FINGER_MIN_UM = 0.3
 TILE_WIDTH_UM = 1.0
-TILE_LENGTH_UM = 2.0
+TILE_LENGTH_UM = 1.9
 VIA_LAYERS = {
     "via12": ("Metal1", "Metal2"),
     "via23": ("Metal2", "Metal3"),
