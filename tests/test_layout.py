@@ -1,0 +1,332 @@
+import json
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds" / "sbmixer.gds"
+SIZING = ROOT / "build" / "sizing.json"
+CELL = "sbmixer"
+LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "pSD": 14, "NWell": 31, "MIM": 36, "PolyRes": 128}
+LABEL = (8, 25)
+# Two shapes count as mirror images when they differ by less than this (nm).
+TOLERANCE = 5
+# A row's end dummies lie within this distance of its outer pieces (nm).
+REACH = 3000
+
+
+class LayoutMissing(Exception):
+    pass
+
+
+# READING
+def read_gds(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutMissing(f"{path} does not exist; run 'make gds' first")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutMissing(f"{path} is not a readable GDS: {error}")
+    if not layout.has_cell(CELL):
+        raise LayoutMissing(f"{path} has no cell {CELL}")
+    return layout
+
+
+def read_sizing(path=SIZING):
+    if not Path(path).is_file():
+        raise LayoutMissing(f"{path} does not exist; run 'make netlist gds' first")
+    return json.loads(Path(path).read_text())["devices"]
+
+
+def layer(layout, name):
+    return layout.layer(LAYERS[name], 0)
+
+
+def shapes_of(layout, instance, name):
+    """The shapes of one layer of an instance's cell, in the top cell's coordinates."""
+    region = db.Region(instance.cell.begin_shapes_rec(layer(layout, name)))
+    return region.transformed(instance.trans).merged()
+
+
+def instances(layout):
+    return list(layout.cell(CELL).each_inst())
+
+
+def centre_x(layout):
+    box = layout.cell(CELL).bbox()
+    return (box.left + box.right) / 2
+
+
+def mos_shape(layout, instance):
+    """(gate count, finger width, gate length) in nm, or None for a cell that is no transistor."""
+    activ = shapes_of(layout, instance, "Activ")
+    gates = shapes_of(layout, instance, "GatPoly") & activ
+    if activ.count() != 1 or gates.is_empty():
+        return None
+    boxes = sorted((polygon.bbox() for polygon in gates.each()), key=lambda box: box.left)
+    return len(boxes), boxes[0].height(), boxes[0].width()
+
+
+def wanted_mos(device):
+    return int(device["ng"]), round(device["w_um"] * 1000 / int(device["ng"])), round(device["l_um"] * 1000)
+
+
+def matching(layout, shape):
+    return [instance for instance in instances(layout) if mos_shape(layout, instance) == shape]
+
+
+# CONNECTIVITY
+class Nets:
+    """Nets of the top cell on poly, contacts and Metal1 to Metal4, probed at points."""
+
+    STACK = [("GatPoly", 5), ("Cont", 6), ("Metal1", 8), ("Via1", 19), ("Metal2", 10), ("Via2", 29), ("Metal3", 30),
+             ("Via3", 49), ("Metal4", 50)]
+
+    def __init__(self, layout):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell(CELL), []))
+        self.regions = {name: self.l2n.make_layer(layout.layer(number, 0), name) for name, number in self.STACK}
+        names = [name for name, _ in self.STACK]
+        for name in names:
+            self.l2n.connect(self.regions[name])
+        for lower, upper in zip(names, names[1:]):
+            self.l2n.connect(self.regions[lower], self.regions[upper])
+        self.l2n.extract_netlist()
+
+    def at(self, name, box):
+        net = self.l2n.probe_net(self.regions[name], box.center().to_dtype(self.l2n.internal_layout().dbu))
+        if net is None:
+            raise AssertionError(f"no {name} net at {box}")
+        return net.cluster_id
+
+
+# EXTRACTION
+def switch_rows(layout, sizing):
+    """Rows of the switching pieces and dummies, left to right: [(kind, x, class key)], kind 'piece' or 'dummy'."""
+    shape = wanted_mos(sizing["M2"])
+    pieces = matching(layout, shape)
+    if len(pieces) != int(sizing["M2"]["count"]) + int(sizing["M3"]["count"]):
+        raise AssertionError(f"found {len(pieces)} switch pieces of {shape}, expected "
+                             f"{int(sizing['M2']['count']) + int(sizing['M3']['count'])}")
+    nets = Nets(layout)
+    dummy_shape = (1, shape[1], shape[2])
+    rows = {}
+    for instance in pieces:
+        strips = sorted(shapes_of(layout, instance, "Metal1").each(), key=lambda p: p.bbox().left)
+        key = frozenset(nets.at("Metal1", strip.bbox()) for strip in strips)
+        y = instance.bbox().bottom
+        rows.setdefault(y, []).append(("piece", instance.bbox().left, key))
+    left = min(instance.bbox().left for instance in pieces) - REACH
+    right = max(instance.bbox().right for instance in pieces) + REACH
+    for instance in matching(layout, dummy_shape):
+        y = instance.bbox().bottom
+        if y not in rows or not left <= instance.bbox().left <= right:
+            continue
+        strips = [p.bbox() for p in shapes_of(layout, instance, "Metal1").each()]
+        gate = shapes_of(layout, instance, "GatPoly").bbox()
+        terminals = {nets.at("Metal1", box) for box in strips} | {nets.at("GatPoly", gate)}
+        kind = "dummy" if len(terminals) == 1 else "device"
+        rows[y].append((kind, instance.bbox().left, None))
+    return [sorted(row, key=lambda item: item[1]) for _, row in sorted(rows.items())]
+
+
+def ring_region(layout):
+    """Substrate ties: P+ Activ outside NWell."""
+    top = layout.cell(CELL)
+    activ = db.Region(top.begin_shapes_rec(layer(layout, "Activ")))
+    implant = db.Region(top.begin_shapes_rec(layer(layout, "pSD")))
+    well = db.Region(top.begin_shapes_rec(layer(layout, "NWell")))
+    return ((activ & implant) - well).merged()
+
+
+def device_region(layout):
+    top = layout.cell(CELL)
+    found = db.Region()
+    for name in ("GatPoly", "MIM", "PolyRes"):
+        found += db.Region(top.begin_shapes_rec(layer(layout, name)))
+    return found.merged()
+
+
+# CHECKS
+def check_common_centroid(rows):
+    """Two rows of pieces, each with a shorted dummy at both ends, in the order ABBA over BAAB."""
+    if len(rows) != 2:
+        raise AssertionError(f"expected two rows of switch pieces, found {len(rows)}")
+    orders = []
+    for index, row in enumerate(rows):
+        kinds = [kind for kind, _, _ in row]
+        if kinds[0] != "dummy" or kinds[-1] != "dummy" or "dummy" in kinds[1:-1]:
+            raise AssertionError(f"row {index} is {kinds}; it needs a shorted dummy at both ends and none inside")
+        orders.append([key for kind, _, key in row if kind == "piece"])
+    keys = sorted({key for order in orders for key in order}, key=lambda key: sorted(key))
+    if len(keys) != 2:
+        raise AssertionError(f"the pieces fall into {len(keys)} drain nets, not two")
+    a = orders[0][0]
+    b = keys[1] if keys[0] == a else keys[0]
+    if orders[0] != [a, b, b, a] or orders[1] != [b, a, a, b]:
+        names = [["A" if key == a else "B" for key in order] for order in orders]
+        raise AssertionError(f"the rows read {''.join(names[0])} and {''.join(names[1])}, not ABBA and BAAB")
+
+
+def check_mirror(layout, pair, names=("Activ", "GatPoly", "Metal1", "PolyRes", "MIM")):
+    """The second instance is the first one mirrored about the block's centre line."""
+    if len(pair) != 2:
+        raise AssertionError(f"expected a pair of instances, found {len(pair)}")
+    mirror = db.Trans(db.Trans.M90, int(round(2 * centre_x(layout))), 0)
+    for name in names:
+        first = shapes_of(layout, pair[0], name).transformed(mirror)
+        second = shapes_of(layout, pair[1], name)
+        if not (first ^ second).sized(-TOLERANCE).is_empty():
+            raise AssertionError(f"{name} of the pair at x={pair[0].bbox().left} and x={pair[1].bbox().left} "
+                                 f"is not mirrored about x={centre_x(layout) / 1000:.3f} um")
+
+
+def check_ring(layout):
+    """A closed ring of substrate ties, labelled VSS on its Metal1, encloses every device."""
+    devices = device_region(layout)
+    for polygon in ring_region(layout).each():
+        if polygon.holes() == 0:
+            continue
+        hole = db.Region()
+        for index in range(polygon.holes()):
+            hole += db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+        if (devices - hole).is_empty():
+            labels = [shape.text for shape in layout.cell(CELL).shapes(layout.layer(*LABEL)).each(db.Shapes.STexts)]
+            if not any(text.string == "VSS" and db.Region(polygon).interacting(
+                    db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() for text in labels):
+                raise AssertionError("the substrate ring carries no VSS label on Metal1")
+            return
+    raise AssertionError("no closed ring of substrate ties encloses all devices")
+
+
+# FIXTURES
+@pytest.fixture(scope="module")
+def layout():
+    try:
+        return read_gds(GDS)
+    except LayoutMissing as error:
+        pytest.fail(str(error))
+
+
+@pytest.fixture(scope="module")
+def sizing():
+    try:
+        return read_sizing()
+    except LayoutMissing as error:
+        pytest.fail(str(error))
+
+
+def broken_copy(layout):
+    return layout.dup()
+
+
+def pair(layout, shape):
+    found = matching(layout, shape)
+    return sorted(found, key=lambda instance: instance.bbox().left)
+
+
+def resistor_pair(layout, device):
+    wanted = (round(device["w_um"] * 1000), round(device["l_um"] * 1000))
+    found = []
+    for instance in instances(layout):
+        body = shapes_of(layout, instance, "PolyRes")
+        if body.count() == 1 and (body.bbox().width(), body.bbox().height()) == wanted:
+            found.append(instance)
+    return sorted(found, key=lambda instance: instance.bbox().left)
+
+
+def capacitor_pair(layout, device):
+    wanted = (round(device["w_um"] * 1000), round(device["l_um"] * 1000))
+    found = [instance for instance in instances(layout)
+             if (lambda box: (box.width(), box.height()))(shapes_of(layout, instance, "MIM").bbox()) == wanted]
+    return sorted(found, key=lambda instance: instance.bbox().left)
+
+
+def move(instance, dx, dy):
+    instance.transform(db.Trans(dx, dy))
+
+
+# TESTS
+def test_missing_gds_fails_clearly(tmp_path):
+    with pytest.raises(LayoutMissing, match="does not exist; run 'make gds' first"):
+        read_gds(tmp_path / "nothing.gds")
+
+
+def test_garbled_gds_fails_clearly(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    with pytest.raises(LayoutMissing):
+        read_gds(garbled)
+
+
+def test_switch_pair_is_common_centroid(layout, sizing):
+    check_common_centroid(switch_rows(layout, sizing))
+
+
+def test_common_centroid_check_catches_swapped_pieces(layout, sizing):
+    rows = switch_rows(layout, sizing)
+    row = rows[0]
+    row[1], row[2] = (row[2][0], row[1][1], row[2][2]), (row[1][0], row[2][1], row[1][2])
+    with pytest.raises(AssertionError, match="not ABBA and BAAB"):
+        check_common_centroid(rows)
+
+
+def test_common_centroid_check_catches_missing_dummy(layout, sizing):
+    broken = broken_copy(layout)
+    shape = wanted_mos(sizing["M2"])
+    rows_y = {instance.bbox().bottom for instance in matching(broken, shape)}
+    dummy = min((instance for instance in matching(broken, (1, shape[1], shape[2])) if instance.bbox().bottom in rows_y),
+                key=lambda instance: instance.bbox().left)
+    dummy.delete()
+    with pytest.raises(AssertionError, match="dummy at both ends"):
+        check_common_centroid(switch_rows(broken, sizing))
+
+
+def test_transconductor_halves_are_mirrored(layout, sizing):
+    check_mirror(layout, pair(layout, wanted_mos(sizing["M1"])))
+
+
+def test_mirror_check_catches_shifted_half(layout, sizing):
+    broken = broken_copy(layout)
+    halves = pair(broken, wanted_mos(sizing["M1"]))
+    move(halves[1], 100, 0)
+    with pytest.raises(AssertionError, match="not mirrored"):
+        check_mirror(broken, pair(broken, wanted_mos(sizing["M1"])))
+
+
+@pytest.mark.parametrize("name", ["RLP", "R2P"])
+def test_loads_are_mirrored(layout, sizing, name):
+    check_mirror(layout, resistor_pair(layout, sizing[name]))
+
+
+def test_mirror_check_catches_shifted_load(layout, sizing):
+    broken = broken_copy(layout)
+    loads = resistor_pair(broken, sizing["RLP"])
+    move(loads[0], 0, 200)
+    with pytest.raises(AssertionError, match="not mirrored"):
+        check_mirror(broken, resistor_pair(broken, sizing["RLP"]))
+
+
+@pytest.mark.parametrize("name", ["CLOP", "C2P"])
+def test_capacitor_pairs_are_mirrored(layout, sizing, name):
+    check_mirror(layout, capacitor_pair(layout, sizing[name]))
+
+
+def test_guard_ring_is_closed(layout):
+    check_ring(layout)
+
+
+def test_ring_check_catches_a_gap(layout):
+    broken = broken_copy(layout)
+    top = broken.cell(CELL)
+    top.flatten(True)
+    box = top.bbox()
+    cut = db.Region(db.Box(box.left - 100, box.center().y - 1000, box.left + 3000, box.center().y + 1000))
+    for index in broken.layer_indexes():
+        kept = db.Region(top.shapes(index)) - cut
+        top.shapes(index).clear(db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths)
+        top.shapes(index).insert(kept)
+    with pytest.raises(AssertionError, match="no closed ring"):
+        check_ring(broken)
