@@ -11,7 +11,7 @@ OUT = Path(os.environ.get("GDS", ROOT / "build" / "gds" / "sbmixer.gds"))
 LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
 # laygo2 transform: (quarter turns, mirrored about the x axis first).
-TRANSFORMS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "MX": (0, True), "MY": (2, True)}
+TRANSFORMS = {"R0": (0, False), "R90": (1, False), "R180": (2, False), "MX": (0, True), "MY": (2, True), "MXY": (1, True)}
 
 
 def fail(message):

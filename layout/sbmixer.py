@@ -35,7 +35,15 @@ RING_MARGIN = 1000
 TRACK = 420
 NARROW = 500
 CAP_GAP = 3400
-COLUMN_PITCH = 1800
+# Column resistors sit 1.4 um apart, which keeps their SalBlock 0.42 um apart (Sal.b).
+COLUMN_PITCH = 1400
+COLUMN_START = 800
+JOG = 700
+RESISTOR_MARGIN = 1300
+LEFT_COLUMN = ("RLOP", "RB1")
+RIGHT_COLUMN = ("RLON", "RT", "RS")
+COLUMN_NETS = {"RB1": ("BM", "G1"), "RLOP": ("VLO", "GP"), "RLON": ("VLO", "GN"), "RT": ("TR", "VSS"), "RS": ("SR", "VSS")}
+CAP_NETS = {"G1", "GP", "GN", "DP", "DN", "VSS", "VLO", "BM", "TR", "SR"}
 # A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
 PIN_CLEARANCE = 460
 TAB_HALF = 850
@@ -63,6 +71,8 @@ def transformed(box, transform, xy):
         corners = [(-y0, x0), (-y1, x1)]
     elif transform == "R180":
         corners = [(-x0, -y0), (-x1, -y1)]
+    elif transform == "MXY":
+        corners = [(y0, x0), (y1, x1)]
     else:
         raise LayoutError(f"unknown transform {transform}")
     xs = sorted(x + xy[0] for x, _ in corners)
@@ -206,7 +216,7 @@ def build_core(block, sizing, cx, y0):
             raise LayoutError(f"{name} must come in 4 pieces for the common centroid, not {devices[name].get('count')}")
     if int(devices["M1"].get("count", 1)) != 2:
         raise LayoutError("M1 must come in two halves")
-    variant = {name: device_variant(devices[name])[0] for name in ("M1", "M2", "M3", "RLP", "RLN", "R2P", "R2N")}
+    variant = {name: device_variant(devices[name])[0] for name in ("M1", "M2", "M3", "RLP", "RLN")}
     dummy = dummy_variant(sizing)[0]
     t = block.templates
     height = min(t[variant[n]].layers["Activ"][0][3] for n in SWITCHES)
@@ -346,35 +356,22 @@ def build_core(block, sizing, cx, y0):
         block.pin("VSS", vss_x, y0 + lines["DP"], "below")
 
     # LOADS
-    # RLP and R2P sit between the DP link and the centre line; RLN and R2N mirror them.
+    # RLP lies across between the DP link and the centre line, turned a quarter, and RLN mirrors it.
+    # The turned PCell has its first head on the right, so the drain end is the second head.
     base = top + 1000
-    for side, (x_link, load, pole, dnet, inet) in enumerate(((x_dp, "RLP", "R2P", "DP", "IFP"), (x_dn, "RLN", "R2N", "DN", "IFN"))):
-        sign = 1 if side == 0 else -1
-        heads = []
-        x = x_link + sign * 900
-        for name, far_net in ((load, "VDD"), (pole, inet)):
-            res = t[variant[name]]
-            width = res.layers["PolyRes"][0][2]
-            if side == 0:
-                placed = block.place(variant[name], name, x, base + 610, group="loads")
-                x += width + 1400
-            else:
-                placed = block.place(variant[name], name, x, base + 610, transform="MY", group="loads")
-                x -= width + 1400
-            near_head = placed.terminal("plus")
-            far_head = placed.terminal("minus")
-            heads.append(near_head)
-            hx, hy = centre(far_head)
-            block.stack(hx, hy, "Metal1", "Metal4", far_net)
-            block.pin(far_net, hx, hy, "below")
-        y = centre(heads[0])[1]
-        xs = [x_link]
-        for head in heads:
-            hx, hy = centre(head)
-            block.stack(hx, hy, "Metal1", "Metal3", dnet)
-            xs.append(hx)
-        block.rect("Metal3", [min(xs) - 145, y - 100, max(xs) + 145, y + 100], dnet)
-        block.via("via34", x_link, y, dnet)
+    load = t[variant["RLP"]]
+    length = load.layers["PolyRes"][0][3]
+    x_load = x_dp + 700 + length + 610
+    placed_loads = [block.place(variant["RLP"], "RLP", x_load, base + 200, transform="R90", group="loads"),
+                    block.place(variant["RLN"], "RLN", 2 * cx - x_load, base + 200, transform="MXY", group="loads")]
+    for placed, x_link, dnet in zip(placed_loads, (x_dp, x_dn), ("DP", "DN")):
+        hx, hy = centre(placed.terminal("plus"))
+        block.stack(hx, hy, "Metal1", "Metal4", "VDD")
+        block.pin("VDD", hx, hy, "below")
+        hx, hy = centre(placed.terminal("minus"))
+        block.stack(hx, hy, "Metal1", "Metal3", dnet)
+        block.rect("Metal3", [min(hx, x_link) - 145, hy - 100, max(hx, x_link) + 145, hy + 100], dnet)
+        block.via("via34", x_link, hy, dnet)
     for x, net in ((x_dp, "DP"), (x_gp, "GP"), (x_dn, "DN"), (x_gn, "GN")):
         block.pin(net, x, row_y["A"] + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"]), "below")
     block.core_bbox = None
@@ -536,7 +533,7 @@ def column_resistor(block, variant, name, x, y, near_net, far_net, group):
     block.pin(near_net, nx, ny, "above")
     fx, fy = centre(far)
     block.stack(fx, fy, "Metal1", "Metal3", far_net)
-    jog = fx + 700
+    jog = fx + JOG
     block.rect("Metal3", [fx - 145, fy - 100, jog + 145, fy + 100], far_net)
     block.via("via34", jog, fy, far_net)
     block.pin(far_net, jog, fy, "above")
@@ -604,11 +601,13 @@ def build(sizing, pcells):
         return box[2] - box[0]
 
     half_upper = footprint("CIF") // 2 + CAP_GAP + max(footprint("C2P"), footprint("C2N"))
-    half_lower = footprint("CRF") // 2 + CAP_GAP + max(footprint("CLOP"), footprint("CLON")) + CAP_GAP + 2 * COLUMN_PITCH + 700
-    half = max(half_upper, half_lower)
+    column = [t[v[name]].layers["PolyRes"][0][2] for name in RIGHT_COLUMN]
+    column_extent = COLUMN_START + COLUMN_PITCH * (len(column) - 1) + column[-1] // 2 + JOG + 100
+    half_lower = footprint("CRF") // 2 + CAP_GAP + max(footprint("CLOP"), footprint("CLON")) + column_extent
+    half = max(half_upper + RING_MARGIN, half_lower + RESISTOR_MARGIN)
     inner_left = RING + RING_MARGIN
     # The ring is whole 2 um tiles, so the centre line falls on a whole micron.
-    cx = snap(inner_left + half, TILE // 2)
+    cx = int(np.ceil((RING + half) / (TILE // 2))) * (TILE // 2)
 
     # DEVICE BAND
     band_y = RING + RING_MARGIN + 600
@@ -621,7 +620,7 @@ def build(sizing, pcells):
     band_top = max(max(b.bbox()[3] for b in block.placed.values()), pmos_box[3]) + 800
     # Channel tracks wait for the pins of the capacitors and columns, which sit above the channel.
     pending_bottom = band_top
-    nets_count = 17
+    nets_count = len({p["net"] for p in block.pins} | CAP_NETS)
     channel_top = pending_bottom + 400 + nets_count * TRACK + 1600
 
     # LOWER CAPACITOR ROW
@@ -644,14 +643,15 @@ def build(sizing, pcells):
         plate_label(block, cap, text)
 
     # COLUMN RESISTORS
-    column_left = clop.bbox()[0] - CAP_GAP // 2 - 2 * COLUMN_PITCH
-    column_right = clon.bbox()[2] + CAP_GAP // 2
     column_y = lower_y + 1200
-    column_resistor(block, v["RB1"], "RB1", column_left, column_y, "BM", "G1", "columns")
-    column_resistor(block, v["RLOP"], "RLOP", column_left + COLUMN_PITCH, column_y, "VLO", "GP", "columns")
-    column_resistor(block, v["RLON"], "RLON", column_right, column_y, "VLO", "GN", "columns")
-    column_resistor(block, v["RT"], "RT", column_right + COLUMN_PITCH, column_y, "TR", "VSS", "columns")
-    column_resistor(block, v["RS"], "RS", column_right + 2 * COLUMN_PITCH, column_y, "SR", "VSS", "columns")
+    x = clop.bbox()[0] - COLUMN_START - t[v[LEFT_COLUMN[0]]].layers["PolyRes"][0][2]
+    for name in LEFT_COLUMN:
+        column_resistor(block, v[name], name, x, column_y, *COLUMN_NETS[name], "columns")
+        x -= COLUMN_PITCH
+    x = clon.bbox()[2] + COLUMN_START
+    for name in RIGHT_COLUMN:
+        column_resistor(block, v[name], name, x, column_y, *COLUMN_NETS[name], "columns")
+        x += COLUMN_PITCH
 
     # UPPER CAPACITOR ROW
     upper_y = max(crf.bbox()[3], clop.bbox()[3], clon.bbox()[3],
@@ -665,7 +665,27 @@ def build(sizing, pcells):
     for cap, net, x, y in ((c2p, "IFP", gap_left - 480, ty), (cif, "DP", gap_left + 480, ty + 3600),
                            (c2n, "IFN", gap_right + 480, ty)):
         top_tab(block, cap, net, x, y)
-        block.pin(net, x, y, "above")
+        if net == "DP":
+            block.pin(net, x, y, "above")
+
+    # SECOND POLE RESISTORS
+    # R2P hangs in the gap under its capacitor's landing and reaches the DP line with a Metal3 jog; R2N mirrors it.
+    pole = t[v["R2P"]]
+    width, length = pole.layers["PolyRes"][0][2], pole.layers["PolyRes"][0][3]
+    head_y = upper_y - 1500
+    x_pole = gap_left - 480 - width // 2
+    poles = [block.place(v["R2P"], "R2P", x_pole, head_y - length - 280, group="poles"),
+             block.place(v["R2N"], "R2N", 2 * cx - x_pole, head_y - length - 280, transform="MY", group="poles")]
+    for placed, out, drain, x_drain in zip(poles, ("IFP", "IFN"), ("DP", "DN"), (gap_left + 480, gap_right - 480)):
+        hx, hy = centre(placed.terminal("minus"))
+        block.stack(hx, hy, "Metal1", "Metal4", out)
+        block.rect("Metal4", [hx - 100, hy - 100, hx + 100, ty + 100], out)
+        block.label("Metal4", out, hx, (hy + ty) // 2)
+        hx, hy = centre(placed.terminal("plus"))
+        block.stack(hx, hy, "Metal1", "Metal3", drain)
+        block.rect("Metal3", [min(hx, x_drain) - 145, hy - 100, max(hx, x_drain) + 145, hy + 100], drain)
+        block.via("via34", x_drain, hy, drain)
+
     # CIF's bottom plate and the grounded plates of C2P and C2N reach the gaps on Metal5.
     for cap, net, x, y in ((cif, "DN", gap_right - 480, ty + 3600), (c2p, "VSS", gap_left, ty + 6000), (c2n, "VSS", gap_right, ty + 6000)):
         plate = cap.terminal("bottom")
@@ -696,7 +716,7 @@ def build(sizing, pcells):
 
     # LABELS
     block.label("Metal1", "VSS", RING // 2, height // 2)
-    for net in ("VDD", "IFP", "IFN"):
+    for net in ("VDD",):
         y, lo, hi = tracks[net]
         block.label("Metal3", net, (lo + hi) // 2, y)
     block.size = (width, height)

@@ -228,11 +228,11 @@ def pair(layout, shape):
 
 
 def resistor_pair(layout, device):
-    wanted = (round(device["w_um"] * 1000), round(device["l_um"] * 1000))
+    wanted = sorted((round(device["w_um"] * 1000), round(device["l_um"] * 1000)))
     found = []
     for instance in instances(layout):
         body = shapes_of(layout, instance, "PolyRes")
-        if body.count() == 1 and (body.bbox().width(), body.bbox().height()) == wanted:
+        if body.count() == 1 and sorted((body.bbox().width(), body.bbox().height())) == wanted:
             found.append(instance)
     return sorted(found, key=lambda instance: instance.bbox().left)
 
