@@ -43,7 +43,10 @@ RESISTOR_MARGIN = 1300
 LEFT_COLUMN = ("RLOP", "RB1")
 RIGHT_COLUMN = ("RLON", "RT", "RS")
 COLUMN_NETS = {"RB1": ("BM", "G1"), "RLOP": ("VLO", "GP"), "RLON": ("VLO", "GN"), "RT": ("TR", "VSS"), "RS": ("SR", "VSS")}
-CAP_NETS = {"G1", "GP", "GN", "DP", "DN", "VSS", "VLO", "BM", "TR", "SR"}
+CAP_NETS = {"G1", "GP", "GN", "DP", "DN", "VSS", "VLO", "BM", "TR", "SR", "IFP", "IFN"}
+ROW_GAP = 1500
+# The TopMetal1 landing of C2P's top plate sits this far outside its bottom plate, in the gap to CLOP.
+LANDING = 1200
 # A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
 PIN_CLEARANCE = 460
 TAB_HALF = 850
@@ -216,7 +219,7 @@ def build_core(block, sizing, cx, y0):
             raise LayoutError(f"{name} must come in 4 pieces for the common centroid, not {devices[name].get('count')}")
     if int(devices["M1"].get("count", 1)) != 2:
         raise LayoutError("M1 must come in two halves")
-    variant = {name: device_variant(devices[name])[0] for name in ("M1", "M2", "M3", "RLP", "RLN")}
+    variant = {name: device_variant(devices[name])[0] for name in ("M1", "M2", "M3", "RLP", "RLN", "R2P", "R2N")}
     dummy = dummy_variant(sizing)[0]
     t = block.templates
     height = min(t[variant[n]].layers["Activ"][0][3] for n in SWITCHES)
@@ -336,12 +339,11 @@ def build_core(block, sizing, cx, y0):
         dstrap = [min(s[0] for s in block.strips(dummy)), y0 - 410, max(s[2] for s in block.strips(dummy)), y0 - 250]
         block.rect("Metal1", [near[0], y0 - 410, near[2], near[3]], "VSS")
         block.rect("Metal1", [min(near[0], dstrap[0]), y0 - 410, max(near[2], dstrap[2]), y0 - 250], "VSS")
-        # Channel pins over the half, away from the centre line.
-        far = sorted(xs, key=lambda v: abs(v - cx), reverse=True)
+        # Channel pins over the middle of the half, VSS on the side towards the centre line.
         g1_x = centres[len(centres) // 2]
-        vss_x = min((v for i, v in enumerate(xs) if i % 2 == 0), key=lambda v: abs(v - g1_x - 1200))
+        inward = 1200 if g1_x < cx else -1200
+        vss_x = min((v for i, v in enumerate(xs) if i % 2 == 0), key=lambda v: abs(v - g1_x - inward))
         outer_pins.append((g1_x, vss_x))
-        del far
     row_t = y0 + lines["T"]
     t_xs = []
     for half in halves:
@@ -369,6 +371,20 @@ def build_core(block, sizing, cx, y0):
         block.stack(hx, hy, "Metal1", "Metal4", "VDD")
         block.pin("VDD", hx, hy, "below")
         hx, hy = centre(placed.terminal("minus"))
+        block.stack(hx, hy, "Metal1", "Metal3", dnet)
+        block.rect("Metal3", [min(hx, x_link) - 145, hy - 100, max(hx, x_link) + 145, hy + 100], dnet)
+        block.via("via34", x_link, hy, dnet)
+
+    # SECOND POLE RESISTORS
+    # R2P lies across on the other side of the DP link, over M1's half, with its IFP end outward; R2N mirrors it.
+    x_pole = x_dp - 700 - 610
+    poles = [block.place(variant["R2P"], "R2P", x_pole, base + 200, transform="R90", group="poles"),
+             block.place(variant["R2N"], "R2N", 2 * cx - x_pole, base + 200, transform="MXY", group="poles")]
+    for placed, x_link, dnet, out in zip(poles, (x_dp, x_dn), ("DP", "DN"), ("IFP", "IFN")):
+        hx, hy = centre(placed.terminal("minus"))
+        block.stack(hx, hy, "Metal1", "Metal4", out)
+        block.pin(out, hx, hy, "below")
+        hx, hy = centre(placed.terminal("plus"))
         block.stack(hx, hy, "Metal1", "Metal3", dnet)
         block.rect("Metal3", [min(hx, x_link) - 145, hy - 100, max(hx, x_link) + 145, hy + 100], dnet)
         block.via("via34", x_link, hy, dnet)
@@ -595,16 +611,20 @@ def build(sizing, pcells):
     v = {name: device_variant(dev)[0] for name, dev in devices.items()}
 
     # CAPACITOR ROWS
-    # The upper row holds C2P, CIF and C2N, the lower row CLOP, CRF and CLON, with the column resistors beside.
+    # The lower row holds CLOP, C2P, C2N and CLON, with C2P and C2N abutted on the centre line; their grounded
+    # bottom plates shield the lines that come down from the upper row. The upper row holds CRF and CIF side by side,
+    # with the column resistors beside them.
     def footprint(name):
         box = t[v[name]].bbox().flatten().tolist()
         return box[2] - box[0]
 
-    half_upper = footprint("CIF") // 2 + CAP_GAP + max(footprint("C2P"), footprint("C2N"))
-    column = [t[v[name]].layers["PolyRes"][0][2] for name in RIGHT_COLUMN]
-    column_extent = COLUMN_START + COLUMN_PITCH * (len(column) - 1) + column[-1] // 2 + JOG + 100
-    half_lower = footprint("CRF") // 2 + CAP_GAP + max(footprint("CLOP"), footprint("CLON")) + column_extent
-    half = max(half_upper + RING_MARGIN, half_lower + RESISTOR_MARGIN)
+    def column_width(names):
+        widths = [t[v[name]].layers["PolyRes"][0][2] for name in names]
+        return COLUMN_START + COLUMN_PITCH * (len(names) - 1) + widths[-1] + JOG + 100
+
+    half_lower = max(footprint("C2P"), footprint("C2N")) + CAP_GAP + max(footprint("CLOP"), footprint("CLON"))
+    half_upper = CAP_GAP // 2 + max(footprint("CRF"), footprint("CIF")) + max(column_width(LEFT_COLUMN), column_width(RIGHT_COLUMN))
+    half = max(half_lower + RING_MARGIN, half_upper + RESISTOR_MARGIN)
     inner_left = RING + RING_MARGIN
     # The ring is whole 2 um tiles, so the centre line falls on a whole micron.
     cx = int(np.ceil((RING + half) / (TILE // 2))) * (TILE // 2)
@@ -615,90 +635,78 @@ def build(sizing, pcells):
     pmos_box = build_pmos(block, sizing, even_micron(inner_left), even_micron(band_y - 600, up=False))
     if pmos_box[2] + 1000 > core["left"]:
         raise LayoutError(f"the PMOS group reaches x={pmos_box[2]} over the core at {core['left']}")
-    nmos_box = build_nmos(block, sizing, core["right"] + 1500, band_y + 500)
+    build_nmos(block, sizing, core["right"] + 1500, band_y + 500)
 
     band_top = max(max(b.bbox()[3] for b in block.placed.values()), pmos_box[3]) + 800
-    # Channel tracks wait for the pins of the capacitors and columns, which sit above the channel.
-    pending_bottom = band_top
+    # The channel's height is set before the capacitors, whose pins come down to it.
     nets_count = len({p["net"] for p in block.pins} | CAP_NETS)
-    channel_top = pending_bottom + 400 + nets_count * TRACK + 1600
+    channel_bottom = band_top + 400
+    lower_y = channel_bottom + nets_count * TRACK + 1600
 
-    # LOWER CAPACITOR ROW
-    def place_cap(name, x_left, y_bottom, group="caps", transform="R0"):
+    def place_cap(name, x_left, y_bottom, transform="R0"):
         box = t[v[name]].bbox().flatten().tolist()
         if transform == "R0":
-            return block.place(v[name], name, x_left - box[0], y_bottom - box[1], group=group)
-        return block.place(v[name], name, x_left + box[2], y_bottom - box[1], transform="MY", group=group)
+            return block.place(v[name], name, x_left - box[0], y_bottom - box[1], group="caps")
+        return block.place(v[name], name, x_left + box[2], y_bottom - box[1], transform="MY", group="caps")
 
-    lower_y = channel_top
-    crf = place_cap("CRF", cx - footprint("CRF") // 2, lower_y)
-    clop = place_cap("CLOP", cx - footprint("CRF") // 2 - CAP_GAP - footprint("CLOP"), lower_y)
-    clon = place_cap("CLON", cx + footprint("CRF") // 2 + CAP_GAP, lower_y, transform="MY")
-    for cap, net in ((crf, "G1"), (clop, "GP"), (clon, "GN")):
+    # LOWER ROW
+    c2p = place_cap("C2P", cx - footprint("C2P"), lower_y)
+    c2n = place_cap("C2N", cx, lower_y, transform="MY")
+    clop = place_cap("CLOP", cx - footprint("C2P") - CAP_GAP - footprint("CLOP"), lower_y)
+    clon = place_cap("CLON", cx + footprint("C2N") + CAP_GAP, lower_y, transform="MY")
+    # Bottom-plate tabs keep clear of the lines that pass under the plates.
+    for cap, net, places in ((clop, "GP", ("middle", "inner")), (clon, "GN", ("middle", "inner")),
+                             (c2p, "VSS", ("middle", "outer")), (c2n, "VSS", ("middle", "outer"))):
         plate = cap.terminal("bottom")
-        for x in (plate[0] + 3000, (plate[0] + plate[2]) // 2, plate[2] - 3000):
-            y = bottom_tab(block, cap, net, x, "below")
-            block.pin(net, x, y, "above")
-    for cap, text in ((crf, "RF"), (clop, "LOP"), (clon, "LON")):
+        inward = (plate[0] + plate[2]) // 2 < cx
+        spots = {"middle": (plate[0] + plate[2]) // 2,
+                 "inner": plate[2] - 3000 if inward else plate[0] + 3000,
+                 "outer": plate[0] + 3000 if inward else plate[2] - 3000}
+        for spot in places:
+            y = bottom_tab(block, cap, net, spots[spot], "below")
+            block.pin(net, spots[spot], y, "above")
+    for cap, net, sign in ((c2p, "IFP", -1), (c2n, "IFN", 1)):
+        plate = cap.bbox()
+        x = plate[0] - LANDING if sign < 0 else plate[2] + LANDING
+        y = lower_y + 3000
+        top_tab(block, cap, net, x, y)
+        block.pin(net, x, y, "above")
+    for cap, text in ((clop, "LOP"), (clon, "LON")):
         plate_label(block, cap, text)
 
+    # UPPER ROW
+    upper_y = max(c.bbox()[3] for c in (c2p, c2n, clop, clon)) + ROW_GAP
+    crf = place_cap("CRF", cx - CAP_GAP // 2 - footprint("CRF"), upper_y)
+    cif = place_cap("CIF", cx + CAP_GAP // 2, upper_y)
+    plate_label(block, crf, "RF")
+    # CRF's bottom plate and CIF's plates come down the gap between them, on three lines beside the centre line.
+    plate = crf.terminal("bottom")
+    x_g1 = cx - 480
+    block.rect("Metal5", [plate[2] - 1000, plate[1] - 1000, x_g1 + 300, plate[1] + 10], "G1")
+    block.via("via45", x_g1, plate[1] - 500, "G1")
+    block.pin("G1", x_g1, plate[1] - 500, "above")
+    plate = cif.terminal("bottom")
+    y_dn = plate[1] + 2000
+    block.rect("Metal5", [cx - 300, y_dn - 300, plate[0] + 10, y_dn + 300], "DN")
+    block.via("via45", cx, y_dn, "DN")
+    block.pin("DN", cx, y_dn, "above")
+    y_dp = plate[1] + 4000
+    top_tab(block, cif, "DP", cx + 480, y_dp)
+    block.pin("DP", cx + 480, y_dp, "above")
+
     # COLUMN RESISTORS
-    column_y = lower_y + 1200
-    x = clop.bbox()[0] - COLUMN_START - t[v[LEFT_COLUMN[0]]].layers["PolyRes"][0][2]
+    column_y = upper_y + 1200
+    x = crf.bbox()[0] - COLUMN_START - t[v[LEFT_COLUMN[0]]].layers["PolyRes"][0][2]
     for name in LEFT_COLUMN:
         column_resistor(block, v[name], name, x, column_y, *COLUMN_NETS[name], "columns")
         x -= COLUMN_PITCH
-    x = clon.bbox()[2] + COLUMN_START
+    x = cif.bbox()[2] + COLUMN_START
     for name in RIGHT_COLUMN:
         column_resistor(block, v[name], name, x, column_y, *COLUMN_NETS[name], "columns")
         x += COLUMN_PITCH
 
-    # UPPER CAPACITOR ROW
-    upper_y = max(crf.bbox()[3], clop.bbox()[3], clon.bbox()[3],
-                  max(block.placed[n].bbox()[3] for n in ("RB1", "RLOP", "RLON", "RT", "RS"))) + 1000
-    cif = place_cap("CIF", cx - footprint("CIF") // 2, upper_y)
-    c2p = place_cap("C2P", cx - footprint("CIF") // 2 - CAP_GAP - footprint("C2P"), upper_y)
-    c2n = place_cap("C2N", cx + footprint("CIF") // 2 + CAP_GAP, upper_y, transform="MY")
-    gap_left = (c2p.bbox()[2] + cif.bbox()[0]) // 2
-    gap_right = (cif.bbox()[2] + c2n.bbox()[0]) // 2
-    ty = upper_y + 3000
-    for cap, net, x, y in ((c2p, "IFP", gap_left - 480, ty), (cif, "DP", gap_left + 480, ty + 3600),
-                           (c2n, "IFN", gap_right + 480, ty)):
-        top_tab(block, cap, net, x, y)
-        if net == "DP":
-            block.pin(net, x, y, "above")
-
-    # SECOND POLE RESISTORS
-    # R2P hangs in the gap under its capacitor's landing and reaches the DP line with a Metal3 jog; R2N mirrors it.
-    pole = t[v["R2P"]]
-    width, length = pole.layers["PolyRes"][0][2], pole.layers["PolyRes"][0][3]
-    head_y = upper_y - 1500
-    x_pole = gap_left - 480 - width // 2
-    poles = [block.place(v["R2P"], "R2P", x_pole, head_y - length - 280, group="poles"),
-             block.place(v["R2N"], "R2N", 2 * cx - x_pole, head_y - length - 280, transform="MY", group="poles")]
-    for placed, out, drain, x_drain in zip(poles, ("IFP", "IFN"), ("DP", "DN"), (gap_left + 480, gap_right - 480)):
-        hx, hy = centre(placed.terminal("minus"))
-        block.stack(hx, hy, "Metal1", "Metal4", out)
-        block.rect("Metal4", [hx - 100, hy - 100, hx + 100, ty + 100], out)
-        block.label("Metal4", out, hx, (hy + ty) // 2)
-        hx, hy = centre(placed.terminal("plus"))
-        block.stack(hx, hy, "Metal1", "Metal3", drain)
-        block.rect("Metal3", [min(hx, x_drain) - 145, hy - 100, max(hx, x_drain) + 145, hy + 100], drain)
-        block.via("via34", x_drain, hy, drain)
-
-    # CIF's bottom plate and the grounded plates of C2P and C2N reach the gaps on Metal5.
-    for cap, net, x, y in ((cif, "DN", gap_right - 480, ty + 3600), (c2p, "VSS", gap_left, ty + 6000), (c2n, "VSS", gap_right, ty + 6000)):
-        plate = cap.terminal("bottom")
-        if x < plate[0]:
-            block.rect("Metal5", [x - 300, y - 300, plate[0] + 10, y + 300], net)
-        else:
-            block.rect("Metal5", [plate[2] - 10, y - 300, x + 300, y + 300], net)
-        block.via("via45", x, y, net)
-        block.pin(net, x, y, "above")
-
     # CHANNEL
-    width_hint = 2 * cx
-    tracks, channel_end = route_channel(block, pending_bottom + 400, (RING // 2, width_hint - RING // 2), {"VSS"})
+    tracks, channel_end = route_channel(block, channel_bottom, (RING // 2, 2 * cx - RING // 2), {"VSS"})
     if channel_end > lower_y - 1300:
         raise LayoutError(f"the channel ends at {channel_end}, over the capacitor row at {lower_y}")
 
@@ -716,7 +724,7 @@ def build(sizing, pcells):
 
     # LABELS
     block.label("Metal1", "VSS", RING // 2, height // 2)
-    for net in ("VDD",):
+    for net in ("VDD", "IFP", "IFN"):
         y, lo, hi = tracks[net]
         block.label("Metal3", net, (lo + hi) // 2, y)
     block.size = (width, height)
