@@ -45,12 +45,19 @@ RIGHT_COLUMN = ("RLON", "RT", "RS")
 COLUMN_NETS = {"RB1": ("BM", "G1"), "RLOP": ("VLO", "GP"), "RLON": ("VLO", "GN"), "RT": ("TR", "VSS"), "RS": ("SR", "VSS")}
 CAP_NETS = {"G1", "GP", "GN", "DP", "DN", "VSS", "VLO", "BM", "TR", "SR", "IFP", "IFN"}
 ROW_GAP = 1500
+TOP_METAL_SPACE = 1640
+MIM_ENCLOSURE = 600
 # The TopMetal1 landing of C2P's top plate sits this far outside its bottom plate, in the gap to CLOP.
 LANDING = 1200
 # A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
 PIN_CLEARANCE = 460
 TAB_HALF = 850
 PAD_HALF = 250
+PAD_LONG = 380
+# Straps across the fingers are 200 nm wide on a 410 nm pitch; a via pad reaches 105 nm either side.
+STRAP_PITCH = 410
+PAD_EDGE = 105
+STRAP_OFFSET = 330
 STRAP_MIN = 600
 
 
@@ -158,7 +165,7 @@ class Block:
         self.count += 1
         return self.place(kind, f"{kind}_{self.count}", x, y, nets={"bottom": net, "top": net})
 
-    def stack(self, x, y, bottom, top, net):
+    def stack(self, x, y, bottom, top, net, across=False):
         order = METALS[:4]
         low, high = order.index(bottom), order.index(top)
         kinds = ["via12", "via23", "via34"]
@@ -166,7 +173,10 @@ class Block:
             self.via(kinds[level], x, y, net)
         # A via pad alone is under the minimum metal area (M2.d, M3.d), so each inner pad is lengthened.
         for level in range(low + 1, high):
-            self.rect(order[level], [x - 145, y - PAD_HALF, x + 145, y + PAD_HALF], net)
+            if across:
+                self.rect(order[level], [x - PAD_LONG, y - 100, x + PAD_LONG, y + 100], net)
+            else:
+                self.rect(order[level], [x - 145, y - PAD_HALF, x + 145, y + PAD_HALF], net)
 
     def label(self, layer, text, x, y):
         self.labels.append((layer, text, int(x), int(y)))
@@ -212,6 +222,34 @@ def centre(box):
 
 
 # CORE: TRANSCONDUCTOR, SWITCHING QUAD AND LOADS
+def strap_lines(heights):
+    """Heights of the T, DP and DN straps across the switch rows, measured from the bottom of Activ.
+
+    Equal pieces take DP low, T in the middle and DN high. Unequal pieces take the shorter piece's drain low, T
+    above it and the taller piece's drain at the top, each strap over its own strips.
+    """
+    short, tall = sorted(SWITCHES, key=lambda name: heights[name])
+    low, high = heights[short], heights[tall]
+    if low == high:
+        lines = {"DP": snap(0.175 * low), "T": snap(0.5 * low), "DN": snap(0.825 * low)}
+    else:
+        drain = {"M2": "DP", "M3": "DN"}
+        lines = {drain[short]: snap(max(PAD_EDGE, 0.2 * low))}
+        lines["T"] = lines[drain[short]] + STRAP_PITCH
+        lines[drain[tall]] = max(lines["T"] + STRAP_PITCH, snap(0.825 * high))
+    for net, y in lines.items():
+        reach = {"T": min(low, heights["M1"]), "DP": heights["M2"], "DN": heights["M3"]}[net]
+        # M1's source strap shares the height of the DP strap.
+        if net == "DP":
+            reach = min(reach, heights["M1"])
+        if not PAD_EDGE <= y <= reach - PAD_EDGE:
+            raise LayoutError(f"the {net} strap at {y} nm does not fit fingers of {reach} nm")
+    if sorted(lines.values())[1] - sorted(lines.values())[0] < STRAP_PITCH or \
+            sorted(lines.values())[2] - sorted(lines.values())[1] < STRAP_PITCH:
+        raise LayoutError(f"switch fingers of {low} nm do not fit three straps {STRAP_PITCH} nm apart")
+    return lines
+
+
 def build_core(block, sizing, cx, y0):
     devices = sizing["devices"]
     for name in SWITCHES:
@@ -222,11 +260,10 @@ def build_core(block, sizing, cx, y0):
     variant = {name: device_variant(devices[name])[0] for name in ("M1", "M2", "M3", "RLP", "RLN", "R2P", "R2N")}
     dummy = dummy_variant(sizing)[0]
     t = block.templates
-    height = min(t[variant[n]].layers["Activ"][0][3] for n in SWITCHES)
-    if height < 1400:
-        raise LayoutError(f"switch fingers of {height} nm do not fit three straps; 1.4 um is the least")
-    lines = {"DP": snap(0.175 * height), "T": snap(0.5 * height), "DN": snap(0.825 * height)}
-    strap_y = {"top": height + 330, "bottom": -330}
+    heights = {name: t[variant[name]].layers["Activ"][0][3] for name in ("M1", "M2", "M3")}
+    height = max(heights["M2"], heights["M3"])
+    lines = strap_lines(heights)
+    strap_y = {"top": heights["M2"] + STRAP_OFFSET, "bottom": -STRAP_OFFSET}
 
     # ROWS
     # Row A holds ABBA and row B holds BAAB, A being M2 and B being M3.
@@ -277,7 +314,7 @@ def build_core(block, sizing, cx, y0):
                 block.via("via12", sx, y, net)
                 spans[net].append(sx)
             strap, centres = block.gate_bar(piece, gate[piece.role], gate_side[piece.role])
-            y = base + strap_y[gate_side[piece.role]]
+            y = (strap[1] + strap[3]) // 2
             for c in centres:
                 block.via("via12", c, y, gate[piece.role])
             spans[gate[piece.role]].extend(centres)
@@ -287,12 +324,12 @@ def build_core(block, sizing, cx, y0):
             y = base + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"])
             block.rect("Metal2", [min(xs) - 145, y - 100, max(xs) + 145, y + 100], net)
             link = lo if lo is not None else hi
-            block.stack(link, y, "Metal2", "Metal4", net)
+            block.stack(link, y, "Metal2", "Metal4", net, across=True)
         y = base + lines["T"]
         if row == "B":
             block.rect("Metal2", [x_tl - 145, y - 100, x_tr + 145, y + 100], "T")
-        block.stack(x_tl, y, "Metal2", "Metal4", "T")
-        block.stack(x_tr, y, "Metal2", "Metal4", "T")
+        block.stack(x_tl, y, "Metal2", "Metal4", "T", across=True)
+        block.stack(x_tr, y, "Metal2", "Metal4", "T", across=True)
     for x, net in ((x_tl, "T"), (x_tr, "T")):
         block.rect("Metal4", [x - 100, row_y["A"] + lines["T"] - 100, x + 100, row_y["B"] + lines["T"] + 100], net)
 
@@ -328,13 +365,14 @@ def build_core(block, sizing, cx, y0):
             net = "VSS" if index % 2 == 0 else "T"
             block.via("via12", sx, y0 + (lines["DP"] if net == "VSS" else lines["T"]), net)
         strap, centres = block.gate_bar(half, "G1", "top")
+        g1_y = (strap[1] + strap[3]) // 2
         for c in centres:
-            block.via("via12", c, y0 + strap_y["top"], "G1")
+            block.via("via12", c, g1_y, "G1")
         xs = [(s[0] + s[2]) // 2 for s in strips]
         block.rect("Metal2", [min(xs) - 145, y0 + lines["DP"] - 100, max(xs) + 145, y0 + lines["DP"] + 100], "VSS")
-        block.rect("Metal2", [min(centres) - 145, y0 + strap_y["top"] - 100, max(centres) + 145, y0 + strap_y["top"] + 100], "G1")
+        block.rect("Metal2", [min(centres) - 145, g1_y - 100, max(centres) + 145, g1_y + 100], "G1")
         # Tie each row-A dummy to the nearest source strip of M1.
-        near = min(strips, key=lambda s: abs((s[0] + s[2]) // 2 - cx))
+        near = min(strips[::2], key=lambda s: abs((s[0] + s[2]) // 2 - cx))
         dummy = dummies["A"][0] if near[0] < cx else dummies["A"][1]
         dstrap = [min(s[0] for s in block.strips(dummy)), y0 - 410, max(s[2] for s in block.strips(dummy)), y0 - 250]
         block.rect("Metal1", [near[0], y0 - 410, near[2], near[3]], "VSS")
@@ -343,7 +381,7 @@ def build_core(block, sizing, cx, y0):
         g1_x = centres[len(centres) // 2]
         inward = 1200 if g1_x < cx else -1200
         vss_x = min((v for i, v in enumerate(xs) if i % 2 == 0), key=lambda v: abs(v - g1_x - inward))
-        outer_pins.append((g1_x, vss_x))
+        outer_pins.append((g1_x, g1_y, vss_x))
     row_t = y0 + lines["T"]
     t_xs = []
     for half in halves:
@@ -351,9 +389,9 @@ def build_core(block, sizing, cx, y0):
     block.rect("Metal2", [min(t_xs) - 145, row_t - 100, max(t_xs) + 145, row_t + 100], "T")
 
     top = row_y["B"] + height + 600
-    for g1_x, vss_x in outer_pins:
-        block.stack(g1_x, y0 + strap_y["top"], "Metal2", "Metal4", "G1")
-        block.pin("G1", g1_x, y0 + strap_y["top"], "below")
+    for g1_x, g1_y, vss_x in outer_pins:
+        block.stack(g1_x, g1_y, "Metal2", "Metal4", "G1")
+        block.pin("G1", g1_x, g1_y, "below")
         block.stack(vss_x, y0 + lines["DP"], "Metal2", "Metal4", "VSS")
         block.pin("VSS", vss_x, y0 + lines["DP"], "below")
 
@@ -377,9 +415,11 @@ def build_core(block, sizing, cx, y0):
 
     # SECOND POLE RESISTORS
     # R2P lies across on the other side of the DP link, over M1's half, with its IFP end outward; R2N mirrors it.
+    # Its drain head lines up with RLP's, so that one Metal3 bar and one via join both to the link.
     x_pole = x_dp - 700 - 610
-    poles = [block.place(variant["R2P"], "R2P", x_pole, base + 200, transform="R90", group="poles"),
-             block.place(variant["R2N"], "R2N", 2 * cx - x_pole, base + 200, transform="MXY", group="poles")]
+    y_pole = base + 200 + (load.layers["PolyRes"][0][2] - t[variant["R2P"]].layers["PolyRes"][0][2]) // 2
+    poles = [block.place(variant["R2P"], "R2P", x_pole, y_pole, transform="R90", group="poles"),
+             block.place(variant["R2N"], "R2N", 2 * cx - x_pole, y_pole, transform="MXY", group="poles")]
     for placed, x_link, dnet, out in zip(poles, (x_dp, x_dn), ("DP", "DN"), ("IFP", "IFN")):
         hx, hy = centre(placed.terminal("minus"))
         block.stack(hx, hy, "Metal1", "Metal4", out)
@@ -387,7 +427,6 @@ def build_core(block, sizing, cx, y0):
         hx, hy = centre(placed.terminal("plus"))
         block.stack(hx, hy, "Metal1", "Metal3", dnet)
         block.rect("Metal3", [min(hx, x_link) - 145, hy - 100, max(hx, x_link) + 145, hy + 100], dnet)
-        block.via("via34", x_link, hy, dnet)
     for x, net in ((x_dp, "DP"), (x_gp, "GP"), (x_dn, "DN"), (x_gn, "GN")):
         block.pin(net, x, row_y["A"] + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"]), "below")
     block.core_bbox = None
@@ -622,7 +661,10 @@ def build(sizing, pcells):
         widths = [t[v[name]].layers["PolyRes"][0][2] for name in names]
         return COLUMN_START + COLUMN_PITCH * (len(names) - 1) + widths[-1] + JOG + 100
 
-    half_lower = max(footprint("C2P"), footprint("C2N")) + CAP_GAP + max(footprint("CLOP"), footprint("CLON"))
+    # C2P and C2N share a grounded bottom plate; their top plates still keep TopMetal1's 1.64 um apart (TM1.b).
+    inset = max(t[v[name]].layers["TopMetal1"][0][0] - t[v[name]].layers["MIM"][0][0] for name in ("C2P", "C2N"))
+    middle = max(0, snap(TOP_METAL_SPACE - 2 * (MIM_ENCLOSURE + inset) + 9) // 2)
+    half_lower = middle + max(footprint("C2P"), footprint("C2N")) + CAP_GAP + max(footprint("CLOP"), footprint("CLON"))
     half_upper = CAP_GAP // 2 + max(footprint("CRF"), footprint("CIF")) + max(column_width(LEFT_COLUMN), column_width(RIGHT_COLUMN))
     half = max(half_lower + RING_MARGIN, half_upper + RESISTOR_MARGIN)
     inner_left = RING + RING_MARGIN
@@ -650,10 +692,12 @@ def build(sizing, pcells):
         return block.place(v[name], name, x_left + box[2], y_bottom - box[1], transform="MY", group="caps")
 
     # LOWER ROW
-    c2p = place_cap("C2P", cx - footprint("C2P"), lower_y)
-    c2n = place_cap("C2N", cx, lower_y, transform="MY")
-    clop = place_cap("CLOP", cx - footprint("C2P") - CAP_GAP - footprint("CLOP"), lower_y)
-    clon = place_cap("CLON", cx + footprint("C2N") + CAP_GAP, lower_y, transform="MY")
+    c2p = place_cap("C2P", cx - middle - footprint("C2P"), lower_y)
+    c2n = place_cap("C2N", cx + middle, lower_y, transform="MY")
+    if middle:
+        block.rect("Metal5", [cx - middle - 10, lower_y, cx + middle + 10, lower_y + min(footprint("C2P"), footprint("C2N"))], "VSS")
+    clop = place_cap("CLOP", cx - middle - footprint("C2P") - CAP_GAP - footprint("CLOP"), lower_y)
+    clon = place_cap("CLON", cx + middle + footprint("C2N") + CAP_GAP, lower_y, transform="MY")
     # Bottom-plate tabs keep clear of the lines that pass under the plates.
     for cap, net, places in ((clop, "GP", ("middle", "inner")), (clon, "GN", ("middle", "inner")),
                              (c2p, "VSS", ("middle", "outer")), (c2n, "VSS", ("middle", "outer"))):

@@ -106,10 +106,11 @@ class Nets:
 def switch_rows(layout, sizing):
     """Rows of the switching pieces and dummies, left to right: [(kind, x, class key)], kind 'piece' or 'dummy'."""
     shape = wanted_mos(sizing["M2"])
-    pieces = matching(layout, shape)
-    if len(pieces) != int(sizing["M2"]["count"]) + int(sizing["M3"]["count"]):
-        raise AssertionError(f"found {len(pieces)} switch pieces of {shape}, expected "
-                             f"{int(sizing['M2']['count']) + int(sizing['M3']['count'])}")
+    shapes = {shape, wanted_mos(sizing["M3"])}
+    pieces = [instance for instance in instances(layout) if mos_shape(layout, instance) in shapes]
+    expected = int(sizing["M2"]["count"]) + int(sizing["M3"]["count"])
+    if len(pieces) != expected:
+        raise AssertionError(f"found {len(pieces)} switch pieces of {sorted(shapes)}, expected {expected}")
     nets = Nets(layout)
     dummy_shape = (1, shape[1], shape[2])
     rows = {}
