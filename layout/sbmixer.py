@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import templates as kit  # noqa: E402
-from variants import SWITCHES, SizingError, device_variant, dummy_variant, load_sizing, tag  # noqa: E402
+from variants import SWITCHES, SizingError, device_variant, dummy_variant, load_sizing  # noqa: E402
 
 ROOT = HERE.parent
 CELL = "sbmixer"
@@ -33,7 +33,9 @@ TILE = 2000
 RING = 1000
 RING_MARGIN = 1000
 TRACK = 420
+# A single gate nearer than NARROW to a strip gets its pin GATE_REACH left of the device instead.
 NARROW = 500
+GATE_REACH = 700
 CAP_GAP = 3400
 # Column resistors sit 1.4 um apart, which keeps their SalBlock 0.42 um apart (Sal.b).
 COLUMN_PITCH = 1400
@@ -65,7 +67,7 @@ class LayoutError(Exception):
     pass
 
 
-def snap(value, pitch=10):
+def snap(value, pitch=kit.PLACEMENT_PITCH):
     return int(round(value / pitch)) * pitch
 
 
@@ -91,12 +93,11 @@ def transformed(box, transform, xy):
 
 
 class Placed:
-    """An instance with its terminal boxes in block coordinates."""
+    """A laygo2 instance with its terminal and layer boxes in block coordinates."""
 
-    def __init__(self, instance, template, nets):
+    def __init__(self, instance, template):
         self.instance = instance
         self.template = template
-        self.nets = nets
 
     @property
     def xy(self):
@@ -139,14 +140,14 @@ class Block:
         self.count = 0
 
     # PRIMITIVES
-    def place(self, variant, name, x, y, transform="R0", nets=None, group=None):
+    def place(self, variant, name, x, y, transform="R0", group=None):
         if variant not in self.templates:
             raise LayoutError(f"the variant {variant} was not captured; run the capture step again")
         template = self.templates[variant]
         instance = template.generate(name=name, transform=transform)
         mn = self.grid.mn([snap(x), snap(y)])
         self.design.place(inst=instance, grid=self.grid, mn=mn)
-        placed = Placed(instance, template, nets or {})
+        placed = Placed(instance, template)
         self.placed[name] = placed
         if group:
             self.groups.setdefault(group, []).append(name)
@@ -163,9 +164,10 @@ class Block:
 
     def via(self, kind, x, y, net):
         self.count += 1
-        return self.place(kind, f"{kind}_{self.count}", x, y, nets={"bottom": net, "top": net})
+        return self.place(kind, f"{kind}_{self.count}", x, y)
 
     def stack(self, x, y, bottom, top, net, across=False):
+        """Vias from one metal to another at (x, y); across lays the inner pads along x instead of along y."""
         order = METALS[:4]
         low, high = order.index(bottom), order.index(top)
         kinds = ["via12", "via23", "via34"]
@@ -183,7 +185,7 @@ class Block:
         self.design.append(Text(xy=np.array([[int(x), int(y)], [int(x), int(y)]]), layer=[layer, "label"], text=text))
 
     def pin(self, net, x, y, side):
-        """A Metal4 line that starts at (x, y) and runs to the routing channel, from below or from above."""
+        """Asks for a Metal4 line from (x, y) to the net's channel track; side is where (x, y) lies, below or above."""
         self.pins.append({"net": net, "x": int(x), "y": int(y), "side": side})
 
     # DEVICE WIRING
@@ -278,7 +280,7 @@ def build_core(block, sizing, cx, y0):
     dummies = {"A": [], "B": []}
     for row, order in rows.items():
         x = left
-        dummies[row].append(block.place(dummy, f"MD{row}_0", x, row_y[row], nets={}, group="dummy"))
+        dummies[row].append(block.place(dummy, f"MD{row}_0", x, row_y[row], group="dummy"))
         x += dummy_width + PIECE_GAP
         counters = {"M2": sum(1 for r in "AB" if r < row for n in rows[r] if n == "M2"),
                     "M3": sum(1 for r in "AB" if r < row for n in rows[r] if n == "M3")}
@@ -289,7 +291,7 @@ def build_core(block, sizing, cx, y0):
             piece.role = name
             pieces[row].append(piece)
             x += t[variant[name]].layers["Activ"][0][2] + PIECE_GAP
-        dummies[row].append(block.place(dummy, f"MD{row}_1", x, row_y[row], nets={}, group="dummy"))
+        dummies[row].append(block.place(dummy, f"MD{row}_1", x, row_y[row], group="dummy"))
 
     # VERTICAL LINKS
     dl, dr = dummies["A"][0].activ(), dummies["A"][1].activ()
@@ -350,7 +352,6 @@ def build_core(block, sizing, cx, y0):
     # TRANSCONDUCTOR HALVES
     # M1's halves sit in row A, mirrored about the centre line.
     m1 = t[variant["M1"]]
-    m1_width = m1.layers["Activ"][0][2]
     strips_local = sorted(m1.pins()[n].bbox.flatten().tolist() for n in m1.pins() if n.startswith("sd"))
     last_source = strips_local[-1]
     # The last source strip sits 500 nm left of the left T link.
@@ -429,7 +430,6 @@ def build_core(block, sizing, cx, y0):
         block.rect("Metal3", [min(hx, x_link) - 145, hy - 100, max(hx, x_link) + 145, hy + 100], dnet)
     for x, net in ((x_dp, "DP"), (x_gp, "GP"), (x_dn, "DN"), (x_gn, "GN")):
         block.pin(net, x, row_y["A"] + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"]), "below")
-    block.core_bbox = None
     return {"left": min(h.bbox()[0] for h in halves), "right": max(h.bbox()[2] for h in halves)}
 
 
@@ -440,12 +440,10 @@ def small_device(block, variant, name, x, y, nets, group):
     strips = block.strips(device)
     xs = [(s[0] + s[2]) // 2 for s in strips]
     height = device.activ()[3] - device.activ()[1]
-    gate_pins = []
     gates = [device.terminal(n) for n in device.template.pins() if n.startswith("g")]
     gate_x = [(g[0] + g[2]) // 2 for g in gates]
-    # A short single gate sits too near its strips for three Metal4 lines; its pin moves left of the device.
     if min(abs(g - s) for g in gate_x for s in xs) < NARROW:
-        reach = device.activ()[0] - 700
+        reach = device.activ()[0] - GATE_REACH
     else:
         reach = None
     strap, centres = block.gate_bar(device, nets["g"], "top", reach)
@@ -453,7 +451,6 @@ def small_device(block, variant, name, x, y, nets, group):
     gx = reach if reach is not None else centres[0]
     block.stack(gx, gy, "Metal1", "Metal4", nets["g"])
     block.pin(nets["g"], gx, gy, "below")
-    gate_pins.append(gx)
     sy = device.activ()[1] + height // 2
     for index, sx in enumerate(xs):
         net = nets["s"] if index % 2 == 0 else nets["d"]
@@ -505,18 +502,17 @@ def build_pmos(block, sizing, x0, y0):
             ("MP3", {"s": "VDD", "d": "BM", "g": "PB"}), ("MP4", {"s": "VDD", "d": "VLO", "g": "PB"}),
             ("MSU1", {"s": "VDD", "d": "X", "g": "VSS"})]
     inner = RING + 1200
-    x = x0 + inner + 700
+    x = x0 + inner + GATE_REACH
     y = y0 + inner + 400
     tops = []
     for name, nets in plan:
         variant = device_variant(devices[name])[0]
         for index in range(int(devices[name].get("count", 1))):
             label = f"{name}_{index}" if int(devices[name].get("count", 1)) > 1 else name
-            template = block.templates[variant]
             device, strap = small_device(block, variant, label, x, y, nets, "pmos")
             tops.append(strap[3])
-            x = device.activ()[2] + DEVICE_GAP + 700
-    x1 = even_micron(x - 700 + inner - x0) + x0
+            x = device.activ()[2] + DEVICE_GAP + GATE_REACH
+    x1 = even_micron(x - GATE_REACH + inner - x0) + x0
     y1 = even_micron(max(tops) + 1000 + RING - y0) + y0
     tile = [n for n in block.templates if n.startswith("ntap")][0]
     tile_ring(block, tile, [x0, y0, x1, y1], "VDD", "ntap")
@@ -524,7 +520,6 @@ def build_pmos(block, sizing, x0, y0):
     vx = x0 + RING + 500
     block.stack(vx, y1 - RING // 2, "Metal1", "Metal4", "VDD")
     block.pin("VDD", vx, y1 - RING // 2, "below")
-    del template
     return [x0, y0, x1, y1]
 
 
@@ -533,7 +528,7 @@ def build_nmos(block, sizing, x0, y0):
     plan = [("MN1", {"s": "VSS", "d": "NB", "g": "NB"}), ("MN2", {"s": "SR", "d": "PB", "g": "NB"}),
             ("MSU2", {"s": "VSS", "d": "X", "g": "NB"}), ("MSU3", {"s": "VSS", "d": "PB", "g": "X"}),
             ("MB", {"s": "VSS", "d": "BM", "g": "BM"}), ("MR", {"s": "TR", "d": "VLO", "g": "VLO"})]
-    x = x0 + 700
+    x = x0 + GATE_REACH
     right, top = x0, y0
     for name, nets in plan:
         variant = device_variant(devices[name])[0]
@@ -541,20 +536,17 @@ def build_nmos(block, sizing, x0, y0):
         for index in range(count):
             label = f"{name}_{index}" if count > 1 else name
             device, strap = small_device(block, variant, label, x, y0, nets, "nmos")
-            x = device.activ()[2] + DEVICE_GAP + 700
+            x = device.activ()[2] + DEVICE_GAP + GATE_REACH
             right, top = device.activ()[2], max(top, strap[3])
     return [x0, y0, right, top]
 
 
 # CAPACITORS AND COLUMN RESISTORS
-def bottom_tab(block, cap, net, x, side):
-    """A Metal5 tab off the bottom plate with a Metal4 landing, on the given side."""
+def bottom_tab(block, cap, net, x):
+    """A Metal5 tab under the bottom plate with a via down to Metal4; returns the via's height."""
     plate = cap.terminal("bottom")
-    if side == "below":
-        y = plate[1] - 700
-        block.rect("Metal5", [x - 400, y - 300, x + 400, plate[1] + 10], net)
-    else:
-        raise LayoutError(side)
+    y = plate[1] - 700
+    block.rect("Metal5", [x - 400, y - 300, x + 400, plate[1] + 10], net)
     block.via("via45", x, y, net)
     return y
 
@@ -707,7 +699,7 @@ def build(sizing, pcells):
                  "inner": plate[2] - 3000 if inward else plate[0] + 3000,
                  "outer": plate[0] + 3000 if inward else plate[2] - 3000}
         for spot in places:
-            y = bottom_tab(block, cap, net, spots[spot], "below")
+            y = bottom_tab(block, cap, net, spots[spot])
             block.pin(net, spots[spot], y, "above")
     for cap, net, sign in ((c2p, "IFP", -1), (c2n, "IFN", 1)):
         plate = cap.bbox()
@@ -771,12 +763,15 @@ def build(sizing, pcells):
     for net in ("VDD", "IFP", "IFN"):
         y, lo, hi = tracks[net]
         block.label("Metal3", net, (lo + hi) // 2, y)
+    labelled = {text for _, text, _, _ in block.labels}
+    if missing := [port for port in PORTS if port not in labelled]:
+        raise LayoutError(f"the ports {missing} have no label")
     block.size = (width, height)
     block.centre = cx
     return block
 
 
-def export(block, sizing, out):
+def export(block, out):
     instances = []
     for name, placed in block.placed.items():
         template = placed.template
@@ -808,7 +803,7 @@ def main(argv=None):
     try:
         sizing = load_sizing(arguments.sizing)
         block = build(sizing, arguments.pcells)
-        export(block, sizing, Path(arguments.out))
+        export(block, Path(arguments.out))
     except (SizingError, LayoutError, kit.TemplateError) as error:
         print(f"sbmixer: {error}", file=sys.stderr)
         return 1

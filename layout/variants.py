@@ -1,5 +1,3 @@
-"""PCell variants that the sizing needs, shared by the capture script in KLayout and by the generator."""
-
 import json
 from pathlib import Path
 
