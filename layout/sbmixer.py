@@ -32,6 +32,7 @@ DEVICE_GAP = 600
 TILE = 2000
 RING = 1000
 RING_MARGIN = 1000
+RING_INSET = 80
 TRACK = 420
 # A single gate nearer than NARROW to a strip gets its pin GATE_REACH left of the device instead.
 NARROW = 500
@@ -56,6 +57,7 @@ PIN_CLEARANCE = 460
 TAB_HALF = 850
 PAD_HALF = 250
 PAD_LONG = 380
+HEAD_PITCH = 600
 # Straps across the fingers are 200 nm wide on a 410 nm pitch; a via pad reaches 105 nm either side.
 STRAP_PITCH = 410
 PAD_EDGE = 105
@@ -223,6 +225,14 @@ def centre(box):
     return ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
 
 
+def along(head):
+    """Via places along a turned resistor head: one in the middle, and two more where the head is long enough."""
+    middle = (head[1] + head[3]) // 2
+    if head[3] - head[1] < 3 * HEAD_PITCH:
+        return [middle]
+    return [middle - HEAD_PITCH, middle, middle + HEAD_PITCH]
+
+
 # CORE: TRANSCONDUCTOR, SWITCHING QUAD AND LOADS
 def strap_lines(heights):
     """Heights of the T, DP and DN straps across the switch rows, measured from the bottom of Activ.
@@ -378,6 +388,9 @@ def build_core(block, sizing, cx, y0):
         dstrap = [min(s[0] for s in block.strips(dummy)), y0 - 410, max(s[2] for s in block.strips(dummy)), y0 - 250]
         block.rect("Metal1", [near[0], y0 - 410, near[2], near[3]], "VSS")
         block.rect("Metal1", [min(near[0], dstrap[0]), y0 - 410, max(near[2], dstrap[2]), y0 - 250], "VSS")
+        # M1's sources drop straight onto the guard ring, which carries the VSS port label below the core.
+        for strip in strips[::2]:
+            block.rect("Metal1", [strip[0], RING - RING_INSET - 10, strip[2], strip[1] + 10], "VSS")
         # Channel pins over the middle of the half, VSS on the side towards the centre line.
         g1_x = centres[len(centres) // 2]
         inward = 1200 if g1_x < cx else -1200
@@ -405,14 +418,20 @@ def build_core(block, sizing, cx, y0):
     x_load = x_dp + 700 + length + 610
     placed_loads = [block.place(variant["RLP"], "RLP", x_load, base + 200, transform="R90", group="loads"),
                     block.place(variant["RLN"], "RLN", 2 * cx - x_load, base + 200, transform="MXY", group="loads")]
+    # The load current leaves each head through several via stacks, since one stack is 27 ohm.
     for placed, x_link, dnet in zip(placed_loads, (x_dp, x_dn), ("DP", "DN")):
-        hx, hy = centre(placed.terminal("plus"))
-        block.stack(hx, hy, "Metal1", "Metal4", "VDD")
-        block.pin("VDD", hx, hy, "below")
-        hx, hy = centre(placed.terminal("minus"))
-        block.stack(hx, hy, "Metal1", "Metal3", dnet)
-        block.rect("Metal3", [min(hx, x_link) - 145, hy - 100, max(hx, x_link) + 145, hy + 100], dnet)
-        block.via("via34", x_link, hy, dnet)
+        head = placed.terminal("plus")
+        for hy in along(head):
+            hx = (head[0] + head[2]) // 2
+            block.stack(hx, hy, "Metal1", "Metal4", "VDD", across=True)
+            block.pin("VDD", hx, hy, "below")
+        head = placed.terminal("minus")
+        hx = (head[0] + head[2]) // 2
+        spots = along(head)
+        for hy in spots:
+            block.stack(hx, hy, "Metal1", "Metal3", dnet, across=True)
+        block.rect("Metal3", [min(hx, x_link) - 145, min(spots) - 100, max(hx, x_link) + 145, max(spots) + 100], dnet)
+        block.via("via34", x_link, (head[1] + head[3]) // 2, dnet)
 
     # SECOND POLE RESISTORS
     # R2P lies across on the other side of the DP link, over M1's half, with its IFP end outward; R2N mirrors it.
@@ -486,9 +505,8 @@ def tile_ring(block, variant, box, net, prefix, implant=None):
         block.rect("Activ", side, net)
         if implant:
             block.rect(implant, [side[0] - 30, side[1] - 30, side[2] + 30, side[3] + 30], net)
-    inset = 80
     for side in sides:
-        block.rect("Metal1", [side[0] + inset, side[1] + inset, side[2] - inset, side[3] - inset], net)
+        block.rect("Metal1", [side[0] + RING_INSET, side[1] + RING_INSET, side[2] - RING_INSET, side[3] - RING_INSET], net)
 
 
 def even_micron(value, up=True):
@@ -759,10 +777,12 @@ def build(sizing, pcells):
         block.stack(x, y, "Metal1", "Metal3", "VSS")
 
     # LABELS
-    block.label("Metal1", "VSS", RING // 2, height // 2)
+    # VSS and VDD are labelled on the centre line, next to M1's sources and between the loads, so that
+    # the supply wiring to either side of the mixer is alike.
+    block.label("Metal1", "VSS", cx, RING // 2)
     for net in ("VDD", "IFP", "IFN"):
         y, lo, hi = tracks[net]
-        block.label("Metal3", net, (lo + hi) // 2, y)
+        block.label("Metal3", net, cx if net == "VDD" and lo < cx < hi else (lo + hi) // 2, y)
     labelled = {text for _, text, _, _ in block.labels}
     if missing := [port for port in PORTS if port not in labelled]:
         raise LayoutError(f"the ports {missing} have no label")
