@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-import pya
+import klayout.db as db
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -26,7 +26,7 @@ def fail(message):
 
 
 def boxes(cell, layer):
-    region = pya.Region(cell.begin_shapes_rec(layer)).merged()
+    region = db.Region(cell.begin_shapes_rec(layer)).merged()
     found = [[box.left, box.bottom, box.right, box.top] for box in (polygon.bbox() for polygon in region.each())]
     return sorted(found)
 
@@ -56,9 +56,9 @@ def terminals(pcell, params, shapes):
 
 
 def capture(wanted):
-    if LIBRARY not in pya.Library.library_names():
+    if LIBRARY not in db.Library.library_names():
         fail(f"the PCell library {LIBRARY} is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
-    layout = pya.Layout()
+    layout = db.Layout()
     layout.technology_name = TECHNOLOGY
     layers = {name: layout.layer(number, 0) for name, number in KEPT.items()}
     captured = {}

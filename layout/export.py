@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-import pya
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = Path(os.environ.get("DESIGN", ROOT / "build" / "layout" / "sbmixer.json"))
@@ -26,10 +26,10 @@ def main():
         fail(f"{DESIGN} not found; run layout/sbmixer.py first")
     except json.JSONDecodeError as error:
         fail(f"{DESIGN} is not JSON: {error}")
-    if LIBRARY not in pya.Library.library_names():
+    if LIBRARY not in db.Library.library_names():
         fail(f"the PCell library {LIBRARY} is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
 
-    layout = pya.Layout()
+    layout = db.Layout()
     layout.technology_name = TECHNOLOGY
     layout.dbu = 0.001
     top = layout.create_cell(design["cell"])
@@ -49,22 +49,22 @@ def main():
         if instance["transform"] not in TRANSFORMS:
             fail(f"{instance['name']} has the unknown transform {instance['transform']}")
         turns, mirror = TRANSFORMS[instance["transform"]]
-        trans = pya.Trans(turns, mirror, x, y)
-        top.insert(pya.CellInstArray(cells[key].cell_index(), trans))
+        trans = db.Trans(turns, mirror, x, y)
+        top.insert(db.CellInstArray(cells[key].cell_index(), trans))
 
     # WIRING
     for rect in design["rects"]:
         if rect["layer"] not in numbers:
             fail(f"no GDS layer for {rect['layer']}")
-        top.shapes(layout.layer(numbers[rect["layer"]], 0)).insert(pya.Box(*rect["box"]))
+        top.shapes(layout.layer(numbers[rect["layer"]], 0)).insert(db.Box(*rect["box"]))
 
     # LABELS
     for label in design["labels"]:
         layer = layout.layer(numbers[label["layer"]], design["label_datatype"])
-        top.shapes(layer).insert(pya.Text(label["text"], pya.Trans(*label["xy"])))
+        top.shapes(layer).insert(db.Text(label["text"], db.Trans(*label["xy"])))
 
     OUT.parent.mkdir(parents=True, exist_ok=True)
-    options = pya.SaveLayoutOptions()
+    options = db.SaveLayoutOptions()
     options.format = "GDS2"
     options.write_context_info = False
     layout.write(str(OUT), options)

@@ -2,7 +2,6 @@
 # The kit's PCells run inside KLayout, so capture and export are KLayout scripts and the generator runs in the venv.
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_RUN := KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
-LAYOUT_SOURCES := layout/capture.py layout/variants.py layout/templates.py layout/sbmixer.py layout/export.py
 
 gds: build/gds/sbmixer.gds
 
@@ -12,7 +11,7 @@ build/layout/pcells.json: $(SIZING) layout/capture.py layout/variants.py
 	mkdir -p build/layout
 	$(KLAYOUT_RUN) layout/capture.py
 
-build/layout/sbmixer.json: build/layout/pcells.json $(SIZING) layout/sbmixer.py layout/templates.py layout/variants.py venv
+build/layout/sbmixer.json: build/layout/pcells.json $(SIZING) layout/sbmixer.py layout/templates.py layout/variants.py .venv/installed
 	$(PYTHON) layout/sbmixer.py --sizing $(SIZING) --pcells build/layout/pcells.json --out $@
 
 build/gds/sbmixer.gds: build/layout/sbmixer.json layout/export.py
