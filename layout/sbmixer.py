@@ -135,8 +135,6 @@ class Block:
         self.routing = kit.routing_grids(self.templates)
         self.design = Design(name=CELL, libname="toko_mixsize")
         self.placed = {}
-        self.wires = []
-        self.labels = []
         self.groups = {}
         self.pins = []
         self.count = 0
@@ -161,7 +159,6 @@ class Block:
             raise LayoutError(f"empty {layer} rectangle {box} on {net}")
         shape = Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"], netname=net)
         self.design.append(shape)
-        self.wires.append((layer, [x0, y0, x1, y1], net))
         return shape
 
     def via(self, kind, x, y, net):
@@ -183,7 +180,6 @@ class Block:
                 self.rect(order[level], [x - 145, y - PAD_HALF, x + 145, y + PAD_HALF], net)
 
     def label(self, layer, text, x, y):
-        self.labels.append((layer, text, int(x), int(y)))
         self.design.append(Text(xy=np.array([[int(x), int(y)], [int(x), int(y)]]), layer=[layer, "label"], text=text))
 
     def pin(self, net, x, y, side):
@@ -783,7 +779,7 @@ def build(sizing, pcells):
     for net in ("VDD", "IFP", "IFN"):
         y, lo, hi = tracks[net]
         block.label("Metal3", net, cx if net == "VDD" and lo < cx < hi else (lo + hi) // 2, y)
-    labelled = {text for _, text, _, _ in block.labels}
+    labelled = {text.text for text in block.design.texts.values()}
     if missing := [port for port in PORTS if port not in labelled]:
         raise LayoutError(f"the ports {missing} have no label")
     block.size = (width, height)
@@ -792,12 +788,21 @@ def build(sizing, pcells):
 
 
 def export(block, out):
+    """Writes the laygo2 design as JSON for the KLayout export: instances with their PCell parameters, rectangles, labels."""
+    design = block.design
+    group_of = {name: group for group, members in block.groups.items() for name in members}
     instances = []
-    for name, placed in block.placed.items():
-        template = placed.template
-        instances.append({"name": name, "variant": template.cellname, "pcell": template.pcell, "params": template.params,
-                          "xy": placed.xy, "transform": placed.transform, "group": next(
-                              (g for g, members in block.groups.items() if name in members), None)})
+    for name, instance in design.instances.items():
+        template = block.templates[instance.cellname]
+        instances.append({"name": name, "variant": instance.cellname, "pcell": template.pcell, "params": template.params,
+                          "xy": [int(v) for v in instance.xy], "transform": instance.transform, "group": group_of.get(name)})
+    rects = []
+    for rect in design.rects.values():
+        (x0, y0), (x1, y1) = np.sort(np.asarray(rect.xy), axis=0).tolist()
+        dx, dy = int(rect.hextension), int(rect.vextension)
+        rects.append({"layer": rect.layer[0], "box": [x0 - dx, y0 - dy, x1 + dx, y1 + dy], "net": rect.netname})
+    labels = [{"layer": text.layer[0], "text": text.text, "xy": [int(v) for v in np.asarray(text.xy).reshape(-1, 2)[0]]}
+              for text in design.texts.values()]
     document = {
         "generated": "by layout/sbmixer.py from the sizing and the captured PCells; do not edit",
         "cell": CELL,
@@ -807,8 +812,8 @@ def export(block, out):
         "layers": LAYER_NUMBERS,
         "label_datatype": LABEL_DATATYPE,
         "instances": instances,
-        "rects": [{"layer": layer, "box": box, "net": net} for layer, box, net in block.wires],
-        "labels": [{"layer": layer, "text": text, "xy": [x, y]} for layer, text, x, y in block.labels],
+        "rects": rects,
+        "labels": labels,
     }
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(document, indent=1) + "\n")
@@ -829,7 +834,7 @@ def main(argv=None):
         return 1
     width, height = block.size
     print(f"sbmixer: {width / 1000:.1f} um by {height / 1000:.1f} um, {width * height / 1e6:.0f} um2, "
-          f"{len(block.placed)} instances, {len(block.wires)} wires")
+          f"{len(block.design.instances)} instances, {len(block.design.rects)} rectangles")
     return 0
 
 
