@@ -68,7 +68,7 @@ def main():
     options.format = "GDS2"
     options.write_context_info = False
     layout.write(str(OUT), options)
-    print(f"export: {OUT} with {len(design['instances'])} instances and {len(design['rects'])} wires")
+    print(f"export: {OUT} with {len(design['instances'])} instances and {len(design['rects'])} rectangles")
 
 
 main()
