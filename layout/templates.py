@@ -14,8 +14,8 @@ PLACEMENT_PITCH = 10
 # Kit routing pitches and minimum widths, from the kit's technology LEF.
 PITCH = {"Metal1": 420, "Metal2": 480, "Metal3": 420, "Metal4": 480}
 WIDTH = {"Metal1": 160, "Metal2": 200, "Metal3": 200, "Metal4": 200}
-SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210, "Metal5": 210, "TopMetal1": 1640}
-# Our layers run Metal1 and Metal3 horizontal, Metal2 and Metal4 vertical, as in the kit's LEF.
+# The grids run Metal1 and Metal3 horizontal, Metal2 and Metal4 vertical, as the kit's LEF does. The channel routes
+# on the Metal4 over Metal3 grid; straps inside the core run on Metal2 across the fingers.
 VIAS = {("Metal1", "Metal2"): "via12", ("Metal2", "Metal3"): "via23", ("Metal3", "Metal4"): "via34"}
 
 
@@ -87,7 +87,7 @@ def routing_grid(vertical, horizontal, vias, origin=(0, 0)):
 
 
 def routing_grids(vias, origin=(0, 0)):
-    """Metal2 over Metal1, Metal2 under Metal3, and Metal4 over Metal3."""
+    """Metal2 over Metal1, Metal2 under Metal3 and Metal4 over Metal3, keyed by their layers."""
     return {
         "Metal1_Metal2": routing_grid("Metal2", "Metal1", vias, origin),
         "Metal2_Metal3": routing_grid("Metal2", "Metal3", vias, origin),
