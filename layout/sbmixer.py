@@ -669,7 +669,8 @@ def build(sizing, pcells):
 
     # C2P and C2N share a grounded bottom plate; their top plates still keep TopMetal1's 1.64 um apart (TM1.b).
     inset = max(t[v[name]].layers["TopMetal1"][0][0] - t[v[name]].layers["MIM"][0][0] for name in ("C2P", "C2N"))
-    middle = max(0, snap(TOP_METAL_SPACE - 2 * (MIM_ENCLOSURE + inset) + 9) // 2)
+    deficit = TOP_METAL_SPACE - 2 * (MIM_ENCLOSURE + inset)
+    middle = max(0, int(np.ceil(deficit / (2 * kit.PLACEMENT_PITCH)))) * kit.PLACEMENT_PITCH
     half_lower = middle + max(footprint("C2P"), footprint("C2N")) + CAP_GAP + max(footprint("CLOP"), footprint("CLON"))
     half_upper = CAP_GAP // 2 + max(footprint("CRF"), footprint("CIF")) + max(column_width(LEFT_COLUMN), column_width(RIGHT_COLUMN))
     half = max(half_lower + RING_MARGIN, half_upper + RESISTOR_MARGIN)
