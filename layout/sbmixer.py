@@ -1,0 +1,843 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Rect, Text
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+import templates as kit  # noqa: E402
+from variants import SWITCHES, SizingError, device_variant, dummy_variant, load_sizing  # noqa: E402
+
+ROOT = HERE.parent
+CELL = "sbmixer"
+PORTS = ("VDD", "VSS", "RF", "LOP", "LON", "IFP", "IFN")
+# Text purpose that the kit's LVS deck and Magic read as net labels.
+LABEL_DATATYPE = 25
+LAYER_NUMBERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
+                 "Metal5": 67, "TopMetal1": 126, "NWell": 31, "pSD": 14}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+# RULES AND SPACINGS (nm)
+CONTACT = 160
+POLY_ENCLOSURE = 70
+METAL1_ENDCAP = 50
+GATE_BAR = 300
+PIECE_GAP = 600
+DEVICE_GAP = 600
+TILE = 2000
+RING = 1000
+RING_MARGIN = 1000
+RING_INSET = 80
+TRACK = 420
+# A single gate nearer than NARROW to a strip gets its pin GATE_REACH left of the device instead.
+NARROW = 500
+GATE_REACH = 700
+CAP_GAP = 3400
+# Column resistors sit 1.4 um apart, which keeps their SalBlock 0.42 um apart (Sal.b).
+COLUMN_PITCH = 1400
+COLUMN_START = 800
+JOG = 700
+RESISTOR_MARGIN = 1300
+LEFT_COLUMN = ("RLOP", "RB1")
+RIGHT_COLUMN = ("RLON", "RT", "RS")
+COLUMN_NETS = {"RB1": ("BM", "G1"), "RLOP": ("VLO", "GP"), "RLON": ("VLO", "GN"), "RT": ("TR", "VSS"), "RS": ("SR", "VSS")}
+CAP_NETS = {"G1", "GP", "GN", "DP", "DN", "VSS", "VLO", "BM", "TR", "SR", "IFP", "IFN"}
+ROW_GAP = 1500
+TOP_METAL_SPACE = 1640
+MIM_ENCLOSURE = 600
+# The TopMetal1 landing of C2P's top plate sits this far outside its bottom plate, in the gap to CLOP.
+LANDING = 1200
+# A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
+PIN_CLEARANCE = 460
+TAB_HALF = 850
+PAD_HALF = 250
+PAD_LONG = 380
+HEAD_PITCH = 600
+# Straps across the fingers are 200 nm wide on a 410 nm pitch; a via pad reaches 105 nm either side.
+STRAP_PITCH = 410
+PAD_EDGE = 105
+STRAP_OFFSET = 330
+STRAP_MIN = 600
+
+
+class LayoutError(Exception):
+    pass
+
+
+def snap(value, pitch=kit.PLACEMENT_PITCH):
+    return int(round(value / pitch)) * pitch
+
+
+def transformed(box, transform, xy):
+    x0, y0, x1, y1 = box
+    if transform == "R0":
+        corners = [(x0, y0), (x1, y1)]
+    elif transform == "MY":
+        corners = [(-x0, y0), (-x1, y1)]
+    elif transform == "MX":
+        corners = [(x0, -y0), (x1, -y1)]
+    elif transform == "R90":
+        corners = [(-y0, x0), (-y1, x1)]
+    elif transform == "R180":
+        corners = [(-x0, -y0), (-x1, -y1)]
+    elif transform == "MXY":
+        corners = [(y0, x0), (y1, x1)]
+    else:
+        raise LayoutError(f"unknown transform {transform}")
+    xs = sorted(x + xy[0] for x, _ in corners)
+    ys = sorted(y + xy[1] for _, y in corners)
+    return [xs[0], ys[0], xs[1], ys[1]]
+
+
+class Placed:
+    """A laygo2 instance with its terminal and layer boxes in block coordinates."""
+
+    def __init__(self, instance, template):
+        self.instance = instance
+        self.template = template
+
+    @property
+    def xy(self):
+        return [int(v) for v in self.instance.xy]
+
+    @property
+    def transform(self):
+        return self.instance.transform
+
+    def box(self, local):
+        return transformed(local, self.transform, self.xy)
+
+    def terminal(self, name):
+        return self.box(self.template.pins()[name].bbox.flatten().tolist())
+
+    def layer(self, name):
+        return [self.box(box) for box in self.template.layers.get(name, [])]
+
+    def bbox(self):
+        return self.box(self.template.bbox().flatten().tolist())
+
+    def activ(self):
+        found = self.layer("Activ")
+        if not found:
+            raise LayoutError(f"{self.instance.name} has no Activ")
+        return found[0]
+
+
+class Block:
+    def __init__(self, pcells):
+        self.templates = kit.templates(pcells)
+        self.grid = kit.placement_grid()
+        self.routing = kit.routing_grids(self.templates)
+        self.design = Design(name=CELL, libname="toko_mixsize")
+        self.placed = {}
+        self.groups = {}
+        self.pins = []
+        self.count = 0
+
+    # PRIMITIVES
+    def place(self, variant, name, x, y, transform="R0", group=None):
+        if variant not in self.templates:
+            raise LayoutError(f"the variant {variant} was not captured; run the capture step again")
+        template = self.templates[variant]
+        instance = template.generate(name=name, transform=transform)
+        mn = self.grid.mn([snap(x), snap(y)])
+        self.design.place(inst=instance, grid=self.grid, mn=mn)
+        placed = Placed(instance, template)
+        self.placed[name] = placed
+        if group:
+            self.groups.setdefault(group, []).append(name)
+        return placed
+
+    def rect(self, layer, box, net):
+        x0, y0, x1, y1 = [int(v) for v in box]
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty {layer} rectangle {box} on {net}")
+        shape = Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"], netname=net)
+        self.design.append(shape)
+        return shape
+
+    def via(self, kind, x, y, net):
+        self.count += 1
+        return self.place(kind, f"{kind}_{self.count}", x, y)
+
+    def stack(self, x, y, bottom, top, net, across=False):
+        """Vias from one metal to another at (x, y); across lays the inner pads along x instead of along y."""
+        order = METALS[:4]
+        low, high = order.index(bottom), order.index(top)
+        kinds = ["via12", "via23", "via34"]
+        for level in range(low, high):
+            self.via(kinds[level], x, y, net)
+        # A via pad alone is under the minimum metal area (M2.d, M3.d), so each inner pad is lengthened.
+        for level in range(low + 1, high):
+            if across:
+                self.rect(order[level], [x - PAD_LONG, y - 100, x + PAD_LONG, y + 100], net)
+            else:
+                self.rect(order[level], [x - 145, y - PAD_HALF, x + 145, y + PAD_HALF], net)
+
+    def label(self, layer, text, x, y):
+        self.design.append(Text(xy=np.array([[int(x), int(y)], [int(x), int(y)]]), layer=[layer, "label"], text=text))
+
+    def pin(self, net, x, y, side):
+        """Asks for a Metal4 line from (x, y) to the net's channel track; side is where (x, y) lies, below or above."""
+        self.pins.append({"net": net, "x": int(x), "y": int(y), "side": side})
+
+    # DEVICE WIRING
+    def gate_bar(self, device, net, side="top", reach=None):
+        """Joins all gates of a transistor by a poly bar with contacts and a Metal1 strap; returns the strap."""
+        gates = [device.terminal(name) for name in device.template.pins() if name.startswith("g")]
+        centres = [(g[0] + g[2]) // 2 for g in gates]
+        if side == "top":
+            y0 = max(g[3] for g in gates) - 10
+            bar = [y0, y0 + GATE_BAR + 10]
+        else:
+            y1 = min(g[1] for g in gates) + 10
+            bar = [y1 - GATE_BAR - 10, y1]
+        cy0 = (bar[0] + bar[1]) // 2 - CONTACT // 2
+        x0 = min(min(g[0] for g in gates), min(centres) - CONTACT // 2 - POLY_ENCLOSURE)
+        x1 = max(max(g[2] for g in gates), max(centres) + CONTACT // 2 + POLY_ENCLOSURE)
+        self.rect("GatPoly", [x0, bar[0], x1, bar[1]], net)
+        for c in centres:
+            self.rect("Cont", [c - CONTACT // 2, cy0, c + CONTACT // 2, cy0 + CONTACT], net)
+        strap = [min(centres) - CONTACT // 2 - METAL1_ENDCAP, cy0, max(centres) + CONTACT // 2 + METAL1_ENDCAP, cy0 + CONTACT]
+        if reach is not None:
+            strap = [min(strap[0], reach - 145), strap[1], max(strap[2], reach + 145), strap[3]]
+        if strap[2] - strap[0] < STRAP_MIN:
+            grow = (STRAP_MIN - strap[2] + strap[0] + 1) // 2
+            strap = [strap[0] - grow, strap[1], strap[2] + grow, strap[3]]
+        self.rect("Metal1", strap, net)
+        return strap, centres
+
+    def strips(self, device):
+        names = sorted((n for n in device.template.pins() if n.startswith("sd")), key=lambda n: int(n[2:]))
+        return [device.terminal(n) for n in names]
+
+
+def centre(box):
+    return ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+
+
+def along(head):
+    """Via places along a turned resistor head: one in the middle, and two more where the head is long enough."""
+    middle = (head[1] + head[3]) // 2
+    if head[3] - head[1] < 3 * HEAD_PITCH:
+        return [middle]
+    return [middle - HEAD_PITCH, middle, middle + HEAD_PITCH]
+
+
+# CORE: TRANSCONDUCTOR, SWITCHING QUAD AND LOADS
+def strap_lines(heights):
+    """Heights of the T, DP and DN straps across the switch rows, measured from the bottom of Activ.
+
+    Equal pieces take DP low, T in the middle and DN high. Unequal pieces take the shorter piece's drain low, T
+    above it and the taller piece's drain at the top, each strap over its own strips.
+    """
+    short, tall = sorted(SWITCHES, key=lambda name: heights[name])
+    low, high = heights[short], heights[tall]
+    if low == high:
+        lines = {"DP": snap(0.175 * low), "T": snap(0.5 * low), "DN": snap(0.825 * low)}
+    else:
+        drain = {"M2": "DP", "M3": "DN"}
+        lines = {drain[short]: snap(max(PAD_EDGE, 0.2 * low))}
+        lines["T"] = lines[drain[short]] + STRAP_PITCH
+        lines[drain[tall]] = max(lines["T"] + STRAP_PITCH, snap(0.825 * high))
+    for net, y in lines.items():
+        reach = {"T": min(low, heights["M1"]), "DP": heights["M2"], "DN": heights["M3"]}[net]
+        # M1's source strap shares the height of the DP strap.
+        if net == "DP":
+            reach = min(reach, heights["M1"])
+        if not PAD_EDGE <= y <= reach - PAD_EDGE:
+            raise LayoutError(f"the {net} strap at {y} nm does not fit fingers of {reach} nm")
+    if sorted(lines.values())[1] - sorted(lines.values())[0] < STRAP_PITCH or \
+            sorted(lines.values())[2] - sorted(lines.values())[1] < STRAP_PITCH:
+        raise LayoutError(f"switch fingers of {low} nm do not fit three straps {STRAP_PITCH} nm apart")
+    return lines
+
+
+def build_core(block, sizing, cx, y0):
+    devices = sizing["devices"]
+    for name in SWITCHES:
+        if int(devices[name].get("count", 1)) != 4:
+            raise LayoutError(f"{name} must come in 4 pieces for the common centroid, not {devices[name].get('count')}")
+    if int(devices["M1"].get("count", 1)) != 2:
+        raise LayoutError("M1 must come in two halves")
+    variant = {name: device_variant(devices[name])[0] for name in ("M1", "M2", "M3", "RLP", "RLN", "R2P", "R2N")}
+    dummy = dummy_variant(sizing)[0]
+    t = block.templates
+    heights = {name: t[variant[name]].layers["Activ"][0][3] for name in ("M1", "M2", "M3")}
+    height = max(heights["M2"], heights["M3"])
+    lines = strap_lines(heights)
+    strap_y = {"top": heights["M2"] + STRAP_OFFSET, "bottom": -STRAP_OFFSET}
+
+    # ROWS
+    # Row A holds ABBA and row B holds BAAB, A being M2 and B being M3.
+    rows = {"A": ["M2", "M3", "M3", "M2"], "B": ["M3", "M2", "M2", "M3"]}
+    widths = [t[variant[name]].layers["Activ"][0][2] for name in rows["A"]]
+    dummy_width = t[dummy].layers["Activ"][0][2]
+    total = 2 * dummy_width + sum(widths) + 5 * PIECE_GAP
+    left = snap(cx - total // 2)
+    row_pitch = height + 1200
+    row_y = {"A": y0, "B": y0 + row_pitch}
+    pieces = {"A": [], "B": []}
+    dummies = {"A": [], "B": []}
+    for row, order in rows.items():
+        x = left
+        dummies[row].append(block.place(dummy, f"MD{row}_0", x, row_y[row], group="dummy"))
+        x += dummy_width + PIECE_GAP
+        counters = {"M2": sum(1 for r in "AB" if r < row for n in rows[r] if n == "M2"),
+                    "M3": sum(1 for r in "AB" if r < row for n in rows[r] if n == "M3")}
+        for name in order:
+            index = counters[name]
+            counters[name] += 1
+            piece = block.place(variant[name], f"{name}_{index}", x, row_y[row], group=name)
+            piece.role = name
+            pieces[row].append(piece)
+            x += t[variant[name]].layers["Activ"][0][2] + PIECE_GAP
+        dummies[row].append(block.place(dummy, f"MD{row}_1", x, row_y[row], group="dummy"))
+
+    # VERTICAL LINKS
+    dl, dr = dummies["A"][0].activ(), dummies["A"][1].activ()
+    x_gp = (dl[0] + dl[2]) // 2
+    x_dp = x_gp + 480
+    x_tl = x_gp - 480
+    x_gn = (dr[0] + dr[2]) // 2
+    x_dn = x_gn - 480
+    x_tr = x_gn + 480
+    drain = {"M2": "DP", "M3": "DN"}
+    gate = {"M2": "GP", "M3": "GN"}
+    gate_side = {"M2": "top", "M3": "bottom"}
+
+    for row in "AB":
+        base = row_y[row]
+        spans = {net: [] for net in ("DP", "DN", "T", "GP", "GN")}
+        for piece in pieces[row]:
+            for index, strip in enumerate(block.strips(piece)):
+                sx = (strip[0] + strip[2]) // 2
+                net = "T" if index % 2 == 0 else drain[piece.role]
+                y = base + lines[net]
+                block.via("via12", sx, y, net)
+                spans[net].append(sx)
+            strap, centres = block.gate_bar(piece, gate[piece.role], gate_side[piece.role])
+            y = (strap[1] + strap[3]) // 2
+            for c in centres:
+                block.via("via12", c, y, gate[piece.role])
+            spans[gate[piece.role]].extend(centres)
+        ends = {"DP": (x_dp, None), "GP": (x_gp, None), "DN": (None, x_dn), "GN": (None, x_gn)}
+        for net, (lo, hi) in ends.items():
+            xs = spans[net] + [v for v in (lo, hi) if v is not None]
+            y = base + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"])
+            block.rect("Metal2", [min(xs) - 145, y - 100, max(xs) + 145, y + 100], net)
+            link = lo if lo is not None else hi
+            block.stack(link, y, "Metal2", "Metal4", net, across=True)
+        y = base + lines["T"]
+        if row == "B":
+            block.rect("Metal2", [x_tl - 145, y - 100, x_tr + 145, y + 100], "T")
+        block.stack(x_tl, y, "Metal2", "Metal4", "T", across=True)
+        block.stack(x_tr, y, "Metal2", "Metal4", "T", across=True)
+    for x, net in ((x_tl, "T"), (x_tr, "T")):
+        block.rect("Metal4", [x - 100, row_y["A"] + lines["T"] - 100, x + 100, row_y["B"] + lines["T"] + 100], net)
+
+    # DUMMIES
+    # Each dummy's gate, source and drain are one net, tied to VSS, so that LVS drops it as a shorted dummy.
+    for side in (0, 1):
+        lower, upper = dummies["A"][side], dummies["B"][side]
+        for device in (lower, upper):
+            strap, _ = block.gate_bar(device, "VSS", "bottom")
+            for strip in block.strips(device):
+                block.rect("Metal1", [strip[0], strap[1], strip[2], strip[3]], "VSS")
+            block.rect("Metal1", [min(s[0] for s in block.strips(device)), strap[1],
+                                  max(s[2] for s in block.strips(device)), strap[3]], "VSS")
+        upper_strap_bottom = row_y["B"] + strap_y["bottom"] - 80
+        for strip in block.strips(lower):
+            block.rect("Metal1", [strip[0], strip[3] - 10, strip[2], upper_strap_bottom + 10], "VSS")
+
+    # TRANSCONDUCTOR HALVES
+    # M1's halves sit in row A, mirrored about the centre line.
+    m1 = t[variant["M1"]]
+    strips_local = sorted(m1.pins()[n].bbox.flatten().tolist() for n in m1.pins() if n.startswith("sd"))
+    last_source = strips_local[-1]
+    # The last source strip sits 500 nm left of the left T link.
+    m1_left_x = x_tl - 500 - (last_source[0] + last_source[2]) // 2
+    halves = [block.place(variant["M1"], "M1_0", m1_left_x, y0, group="M1"),
+              block.place(variant["M1"], "M1_1", 2 * cx - m1_left_x, y0, transform="MY", group="M1")]
+    outer_pins = []
+    for half in halves:
+        strips = block.strips(half)
+        for index, strip in enumerate(strips):
+            sx = (strip[0] + strip[2]) // 2
+            net = "VSS" if index % 2 == 0 else "T"
+            block.via("via12", sx, y0 + (lines["DP"] if net == "VSS" else lines["T"]), net)
+        strap, centres = block.gate_bar(half, "G1", "top")
+        g1_y = (strap[1] + strap[3]) // 2
+        for c in centres:
+            block.via("via12", c, g1_y, "G1")
+        xs = [(s[0] + s[2]) // 2 for s in strips]
+        block.rect("Metal2", [min(xs) - 145, y0 + lines["DP"] - 100, max(xs) + 145, y0 + lines["DP"] + 100], "VSS")
+        block.rect("Metal2", [min(centres) - 145, g1_y - 100, max(centres) + 145, g1_y + 100], "G1")
+        # Tie each row-A dummy to the nearest source strip of M1.
+        near = min(strips[::2], key=lambda s: abs((s[0] + s[2]) // 2 - cx))
+        dummy = dummies["A"][0] if near[0] < cx else dummies["A"][1]
+        dstrap = [min(s[0] for s in block.strips(dummy)), y0 - 410, max(s[2] for s in block.strips(dummy)), y0 - 250]
+        block.rect("Metal1", [near[0], y0 - 410, near[2], near[3]], "VSS")
+        block.rect("Metal1", [min(near[0], dstrap[0]), y0 - 410, max(near[2], dstrap[2]), y0 - 250], "VSS")
+        # M1's sources drop straight onto the guard ring, which carries the VSS port label below the core.
+        for strip in strips[::2]:
+            block.rect("Metal1", [strip[0], RING - RING_INSET - 10, strip[2], strip[1] + 10], "VSS")
+        # Channel pins over the middle of the half, VSS on the side towards the centre line.
+        g1_x = centres[len(centres) // 2]
+        inward = 1200 if g1_x < cx else -1200
+        vss_x = min((v for i, v in enumerate(xs) if i % 2 == 0), key=lambda v: abs(v - g1_x - inward))
+        outer_pins.append((g1_x, g1_y, vss_x))
+    row_t = y0 + lines["T"]
+    t_xs = []
+    for half in halves:
+        t_xs += [(s[0] + s[2]) // 2 for i, s in enumerate(block.strips(half)) if i % 2 == 1]
+    block.rect("Metal2", [min(t_xs) - 145, row_t - 100, max(t_xs) + 145, row_t + 100], "T")
+
+    top = row_y["B"] + height + 600
+    for g1_x, g1_y, vss_x in outer_pins:
+        block.stack(g1_x, g1_y, "Metal2", "Metal4", "G1")
+        block.pin("G1", g1_x, g1_y, "below")
+        block.stack(vss_x, y0 + lines["DP"], "Metal2", "Metal4", "VSS")
+        block.pin("VSS", vss_x, y0 + lines["DP"], "below")
+
+    # LOADS
+    # RLP lies across between the DP link and the centre line, turned a quarter, and RLN mirrors it.
+    # The turned PCell has its first head on the right, so the drain end is the second head.
+    base = top + 1000
+    load = t[variant["RLP"]]
+    length = load.layers["PolyRes"][0][3]
+    x_load = x_dp + 700 + length + 610
+    placed_loads = [block.place(variant["RLP"], "RLP", x_load, base + 200, transform="R90", group="loads"),
+                    block.place(variant["RLN"], "RLN", 2 * cx - x_load, base + 200, transform="MXY", group="loads")]
+    # The load current leaves each head through several via stacks, since one stack is 27 ohm.
+    for placed, x_link, dnet in zip(placed_loads, (x_dp, x_dn), ("DP", "DN")):
+        head = placed.terminal("plus")
+        for hy in along(head):
+            hx = (head[0] + head[2]) // 2
+            block.stack(hx, hy, "Metal1", "Metal4", "VDD", across=True)
+            block.pin("VDD", hx, hy, "below")
+        head = placed.terminal("minus")
+        hx = (head[0] + head[2]) // 2
+        spots = along(head)
+        for hy in spots:
+            block.stack(hx, hy, "Metal1", "Metal3", dnet, across=True)
+        block.rect("Metal3", [min(hx, x_link) - 145, min(spots) - 100, max(hx, x_link) + 145, max(spots) + 100], dnet)
+        block.via("via34", x_link, (head[1] + head[3]) // 2, dnet)
+
+    # SECOND POLE RESISTORS
+    # R2P lies across on the other side of the DP link, over M1's half, with its IFP end outward; R2N mirrors it.
+    # Its drain head lines up with RLP's, so that one Metal3 bar and one via join both to the link.
+    x_pole = x_dp - 700 - 610
+    y_pole = base + 200 + (load.layers["PolyRes"][0][2] - t[variant["R2P"]].layers["PolyRes"][0][2]) // 2
+    poles = [block.place(variant["R2P"], "R2P", x_pole, y_pole, transform="R90", group="poles"),
+             block.place(variant["R2N"], "R2N", 2 * cx - x_pole, y_pole, transform="MXY", group="poles")]
+    for placed, x_link, dnet, out in zip(poles, (x_dp, x_dn), ("DP", "DN"), ("IFP", "IFN")):
+        hx, hy = centre(placed.terminal("minus"))
+        block.stack(hx, hy, "Metal1", "Metal4", out)
+        block.pin(out, hx, hy, "below")
+        hx, hy = centre(placed.terminal("plus"))
+        block.stack(hx, hy, "Metal1", "Metal3", dnet)
+        block.rect("Metal3", [min(hx, x_link) - 145, hy - 100, max(hx, x_link) + 145, hy + 100], dnet)
+    for x, net in ((x_dp, "DP"), (x_gp, "GP"), (x_dn, "DN"), (x_gn, "GN")):
+        block.pin(net, x, row_y["A"] + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"]), "below")
+    return {"left": min(h.bbox()[0] for h in halves), "right": max(h.bbox()[2] for h in halves)}
+
+
+# SMALL DEVICES
+def small_device(block, variant, name, x, y, nets, group):
+    """Places one transistor and brings each terminal up to the channel on Metal4. nets: {"s", "d", "g"}."""
+    device = block.place(variant, name, x, y, group=group)
+    strips = block.strips(device)
+    xs = [(s[0] + s[2]) // 2 for s in strips]
+    height = device.activ()[3] - device.activ()[1]
+    gates = [device.terminal(n) for n in device.template.pins() if n.startswith("g")]
+    gate_x = [(g[0] + g[2]) // 2 for g in gates]
+    if min(abs(g - s) for g in gate_x for s in xs) < NARROW:
+        reach = device.activ()[0] - GATE_REACH
+    else:
+        reach = None
+    strap, centres = block.gate_bar(device, nets["g"], "top", reach)
+    gy = (strap[1] + strap[3]) // 2
+    gx = reach if reach is not None else centres[0]
+    block.stack(gx, gy, "Metal1", "Metal4", nets["g"])
+    block.pin(nets["g"], gx, gy, "below")
+    sy = device.activ()[1] + height // 2
+    for index, sx in enumerate(xs):
+        net = nets["s"] if index % 2 == 0 else nets["d"]
+        block.stack(sx, sy, "Metal1", "Metal4", net)
+        block.pin(net, sx, sy, "below")
+    return device, strap
+
+
+def tile_ring(block, variant, box, net, prefix, implant=None):
+    """A closed ring of tap tiles on the even-micron box (x0, y0, x1, y1), 1 um wide.
+
+    The kit's tiles put contacts 70 nm from their ends, so abutted tiles break Cnt.b. We leave 100 nm between
+    tiles and close the ring with our own Activ (and implant) under them.
+    """
+    x0, y0, x1, y1 = box
+    if (x1 - x0) % TILE or (y1 - y0) % TILE:
+        raise LayoutError(f"the {prefix} ring box {box} is not a whole number of tiles")
+    length = block.templates[variant].layers["Activ"][0][3]
+    space = (TILE - length) // 2
+    if space < 50:
+        raise LayoutError(f"the {variant} tile is {length} nm long; it needs 100 nm to the next one")
+    count = 0
+    for y in range(y0, y1, TILE):
+        for x in (x0, x1 - RING):
+            block.place(variant, f"{prefix}_{count}", x, y + space, group=prefix)
+            count += 1
+    for x in range(x0 + RING, x1 - RING, TILE):
+        for y in (y0, y1 - RING):
+            block.place(variant, f"{prefix}_{count}", x + space + length, y, transform="R90", group=prefix)
+            count += 1
+    sides = [[x0, y0, x0 + RING, y1], [x1 - RING, y0, x1, y1], [x0, y0, x1, y0 + RING], [x0, y1 - RING, x1, y1]]
+    for side in sides:
+        block.rect("Activ", side, net)
+        if implant:
+            block.rect(implant, [side[0] - 30, side[1] - 30, side[2] + 30, side[3] + 30], net)
+    for side in sides:
+        block.rect("Metal1", [side[0] + RING_INSET, side[1] + RING_INSET, side[2] - RING_INSET, side[3] - RING_INSET], net)
+
+
+def even_micron(value, up=True):
+    return (int(np.ceil(value / TILE)) if up else int(np.floor(value / TILE))) * TILE
+
+
+def build_pmos(block, sizing, x0, y0):
+    """The PMOS of the reference, in one NWell with an ntap ring tied to VDD. Returns the ring box."""
+    devices = sizing["devices"]
+    plan = [("MP1", {"s": "VDD", "d": "NB", "g": "PB"}), ("MP2", {"s": "VDD", "d": "PB", "g": "PB"}),
+            ("MP3", {"s": "VDD", "d": "BM", "g": "PB"}), ("MP4", {"s": "VDD", "d": "VLO", "g": "PB"}),
+            ("MSU1", {"s": "VDD", "d": "X", "g": "VSS"})]
+    inner = RING + 1200
+    x = x0 + inner + GATE_REACH
+    y = y0 + inner + 400
+    tops = []
+    for name, nets in plan:
+        variant = device_variant(devices[name])[0]
+        for index in range(int(devices[name].get("count", 1))):
+            label = f"{name}_{index}" if int(devices[name].get("count", 1)) > 1 else name
+            device, strap = small_device(block, variant, label, x, y, nets, "pmos")
+            tops.append(strap[3])
+            x = device.activ()[2] + DEVICE_GAP + GATE_REACH
+    x1 = even_micron(x - GATE_REACH + inner - x0) + x0
+    y1 = even_micron(max(tops) + 1000 + RING - y0) + y0
+    tile = [n for n in block.templates if n.startswith("ntap")][0]
+    tile_ring(block, tile, [x0, y0, x1, y1], "VDD", "ntap")
+    block.rect("NWell", [x0 - 240, y0 - 240, x1 + 240, y1 + 240], "VDD")
+    vx = x0 + RING + 500
+    block.stack(vx, y1 - RING // 2, "Metal1", "Metal4", "VDD")
+    block.pin("VDD", vx, y1 - RING // 2, "below")
+    return [x0, y0, x1, y1]
+
+
+def build_nmos(block, sizing, x0, y0):
+    devices = sizing["devices"]
+    plan = [("MN1", {"s": "VSS", "d": "NB", "g": "NB"}), ("MN2", {"s": "SR", "d": "PB", "g": "NB"}),
+            ("MSU2", {"s": "VSS", "d": "X", "g": "NB"}), ("MSU3", {"s": "VSS", "d": "PB", "g": "X"}),
+            ("MB", {"s": "VSS", "d": "BM", "g": "BM"}), ("MR", {"s": "TR", "d": "VLO", "g": "VLO"})]
+    x = x0 + GATE_REACH
+    right, top = x0, y0
+    for name, nets in plan:
+        variant = device_variant(devices[name])[0]
+        count = int(devices[name].get("count", 1))
+        for index in range(count):
+            label = f"{name}_{index}" if count > 1 else name
+            device, strap = small_device(block, variant, label, x, y0, nets, "nmos")
+            x = device.activ()[2] + DEVICE_GAP + GATE_REACH
+            right, top = device.activ()[2], max(top, strap[3])
+    return [x0, y0, right, top]
+
+
+# CAPACITORS AND COLUMN RESISTORS
+def bottom_tab(block, cap, net, x):
+    """A Metal5 tab under the bottom plate with a via down to Metal4; returns the via's height."""
+    plate = cap.terminal("bottom")
+    y = plate[1] - 700
+    block.rect("Metal5", [x - 400, y - 300, x + 400, plate[1] + 10], net)
+    block.via("via45", x, y, net)
+    return y
+
+
+def top_tab(block, cap, net, x, y):
+    """A TopMetal1 tab off the top plate to a via stack down to Metal4 at x, beside the capacitor."""
+    plate = cap.terminal("top")
+    mim = cap.layer("MIM")[0]
+    # The landing pad keeps 0.6 um from the MIM edge (MIM.e).
+    if min(abs(x - mim[0]), abs(x - mim[2])) < 1420:
+        raise LayoutError(f"the {net} landing at x={x} is too near its MIM edge")
+    if x < plate[0]:
+        block.rect("TopMetal1", [x - 820, y - TAB_HALF, plate[0] + 10, y + TAB_HALF], net)
+    else:
+        block.rect("TopMetal1", [plate[2] - 10, y - TAB_HALF, x + 820, y + TAB_HALF], net)
+    block.via("via4t", x, y, net)
+
+
+def plate_label(block, cap, text):
+    cx, cy = centre(cap.terminal("top"))
+    block.rect("TopMetal1", [cx - 1000, cy - 1000, cx + 1000, cy + 1000], text)
+    block.label("TopMetal1", text, cx, cy)
+
+
+def column_resistor(block, variant, name, x, y, near_net, far_net, group):
+    res = block.place(variant, name, x, y, group=group)
+    near = res.terminal("plus")
+    far = res.terminal("minus")
+    nx, ny = centre(near)
+    block.stack(nx, ny, "Metal1", "Metal4", near_net)
+    block.pin(near_net, nx, ny, "above")
+    fx, fy = centre(far)
+    block.stack(fx, fy, "Metal1", "Metal3", far_net)
+    jog = fx + JOG
+    block.rect("Metal3", [fx - 145, fy - 100, jog + 145, fy + 100], far_net)
+    block.via("via34", jog, fy, far_net)
+    block.pin(far_net, jog, fy, "above")
+    return res
+
+
+# CHANNEL ROUTING
+def track_y(grid, index):
+    return int(np.asarray(grid.hgrid[index]).reshape(-1)[0])
+
+
+def route_channel(block, y_bottom, x_range, ring_nets):
+    """One Metal3 track per net, ordered so that no two Metal4 pin lines of different nets overlap."""
+    nets = sorted({p["net"] for p in block.pins})
+    above = {}
+    for a in block.pins:
+        for b in block.pins:
+            if a["net"] == b["net"] or abs(a["x"] - b["x"]) >= PIN_CLEARANCE:
+                continue
+            if a["side"] == b["side"]:
+                raise LayoutError(f"pins of {a['net']} and {b['net']} at x={a['x']} and {b['x']} both come from {a['side']}")
+            low, high = (a, b) if a["side"] == "below" else (b, a)
+            above.setdefault(high["net"], set()).add(low["net"])
+    order = []
+    waiting = set(nets)
+    while waiting:
+        ready = sorted(n for n in waiting if not (above.get(n, set()) & waiting))
+        if not ready:
+            raise LayoutError(f"the channel's track order has a cycle among {sorted(waiting)}")
+        # Nets with most pins from below go lowest.
+        ready.sort(key=lambda n: -sum(1 for p in block.pins if p["net"] == n and p["side"] == "below"))
+        order.append(ready[0])
+        waiting.discard(ready[0])
+    grid = block.routing["Metal4_Metal3"]
+    first = int(np.ceil(y_bottom / kit.PITCH["Metal3"]))
+    tracks = {}
+    for index, net in enumerate(order):
+        y = track_y(grid, first + index)
+        xs = [p["x"] for p in block.pins if p["net"] == net]
+        lo, hi = min(xs), max(xs)
+        if net in ring_nets:
+            lo, hi = x_range
+        tracks[net] = (y, lo, hi)
+        block.rect("Metal3", [lo - 145, y - 100, hi + 145, y + 100], net)
+        for p in block.pins:
+            if p["net"] != net:
+                continue
+            block.via("via34", p["x"], y, net)
+            y0, y1 = sorted((p["y"], y))
+            block.rect("Metal4", [p["x"] - 100, y0 - 100, p["x"] + 100, y1 + 100], net)
+    return tracks, track_y(grid, first + len(order) - 1) + 100
+
+
+# BLOCK
+def build(sizing, pcells):
+    block = Block(pcells)
+    devices = sizing["devices"]
+    t = block.templates
+    v = {name: device_variant(dev)[0] for name, dev in devices.items()}
+
+    # CAPACITOR ROWS
+    # The lower row holds CLOP, C2P, C2N and CLON, with C2P and C2N abutted on the centre line; their grounded
+    # bottom plates shield the lines that come down from the upper row. The upper row holds CRF and CIF side by side,
+    # with the column resistors beside them.
+    def footprint(name):
+        box = t[v[name]].bbox().flatten().tolist()
+        return box[2] - box[0]
+
+    def column_width(names):
+        widths = [t[v[name]].layers["PolyRes"][0][2] for name in names]
+        return COLUMN_START + COLUMN_PITCH * (len(names) - 1) + widths[-1] + JOG + 100
+
+    # C2P and C2N share a grounded bottom plate; their top plates still keep TopMetal1's 1.64 um apart (TM1.b).
+    inset = max(t[v[name]].layers["TopMetal1"][0][0] - t[v[name]].layers["MIM"][0][0] for name in ("C2P", "C2N"))
+    deficit = TOP_METAL_SPACE - 2 * (MIM_ENCLOSURE + inset)
+    middle = max(0, int(np.ceil(deficit / (2 * kit.PLACEMENT_PITCH)))) * kit.PLACEMENT_PITCH
+    half_lower = middle + max(footprint("C2P"), footprint("C2N")) + CAP_GAP + max(footprint("CLOP"), footprint("CLON"))
+    half_upper = CAP_GAP // 2 + max(footprint("CRF"), footprint("CIF")) + max(column_width(LEFT_COLUMN), column_width(RIGHT_COLUMN))
+    half = max(half_lower + RING_MARGIN, half_upper + RESISTOR_MARGIN)
+    inner_left = RING + RING_MARGIN
+    # The ring is whole 2 um tiles, so the centre line falls on a whole micron.
+    cx = int(np.ceil((RING + half) / (TILE // 2))) * (TILE // 2)
+
+    # DEVICE BAND
+    band_y = RING + RING_MARGIN + 600
+    core = build_core(block, sizing, cx, band_y + 500)
+    pmos_box = build_pmos(block, sizing, even_micron(inner_left), even_micron(band_y - 600, up=False))
+    if pmos_box[2] + 1000 > core["left"]:
+        raise LayoutError(f"the PMOS group reaches x={pmos_box[2]} over the core at {core['left']}")
+    build_nmos(block, sizing, core["right"] + 1500, band_y + 500)
+
+    band_top = max(max(b.bbox()[3] for b in block.placed.values()), pmos_box[3]) + 800
+    # The channel's height is set before the capacitors, whose pins come down to it.
+    nets_count = len({p["net"] for p in block.pins} | CAP_NETS)
+    channel_bottom = band_top + 400
+    lower_y = channel_bottom + nets_count * TRACK + 1600
+
+    def place_cap(name, x_left, y_bottom, transform="R0"):
+        box = t[v[name]].bbox().flatten().tolist()
+        if transform == "R0":
+            return block.place(v[name], name, x_left - box[0], y_bottom - box[1], group="caps")
+        return block.place(v[name], name, x_left + box[2], y_bottom - box[1], transform="MY", group="caps")
+
+    # LOWER ROW
+    c2p = place_cap("C2P", cx - middle - footprint("C2P"), lower_y)
+    c2n = place_cap("C2N", cx + middle, lower_y, transform="MY")
+    if middle:
+        block.rect("Metal5", [cx - middle - 10, lower_y, cx + middle + 10, lower_y + min(footprint("C2P"), footprint("C2N"))], "VSS")
+    clop = place_cap("CLOP", cx - middle - footprint("C2P") - CAP_GAP - footprint("CLOP"), lower_y)
+    clon = place_cap("CLON", cx + middle + footprint("C2N") + CAP_GAP, lower_y, transform="MY")
+    # Bottom-plate tabs keep clear of the lines that pass under the plates.
+    for cap, net, places in ((clop, "GP", ("middle", "inner")), (clon, "GN", ("middle", "inner")),
+                             (c2p, "VSS", ("middle", "outer")), (c2n, "VSS", ("middle", "outer"))):
+        plate = cap.terminal("bottom")
+        inward = (plate[0] + plate[2]) // 2 < cx
+        spots = {"middle": (plate[0] + plate[2]) // 2,
+                 "inner": plate[2] - 3000 if inward else plate[0] + 3000,
+                 "outer": plate[0] + 3000 if inward else plate[2] - 3000}
+        for spot in places:
+            y = bottom_tab(block, cap, net, spots[spot])
+            block.pin(net, spots[spot], y, "above")
+    for cap, net, sign in ((c2p, "IFP", -1), (c2n, "IFN", 1)):
+        plate = cap.bbox()
+        x = plate[0] - LANDING if sign < 0 else plate[2] + LANDING
+        y = lower_y + 3000
+        top_tab(block, cap, net, x, y)
+        block.pin(net, x, y, "above")
+    for cap, text in ((clop, "LOP"), (clon, "LON")):
+        plate_label(block, cap, text)
+
+    # UPPER ROW
+    upper_y = max(c.bbox()[3] for c in (c2p, c2n, clop, clon)) + ROW_GAP
+    crf = place_cap("CRF", cx - CAP_GAP // 2 - footprint("CRF"), upper_y)
+    cif = place_cap("CIF", cx + CAP_GAP // 2, upper_y)
+    plate_label(block, crf, "RF")
+    # CRF's bottom plate and CIF's plates come down the gap between them, on three lines beside the centre line.
+    plate = crf.terminal("bottom")
+    x_g1 = cx - 480
+    block.rect("Metal5", [plate[2] - 1000, plate[1] - 1000, x_g1 + 300, plate[1] + 10], "G1")
+    block.via("via45", x_g1, plate[1] - 500, "G1")
+    block.pin("G1", x_g1, plate[1] - 500, "above")
+    plate = cif.terminal("bottom")
+    y_dn = plate[1] + 2000
+    block.rect("Metal5", [cx - 300, y_dn - 300, plate[0] + 10, y_dn + 300], "DN")
+    block.via("via45", cx, y_dn, "DN")
+    block.pin("DN", cx, y_dn, "above")
+    y_dp = plate[1] + 4000
+    top_tab(block, cif, "DP", cx + 480, y_dp)
+    block.pin("DP", cx + 480, y_dp, "above")
+
+    # COLUMN RESISTORS
+    column_y = upper_y + 1200
+    x = crf.bbox()[0] - COLUMN_START - t[v[LEFT_COLUMN[0]]].layers["PolyRes"][0][2]
+    for name in LEFT_COLUMN:
+        column_resistor(block, v[name], name, x, column_y, *COLUMN_NETS[name], "columns")
+        x -= COLUMN_PITCH
+    x = cif.bbox()[2] + COLUMN_START
+    for name in RIGHT_COLUMN:
+        column_resistor(block, v[name], name, x, column_y, *COLUMN_NETS[name], "columns")
+        x += COLUMN_PITCH
+
+    # CHANNEL
+    tracks, channel_end = route_channel(block, channel_bottom, (RING // 2, 2 * cx - RING // 2), {"VSS"})
+    if channel_end > lower_y - 1300:
+        raise LayoutError(f"the channel ends at {channel_end}, over the capacitor row at {lower_y}")
+
+    # GUARD RING
+    top = max(b.bbox()[3] for b in block.placed.values())
+    width = even_micron(2 * cx)
+    if width // 2 != cx:
+        raise LayoutError(f"the centre line {cx} is not half the ring width {width}")
+    height = even_micron(top + RING_MARGIN + RING)
+    tile = [n for n in block.templates if n.startswith("ptap")][0]
+    tile_ring(block, tile, [0, 0, width, height], "VSS", "ptap", implant="pSD")
+    y = tracks["VSS"][0]
+    for x in (RING // 2, width - RING // 2):
+        block.stack(x, y, "Metal1", "Metal3", "VSS")
+
+    # LABELS
+    # VSS and VDD are labelled on the centre line, next to M1's sources and between the loads, so that
+    # the supply wiring to either side of the mixer is alike.
+    block.label("Metal1", "VSS", cx, RING // 2)
+    for net in ("VDD", "IFP", "IFN"):
+        y, lo, hi = tracks[net]
+        block.label("Metal3", net, cx if net == "VDD" and lo < cx < hi else (lo + hi) // 2, y)
+    labelled = {text.text for text in block.design.texts.values()}
+    if missing := [port for port in PORTS if port not in labelled]:
+        raise LayoutError(f"the ports {missing} have no label")
+    block.size = (width, height)
+    block.centre = cx
+    return block
+
+
+def export(block, out):
+    """Writes the laygo2 design as JSON for the KLayout export: instances with their PCell parameters, rectangles, labels."""
+    design = block.design
+    group_of = {name: group for group, members in block.groups.items() for name in members}
+    instances = []
+    for name, instance in design.instances.items():
+        template = block.templates[instance.cellname]
+        instances.append({"name": name, "variant": instance.cellname, "pcell": template.pcell, "params": template.params,
+                          "xy": [int(v) for v in instance.xy], "transform": instance.transform, "group": group_of.get(name)})
+    rects = []
+    for rect in design.rects.values():
+        (x0, y0), (x1, y1) = np.sort(np.asarray(rect.xy), axis=0).tolist()
+        dx, dy = int(rect.hextension), int(rect.vextension)
+        rects.append({"layer": rect.layer[0], "box": [x0 - dx, y0 - dy, x1 + dx, y1 + dy], "net": rect.netname})
+    labels = [{"layer": text.layer[0], "text": text.text, "xy": [int(v) for v in np.asarray(text.xy).reshape(-1, 2)[0]]}
+              for text in design.texts.values()]
+    document = {
+        "generated": "by layout/sbmixer.py from the sizing and the captured PCells; do not edit",
+        "cell": CELL,
+        "unit_nm": 1,
+        "size_nm": list(block.size),
+        "centre_x_nm": block.centre,
+        "layers": LAYER_NUMBERS,
+        "label_datatype": LABEL_DATATYPE,
+        "instances": instances,
+        "rects": rects,
+        "labels": labels,
+    }
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(document, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Place and route sbmixer on the captured PCells.")
+    parser.add_argument("--sizing", default=str(ROOT / "build" / "sizing.json"))
+    parser.add_argument("--pcells", default=str(ROOT / "build" / "layout" / "pcells.json"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "layout" / "sbmixer.json"))
+    arguments = parser.parse_args(argv)
+    try:
+        sizing = load_sizing(arguments.sizing)
+        block = build(sizing, arguments.pcells)
+        export(block, Path(arguments.out))
+    except (SizingError, LayoutError, kit.TemplateError) as error:
+        print(f"sbmixer: {error}", file=sys.stderr)
+        return 1
+    width, height = block.size
+    print(f"sbmixer: {width / 1000:.1f} um by {height / 1000:.1f} um, {width * height / 1e6:.0f} um2, "
+          f"{len(block.design.instances)} instances, {len(block.design.rects)} rectangles")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
