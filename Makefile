@@ -24,7 +24,7 @@ $(SIZING): tool/hand_sizing.json
 # NETLISTS
 netlist: build/cells/sbmixer.spice
 
-build/cells/sbmixer.spice: $(SIZING) cells/sbmixer.spice.j2 tool/netlist.py venv
+build/cells/sbmixer.spice: $(SIZING) cells/sbmixer.spice.j2 tool/netlist.py .venv/installed
 	$(PYTHON) -m tool.netlist --sizing $(SIZING) --out build/cells
 
 include layout/layout.mk
