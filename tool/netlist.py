@@ -1,28 +1,12 @@
 import argparse
-import json
 import sys
 from pathlib import Path
 
 import jinja2
 
+from tool.sizing import SizingError, load_sizing
+
 ROOT = Path(__file__).resolve().parent.parent
-
-
-class SizingError(Exception):
-    pass
-
-
-def load_sizing(path):
-    path = Path(path)
-    try:
-        sizing = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"sizing file {path} not found")
-    except json.JSONDecodeError as error:
-        raise SizingError(f"sizing file {path} is not JSON: {error}")
-    if not isinstance(sizing.get("devices"), dict):
-        raise SizingError(f"sizing file {path} has no 'devices' table")
-    return sizing
 
 
 def render(template_path, sizing, source):
