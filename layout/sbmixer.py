@@ -29,6 +29,7 @@ METAL1_ENDCAP = 50
 GATE_BAR = 300
 PIECE_GAP = 600
 DEVICE_GAP = 600
+BAND_GAP = 1000
 TILE = 2000
 RING = 1000
 RING_MARGIN = 1000
@@ -54,7 +55,11 @@ MIM_ENCLOSURE = 600
 LANDING = 1200
 # A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
 PIN_CLEARANCE = 460
+# Space kept between a sliding pin's metal and any other net's, the wide-line value of M3.e and M4.e.
+METAL_SPACE = 240
+SLIDE_STEP = 40
 TAB_HALF = 850
+TAB_MARGIN = 1000
 PAD_HALF = 250
 PAD_LONG = 380
 HEAD_PITCH = 600
@@ -129,14 +134,16 @@ class Placed:
 
 
 class Block:
-    def __init__(self, pcells):
-        self.templates = kit.templates(pcells)
+    def __init__(self, templates):
+        self.templates = templates
         self.grid = kit.placement_grid()
         self.routing = kit.routing_grids(self.templates)
         self.design = Design(name=CELL, libname="toko_mixsize")
         self.placed = {}
         self.groups = {}
         self.pins = []
+        self.sliding = []
+        self.nets = {}
         self.count = 0
 
     # PRIMITIVES
@@ -163,21 +170,32 @@ class Block:
 
     def via(self, kind, x, y, net):
         self.count += 1
-        return self.place(kind, f"{kind}_{self.count}", x, y)
+        name = f"{kind}_{self.count}"
+        self.nets[name] = net
+        return self.place(kind, name, x, y)
 
     def stack(self, x, y, bottom, top, net, across=False):
-        """Vias from one metal to another at (x, y); across lays the inner pads along x instead of along y."""
-        order = METALS[:4]
-        low, high = order.index(bottom), order.index(top)
-        kinds = ["via12", "via23", "via34"]
-        for level in range(low, high):
-            self.via(kinds[level], x, y, net)
-        # A via pad alone is under the minimum metal area (M2.d, M3.d), so each inner pad is lengthened.
-        for level in range(low + 1, high):
-            if across:
-                self.rect(order[level], [x - PAD_LONG, y - 100, x + PAD_LONG, y + 100], net)
+        self.draw(stack_parts(x, y, bottom, top, across), net)
+
+    def draw(self, parts, net):
+        """Draws parts, each ("via", kind, x, y) or ("rect", layer, box)."""
+        for part in parts:
+            if part[0] == "via":
+                self.via(part[1], part[2], part[3], net)
             else:
-                self.rect(order[level], [x - 145, y - PAD_HALF, x + 145, y + PAD_HALF], net)
+                self.rect(part[1], part[2], net)
+
+    def footprint(self, parts):
+        """The metal boxes that parts would draw, as (layer, box)."""
+        found = []
+        for part in parts:
+            if part[0] == "via":
+                _, kind, x, y = part
+                found += [(layer, [b[0] + x, b[1] + y, b[2] + x, b[3] + y])
+                          for layer, boxes in self.templates[kind].layers.items() for b in boxes]
+            else:
+                found.append((part[1], part[2]))
+        return found
 
     def label(self, layer, text, x, y):
         self.design.append(Text(xy=np.array([[int(x), int(y)], [int(x), int(y)]]), layer=[layer, "label"], text=text))
@@ -185,6 +203,32 @@ class Block:
     def pin(self, net, x, y, side):
         """Asks for a Metal4 line from (x, y) to the net's channel track; side is where (x, y) lies, below or above."""
         self.pins.append({"net": net, "x": int(x), "y": int(y), "side": side})
+
+    def slide(self, copies, choices):
+        """Asks for pins that the channel router may place at any of the choices, best first.
+
+        copies are (net, y, side, parts), where parts(x) gives the vias and rectangles that join the pin to Metal4 at x.
+        Each choice holds one x for each copy, so that mirrored copies move together.
+        """
+        choices = [tuple(int(x) for x in xs) for xs in choices]
+        if not choices:
+            raise LayoutError(f"the {copies[0][0]} pin at y={copies[0][1]} has no place to choose from")
+        self.sliding.append({"copies": [(net, int(y), side, parts) for net, y, side, parts in copies], "choices": choices})
+
+    def pin_nets(self):
+        return {p["net"] for p in self.pins} | {copy[0] for request in self.sliding for copy in request["copies"]}
+
+    def metal(self, layer):
+        """Boxes and nets of our wiring and vias on one layer."""
+        found = []
+        for rect in self.design.rects.values():
+            if rect.layer[0] == layer:
+                (x0, y0), (x1, y1) = np.sort(np.asarray(rect.xy), axis=0).tolist()
+                found.append(([x0, y0, x1, y1], rect.netname))
+        for name, net in self.nets.items():
+            placed = self.placed[name]
+            found += [(box, net) for box in placed.layer(layer)]
+        return found
 
     # DEVICE WIRING
     def gate_bar(self, device, net, side="top", reach=None):
@@ -215,6 +259,32 @@ class Block:
     def strips(self, device):
         names = sorted((n for n in device.template.pins() if n.startswith("sd")), key=lambda n: int(n[2:]))
         return [device.terminal(n) for n in names]
+
+
+def stack_parts(x, y, bottom, top, across=False):
+    """Vias from one metal to another at (x, y); across lays the inner pads along x instead of along y."""
+    order = METALS[:4]
+    low, high = order.index(bottom), order.index(top)
+    kinds = ["via12", "via23", "via34"]
+    parts = [("via", kinds[level], x, y) for level in range(low, high)]
+    # A via pad alone is under the minimum metal area (M2.d, M3.d), so each inner pad is lengthened.
+    for level in range(low + 1, high):
+        if across:
+            parts.append(("rect", order[level], [x - PAD_LONG, y - 100, x + PAD_LONG, y + 100]))
+        else:
+            parts.append(("rect", order[level], [x - 145, y - PAD_HALF, x + 145, y + PAD_HALF]))
+    return parts
+
+
+def places(preferred, low, high):
+    """Places from low to high on the sliding step, nearest to preferred first."""
+    found = range(low + (preferred - low) % SLIDE_STEP, high + 1, SLIDE_STEP)
+    return sorted(found, key=lambda x: abs(x - preferred))
+
+
+def apart(a, b):
+    """The gap between two boxes, the larger of the gaps along x and along y; negative when they overlap."""
+    return max(a[0] - b[2], b[0] - a[2], a[1] - b[3], b[1] - a[3])
 
 
 def centre(box):
@@ -387,11 +457,7 @@ def build_core(block, sizing, cx, y0):
         # M1's sources drop straight onto the guard ring, which carries the VSS port label below the core.
         for strip in strips[::2]:
             block.rect("Metal1", [strip[0], RING - RING_INSET - 10, strip[2], strip[1] + 10], "VSS")
-        # Channel pins over the middle of the half, VSS on the side towards the centre line.
-        g1_x = centres[len(centres) // 2]
-        inward = 1200 if g1_x < cx else -1200
-        vss_x = min((v for i, v in enumerate(xs) if i % 2 == 0), key=lambda v: abs(v - g1_x - inward))
-        outer_pins.append((g1_x, g1_y, vss_x))
+        outer_pins.append((centres, xs[::2], g1_y))
     row_t = y0 + lines["T"]
     t_xs = []
     for half in halves:
@@ -399,11 +465,13 @@ def build_core(block, sizing, cx, y0):
     block.rect("Metal2", [min(t_xs) - 145, row_t - 100, max(t_xs) + 145, row_t + 100], "T")
 
     top = row_y["B"] + height + 600
-    for g1_x, g1_y, vss_x in outer_pins:
-        block.stack(g1_x, g1_y, "Metal2", "Metal4", "G1")
-        block.pin("G1", g1_x, g1_y, "below")
-        block.stack(vss_x, y0 + lines["DP"], "Metal2", "Metal4", "VSS")
-        block.pin("VSS", vss_x, y0 + lines["DP"], "below")
+    # Channel pins best over the middle of the half, VSS on the side towards the centre line. Any gate and any source
+    # strip will do, so the router takes the nearest place that keeps clear of other nets, the same on both halves.
+    centres, sources, g1_y = outer_pins[0]
+    g1_x = centres[len(centres) // 2]
+    for net, y, xs, preferred in (("G1", g1_y, centres, g1_x), ("VSS", y0 + lines["DP"], sources, g1_x + 1200)):
+        copy = (net, y, "below", lambda x, y=y: stack_parts(x, y, "Metal2", "Metal4"))
+        block.slide([copy, copy], [(x, 2 * cx - x) for x in sorted(xs, key=lambda x: abs(x - preferred))])
 
     # LOADS
     # RLP lies across between the DP link and the centre line, turned a quarter, and RLN mirrors it.
@@ -555,14 +623,26 @@ def build_nmos(block, sizing, x0, y0):
     return [x0, y0, right, top]
 
 
+def build_band(block, sizing, cx):
+    """The core on the centre line cx, the PMOS group left of it and the NMOS group right of it."""
+    band_y = RING + RING_MARGIN + 600
+    core = build_core(block, sizing, cx, band_y + 500)
+    pmos_box = build_pmos(block, sizing, even_micron(RING + RING_MARGIN), even_micron(band_y - 600, up=False))
+    nmos_box = build_nmos(block, sizing, core["right"] + 1500, band_y + 500)
+    return core, pmos_box, nmos_box
+
+
+def whole_micron(value):
+    """Rounds up to a whole micron. The ring is whole 2 um tiles, so the centre line falls on a whole micron."""
+    return int(np.ceil(value / (TILE // 2))) * (TILE // 2)
+
+
 # CAPACITORS AND COLUMN RESISTORS
-def bottom_tab(block, cap, net, x):
-    """A Metal5 tab under the bottom plate with a via down to Metal4; returns the via's height."""
+def tab_parts(cap, x):
+    """A Metal5 tab under the bottom plate with a via down to Metal4 at x."""
     plate = cap.terminal("bottom")
     y = plate[1] - 700
-    block.rect("Metal5", [x - 400, y - 300, x + 400, plate[1] + 10], net)
-    block.via("via45", x, y, net)
-    return y
+    return [("rect", "Metal5", [x - 400, y - 300, x + 400, plate[1] + 10]), ("via", "via45", x, y)]
 
 
 def top_tab(block, cap, net, x, y):
@@ -606,28 +686,114 @@ def track_y(grid, index):
     return int(np.asarray(grid.hgrid[index]).reshape(-1)[0])
 
 
-def route_channel(block, y_bottom, x_range, ring_nets):
-    """One Metal3 track per net, ordered so that no two Metal4 pin lines of different nets overlap."""
-    nets = sorted({p["net"] for p in block.pins})
+def crossings(pins, pin):
+    """Pairs (upper net, lower net) whose tracks must stack that way for pin's line to pass the other nets' lines.
+
+    None when pin overlaps a pin of another net from the same side, which no order of tracks can pass, or comes
+    near a pin of its own net without lining up with it, since their vias on the track would break V3.b.
+    """
+    found = []
+    for other in pins:
+        if abs(other["x"] - pin["x"]) >= PIN_CLEARANCE:
+            continue
+        if other["net"] == pin["net"]:
+            if other["x"] != pin["x"]:
+                return None
+            continue
+        if other["side"] == pin["side"]:
+            return None
+        found.append((pin["net"], other["net"]) if pin["side"] == "above" else (other["net"], pin["net"]))
+    return found
+
+
+def track_order(pins, pairs):
+    """Nets from the lowest track up, with each pair's upper net above its lower net; None for a cycle."""
     above = {}
-    for a in block.pins:
-        for b in block.pins:
-            if a["net"] == b["net"] or abs(a["x"] - b["x"]) >= PIN_CLEARANCE:
-                continue
-            if a["side"] == b["side"]:
-                raise LayoutError(f"pins of {a['net']} and {b['net']} at x={a['x']} and {b['x']} both come from {a['side']}")
-            low, high = (a, b) if a["side"] == "below" else (b, a)
-            above.setdefault(high["net"], set()).add(low["net"])
+    for high, low in pairs:
+        above.setdefault(high, set()).add(low)
     order = []
-    waiting = set(nets)
+    waiting = {p["net"] for p in pins}
     while waiting:
         ready = sorted(n for n in waiting if not (above.get(n, set()) & waiting))
         if not ready:
-            raise LayoutError(f"the channel's track order has a cycle among {sorted(waiting)}")
+            return None
         # Nets with most pins from below go lowest.
-        ready.sort(key=lambda n: -sum(1 for p in block.pins if p["net"] == n and p["side"] == "below"))
+        ready.sort(key=lambda n: -sum(1 for p in pins if p["net"] == n and p["side"] == "below"))
         order.append(ready[0])
         waiting.discard(ready[0])
+    return order
+
+
+def stacking(pins):
+    """The track pairs that all pins need; stops on two pins that no order of tracks can pass."""
+    pairs = set()
+    for index, pin in enumerate(pins):
+        found = crossings(pins[:index], pin)
+        if found is None:
+            other = next(p for p in pins[:index] if crossings([p], pin) is None)
+            if other["net"] == pin["net"]:
+                raise LayoutError(f"pins of {pin['net']} at x={other['x']} and {pin['x']} lie too near to share a track")
+            raise LayoutError(f"pins of {other['net']} and {pin['net']} at x={other['x']} and {pin['x']} both come "
+                              f"from {pin['side']}")
+        pairs.update(found)
+    return pairs
+
+
+def clear(block, metal, copy, x, y_channel):
+    """Whether a pin at x, with its parts and its line to the channel, keeps clear of other nets' metal."""
+    net, y, side, parts = copy
+    low, high = (y - 100, y_channel) if side == "below" else (y_channel, y + 100)
+    mine = [("Metal4", [x - 100, low, x + 100, high])] + block.footprint(parts(x))
+    return not any(other != net and apart(box, theirs) < METAL_SPACE
+                   for layer, box in mine for theirs, other in metal.get(layer, []))
+
+
+def settle(block, y_channel):
+    """Places each sliding pin and draws it.
+
+    A pin takes its first choice whose line passes no line of another net. Where every choice would pass one, it
+    takes the first that still leaves the tracks an order, with the passing line's track on the far side.
+    """
+    layers = ("Metal2", "Metal3", "Metal4", "Metal5")
+    for request in block.sliding:
+        copies = request["copies"]
+        metal = {layer: block.metal(layer) for layer in layers}
+        pairs = stacking(block.pins)
+        taken = fallback = None
+        for xs in request["choices"]:
+            pins = list(block.pins)
+            needed = set()
+            for (net, y, side, _), x in zip(copies, xs):
+                pin = {"net": net, "x": x, "y": y, "side": side}
+                found = crossings(pins, pin)
+                if found is None:
+                    break
+                needed.update(found)
+                pins.append(pin)
+            else:
+                if not all(clear(block, metal, copy, x, y_channel) for copy, x in zip(copies, xs)):
+                    continue
+                if not needed:
+                    taken = xs
+                    break
+                if fallback is None and track_order(pins, pairs | needed) is not None:
+                    fallback = xs
+        taken = taken or fallback
+        if taken is None:
+            net, y = copies[0][0], copies[0][1]
+            raise LayoutError(f"the {net} pin at y={y} finds no free place among {len(request['choices'])} choices")
+        for (net, y, side, parts), x in zip(copies, taken):
+            block.draw(parts(x), net)
+            block.pin(net, x, y, side)
+    block.sliding = []
+
+
+def route_channel(block, y_bottom, x_range, ring_nets):
+    """One Metal3 track per net, ordered so that no two Metal4 pin lines of different nets overlap."""
+    settle(block, y_bottom)
+    order = track_order(block.pins, stacking(block.pins))
+    if order is None:
+        raise LayoutError(f"the channel's track order has a cycle among {sorted(block.pin_nets())}")
     grid = block.routing["Metal4_Metal3"]
     first = int(np.ceil(y_bottom / kit.PITCH["Metal3"]))
     tracks = {}
@@ -650,7 +816,7 @@ def route_channel(block, y_bottom, x_range, ring_nets):
 
 # BLOCK
 def build(sizing, pcells):
-    block = Block(pcells)
+    block = Block(kit.templates(pcells))
     devices = sizing["devices"]
     t = block.templates
     v = {name: device_variant(dev)[0] for name, dev in devices.items()}
@@ -674,21 +840,23 @@ def build(sizing, pcells):
     half_lower = middle + max(footprint("C2P"), footprint("C2N")) + CAP_GAP + max(footprint("CLOP"), footprint("CLON"))
     half_upper = CAP_GAP // 2 + max(footprint("CRF"), footprint("CIF")) + max(column_width(LEFT_COLUMN), column_width(RIGHT_COLUMN))
     half = max(half_lower + RING_MARGIN, half_upper + RESISTOR_MARGIN)
-    inner_left = RING + RING_MARGIN
-    # The ring is whole 2 um tiles, so the centre line falls on a whole micron.
-    cx = int(np.ceil((RING + half) / (TILE // 2))) * (TILE // 2)
+    cx = whole_micron(RING + half)
 
     # DEVICE BAND
-    band_y = RING + RING_MARGIN + 600
-    core = build_core(block, sizing, cx, band_y + 500)
-    pmos_box = build_pmos(block, sizing, even_micron(inner_left), even_micron(band_y - 600, up=False))
-    if pmos_box[2] + 1000 > core["left"]:
+    # The core grows with M1 and the switch pieces, so we lay the band out once on a scratch block and widen the
+    # block where the PMOS group or the NMOS group would come too near the core or the ring.
+    core, pmos_box, nmos_box = build_band(Block(t), sizing, cx)
+    cx = max(cx, whole_micron(pmos_box[2] + BAND_GAP + cx - core["left"]),
+             whole_micron(nmos_box[2] - cx + RING_MARGIN + RING))
+    core, pmos_box, nmos_box = build_band(block, sizing, cx)
+    if pmos_box[2] + BAND_GAP > core["left"]:
         raise LayoutError(f"the PMOS group reaches x={pmos_box[2]} over the core at {core['left']}")
-    build_nmos(block, sizing, core["right"] + 1500, band_y + 500)
+    if nmos_box[2] + RING_MARGIN > 2 * cx - RING:
+        raise LayoutError(f"the NMOS group reaches x={nmos_box[2]} over the ring at {2 * cx - RING}")
 
     band_top = max(max(b.bbox()[3] for b in block.placed.values()), pmos_box[3]) + 800
     # The channel's height is set before the capacitors, whose pins come down to it.
-    nets_count = len({p["net"] for p in block.pins} | CAP_NETS)
+    nets_count = len(block.pin_nets() | CAP_NETS)
     channel_bottom = band_top + 400
     lower_y = channel_bottom + nets_count * TRACK + 1600
 
@@ -705,17 +873,22 @@ def build(sizing, pcells):
         block.rect("Metal5", [cx - middle - 10, lower_y, cx + middle + 10, lower_y + min(footprint("C2P"), footprint("C2N"))], "VSS")
     clop = place_cap("CLOP", cx - middle - footprint("C2P") - CAP_GAP - footprint("CLOP"), lower_y)
     clon = place_cap("CLON", cx + middle + footprint("C2N") + CAP_GAP, lower_y, transform="MY")
-    # Bottom-plate tabs keep clear of the lines that pass under the plates.
-    for cap, net, places in ((clop, "GP", ("middle", "inner")), (clon, "GN", ("middle", "inner")),
-                             (c2p, "VSS", ("middle", "outer")), (c2n, "VSS", ("middle", "outer"))):
-        plate = cap.terminal("bottom")
-        inward = (plate[0] + plate[2]) // 2 < cx
-        spots = {"middle": (plate[0] + plate[2]) // 2,
-                 "inner": plate[2] - 3000 if inward else plate[0] + 3000,
-                 "outer": plate[0] + 3000 if inward else plate[2] - 3000}
-        for spot in places:
-            y = bottom_tab(block, cap, net, spots[spot])
-            block.pin(net, spots[spot], y, "above")
+    # Two bottom-plate tabs for each capacitor, mirrored. Each starts at its spot and slides up to a quarter of the
+    # plate to keep clear of the lines that pass under the plates.
+    for (left, right), (net_left, net_right), spots in (((clop, clon), ("GP", "GN"), ("middle", "inner")),
+                                                         ((c2p, c2n), ("VSS", "VSS"), ("middle", "outer"))):
+        plate = left.terminal("bottom")
+        other = right.terminal("bottom")
+        low, high = max(plate[0], 2 * cx - other[2]) + TAB_MARGIN, min(plate[2], 2 * cx - other[0]) - TAB_MARGIN
+        reach = (plate[2] - plate[0]) // 4
+        starts = {"middle": (plate[0] + plate[2]) // 2, "inner": plate[2] - 3000, "outer": plate[0] + 3000}
+        y = plate[1] - 700
+        copies = [(net_left, y, "above", lambda x, cap=left: tab_parts(cap, x)),
+                  (net_right, y, "above", lambda x, cap=right: tab_parts(cap, x))]
+        for spot in spots:
+            start = snap(starts[spot])
+            xs = places(start, snap(max(low, start - reach)), snap(min(high, start + reach)))
+            block.slide(copies, [(x, 2 * cx - x) for x in xs])
     for cap, net, sign in ((c2p, "IFP", -1), (c2n, "IFN", 1)):
         plate = cap.bbox()
         x = plate[0] - LANDING if sign < 0 else plate[2] + LANDING
