@@ -11,7 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 import templates as kit  # noqa: E402
-from variants import SWITCHES, SizingError, device_variant, dummy_variant, load_sizing  # noqa: E402
+from variants import SWITCHES, SizingError, device_variant, dummy_variant, load_sizing, variants  # noqa: E402
 
 ROOT = HERE.parent
 CELL = "sbmixer"
@@ -55,6 +55,8 @@ MIM_ENCLOSURE = 600
 LANDING = 1200
 # A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
 PIN_CLEARANCE = 460
+# Two via pads of one net on one track need 500 nm between centres, unless they are one pad.
+PAD_CLEARANCE = 500
 # Space kept between a sliding pin's metal and any other net's, the wide-line value of M3.e and M4.e.
 METAL_SPACE = 240
 SLIDE_STEP = 40
@@ -434,7 +436,7 @@ def build_core(block, sizing, cx, y0):
     m1_left_x = x_tl - 500 - (last_source[0] + last_source[2]) // 2
     halves = [block.place(variant["M1"], "M1_0", m1_left_x, y0, group="M1"),
               block.place(variant["M1"], "M1_1", 2 * cx - m1_left_x, y0, transform="MY", group="M1")]
-    outer_pins = []
+    half_places = []
     for half in halves:
         strips = block.strips(half)
         for index, strip in enumerate(strips):
@@ -457,7 +459,7 @@ def build_core(block, sizing, cx, y0):
         # M1's sources drop straight onto the guard ring, which carries the VSS port label below the core.
         for strip in strips[::2]:
             block.rect("Metal1", [strip[0], RING - RING_INSET - 10, strip[2], strip[1] + 10], "VSS")
-        outer_pins.append((centres, xs[::2], g1_y))
+        half_places.append((centres, xs[::2], g1_y))
     row_t = y0 + lines["T"]
     t_xs = []
     for half in halves:
@@ -467,7 +469,7 @@ def build_core(block, sizing, cx, y0):
     top = row_y["B"] + height + 600
     # Channel pins best over the middle of the half, VSS on the side towards the centre line. Any gate and any source
     # strip will do, so the router takes the nearest place that keeps clear of other nets, the same on both halves.
-    centres, sources, g1_y = outer_pins[0]
+    centres, sources, g1_y = half_places[0]
     g1_x = centres[len(centres) // 2]
     for net, y, xs, preferred in (("G1", g1_y, centres, g1_x), ("VSS", y0 + lines["DP"], sources, g1_x + 1200)):
         copy = (net, y, "below", lambda x, y=y: stack_parts(x, y, "Metal2", "Metal4"))
@@ -689,16 +691,11 @@ def track_y(grid, index):
 def crossings(pins, pin):
     """Pairs (upper net, lower net) whose tracks must stack that way for pin's line to pass the other nets' lines.
 
-    None when pin overlaps a pin of another net from the same side, which no order of tracks can pass, or comes
-    near a pin of its own net without lining up with it, since their vias on the track would break V3.b.
+    None when pin overlaps a pin of another net from the same side, which no order of tracks can pass.
     """
     found = []
     for other in pins:
-        if abs(other["x"] - pin["x"]) >= PIN_CLEARANCE:
-            continue
-        if other["net"] == pin["net"]:
-            if other["x"] != pin["x"]:
-                return None
+        if other["net"] == pin["net"] or abs(other["x"] - pin["x"]) >= PIN_CLEARANCE:
             continue
         if other["side"] == pin["side"]:
             return None
@@ -731,8 +728,6 @@ def stacking(pins):
         found = crossings(pins[:index], pin)
         if found is None:
             other = next(p for p in pins[:index] if crossings([p], pin) is None)
-            if other["net"] == pin["net"]:
-                raise LayoutError(f"pins of {pin['net']} at x={other['x']} and {pin['x']} lie too near to share a track")
             raise LayoutError(f"pins of {other['net']} and {pin['net']} at x={other['x']} and {pin['x']} both come "
                               f"from {pin['side']}")
         pairs.update(found)
@@ -805,18 +800,40 @@ def route_channel(block, y_bottom, x_range, ring_nets):
             lo, hi = x_range
         tracks[net] = (y, lo, hi)
         block.rect("Metal3", [lo - 145, y - 100, hi + 145, y + 100], net)
-        for p in block.pins:
-            if p["net"] != net:
-                continue
-            block.via("via34", p["x"], y, net)
+        pins = sorted((p for p in block.pins if p["net"] == net), key=lambda p: p["x"])
+        for p in pins:
             y0, y1 = sorted((p["y"], y))
             block.rect("Metal4", [p["x"] - 100, y0 - 100, p["x"] + 100, y1 + 100], net)
+        # Pins of one net nearer than two via pads share one via, and the Metal4 between their lines is filled.
+        for group in clusters(pins):
+            block.via("via34", group[0]["x"], y, net)
+            for a, b in ((a, b) for i, a in enumerate(group) for b in group[i + 1:] if a["x"] != b["x"]):
+                if a["side"] != b["side"]:
+                    block.rect("Metal4", [a["x"] - 100, y - 100, b["x"] + 100, y + 100], net)
+                elif a["side"] == "below":
+                    block.rect("Metal4", [a["x"] - 100, max(a["y"], b["y"]) - 100, b["x"] + 100, y + 100], net)
+                else:
+                    block.rect("Metal4", [a["x"] - 100, y - 100, b["x"] + 100, min(a["y"], b["y"]) + 100], net)
     return tracks, track_y(grid, first + len(order) - 1) + 100
+
+
+def clusters(pins):
+    """Pins sorted by x, grouped where each is nearer than PAD_CLEARANCE to the one before."""
+    groups = []
+    for pin in pins:
+        if groups and pin["x"] - groups[-1][-1]["x"] < PAD_CLEARANCE:
+            groups[-1].append(pin)
+        else:
+            groups.append([pin])
+    return groups
 
 
 # BLOCK
 def build(sizing, pcells):
-    block = Block(kit.templates(pcells))
+    captured = kit.templates(pcells)
+    if missing := sorted(set(variants(sizing)) - set(captured)):
+        raise LayoutError(f"{pcells} lacks the variants {', '.join(missing)}; run the capture step with this sizing")
+    block = Block(captured)
     devices = sizing["devices"]
     t = block.templates
     v = {name: device_variant(dev)[0] for name, dev in devices.items()}

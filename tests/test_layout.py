@@ -1,10 +1,15 @@
 import json
+import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import sbmixer  # noqa: E402
+import templates  # noqa: E402
 GDS = ROOT / "build" / "gds" / "sbmixer.gds"
 SIZING = ROOT / "build" / "sizing.json"
 CELL = "sbmixer"
@@ -331,3 +336,121 @@ def test_ring_check_catches_a_gap(layout):
         top.shapes(index).insert(kept)
     with pytest.raises(AssertionError, match="no closed ring"):
         check_ring(broken)
+
+
+# CHANNEL ROUTER
+# These build a block from via templates written here, so they need neither the kit nor a built layout.
+PAD = [-145, -100, 145, 100]
+VIA_LAYERS = {"via12": ("Metal1", "Metal2"), "via23": ("Metal2", "Metal3"), "via34": ("Metal3", "Metal4"),
+              "via45": ("Metal4", "Metal5")}
+
+
+def via_block():
+    made = {kind: templates.template(kind, {"pcell": "via_stack", "params": {}, "bbox": PAD, "terminals": {},
+                                            "layers": {bottom: [PAD], top: [PAD]}})
+            for kind, (bottom, top) in VIA_LAYERS.items()}
+    return sbmixer.Block(made)
+
+
+def riser(y):
+    return lambda x: sbmixer.stack_parts(x, y, "Metal2", "Metal4")
+
+
+def placed(block, net):
+    return sorted(pin["x"] for pin in block.pins if pin["net"] == net)
+
+
+def test_sliding_pin_passes_over_another_nets_pin():
+    block = via_block()
+    block.pin("A", 10000, 0, "below")
+    block.slide([("B", 0, "below", riser(0))], [(10000,), (10300,), (10600,)])
+    sbmixer.settle(block, 5000)
+    assert placed(block, "B") == [10600]
+    assert any(name.startswith("via34") and block.placed[name].xy == [10600, 0] for name in block.nets)
+
+
+def test_mirrored_copies_slide_together():
+    block = via_block()
+    block.pin("A", 20000, 0, "below")
+    copy = ("B", 0, "below", riser(0))
+    block.slide([copy, copy], [(10000, 20000), (9000, 21000)])
+    sbmixer.settle(block, 5000)
+    assert placed(block, "B") == [9000, 21000]
+
+
+def test_sliding_pin_keeps_clear_of_other_metal():
+    block = via_block()
+    block.rect("Metal3", [9000, -1000, 10200, 1000], "A")
+    block.slide([("B", 0, "below", riser(0))], [(10000,), (11000,)])
+    sbmixer.settle(block, 5000)
+    assert placed(block, "B") == [11000]
+
+
+def test_sliding_pin_without_a_free_place_stops():
+    block = via_block()
+    block.pin("A", 10000, 0, "below")
+    block.slide([("B", 0, "below", riser(0))], [(10000,), (10200,)])
+    with pytest.raises(sbmixer.LayoutError, match="finds no free place"):
+        sbmixer.settle(block, 5000)
+
+
+def crossed_block():
+    """A's track must lie above B's, and C's lies anywhere."""
+    block = via_block()
+    block.pin("A", 10000, 0, "below")
+    block.pin("A", 20000, 9000, "above")
+    block.pin("B", 20000, 0, "below")
+    block.pin("C", 14000, 0, "below")
+    return block
+
+
+def test_sliding_pin_crosses_a_line_only_where_the_tracks_keep_an_order():
+    block = crossed_block()
+    block.slide([("B", 9000, "above", riser(9000))], [(10000,), (14000,)])
+    sbmixer.settle(block, 5000)
+    assert placed(block, "B") == [14000, 20000]
+
+
+def test_sliding_pin_prefers_a_place_that_crosses_no_line():
+    block = crossed_block()
+    block.slide([("B", 9000, "above", riser(9000))], [(10000,), (14000,), (16000,)])
+    sbmixer.settle(block, 5000)
+    assert placed(block, "B") == [16000, 20000]
+
+
+def test_near_pins_of_one_net_share_a_via():
+    block = via_block()
+    block.pin("A", 10000, 0, "below")
+    block.pin("A", 10300, 9000, "above")
+    block.pin("A", 20000, 0, "below")
+    tracks, _ = sbmixer.route_channel(block, 4000, (0, 30000), set())
+    y = tracks["A"][0]
+    vias = sorted(block.placed[name].xy[0] for name in block.nets if name.startswith("via34"))
+    assert vias == [10000, 20000]
+    bars = [rect for rect in block.metal("Metal4") if rect[0] == [9900, y - 100, 10400, y + 100]]
+    assert bars == [([9900, y - 100, 10400, y + 100], "A")]
+
+
+def test_pins_of_two_nets_from_one_side_stop():
+    pins = [{"net": "A", "x": 10000, "y": 0, "side": "below"}, {"net": "B", "x": 10300, "y": 0, "side": "below"}]
+    with pytest.raises(sbmixer.LayoutError, match="both come from below"):
+        sbmixer.stacking(pins)
+
+
+def test_crossing_lines_set_the_track_order():
+    pins = [{"net": "A", "x": 10000, "y": 0, "side": "below"}, {"net": "B", "x": 10100, "y": 9000, "side": "above"},
+            {"net": "B", "x": 20000, "y": 0, "side": "below"}]
+    assert sbmixer.track_order(pins, sbmixer.stacking(pins)) == ["A", "B"]
+    pins.append({"net": "A", "x": 20100, "y": 9000, "side": "above"})
+    assert sbmixer.track_order(pins, sbmixer.stacking(pins)) is None
+
+
+def test_sizing_without_its_captured_variants_stops_and_writes_nothing(tmp_path, capsys):
+    pcells = tmp_path / "pcells.json"
+    pcells.write_text(json.dumps({"variants": {}}))
+    out = tmp_path / "sbmixer.json"
+    status = sbmixer.main(["--sizing", str(ROOT / "tool" / "hand_sizing.json"), "--pcells", str(pcells),
+                           "--out", str(out)])
+    assert status == 1
+    assert "run the capture step with this sizing" in capsys.readouterr().err
+    assert not out.exists()
