@@ -14,6 +14,19 @@ From the bottom of the block upwards:
 
 The core has two rows of switch pieces, ABBA over BAAB with A being M2 and B being M3. A dummy finger sits at both ends of each row, with its gate, source and drain tied to VSS so that LVS drops it. M1's halves sit beside row A, mirrored about the centre line, and their sources drop straight onto the guard ring. RLP and R2P lie across above the rows and RLN and R2N mirror them.
 
+The capacitor rows set the block's width. The core grows with M1's fingers and the switch pieces, so the generator first lays the device band out on a scratch block and widens the whole block, on both sides of the centre line, where the PMOS or NMOS group would come nearer than 1 um to the core or the ring.
+
+## Channel
+
+Most pins stand where their device terminal is: the small devices' strips and gates, the core's links, the load and pole resistor heads, the column resistor ends and the IF landings. Two kinds of pins slide instead, since any place along their strap or plate does.
+
+- M1's G1 pin may stand on any gate of the half and its VSS pin on any source strip. G1 starts over the middle of the half and VSS 1.2 um from it towards the centre line.
+- Each capacitor's two bottom-plate tabs start at set spots and may move by up to a quarter of the plate.
+
+The router places a sliding pin at its first place, nearest the start, whose Metal4 line passes no line of another net and keeps 0.24 um from other nets' metal. Where every place passes some line, it takes the first that still leaves the tracks an order. Mirrored pins move together, so both halves keep the same wiring.
+
+The tracks are then ordered so that wherever a line from above passes a line from below, the upper net's track lies above the lower net's. Pins of one net that come nearer than 0.5 um share one via on their track, with the Metal4 between their lines filled.
+
 ## Ports
 
 Ports are labelled in the top cell on the text purpose (datatype 25) of the metal they sit on, which both the kit's LVS deck and Magic read.
@@ -34,7 +47,14 @@ Ports are labelled in the top cell on the text purpose (datatype 25) of the meta
 2. `layout/sbmixer.py` runs in the venv. It turns the captured variants into laygo2 templates (`layout/templates.py`), places and routes the block on a 10 nm placement grid with channel tracks on the kit's Metal3 pitch, and writes `build/layout/sbmixer.json`.
 3. `layout/export.py` runs in KLayout and writes `build/gds/sbmixer.gds` with the real PCells and our wiring.
 
-The generator refuses a sizing it cannot draw (switch pieces other than four each, fingers too short for three straps, pins that would overlap in the channel) with a message, and writes nothing.
+The generator refuses a sizing it cannot draw with a message, and writes nothing. It stops on
+
+- switch pieces other than four each, or fingers too short for three straps,
+- fixed pins of two nets whose lines overlap from the same side, or a track order with a cycle,
+- a sliding pin that finds no free place,
+- a PCell capture that lacks a variant of the sizing.
+
+To try another sizing, we capture and generate it in a folder of its own, with the sizing's path in `SIZING` and the capture's in `PCELLS` for `layout/capture.py`, and the same paths in `--sizing` and `--pcells` for `layout/sbmixer.py`.
 
 ## Kit details we work around
 
@@ -46,4 +66,4 @@ The generator refuses a sizing it cannot draw (switch pieces other than four eac
 
 ## Checks
 
-`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and the closed guard ring with its VSS label. Each check also runs on a broken copy, which must fail. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
+`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and the closed guard ring with its VSS label. Each check also runs on a broken copy, which must fail. Further cases drive the channel router on a block of via templates alone, without the kit. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
