@@ -35,6 +35,7 @@ RING = 1000
 RING_MARGIN = 1000
 RING_INSET = 80
 TRACK = 420
+TRACK_MIN = 600
 # A single gate nearer than NARROW to a strip gets its pin GATE_REACH left of the device instead.
 NARROW = 500
 GATE_REACH = 700
@@ -798,6 +799,10 @@ def route_channel(block, y_bottom, x_range, ring_nets):
         lo, hi = min(xs), max(xs)
         if net in ring_nets:
             lo, hi = x_range
+        # A track whose pins all lie together is lengthened to the minimum Metal3 area (M3.d).
+        short = TRACK_MIN - (hi - lo)
+        if short > 0:
+            lo, hi = lo - short // 2, hi + short - short // 2
         tracks[net] = (y, lo, hi)
         block.rect("Metal3", [lo - 145, y - 100, hi + 145, y + 100], net)
         pins = sorted((p for p in block.pins if p["net"] == net), key=lambda p: p["x"])

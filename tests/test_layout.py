@@ -454,3 +454,14 @@ def test_sizing_without_its_captured_variants_stops_and_writes_nothing(tmp_path,
     assert status == 1
     assert "run the capture step with this sizing" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_track_of_pins_close_together_keeps_the_minimum_metal3_area():
+    block = via_block()
+    block.pin("A", 10000, 0, "below")
+    block.pin("A", 10010, 9000, "above")
+    sbmixer.route_channel(block, 4000, (0, 30000), set())
+    tracks = [box for box, net in block.metal("Metal3") if net == "A" and box[2] - box[0] > 290]
+    assert len(tracks) == 1
+    x0, y0, x1, y1 = tracks[0]
+    assert (x1 - x0) * (y1 - y0) >= 144000
