@@ -25,7 +25,7 @@ Most pins stand where their device terminal is: the small devices' strips and ga
 
 The router places a sliding pin at its first place, nearest the start, whose Metal4 line passes no line of another net and keeps 0.24 um from other nets' metal. Where every place passes some line, it takes the first that still leaves the tracks an order. Mirrored pins move together, so both halves keep the same wiring.
 
-The tracks are then ordered so that wherever a line from above passes a line from below, the upper net's track lies above the lower net's. Pins of one net that come nearer than 0.5 um share one via on their track, with the Metal4 between their lines filled.
+The tracks are then ordered so that wherever a line from above passes a line from below, the upper net's track lies above the lower net's. Pins of one net that come nearer than 0.5 um share one via on their track, with the Metal4 between their lines filled. A track whose pins all lie together is lengthened to the minimum Metal3 area.
 
 ## Ports
 
