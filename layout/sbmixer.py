@@ -19,8 +19,13 @@ PORTS = ("VDD", "VSS", "RF", "LOP", "LON", "IFP", "IFN")
 # Text purpose that the kit's LVS deck and Magic read as net labels.
 LABEL_DATATYPE = 25
 LAYER_NUMBERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
-                 "Metal5": 67, "TopMetal1": 126, "NWell": 31, "pSD": 14}
+                 "Metal5": 67, "TopMetal1": 126, "NWell": 31, "pSD": 14, "Via1": 19, "Via2": 29, "Via3": 49,
+                 "Via4": 66, "TopVia1": 125}
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+# Cut layer, cut size, pitch and the margin that both metals keep around the array (nm). The pitch keeps the
+# array spacing of V1.b1 to V4.b1 in both directions.
+CUTS = {"Metal1": ("Via1", 190, 480, 50), "Metal2": ("Via2", 190, 480, 50), "Metal3": ("Via3", 190, 480, 50),
+        "Metal4": ("Via4", 190, 480, 50), "Metal5": ("TopVia1", 420, 840, 420)}
 
 # RULES AND SPACINGS (nm)
 CONTACT = 160
@@ -48,12 +53,14 @@ RESISTOR_MARGIN = 1300
 LEFT_COLUMN = ("RLOP", "RB1")
 RIGHT_COLUMN = ("RLON", "RT", "RS")
 COLUMN_NETS = {"RB1": ("BM", "G1"), "RLOP": ("VLO", "GP"), "RLON": ("VLO", "GN"), "RT": ("TR", "VSS"), "RS": ("SR", "VSS")}
-CAP_NETS = {"G1", "GP", "GN", "DP", "DN", "VSS", "VLO", "BM", "TR", "SR", "IFP", "IFN"}
+CAP_NETS = {"G1", "GP", "GN", "VSS", "VLO", "BM", "TR", "SR", "IFP", "IFN"}
 ROW_GAP = 1500
 TOP_METAL_SPACE = 1640
 MIM_ENCLOSURE = 600
 # The TopMetal1 landing of C2P's top plate sits this far outside its bottom plate, in the gap to CLOP.
 LANDING = 1200
+# The G1 line comes down this far from CLOP's edge.
+G1_INSET = 800
 # A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
 PIN_CLEARANCE = 460
 # Two via pads of one net on one track need 500 nm between centres, unless they are one pad.
@@ -66,11 +73,29 @@ TAB_MARGIN = 1000
 PAD_HALF = 250
 PAD_LONG = 380
 HEAD_PITCH = 600
+# The load's drain pad reaches this far from the head's centre, outwards and towards the centre line.
+LOAD_PAD = (1250, 2400)
 # Straps across the fingers are 200 nm wide on a 410 nm pitch; a via pad reaches 105 nm either side.
 STRAP_PITCH = 410
 PAD_EDGE = 105
 STRAP_OFFSET = 330
 STRAP_MIN = 600
+# The lowest drain strap sits this far into the finger, which leaves a second via row 410 nm above it.
+DRAIN_EDGE = 150
+# A drain via pad keeps M2.b from the T strap: 100 + 105 + 210 nm between centres, rounded up.
+DRAIN_CLEARANCE = 420
+# DP and DN run from the core to CIF on Metal5 trunks, each TRUNK wide and TRUNK_GAP from the centre line.
+TRUNK = 3000
+TRUNK_GAP = 250
+# C2P and C2N keep this much Metal5 space to the trunks, and their top plates 1.64 um of TopMetal1 (TM1.b) to
+# the DP landing.
+TRUNK_SPACE = 800
+# The DP trunk stops short of CIF's bottom plate by METAL5_SPACE, and its TopVia1 rows climb to CIF's top plate.
+METAL5_SPACE = 300
+LANDING_ROWS = 4
+# CIF's bottom plate is DN and sees the substrate over its whole area, while its top plate does not. A DP plane
+# on Metal4 under this share of CIF's height takes the same capacitance to VSS, so DP and DN stay alike.
+BALANCE = 0.44
 
 
 class LayoutError(Exception):
@@ -279,6 +304,31 @@ def stack_parts(x, y, bottom, top, across=False):
     return parts
 
 
+def cut_array(block, bottom, box, net):
+    """Fills box with cuts from the metal bottom to the one above, centred, as many as the margin leaves room for."""
+    layer, size, pitch, margin = CUTS[bottom]
+    x0, y0, x1, y1 = box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin
+    columns, rows = (x1 - x0 - size) // pitch + 1, (y1 - y0 - size) // pitch + 1
+    if columns < 1 or rows < 1:
+        raise LayoutError(f"no {layer} cut fits in {box} on {net}")
+    left = snap(x0 + (x1 - x0 - size - (columns - 1) * pitch) // 2, 5)
+    low = snap(y0 + (y1 - y0 - size - (rows - 1) * pitch) // 2, 5)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, low + row * pitch
+            block.rect(layer, [x, y, x + size, y + size], net)
+    return columns * rows
+
+
+def plate_stack(block, box, bottom, top, net):
+    """Metal on every layer from bottom to top over box, joined by full cut arrays."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    for level in range(low, high + 1):
+        block.rect(METALS[level], box, net)
+    for level in range(low, high):
+        cut_array(block, METALS[level], box, net)
+
+
 def places(preferred, low, high):
     """Places from low to high on the sliding step, nearest to preferred first."""
     found = range(low + (preferred - low) % SLIDE_STEP, high + 1, SLIDE_STEP)
@@ -306,13 +356,15 @@ def along(head):
 def strap_lines(heights):
     """Heights of the T, DP and DN straps across the switch rows, measured from the bottom of Activ.
 
-    Equal pieces take DP low, T in the middle and DN high. Unequal pieces take the shorter piece's drain low, T
+    Equal pieces take DP low, T in the middle and DN high, with DP and DN near the finger ends so that a second row
+    of vias fits beside each (drain_rows). Unequal pieces take the shorter piece's drain low, T
     above it and the taller piece's drain at the top, each strap over its own strips.
     """
     short, tall = sorted(SWITCHES, key=lambda name: heights[name])
     low, high = heights[short], heights[tall]
     if low == high:
-        lines = {"DP": snap(0.175 * low), "T": snap(0.5 * low), "DN": snap(0.825 * low)}
+        edge = max(DRAIN_EDGE, snap(0.075 * low))
+        lines = {"DP": edge, "T": snap(0.5 * low), "DN": low - edge}
     else:
         drain = {"M2": "DP", "M3": "DN"}
         lines = {drain[short]: snap(max(PAD_EDGE, 0.2 * low))}
@@ -329,6 +381,17 @@ def strap_lines(heights):
             sorted(lines.values())[2] - sorted(lines.values())[1] < STRAP_PITCH:
         raise LayoutError(f"switch fingers of {low} nm do not fit three straps {STRAP_PITCH} nm apart")
     return lines
+
+
+def drain_rows(lines, heights):
+    """Via rows on the DP and DN straps: the strap line, and a second row on the side away from T where it fits."""
+    rows = {}
+    for net, name in (("DP", "M2"), ("DN", "M3")):
+        y = lines[net]
+        second = y + STRAP_PITCH if y < lines["T"] else y - STRAP_PITCH
+        fits = PAD_EDGE <= second <= heights[name] - PAD_EDGE and abs(second - lines["T"]) >= DRAIN_CLEARANCE
+        rows[net] = sorted([y, second]) if fits else [y]
+    return rows
 
 
 def build_core(block, sizing, cx, y0):
@@ -372,47 +435,70 @@ def build_core(block, sizing, cx, y0):
             x += t[variant[name]].layers["Activ"][0][2] + PIECE_GAP
         dummies[row].append(block.place(dummy, f"MD{row}_1", x, row_y[row], group="dummy"))
 
-    # VERTICAL LINKS
+    # DRAIN STRAPS
+    # Each drain strip takes a via on every drain row. The DP and DN straps run the whole row on Metal2 and again on
+    # Metal3, joined by full cut arrays, so that the drain current spreads into many vias at every layer change.
     dl, dr = dummies["A"][0].activ(), dummies["A"][1].activ()
     x_gp = (dl[0] + dl[2]) // 2
-    x_dp = x_gp + 480
     x_tl = x_gp - 480
     x_gn = (dr[0] + dr[2]) // 2
-    x_dn = x_gn - 480
     x_tr = x_gn + 480
     drain = {"M2": "DP", "M3": "DN"}
     gate = {"M2": "GP", "M3": "GN"}
     gate_side = {"M2": "top", "M3": "bottom"}
+    rows_of = drain_rows(lines, heights)
+    xs_all = [(s[0] + s[2]) // 2 for row in "AB" for piece in pieces[row] for s in block.strips(piece)]
+    span = [min(xs_all) - 145, max(xs_all) + 145]
+    bands = {"DP": [], "DN": []}
 
     for row in "AB":
         base = row_y[row]
-        spans = {net: [] for net in ("DP", "DN", "T", "GP", "GN")}
+        spans = {net: [] for net in ("T", "GP", "GN")}
         for piece in pieces[row]:
             for index, strip in enumerate(block.strips(piece)):
                 sx = (strip[0] + strip[2]) // 2
-                net = "T" if index % 2 == 0 else drain[piece.role]
-                y = base + lines[net]
-                block.via("via12", sx, y, net)
-                spans[net].append(sx)
+                if index % 2 == 0:
+                    block.via("via12", sx, base + lines["T"], "T")
+                    spans["T"].append(sx)
+                    continue
+                for y in rows_of[drain[piece.role]]:
+                    block.via("via12", sx, base + y, drain[piece.role])
             strap, centres = block.gate_bar(piece, gate[piece.role], gate_side[piece.role])
             y = (strap[1] + strap[3]) // 2
             for c in centres:
                 block.via("via12", c, y, gate[piece.role])
             spans[gate[piece.role]].extend(centres)
-        ends = {"DP": (x_dp, None), "GP": (x_gp, None), "DN": (None, x_dn), "GN": (None, x_gn)}
-        for net, (lo, hi) in ends.items():
-            xs = spans[net] + [v for v in (lo, hi) if v is not None]
-            y = base + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"])
+        for net in ("DP", "DN"):
+            band = [span[0], base + rows_of[net][0] - 110, span[1], base + rows_of[net][-1] + 110]
+            block.rect("Metal2", band, net)
+            block.rect("Metal3", band, net)
+            cut_array(block, "Metal2", band, net)
+            bands[net].append(band)
+        for net, link in (("GP", x_gp), ("GN", x_gn)):
+            xs = spans[net] + [link]
+            y = base + strap_y["top" if net == "GP" else "bottom"]
             block.rect("Metal2", [min(xs) - 145, y - 100, max(xs) + 145, y + 100], net)
-            link = lo if lo is not None else hi
             block.stack(link, y, "Metal2", "Metal4", net, across=True)
         y = base + lines["T"]
-        if row == "B":
-            block.rect("Metal2", [x_tl - 145, y - 100, x_tr + 145, y + 100], "T")
+        block.rect("Metal2", [x_tl - 145, y - 100, x_tr + 145, y + 100], "T")
         block.stack(x_tl, y, "Metal2", "Metal4", "T", across=True)
         block.stack(x_tr, y, "Metal2", "Metal4", "T", across=True)
     for x, net in ((x_tl, "T"), (x_tr, "T")):
         block.rect("Metal4", [x - 100, row_y["A"] + lines["T"] - 100, x + 100, row_y["B"] + lines["T"] + 100], net)
+
+    # DRAIN PLANES
+    # DP takes the left half of the core on Metal4 and DN the right half, each joined to its own straps in both rows
+    # and covered by its Metal5 trunk.
+    bottom = min(band[1] for net in bands for band in bands[net])
+    top_band = max(band[3] for net in bands for band in bands[net])
+    halves = {"DP": [span[0], cx - TRUNK_GAP], "DN": [cx + TRUNK_GAP, span[1]]}
+    for net, (lo, hi) in halves.items():
+        plane = [lo, bottom, hi, top_band]
+        block.rect("Metal4", plane, net)
+        block.rect("Metal5", plane, net)
+        cut_array(block, "Metal4", plane, net)
+        for band in bands[net]:
+            cut_array(block, "Metal3", [max(lo, band[0]), band[1], min(hi, band[2]), band[3]], net)
 
     # DUMMIES
     # Each dummy's gate, source and drain are one net, tied to VSS, so that LVS drops it as a shorted dummy.
@@ -435,10 +521,10 @@ def build_core(block, sizing, cx, y0):
     last_source = strips_local[-1]
     # The last source strip sits 500 nm left of the left T link.
     m1_left_x = x_tl - 500 - (last_source[0] + last_source[2]) // 2
-    halves = [block.place(variant["M1"], "M1_0", m1_left_x, y0, group="M1"),
-              block.place(variant["M1"], "M1_1", 2 * cx - m1_left_x, y0, transform="MY", group="M1")]
+    m1_halves = [block.place(variant["M1"], "M1_0", m1_left_x, y0, group="M1"),
+                 block.place(variant["M1"], "M1_1", 2 * cx - m1_left_x, y0, transform="MY", group="M1")]
     half_places = []
-    for half in halves:
+    for half in m1_halves:
         strips = block.strips(half)
         for index, strip in enumerate(strips):
             sx = (strip[0] + strip[2]) // 2
@@ -463,7 +549,7 @@ def build_core(block, sizing, cx, y0):
         half_places.append((centres, xs[::2], g1_y))
     row_t = y0 + lines["T"]
     t_xs = []
-    for half in halves:
+    for half in m1_halves:
         t_xs += [(s[0] + s[2]) // 2 for i, s in enumerate(block.strips(half)) if i % 2 == 1]
     block.rect("Metal2", [min(t_xs) - 145, row_t - 100, max(t_xs) + 145, row_t + 100], "T")
 
@@ -477,46 +563,55 @@ def build_core(block, sizing, cx, y0):
         block.slide([copy, copy], [(x, 2 * cx - x) for x in sorted(xs, key=lambda x: abs(x - preferred))])
 
     # LOADS
-    # RLP lies across between the DP link and the centre line, turned a quarter, and RLN mirrors it.
-    # The turned PCell has its first head on the right, so the drain end is the second head.
+    # RLP lies across above the left half of the core, turned a quarter, and RLN mirrors it. The turned PCell has
+    # its first head on the right, so the drain end is the second head, which drops into the DP trunk through cut
+    # arrays on every layer.
     base = top + 1000
     load = t[variant["RLP"]]
     length = load.layers["PolyRes"][0][3]
-    x_load = x_dp + 700 + length + 610
+    x_load = span[0] + 300 + length + 610
     placed_loads = [block.place(variant["RLP"], "RLP", x_load, base + 200, transform="R90", group="loads"),
                     block.place(variant["RLN"], "RLN", 2 * cx - x_load, base + 200, transform="MXY", group="loads")]
-    # The load current leaves each head through several via stacks, since one stack is 27 ohm.
-    for placed, x_link, dnet in zip(placed_loads, (x_dp, x_dn), ("DP", "DN")):
+    pads = {}
+    for placed, dnet, sign in zip(placed_loads, ("DP", "DN"), (1, -1)):
         head = placed.terminal("plus")
         for hy in along(head):
             hx = (head[0] + head[2]) // 2
             block.stack(hx, hy, "Metal1", "Metal4", "VDD", across=True)
             block.pin("VDD", hx, hy, "below")
         head = placed.terminal("minus")
+        cut_array(block, "Metal1", head, dnet)
         hx = (head[0] + head[2]) // 2
-        spots = along(head)
-        for hy in spots:
-            block.stack(hx, hy, "Metal1", "Metal3", dnet, across=True)
-        block.rect("Metal3", [min(hx, x_link) - 145, min(spots) - 100, max(hx, x_link) + 145, max(spots) + 100], dnet)
-        block.via("via34", x_link, (head[1] + head[3]) // 2, dnet)
+        pad = sorted([hx - sign * LOAD_PAD[0], hx + sign * LOAD_PAD[1]])
+        pad = [pad[0], head[1], pad[1], head[3]]
+        plate_stack(block, pad, "Metal2", "Metal5", dnet)
+        pads[dnet] = pad
 
     # SECOND POLE RESISTORS
-    # R2P lies across on the other side of the DP link, over M1's half, with its IFP end outward; R2N mirrors it.
-    # Its drain head lines up with RLP's, so that one Metal3 bar and one via join both to the link.
-    x_pole = x_dp - 700 - 610
+    # R2P lies across over M1's half, left of the core, with its IFP end outward; R2N mirrors it. Its drain head
+    # joins the load's pad on Metal3.
+    x_pole = span[0] - 700 - 610 - 500
     y_pole = base + 200 + (load.layers["PolyRes"][0][2] - t[variant["R2P"]].layers["PolyRes"][0][2]) // 2
     poles = [block.place(variant["R2P"], "R2P", x_pole, y_pole, transform="R90", group="poles"),
              block.place(variant["R2N"], "R2N", 2 * cx - x_pole, y_pole, transform="MXY", group="poles")]
-    for placed, x_link, dnet, out in zip(poles, (x_dp, x_dn), ("DP", "DN"), ("IFP", "IFN")):
+    for placed, dnet, out in zip(poles, ("DP", "DN"), ("IFP", "IFN")):
         hx, hy = centre(placed.terminal("minus"))
         block.stack(hx, hy, "Metal1", "Metal4", out)
         block.pin(out, hx, hy, "below")
-        hx, hy = centre(placed.terminal("plus"))
-        block.stack(hx, hy, "Metal1", "Metal3", dnet)
-        block.rect("Metal3", [min(hx, x_link) - 145, hy - 100, max(hx, x_link) + 145, hy + 100], dnet)
-    for x, net in ((x_dp, "DP"), (x_gp, "GP"), (x_dn, "DN"), (x_gn, "GN")):
-        block.pin(net, x, row_y["A"] + (lines[net] if net in lines else strap_y["top" if net == "GP" else "bottom"]), "below")
-    return {"left": min(h.bbox()[0] for h in halves), "right": max(h.bbox()[2] for h in halves)}
+        head = placed.terminal("plus")
+        cut_array(block, "Metal1", head, dnet)
+        pad = [head[0] - 100, head[1], head[2] + 100, head[3]]
+        block.rect("Metal2", pad, dnet)
+        cut_array(block, "Metal2", pad, dnet)
+        load_pad = pads[dnet]
+        block.rect("Metal3", [min(pad[0], load_pad[0]), pad[1], max(pad[2], load_pad[2]), pad[3]], dnet)
+    for x, net in ((x_gp, "GP"), (x_gn, "GN")):
+        block.pin(net, x, row_y["A"] + strap_y["top" if net == "GP" else "bottom"], "below")
+    trunk_top = max(max(p.bbox()[3] for p in placed_loads), max(p.bbox()[3] for p in poles))
+    for net, (lo, hi) in halves.items():
+        block.rect("Metal5", [min(lo, pads[net][0]), top_band - 10, max(hi, pads[net][2]), trunk_top], net)
+    return {"left": min(h.bbox()[0] for h in m1_halves), "right": max(h.bbox()[2] for h in m1_halves),
+            "trunk_top": trunk_top}
 
 
 # SMALL DEVICES
@@ -856,11 +951,19 @@ def build(sizing, pcells):
         return COLUMN_START + COLUMN_PITCH * (len(names) - 1) + widths[-1] + JOG + 100
 
     # C2P and C2N share a grounded bottom plate; their top plates still keep TopMetal1's 1.64 um apart (TM1.b).
-    inset = max(t[v[name]].layers["TopMetal1"][0][0] - t[v[name]].layers["MIM"][0][0] for name in ("C2P", "C2N"))
+    def inset_of(name):
+        return t[v[name]].layers["TopMetal1"][0][0] - t[v[name]].layers["MIM"][0][0]
+
+    inset = max(inset_of("C2P"), inset_of("C2N"))
     deficit = TOP_METAL_SPACE - 2 * (MIM_ENCLOSURE + inset)
     middle = max(0, int(np.ceil(deficit / (2 * kit.PLACEMENT_PITCH)))) * kit.PLACEMENT_PITCH
+    # The DP and DN trunks pass between C2P and C2N.
+    middle = max(middle, TRUNK_GAP + TRUNK + TRUNK_SPACE)
     half_lower = middle + max(footprint("C2P"), footprint("C2N")) + CAP_GAP + max(footprint("CLOP"), footprint("CLON"))
-    half_upper = CAP_GAP // 2 + max(footprint("CRF"), footprint("CIF")) + max(column_width(LEFT_COLUMN), column_width(RIGHT_COLUMN))
+    # CIF reaches left of the centre line until its top plate covers the DP trunk, and CRF sits left of it.
+    cif_left = TRUNK_GAP + TRUNK + MIM_ENCLOSURE + inset_of("CIF")
+    half_upper = max(cif_left + CAP_GAP + footprint("CRF") + column_width(LEFT_COLUMN),
+                     footprint("CIF") - cif_left + column_width(RIGHT_COLUMN))
     half = max(half_lower + RING_MARGIN, half_upper + RESISTOR_MARGIN)
     cx = whole_micron(RING + half)
 
@@ -891,8 +994,6 @@ def build(sizing, pcells):
     # LOWER ROW
     c2p = place_cap("C2P", cx - middle - footprint("C2P"), lower_y)
     c2n = place_cap("C2N", cx + middle, lower_y, transform="MY")
-    if middle:
-        block.rect("Metal5", [cx - middle - 10, lower_y, cx + middle + 10, lower_y + min(footprint("C2P"), footprint("C2N"))], "VSS")
     clop = place_cap("CLOP", cx - middle - footprint("C2P") - CAP_GAP - footprint("CLOP"), lower_y)
     clon = place_cap("CLON", cx + middle + footprint("C2N") + CAP_GAP, lower_y, transform="MY")
     # Two bottom-plate tabs for each capacitor, mirrored. Each starts at its spot and slides up to a quarter of the
@@ -922,23 +1023,40 @@ def build(sizing, pcells):
 
     # UPPER ROW
     upper_y = max(c.bbox()[3] for c in (c2p, c2n, clop, clon)) + ROW_GAP
-    crf = place_cap("CRF", cx - CAP_GAP // 2 - footprint("CRF"), upper_y)
-    cif = place_cap("CIF", cx + CAP_GAP // 2, upper_y)
+    cif = place_cap("CIF", cx - cif_left, upper_y)
+    crf = place_cap("CRF", cx - cif_left - CAP_GAP - footprint("CRF"), upper_y)
     plate_label(block, crf, "RF")
-    # CRF's bottom plate and CIF's plates come down the gap between them, on three lines beside the centre line.
+
+    # TRUNKS
+    # DP and DN climb from the core to CIF on Metal5, between C2P and C2N. DN runs into CIF's bottom plate. DP stops
+    # under it and climbs to the top plate through rows of TopVia1 and a TopMetal1 tab.
+    base = core["trunk_top"] - 10
+    block.rect("Metal5", [cx + TRUNK_GAP, base, cx + TRUNK_GAP + TRUNK, upper_y + 1000], "DN")
+    dp = [cx - TRUNK_GAP - TRUNK, base, cx - TRUNK_GAP, upper_y - METAL5_SPACE]
+    block.rect("Metal5", dp, "DP")
+    _, size, pitch, margin = CUTS["Metal5"]
+    rows_top = dp[3] - 100
+    rows_bottom = rows_top - LANDING_ROWS * pitch + (pitch - size)
+    tab = [dp[0], rows_bottom - margin, dp[2], cif.terminal("top")[1] + 1000]
+    block.rect("TopMetal1", tab, "DP")
+    cut_array(block, "Metal5", [dp[0], rows_bottom - margin, dp[2], rows_top + margin], "DP")
+    if apart(tab, c2p.terminal("top")) < TOP_METAL_SPACE or apart(tab, c2n.terminal("top")) < TOP_METAL_SPACE:
+        raise LayoutError("the DP landing comes nearer than 1.64 um to the top plate of C2P or C2N")
+
+    # BALANCE PLANE
+    plate = cif.terminal("bottom")
+    height = snap(BALANCE * (plate[3] - plate[1]))
+    balance = [plate[0] + TAB_MARGIN, dp[3] - 1000, plate[2] - TAB_MARGIN, plate[1] + height]
+    block.rect("Metal4", balance, "DP")
+    cut_array(block, "Metal4", [dp[0], balance[1], dp[2], dp[3]], "DP")
+
+    # RF INPUT
+    # CRF's bottom plate comes down to the channel in the gap between CLOP and C2P, away from DP and DN.
     plate = crf.terminal("bottom")
-    x_g1 = cx - 480
-    block.rect("Metal5", [plate[2] - 1000, plate[1] - 1000, x_g1 + 300, plate[1] + 10], "G1")
+    x_g1 = snap(c2p.bbox()[0] - CAP_GAP + G1_INSET)
+    block.rect("Metal5", [x_g1 - 400, plate[1] - 1000, x_g1 + 400, plate[1] + 10], "G1")
     block.via("via45", x_g1, plate[1] - 500, "G1")
     block.pin("G1", x_g1, plate[1] - 500, "above")
-    plate = cif.terminal("bottom")
-    y_dn = plate[1] + 2000
-    block.rect("Metal5", [cx - 300, y_dn - 300, plate[0] + 10, y_dn + 300], "DN")
-    block.via("via45", cx, y_dn, "DN")
-    block.pin("DN", cx, y_dn, "above")
-    y_dp = plate[1] + 4000
-    top_tab(block, cif, "DP", cx + 480, y_dp)
-    block.pin("DP", cx + 480, y_dp, "above")
 
     # COLUMN RESISTORS
     column_y = upper_y + 1200
