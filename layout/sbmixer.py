@@ -75,6 +75,8 @@ PAD_LONG = 380
 HEAD_PITCH = 600
 # The load's drain pad reaches this far from the head's centre, outwards and towards the centre line.
 LOAD_PAD = (1250, 2400)
+# The bridge's cuts stop this far short of the load head, which keeps Via1 spacing to the head's own cuts.
+BRIDGE_END = 250
 # Straps across the fingers are 200 nm wide on a 410 nm pitch; a via pad reaches 105 nm either side.
 STRAP_PITCH = 410
 PAD_EDGE = 105
@@ -85,7 +87,7 @@ DRAIN_EDGE = 150
 # A drain via pad keeps M2.b from the T strap: 100 + 105 + 210 nm between centres, rounded up.
 DRAIN_CLEARANCE = 420
 # DP and DN run from the core to CIF on Metal5 trunks, each TRUNK wide and TRUNK_GAP from the centre line.
-TRUNK = 3000
+TRUNK = 3800
 TRUNK_GAP = 250
 # C2P and C2N keep this much Metal5 space to the trunks, and their top plates 1.64 um of TopMetal1 (TM1.b) to
 # the DP landing.
@@ -93,9 +95,16 @@ TRUNK_SPACE = 800
 # The DP trunk stops short of CIF's bottom plate by METAL5_SPACE, and its TopVia1 rows climb to CIF's top plate.
 METAL5_SPACE = 300
 LANDING_ROWS = 4
+SHIELD = 1000
+TOP_METAL_WIDTH = 1640
+# TopVia1 needs 0.42 um of TopMetal1 around it but only 0.1 um of Metal5, so the cut region reaches past the
+# Metal5 line by the difference.
+SHIELD_LIP = 320
 # CIF's bottom plate is DN and sees the substrate over its whole area, while its top plate does not. A DP plane
 # on Metal4 under this share of CIF's height takes the same capacitance to VSS, so DP and DN stay alike.
-BALANCE = 0.44
+BALANCE = 0.38
+# The plane starts this far above CIF's lower edge, clear of the C2P and C2N top plates below.
+BALANCE_RISE = 8000
 
 
 class LayoutError(Exception):
@@ -320,6 +329,20 @@ def cut_array(block, bottom, box, net):
     return columns * rows
 
 
+def row_cuts(block, bottom, x0, x1, ys, net):
+    """Cuts from the metal bottom upwards in rows at heights ys, along x0 to x1. Two or three rows may stand at the
+    plain via spacing, since the wider array spacing holds only beyond three rows and three columns."""
+    layer, size, pitch, margin = CUTS[bottom]
+    if len(ys) > 3:
+        raise LayoutError(f"{len(ys)} rows of {layer} need the array spacing")
+    columns = (x1 - x0 - 2 * margin - size) // pitch + 1
+    left = snap(x0 + (x1 - x0 - size - (columns - 1) * pitch) // 2, 5)
+    for column in range(columns):
+        for y in ys:
+            x = left + column * pitch
+            block.rect(layer, [x, y - size // 2, x + size, y + size // 2 + size % 2], net)
+
+
 def plate_stack(block, box, bottom, top, net):
     """Metal on every layer from bottom to top over box, joined by full cut arrays."""
     low, high = METALS.index(bottom), METALS.index(top)
@@ -447,13 +470,17 @@ def build_core(block, sizing, cx, y0):
     gate = {"M2": "GP", "M3": "GN"}
     gate_side = {"M2": "top", "M3": "bottom"}
     rows_of = drain_rows(lines, heights)
+    # With equal pieces, row B swaps the DP and DN straps, so that each drain runs once beside the GP straps and once
+    # beside the GN straps.
+    swap = heights["M2"] == heights["M3"]
     xs_all = [(s[0] + s[2]) // 2 for row in "AB" for piece in pieces[row] for s in block.strips(piece)]
     span = [min(xs_all) - 145, max(xs_all) + 145]
     bands = {"DP": [], "DN": []}
 
     for row in "AB":
         base = row_y[row]
-        spans = {net: [] for net in ("T", "GP", "GN")}
+        rows = {"DP": rows_of["DN"], "DN": rows_of["DP"]} if swap and row == "B" else rows_of
+        spans = {"T": []}
         for piece in pieces[row]:
             for index, strip in enumerate(block.strips(piece)):
                 sx = (strip[0] + strip[2]) // 2
@@ -461,23 +488,22 @@ def build_core(block, sizing, cx, y0):
                     block.via("via12", sx, base + lines["T"], "T")
                     spans["T"].append(sx)
                     continue
-                for y in rows_of[drain[piece.role]]:
+                for y in rows[drain[piece.role]]:
                     block.via("via12", sx, base + y, drain[piece.role])
             strap, centres = block.gate_bar(piece, gate[piece.role], gate_side[piece.role])
             y = (strap[1] + strap[3]) // 2
             for c in centres:
                 block.via("via12", c, y, gate[piece.role])
-            spans[gate[piece.role]].extend(centres)
         for net in ("DP", "DN"):
-            band = [span[0], base + rows_of[net][0] - 110, span[1], base + rows_of[net][-1] + 110]
+            band = [span[0], base + rows[net][0] - 110, span[1], base + rows[net][-1] + 110]
             block.rect("Metal2", band, net)
             block.rect("Metal3", band, net)
-            cut_array(block, "Metal2", band, net)
-            bands[net].append(band)
+            row_cuts(block, "Metal2", band[0], band[2], [base + y for y in rows[net]], net)
+            bands[net].append((band, [base + y for y in rows[net]]))
+        # Both gate straps run the whole row, so that every drain strap lies beside as much GP as GN.
         for net, link in (("GP", x_gp), ("GN", x_gn)):
-            xs = spans[net] + [link]
             y = base + strap_y["top" if net == "GP" else "bottom"]
-            block.rect("Metal2", [min(xs) - 145, y - 100, max(xs) + 145, y + 100], net)
+            block.rect("Metal2", [x_gp - 145, y - 100, x_gn + 145, y + 100], net)
             block.stack(link, y, "Metal2", "Metal4", net, across=True)
         y = base + lines["T"]
         block.rect("Metal2", [x_tl - 145, y - 100, x_tr + 145, y + 100], "T")
@@ -489,16 +515,16 @@ def build_core(block, sizing, cx, y0):
     # DRAIN PLANES
     # DP takes the left half of the core on Metal4 and DN the right half, each joined to its own straps in both rows
     # and covered by its Metal5 trunk.
-    bottom = min(band[1] for net in bands for band in bands[net])
-    top_band = max(band[3] for net in bands for band in bands[net])
+    bottom = min(band[1] for net in bands for band, _ in bands[net])
+    top_band = max(band[3] for net in bands for band, _ in bands[net])
     halves = {"DP": [span[0], cx - TRUNK_GAP], "DN": [cx + TRUNK_GAP, span[1]]}
     for net, (lo, hi) in halves.items():
         plane = [lo, bottom, hi, top_band]
         block.rect("Metal4", plane, net)
         block.rect("Metal5", plane, net)
         cut_array(block, "Metal4", plane, net)
-        for band in bands[net]:
-            cut_array(block, "Metal3", [max(lo, band[0]), band[1], min(hi, band[2]), band[3]], net)
+        for band, ys in bands[net]:
+            row_cuts(block, "Metal3", max(lo, band[0]), min(hi, band[2]), ys, net)
 
     # DUMMIES
     # Each dummy's gate, source and drain are one net, tied to VSS, so that LVS drops it as a shorted dummy.
@@ -572,7 +598,7 @@ def build_core(block, sizing, cx, y0):
     x_load = span[0] + 300 + length + 610
     placed_loads = [block.place(variant["RLP"], "RLP", x_load, base + 200, transform="R90", group="loads"),
                     block.place(variant["RLN"], "RLN", 2 * cx - x_load, base + 200, transform="MXY", group="loads")]
-    pads = {}
+    pads, heads = {}, {}
     for placed, dnet, sign in zip(placed_loads, ("DP", "DN"), (1, -1)):
         head = placed.terminal("plus")
         for hy in along(head):
@@ -586,10 +612,11 @@ def build_core(block, sizing, cx, y0):
         pad = [pad[0], head[1], pad[1], head[3]]
         plate_stack(block, pad, "Metal2", "Metal5", dnet)
         pads[dnet] = pad
+        heads[dnet] = head
 
     # SECOND POLE RESISTORS
-    # R2P lies across over M1's half, left of the core, with its IFP end outward; R2N mirrors it. Its drain head
-    # joins the load's pad on Metal3.
+    # R2P lies across over M1's half, left of the core, with its IFP end outward; R2N mirrors it. A Metal1 bridge
+    # joins its drain head to the load's, and the bridge drops into the load's pad through its own cuts.
     x_pole = span[0] - 700 - 610 - 500
     y_pole = base + 200 + (load.layers["PolyRes"][0][2] - t[variant["R2P"]].layers["PolyRes"][0][2]) // 2
     poles = [block.place(variant["R2P"], "R2P", x_pole, y_pole, transform="R90", group="poles"),
@@ -599,12 +626,20 @@ def build_core(block, sizing, cx, y0):
         block.stack(hx, hy, "Metal1", "Metal4", out)
         block.pin(out, hx, hy, "below")
         head = placed.terminal("plus")
-        cut_array(block, "Metal1", head, dnet)
-        pad = [head[0] - 100, head[1], head[2] + 100, head[3]]
-        block.rect("Metal2", pad, dnet)
-        cut_array(block, "Metal2", pad, dnet)
+        load_head = heads[dnet]
+        if head[2] < load_head[0]:
+            bridge = [head[0], head[1], load_head[0] + 10, head[3]]
+            cuts = [head[0], head[1], load_head[0] - BRIDGE_END, head[3]]
+        else:
+            bridge = [load_head[2] - 10, head[1], head[2], head[3]]
+            cuts = [load_head[2] + BRIDGE_END, head[1], head[2], head[3]]
+        block.rect("Metal1", bridge, dnet)
+        cut_array(block, "Metal1", cuts, dnet)
         load_pad = pads[dnet]
-        block.rect("Metal3", [min(pad[0], load_pad[0]), pad[1], max(pad[2], load_pad[2]), pad[3]], dnet)
+        pad = [min(head[0] - 100, load_pad[0]), head[1], max(head[2] + 100, load_pad[2]), head[3]]
+        block.rect("Metal2", pad, dnet)
+        block.rect("Metal3", pad, dnet)
+        cut_array(block, "Metal2", pad, dnet)
     for x, net in ((x_gp, "GP"), (x_gn, "GN")):
         block.pin(net, x, row_y["A"] + strap_y["top" if net == "GP" else "bottom"], "below")
     trunk_top = max(max(p.bbox()[3] for p in placed_loads), max(p.bbox()[3] for p in poles))
@@ -1046,9 +1081,17 @@ def build(sizing, pcells):
     # BALANCE PLANE
     plate = cif.terminal("bottom")
     height = snap(BALANCE * (plate[3] - plate[1]))
-    balance = [plate[0] + TAB_MARGIN, dp[3] - 1000, plate[2] - TAB_MARGIN, plate[1] + height]
-    block.rect("Metal4", balance, "DP")
-    cut_array(block, "Metal4", [dp[0], balance[1], dp[2], dp[3]], "DP")
+    mim = cif.layer("MIM")[0]
+    stub = [dp[0], dp[3] - 1000, dp[2], mim[1] + BALANCE_RISE]
+    block.rect("Metal4", stub, "DP")
+    block.rect("Metal4", [plate[0] + TAB_MARGIN, stub[3], plate[2] - TAB_MARGIN, stub[3] + height], "DP")
+    cut_array(block, "Metal4", [dp[0], stub[1], dp[2], dp[3]], "DP")
+
+    # SHIELD
+    # A VSS line on Metal5 between CRF and CIF keeps CIF's bottom plate from coupling to G1. It is tied to the
+    # guard ring at the top of the block.
+    x_shield = (crf.bbox()[2] + cif.bbox()[0]) // 2
+    shield = [x_shield - SHIELD // 2, upper_y, x_shield + SHIELD // 2, None]
 
     # RF INPUT
     # CRF's bottom plate comes down to the channel in the gap between CLOP and C2P, away from DP and DN.
@@ -1082,6 +1125,14 @@ def build(sizing, pcells):
     height = even_micron(top + RING_MARGIN + RING)
     tile = [n for n in block.templates if n.startswith("ptap")][0]
     tile_ring(block, tile, [0, 0, width, height], "VSS", "ptap", implant="pSD")
+    tie = [shield[0], height - RING + RING_INSET, shield[2], height - RING_INSET]
+    block.rect("Metal5", [shield[0], shield[1], shield[2], tie[3]], "VSS")
+    plate_stack(block, tie, "Metal1", "Metal5", "VSS")
+    # The TopMetal1 part of the shield sits between the top plates, 1.64 um from each (TM1.b).
+    half = TOP_METAL_WIDTH // 2
+    top_shield = [x_shield - half, upper_y, x_shield + half, tie[3]]
+    block.rect("TopMetal1", top_shield, "VSS")
+    cut_array(block, "Metal5", [shield[0] - SHIELD_LIP, top_shield[1], shield[2] + SHIELD_LIP, top_shield[3]], "VSS")
     y = tracks["VSS"][0]
     for x in (RING // 2, width - RING // 2):
         block.stack(x, y, "Metal1", "Metal3", "VSS")
