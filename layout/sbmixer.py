@@ -54,7 +54,8 @@ LEFT_COLUMN = ("RLOP", "RB1")
 RIGHT_COLUMN = ("RLON", "RT", "RS")
 COLUMN_NETS = {"RB1": ("BM", "G1"), "RLOP": ("VLO", "GP"), "RLON": ("VLO", "GN"), "RT": ("TR", "VSS"), "RS": ("SR", "VSS")}
 CAP_NETS = {"G1", "GP", "GN", "VSS", "VLO", "BM", "TR", "SR", "IFP", "IFN"}
-ROW_GAP = 1500
+# The gap between the capacitor rows leaves room for a TopMetal1 shield 1.64 um from the top plates on both sides.
+ROW_GAP = 3200
 TOP_METAL_SPACE = 1640
 MIM_ENCLOSURE = 600
 # The TopMetal1 landing of C2P's top plate sits this far outside its bottom plate, in the gap to CLOP.
@@ -75,7 +76,7 @@ PAD_LONG = 380
 HEAD_PITCH = 600
 # The load's drain pad reaches this far from the head's centre, outwards and towards the centre line.
 LOAD_PAD = (1250, 2400)
-# The bridge's cuts stop this far short of the load head, which keeps Via1 spacing to the head's own cuts.
+# The bridge's cuts stop this far short of the load head and its pad, which keeps the via spacing to their cuts.
 BRIDGE_END = 250
 # Straps across the fingers are 200 nm wide on a 410 nm pitch; a via pad reaches 105 nm either side.
 STRAP_PITCH = 410
@@ -87,14 +88,15 @@ DRAIN_EDGE = 150
 # A drain via pad keeps M2.b from the T strap: 100 + 105 + 210 nm between centres, rounded up.
 DRAIN_CLEARANCE = 420
 # DP and DN run from the core to CIF on Metal5 trunks, each TRUNK wide and TRUNK_GAP from the centre line.
-TRUNK = 3800
+TRUNK = 3400
 TRUNK_GAP = 250
-# C2P and C2N keep this much Metal5 space to the trunks, and their top plates 1.64 um of TopMetal1 (TM1.b) to
-# the DP landing.
-TRUNK_SPACE = 800
+# C2P and C2N keep this much Metal5 space to the trunks, which keeps their top plates 2.2 um from the trunks.
+TRUNK_SPACE = 1300
 # The DP trunk stops short of CIF's bottom plate by METAL5_SPACE, and its TopVia1 rows climb to CIF's top plate.
 METAL5_SPACE = 300
 LANDING_ROWS = 4
+# The Metal4 twins of the trunks start this far below the lower capacitor row, above the channel.
+TAB_CLEAR = 1000
 SHIELD = 1000
 TOP_METAL_WIDTH = 1640
 # TopVia1 needs 0.42 um of TopMetal1 around it but only 0.1 um of Metal5, so the cut region reaches past the
@@ -102,7 +104,7 @@ TOP_METAL_WIDTH = 1640
 SHIELD_LIP = 320
 # CIF's bottom plate is DN and sees the substrate over its whole area, while its top plate does not. A DP plane
 # on Metal4 under this share of CIF's height takes the same capacitance to VSS, so DP and DN stay alike.
-BALANCE = 0.38
+BALANCE = 0.29
 # The plane starts this far above CIF's lower edge, clear of the C2P and C2N top plates below.
 BALANCE_RISE = 8000
 
@@ -495,7 +497,7 @@ def build_core(block, sizing, cx, y0):
             for c in centres:
                 block.via("via12", c, y, gate[piece.role])
         for net in ("DP", "DN"):
-            band = [span[0], base + rows[net][0] - 110, span[1], base + rows[net][-1] + 110]
+            band = [span[0], base + rows[net][0] - 100, span[1], base + rows[net][-1] + 100]
             block.rect("Metal2", band, net)
             block.rect("Metal3", band, net)
             row_cuts(block, "Metal2", band[0], band[2], [base + y for y in rows[net]], net)
@@ -636,10 +638,15 @@ def build_core(block, sizing, cx, y0):
         block.rect("Metal1", bridge, dnet)
         cut_array(block, "Metal1", cuts, dnet)
         load_pad = pads[dnet]
-        pad = [min(head[0] - 100, load_pad[0]), head[1], max(head[2] + 100, load_pad[2]), head[3]]
+        if head[2] < load_pad[0]:
+            pad = [head[0] - 100, head[1], load_pad[0] + 10, head[3]]
+            cuts = [pad[0], pad[1], load_pad[0] - BRIDGE_END, pad[3]]
+        else:
+            pad = [load_pad[2] - 10, head[1], head[2] + 100, head[3]]
+            cuts = [load_pad[2] + BRIDGE_END, pad[1], pad[2], pad[3]]
         block.rect("Metal2", pad, dnet)
         block.rect("Metal3", pad, dnet)
-        cut_array(block, "Metal2", pad, dnet)
+        cut_array(block, "Metal2", cuts, dnet)
     for x, net in ((x_gp, "GP"), (x_gn, "GN")):
         block.pin(net, x, row_y["A"] + strap_y["top" if net == "GP" else "bottom"], "below")
     trunk_top = max(max(p.bbox()[3] for p in placed_loads), max(p.bbox()[3] for p in poles))
@@ -914,8 +921,11 @@ def settle(block, y_channel):
     block.sliding = []
 
 
-def route_channel(block, y_bottom, x_range, ring_nets):
-    """One Metal3 track per net, ordered so that no two Metal4 pin lines of different nets overlap."""
+def route_channel(block, y_bottom, x_range, ring_nets, cover=None):
+    """One Metal3 track per net, ordered so that no two Metal4 pin lines of different nets overlap.
+
+    A track that reaches into the span cover (x0, x1) is drawn across the whole of it.
+    """
     settle(block, y_bottom)
     order = track_order(block.pins, stacking(block.pins))
     if order is None:
@@ -929,6 +939,8 @@ def route_channel(block, y_bottom, x_range, ring_nets):
         lo, hi = min(xs), max(xs)
         if net in ring_nets:
             lo, hi = x_range
+        if cover and lo < cover[1] and hi > cover[0]:
+            lo, hi = min(lo, cover[0]), max(hi, cover[1])
         # A track whose pins all lie together is lengthened to the minimum Metal3 area (M3.d).
         short = TRACK_MIN - (hi - lo)
         if short > 0:
@@ -1069,6 +1081,12 @@ def build(sizing, pcells):
     block.rect("Metal5", [cx + TRUNK_GAP, base, cx + TRUNK_GAP + TRUNK, upper_y + 1000], "DN")
     dp = [cx - TRUNK_GAP - TRUNK, base, cx - TRUNK_GAP, upper_y - METAL5_SPACE]
     block.rect("Metal5", dp, "DP")
+    # Between the capacitors, where no channel line passes, each trunk has a Metal4 twin.
+    low = c2p.bbox()[1] - TAB_CLEAR
+    for net, lo in (("DP", dp[0]), ("DN", cx + TRUNK_GAP)):
+        twin = [lo, low, lo + TRUNK, dp[3]]
+        block.rect("Metal4", twin, net)
+        cut_array(block, "Metal4", twin, net)
     _, size, pitch, margin = CUTS["Metal5"]
     rows_top = dp[3] - 100
     rows_bottom = rows_top - LANDING_ROWS * pitch + (pitch - size)
@@ -1085,13 +1103,24 @@ def build(sizing, pcells):
     stub = [dp[0], dp[3] - 1000, dp[2], mim[1] + BALANCE_RISE]
     block.rect("Metal4", stub, "DP")
     block.rect("Metal4", [plate[0] + TAB_MARGIN, stub[3], plate[2] - TAB_MARGIN, stub[3] + height], "DP")
-    cut_array(block, "Metal4", [dp[0], stub[1], dp[2], dp[3]], "DP")
+
+    # ROW SHIELD
+    # A TopMetal1 VSS line between the rows keeps CIF's top plate from coupling to the C2N top plate below it. It
+    # drops to the bottom plate of C2N through TopVia1.
+    lower_top = max(c.bbox()[3] for c in (c2p, c2n, clop, clon))
+    middle_y = (lower_top + upper_y) // 2
+    row_shield = [tab[2] + TOP_METAL_SPACE, middle_y - TOP_METAL_WIDTH // 2, cif.bbox()[2], middle_y + TOP_METAL_WIDTH // 2]
+    block.rect("TopMetal1", row_shield, "VSS")
+    bottom = c2n.terminal("bottom")
+    tie = [max(row_shield[0], bottom[0]) + SHIELD_LIP, lower_top - 10, min(row_shield[2], bottom[2]) - SHIELD_LIP, row_shield[3]]
+    block.rect("Metal5", tie, "VSS")
+    cut_array(block, "Metal5", [tie[0] - SHIELD_LIP, row_shield[1], tie[2] + SHIELD_LIP, row_shield[3]], "VSS")
 
     # SHIELD
     # A VSS line on Metal5 between CRF and CIF keeps CIF's bottom plate from coupling to G1. It is tied to the
     # guard ring at the top of the block.
     x_shield = (crf.bbox()[2] + cif.bbox()[0]) // 2
-    shield = [x_shield - SHIELD // 2, upper_y, x_shield + SHIELD // 2, None]
+    shield = [x_shield - SHIELD // 2, lower_top - 10, x_shield + SHIELD // 2, None]
 
     # RF INPUT
     # CRF's bottom plate comes down to the channel in the gap between CLOP and C2P, away from DP and DN.
@@ -1113,7 +1142,10 @@ def build(sizing, pcells):
         x += COLUMN_PITCH
 
     # CHANNEL
-    tracks, channel_end = route_channel(block, channel_bottom, (RING // 2, 2 * cx - RING // 2), {"VSS"})
+    # Tracks that pass under one trunk pass under both, so that DP and DN see the same nets.
+    reach = TRUNK_GAP + TRUNK + TRUNK_GAP
+    tracks, channel_end = route_channel(block, channel_bottom, (RING // 2, 2 * cx - RING // 2), {"VSS"},
+                                        (cx - reach, cx + reach))
     if channel_end > lower_y - 1300:
         raise LayoutError(f"the channel ends at {channel_end}, over the capacitor row at {lower_y}")
 
@@ -1130,7 +1162,7 @@ def build(sizing, pcells):
     plate_stack(block, tie, "Metal1", "Metal5", "VSS")
     # The TopMetal1 part of the shield sits between the top plates, 1.64 um from each (TM1.b).
     half = TOP_METAL_WIDTH // 2
-    top_shield = [x_shield - half, upper_y, x_shield + half, tie[3]]
+    top_shield = [x_shield - half, row_shield[1], x_shield + half, tie[3]]
     block.rect("TopMetal1", top_shield, "VSS")
     cut_array(block, "Metal5", [shield[0] - SHIELD_LIP, top_shield[1], shield[2] + SHIELD_LIP, top_shield[3]], "VSS")
     y = tracks["VSS"][0]
