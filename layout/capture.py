@@ -6,11 +6,14 @@ from pathlib import Path
 import klayout.db as db
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+# KLayout's own Python does not see the project, so the root goes on the path for the shared sizing reader.
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
-from variants import SizingError, load_sizing, variants  # noqa: E402
+from tool.sizing import SizingError, load_sizing  # noqa: E402
+from variants import variants  # noqa: E402
 
-ROOT = HERE.parent
 SIZING = Path(os.environ.get("SIZING", ROOT / "build" / "sizing.json"))
 OUT = Path(os.environ.get("PCELLS", ROOT / "build" / "layout" / "pcells.json"))
 LIBRARY = "SG13_dev"

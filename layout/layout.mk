@@ -5,13 +5,13 @@ KLAYOUT_RUN := KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
 
 gds: build/gds/sbmixer.gds
 
-build/layout/pcells.json: $(SIZING) layout/capture.py layout/variants.py
+build/layout/pcells.json: $(SIZING) layout/capture.py layout/variants.py tool/sizing.py
 	@test -n "$(PDK_ROOT)" || { echo "gds: PDK_ROOT is not set" >&2; exit 1; }
 	@test -d "$(KLAYOUT_TECH)" || { echo "gds: no KLayout folder at $(KLAYOUT_TECH)" >&2; exit 1; }
 	mkdir -p build/layout
 	$(KLAYOUT_RUN) layout/capture.py
 
-build/layout/sbmixer.json: build/layout/pcells.json $(SIZING) layout/sbmixer.py layout/templates.py layout/variants.py .venv/installed
+build/layout/sbmixer.json: build/layout/pcells.json $(SIZING) layout/sbmixer.py layout/templates.py layout/variants.py tool/sizing.py .venv/installed
 	$(PYTHON) layout/sbmixer.py --sizing $(SIZING) --pcells build/layout/pcells.json --out $@
 
 build/gds/sbmixer.gds: build/layout/sbmixer.json layout/export.py

@@ -8,12 +8,14 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Rect, Text
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 import templates as kit  # noqa: E402
-from variants import SWITCHES, SizingError, device_variant, dummy_variant, load_sizing, variants  # noqa: E402
+from tool.sizing import SizingError, load_sizing  # noqa: E402
+from variants import SWITCHES, device_variant, dummy_variant, variants  # noqa: E402
 
-ROOT = HERE.parent
 CELL = "sbmixer"
 PORTS = ("VDD", "VSS", "RF", "LOP", "LON", "IFP", "IFN")
 # Text purpose that the kit's LVS deck and Magic read as net labels.
@@ -53,6 +55,8 @@ RESISTOR_MARGIN = 1300
 LEFT_COLUMN = ("RLOP", "RB1")
 RIGHT_COLUMN = ("RLON", "RT", "RS")
 COLUMN_NETS = {"RB1": ("BM", "G1"), "RLOP": ("VLO", "GP"), "RLON": ("VLO", "GN"), "RT": ("TR", "VSS"), "RS": ("SR", "VSS")}
+# The IF tracks lie between VSS shield tracks, away from the LO tracks.
+QUIET = ("IFP", "IFN")
 CAP_NETS = {"G1", "GP", "GN", "VSS", "VLO", "BM", "TR", "SR", "IFP", "IFN"}
 # The gap between the capacitor rows leaves room for a TopMetal1 shield 1.64 um from the top plates on both sides.
 ROW_GAP = 3200
@@ -60,6 +64,7 @@ TOP_METAL_SPACE = 1640
 MIM_ENCLOSURE = 600
 # The TopMetal1 landing of C2P's top plate sits this far outside its bottom plate, in the gap to CLOP.
 LANDING = 1200
+IF_LANDING_Y = 3000
 # The G1 line comes down this far from CLOP's edge.
 G1_INSET = 800
 # A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
@@ -94,7 +99,8 @@ TRUNK_GAP = 250
 TRUNK_SPACE = 1300
 # The DP trunk stops short of CIF's bottom plate by METAL5_SPACE, and its TopVia1 rows climb to CIF's top plate.
 METAL5_SPACE = 300
-LANDING_ROWS = 4
+LANDING_ROWS = 5
+WIDE_SPACE = 240
 # The Metal4 twins of the trunks start this far below the lower capacitor row, above the channel.
 TAB_CLEAR = 1000
 SHIELD = 1000
@@ -103,10 +109,9 @@ TOP_METAL_WIDTH = 1640
 # Metal5 line by the difference.
 SHIELD_LIP = 320
 # CIF's bottom plate is DN and sees the substrate over its whole area, while its top plate does not. A DP plane
-# on Metal4 under this share of CIF's height takes the same capacitance to VSS, so DP and DN stay alike.
-BALANCE = 0.29
-# The plane starts this far above CIF's lower edge, clear of the C2P and C2N top plates below.
-BALANCE_RISE = 8000
+# on Metal1 under this share of CIF's height takes the same capacitance to VSS, so DP and DN stay alike. Metal1 lies
+# far below the plate, so the plane adds little to the capacitance between DP and DN.
+BALANCE = 0.105
 
 
 class LayoutError(Exception):
@@ -499,7 +504,13 @@ def build_core(block, sizing, cx, y0):
         for net in ("DP", "DN"):
             band = [span[0], base + rows[net][0] - 100, span[1], base + rows[net][-1] + 100]
             block.rect("Metal2", band, net)
-            block.rect("Metal3", band, net)
+            # On Metal3 the band widens up to the wide-metal space (M3.e) from the middle of the row, where T
+            # runs on Metal2 alone.
+            middle = base + lines["T"]
+            if band[3] < middle:
+                block.rect("Metal3", [band[0], band[1], band[2], max(band[3], middle - WIDE_SPACE // 2)], net)
+            else:
+                block.rect("Metal3", [band[0], min(band[1], middle + WIDE_SPACE // 2), band[2], band[3]], net)
             row_cuts(block, "Metal2", band[0], band[2], [base + y for y in rows[net]], net)
             bands[net].append((band, [base + y for y in rows[net]]))
         # Both gate straps run the whole row, so that every drain strap lies beside as much GP as GN.
@@ -652,8 +663,8 @@ def build_core(block, sizing, cx, y0):
     trunk_top = max(max(p.bbox()[3] for p in placed_loads), max(p.bbox()[3] for p in poles))
     for net, (lo, hi) in halves.items():
         block.rect("Metal5", [min(lo, pads[net][0]), top_band - 10, max(hi, pads[net][2]), trunk_top], net)
-    return {"left": min(h.bbox()[0] for h in m1_halves), "right": max(h.bbox()[2] for h in m1_halves),
-            "trunk_top": trunk_top}
+    return {"bottom": bottom,"left": min(h.bbox()[0] for h in m1_halves), "right": max(h.bbox()[2] for h in m1_halves),
+            "trunk_top": trunk_top, "trunk_reach": cx - min(halves["DP"][0], pads["DP"][0], poles[0].bbox()[2])}
 
 
 # SMALL DEVICES
@@ -921,10 +932,21 @@ def settle(block, y_channel):
     block.sliding = []
 
 
-def route_channel(block, y_bottom, x_range, ring_nets, cover=None):
+def shielded(order, quiet):
+    """The track order with a shield slot (None) wherever a quiet net's track meets another net's."""
+    slots = []
+    for net in order:
+        if slots and slots[-1] is not None and (net in quiet) != (slots[-1] in quiet):
+            slots.append(None)
+        slots.append(net)
+    return slots
+
+
+def route_channel(block, y_bottom, x_range, ring_nets, cover=None, quiet=(), shield="VSS"):
     """One Metal3 track per net, ordered so that no two Metal4 pin lines of different nets overlap.
 
-    A track that reaches into the span cover (x0, x1) is drawn across the whole of it.
+    A track that reaches into the span cover (x0, x1) is drawn across the whole of it. The tracks of the quiet nets
+    are kept from the others' by shield tracks of the net shield, which run from ring to ring.
     """
     settle(block, y_bottom)
     order = track_order(block.pins, stacking(block.pins))
@@ -933,8 +955,15 @@ def route_channel(block, y_bottom, x_range, ring_nets, cover=None):
     grid = block.routing["Metal4_Metal3"]
     first = int(np.ceil(y_bottom / kit.PITCH["Metal3"]))
     tracks = {}
-    for index, net in enumerate(order):
+    slots = shielded(order, quiet)
+    for index, net in enumerate(slots):
         y = track_y(grid, first + index)
+        if net is None:
+            lo, hi = x_range
+            block.rect("Metal3", [lo - 145, y - 100, hi + 145, y + 100], shield)
+            for x in (lo, hi):
+                block.stack(x, y, "Metal1", "Metal3", shield)
+            continue
         xs = [p["x"] for p in block.pins if p["net"] == net]
         lo, hi = min(xs), max(xs)
         if net in ring_nets:
@@ -961,7 +990,7 @@ def route_channel(block, y_bottom, x_range, ring_nets, cover=None):
                     block.rect("Metal4", [a["x"] - 100, max(a["y"], b["y"]) - 100, b["x"] + 100, y + 100], net)
                 else:
                     block.rect("Metal4", [a["x"] - 100, y - 100, b["x"] + 100, min(a["y"], b["y"]) + 100], net)
-    return tracks, track_y(grid, first + len(order) - 1) + 100
+    return tracks, track_y(grid, first + len(slots) - 1) + 100
 
 
 def clusters(pins):
@@ -1028,7 +1057,7 @@ def build(sizing, pcells):
 
     band_top = max(max(b.bbox()[3] for b in block.placed.values()), pmos_box[3]) + 800
     # The channel's height is set before the capacitors, whose pins come down to it.
-    nets_count = len(block.pin_nets() | CAP_NETS)
+    nets_count = len(block.pin_nets() | CAP_NETS) + len(QUIET) * 2
     channel_bottom = band_top + 400
     lower_y = channel_bottom + nets_count * TRACK + 1600
 
@@ -1062,7 +1091,7 @@ def build(sizing, pcells):
     for cap, net, sign in ((c2p, "IFP", -1), (c2n, "IFN", 1)):
         plate = cap.bbox()
         x = plate[0] - LANDING if sign < 0 else plate[2] + LANDING
-        y = lower_y + 3000
+        y = lower_y + IF_LANDING_Y
         top_tab(block, cap, net, x, y)
         block.pin(net, x, y, "above")
     for cap, text in ((clop, "LOP"), (clon, "LON")):
@@ -1081,8 +1110,17 @@ def build(sizing, pcells):
     block.rect("Metal5", [cx + TRUNK_GAP, base, cx + TRUNK_GAP + TRUNK, upper_y + 1000], "DN")
     dp = [cx - TRUNK_GAP - TRUNK, base, cx - TRUNK_GAP, upper_y - METAL5_SPACE]
     block.rect("Metal5", dp, "DP")
-    # Between the capacitors, where no channel line passes, each trunk has a Metal4 twin.
+    # From the core up to the lower capacitor row, TopMetal1 doubles each trunk. The two keep TopMetal1's space
+    # (TM1.b) about the centre line. Beside C2P and C2N the trunks stay on Metal5, which keeps them from the IF top
+    # plates.
     low = c2p.bbox()[1] - TAB_CLEAR
+    for net, sign in (("DP", -1), ("DN", 1)):
+        edges = sorted([cx + sign * TOP_METAL_SPACE // 2, cx + sign * (TRUNK_GAP + TRUNK)])
+        doubled = [edges[0], core["bottom"], edges[1], low]
+        block.rect("TopMetal1", doubled, net)
+        cut_array(block, "Metal5", doubled, net)
+
+    # Between the capacitors, where no channel line passes, each trunk has a Metal4 twin.
     for net, lo in (("DP", dp[0]), ("DN", cx + TRUNK_GAP)):
         twin = [lo, low, lo + TRUNK, dp[3]]
         block.rect("Metal4", twin, net)
@@ -1099,26 +1137,44 @@ def build(sizing, pcells):
     # BALANCE PLANE
     plate = cif.terminal("bottom")
     height = snap(BALANCE * (plate[3] - plate[1]))
-    mim = cif.layer("MIM")[0]
-    stub = [dp[0], dp[3] - 1000, dp[2], mim[1] + BALANCE_RISE]
-    block.rect("Metal4", stub, "DP")
-    block.rect("Metal4", [plate[0] + TAB_MARGIN, stub[3], plate[2] - TAB_MARGIN, stub[3] + height], "DP")
+    stub = [dp[0], dp[3] - 1000, dp[2], dp[3]]
+    plate_stack(block, stub, "Metal1", "Metal3", "DP")
+    cut_array(block, "Metal3", stub, "DP")
+    block.rect("Metal1", [stub[0], stub[1], plate[2] - TAB_MARGIN, stub[1] + height], "DP")
 
-    # ROW SHIELD
-    # A TopMetal1 VSS line between the rows keeps CIF's top plate from coupling to the C2N top plate below it. It
-    # drops to the bottom plate of C2N through TopVia1.
+    # ROW SHIELDS
+    # TopMetal1 VSS lines keep the C2P and C2N top plates from coupling to the plates above them and to CLOP and
+    # CLON beside them. One runs between the rows on each side of the DP landing and one down each gap between
+    # C2P and CLOP and between C2N and CLON, above the IF landing. Each drops to the bottom plate of C2P or C2N
+    # through TopVia1.
     lower_top = max(c.bbox()[3] for c in (c2p, c2n, clop, clon))
     middle_y = (lower_top + upper_y) // 2
-    row_shield = [tab[2] + TOP_METAL_SPACE, middle_y - TOP_METAL_WIDTH // 2, cif.bbox()[2], middle_y + TOP_METAL_WIDTH // 2]
-    block.rect("TopMetal1", row_shield, "VSS")
-    bottom = c2n.terminal("bottom")
-    tie = [max(row_shield[0], bottom[0]) + SHIELD_LIP, lower_top - 10, min(row_shield[2], bottom[2]) - SHIELD_LIP, row_shield[3]]
-    block.rect("Metal5", tie, "VSS")
-    cut_array(block, "Metal5", [tie[0] - SHIELD_LIP, row_shield[1], tie[2] + SHIELD_LIP, row_shield[3]], "VSS")
+    half = TOP_METAL_WIDTH // 2
+    row_shields = [[crf.bbox()[0], middle_y - half, tab[0] - TOP_METAL_SPACE, middle_y + half],
+                   [tab[2] + TOP_METAL_SPACE, middle_y - half, cif.bbox()[2], middle_y + half]]
+    for row_shield, cap, landing in zip(row_shields, (c2p, c2n), (-1, 1)):
+        block.rect("TopMetal1", row_shield, "VSS")
+        bottom = cap.terminal("bottom")
+        tie = [max(row_shield[0], bottom[0]) + SHIELD_LIP, lower_top - 10, min(row_shield[2], bottom[2]) - SHIELD_LIP,
+               row_shield[3]]
+        block.rect("Metal5", tie, "VSS")
+        cut_array(block, "Metal5", [tie[0] - SHIELD_LIP, row_shield[1], tie[2] + SHIELD_LIP, row_shield[3]], "VSS")
+        plate = cap.terminal("top")
+        outer = clop if landing < 0 else clon
+        beside = outer.terminal("top")
+        x = (plate[0] + beside[2]) // 2 if landing < 0 else (plate[2] + beside[0]) // 2
+        side = [x - half, lower_y + IF_LANDING_Y + TAB_HALF + TOP_METAL_SPACE, x + half, row_shield[3]]
+        if apart(side, plate) < TOP_METAL_SPACE or apart(side, beside) < TOP_METAL_SPACE:
+            raise LayoutError(f"the shield beside {outer.instance.name} comes nearer than 1.64 um to a top plate")
+        block.rect("TopMetal1", side, "VSS")
+        edge = cap.bbox()[0] if landing < 0 else cap.bbox()[2]
+        tie = [min(x - half + SHIELD_LIP, edge - 10), side[1], max(x + half - SHIELD_LIP, edge + 10), lower_top - 10]
+        block.rect("Metal5", tie, "VSS")
+        cut_array(block, "Metal5", [x - half, side[1], x + half, tie[3]], "VSS")
 
     # SHIELD
-    # A VSS line on Metal5 between CRF and CIF keeps CIF's bottom plate from coupling to G1. It is tied to the
-    # guard ring at the top of the block.
+    # A VSS line on Metal5 and TopMetal1 between CRF and CIF keeps CIF's plates from coupling to G1 and RF. It is
+    # tied to the guard ring at the top of the block and joins the row shields.
     x_shield = (crf.bbox()[2] + cif.bbox()[0]) // 2
     shield = [x_shield - SHIELD // 2, lower_top - 10, x_shield + SHIELD // 2, None]
 
@@ -1143,9 +1199,9 @@ def build(sizing, pcells):
 
     # CHANNEL
     # Tracks that pass under one trunk pass under both, so that DP and DN see the same nets.
-    reach = TRUNK_GAP + TRUNK + TRUNK_GAP
+    reach = max(core["trunk_reach"], TRUNK_GAP + TRUNK) + TRACK_MIN
     tracks, channel_end = route_channel(block, channel_bottom, (RING // 2, 2 * cx - RING // 2), {"VSS"},
-                                        (cx - reach, cx + reach))
+                                        (cx - reach, cx + reach), QUIET)
     if channel_end > lower_y - 1300:
         raise LayoutError(f"the channel ends at {channel_end}, over the capacitor row at {lower_y}")
 
@@ -1161,10 +1217,9 @@ def build(sizing, pcells):
     block.rect("Metal5", [shield[0], shield[1], shield[2], tie[3]], "VSS")
     plate_stack(block, tie, "Metal1", "Metal5", "VSS")
     # The TopMetal1 part of the shield sits between the top plates, 1.64 um from each (TM1.b).
-    half = TOP_METAL_WIDTH // 2
-    top_shield = [x_shield - half, row_shield[1], x_shield + half, tie[3]]
+    top_shield = [x_shield - half, middle_y - half, x_shield + half, tie[3]]
     block.rect("TopMetal1", top_shield, "VSS")
-    cut_array(block, "Metal5", [shield[0] - SHIELD_LIP, top_shield[1], shield[2] + SHIELD_LIP, top_shield[3]], "VSS")
+    cut_array(block, "Metal5", [shield[0] - SHIELD_LIP, middle_y + half, shield[2] + SHIELD_LIP, top_shield[3]], "VSS")
     y = tracks["VSS"][0]
     for x in (RING // 2, width - RING // 2):
         block.stack(x, y, "Metal1", "Metal3", "VSS")

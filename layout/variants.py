@@ -1,5 +1,4 @@
-import json
-from pathlib import Path
+from tool.sizing import SizingError
 
 MOS_CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 FINGER_MIN_UM = 0.3
@@ -13,23 +12,6 @@ VIA_LAYERS = {
     "via4t": ("Metal4", "TopMetal1"),
 }
 SWITCHES = ("M2", "M3")
-
-
-class SizingError(Exception):
-    pass
-
-
-def load_sizing(path):
-    path = Path(path)
-    try:
-        sizing = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"sizing file {path} not found; run 'make netlist' first")
-    except json.JSONDecodeError as error:
-        raise SizingError(f"sizing file {path} is not JSON: {error}")
-    if not isinstance(sizing.get("devices"), dict):
-        raise SizingError(f"sizing file {path} has no 'devices' table")
-    return sizing
 
 
 def microns(value):
