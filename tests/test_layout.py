@@ -465,3 +465,38 @@ def test_track_of_pins_close_together_keeps_the_minimum_metal3_area():
     assert len(tracks) == 1
     x0, y0, x1, y1 = tracks[0]
     assert (x1 - x0) * (y1 - y0) >= 144000
+
+
+def metal3_tracks(block):
+    return sorted((box[1], net, box[0], box[2]) for box, net in block.metal("Metal3") if box[2] - box[0] > 300)
+
+
+def test_quiet_track_lies_between_shield_tracks():
+    block = via_block()
+    block.pin("A", 10000, 0, "below")
+    block.pin("A", 20000, 0, "below")
+    block.pin("Q", 15000, 0, "below")
+    block.pin("B", 18000, 9000, "above")
+    block.pin("B", 12000, 9000, "above")
+    sbmixer.route_channel(block, 4000, (0, 30000), set(), quiet=("Q",))
+    order = [net for _, net, _, _ in metal3_tracks(block)]
+    assert order == ["A", "VSS", "Q", "VSS", "B"]
+    shields = [(x0, x1) for _, net, x0, x1 in metal3_tracks(block) if net == "VSS"]
+    assert shields == [(-145, 30145), (-145, 30145)]
+
+
+def test_shields_stand_only_where_a_quiet_track_meets_another():
+    assert sbmixer.shielded(["A", "Q", "B"], ("Q",)) == ["A", None, "Q", None, "B"]
+    assert sbmixer.shielded(["A", "Q", "R", "B"], ("Q", "R")) == ["A", None, "Q", "R", None, "B"]
+    assert sbmixer.shielded(["A", "Q", "B"], ()) == ["A", "Q", "B"]
+
+
+def test_track_reaching_into_the_cover_runs_across_it():
+    block = via_block()
+    block.pin("A", 10000, 0, "below")
+    block.pin("A", 11000, 9000, "above")
+    block.pin("B", 2000, 0, "below")
+    block.pin("B", 3000, 9000, "above")
+    sbmixer.route_channel(block, 4000, (0, 30000), set(), cover=(10500, 20000))
+    spans = {net: (x0, x1) for _, net, x0, x1 in metal3_tracks(block)}
+    assert spans == {"A": (9855, 20145), "B": (1855, 3145)}

@@ -8,11 +8,35 @@ From the bottom of the block upwards:
 
 - A device band holds the core on the centre line, the reference PMOS on the left and the reference NMOS on the right.
 - A routing channel of Metal3 tracks, one per net, runs across the block. Every pin reaches its track on a Metal4 line from below or from above.
-- The lower capacitor row holds CLOP, C2P, C2N and CLON. C2P and C2N share their grounded bottom plate on the centre line, so the lines that come down from the upper row run under a shield.
-- The upper row holds CRF and CIF side by side, with RB1 and RLOP in a column on the left and RLON, RT and RS on the right.
+- The lower capacitor row holds CLOP, C2P, C2N and CLON, with a gap on the centre line for the DP and DN trunks.
+- The upper row holds CRF and CIF side by side, with RB1 and RLOP in a column on the left and RLON, RT and RS on the right. CIF reaches left of the centre line until its top plate lies over the DP trunk.
 - A closed ring of ptap tiles, tied to VSS, encloses everything. The PMOS sit in one NWell inside a ring of ntap tiles tied to VDD.
 
 The core has two rows of switch pieces, ABBA over BAAB with A being M2 and B being M3. A dummy finger sits at both ends of each row, with its gate, source and drain tied to VSS so that LVS drops it. M1's halves sit beside row A, mirrored about the centre line, and their sources drop straight onto the guard ring. RLP and R2P lie across above the rows and RLN and R2N mirror them.
+
+## Drains and CIF
+
+CIF's impedance at the LO frequency is under 10 ohm per side, so the wiring from the switch drains to CIF must stay well below that. Every layer change carries an array of cuts, and the path runs straight up from the core to CIF.
+
+- Each drain strip has two Via1 rows. The DP and DN straps run the whole row on Metal2 and on a wider Metal3 band, joined by two rows of Via2. With equal switch pieces, row B swaps the two straps, so each drain lies once beside the GP strap and once beside the GN strap. Both gate straps run the whole row for the same reason.
+- DP takes the left half of the core on Metal4 and Metal5 and DN the right half, joined by Via3 rows to their bands and by full Via4 arrays to each other.
+- From there a Metal5 trunk per net climbs between C2P and C2N. TopMetal1 doubles it from the core to the lower row, and a Metal4 twin doubles it beside the capacitors. DN runs into CIF's bottom plate. DP stops under it and rises through five rows of TopVia1 to a tab of CIF's top plate.
+- The load heads drop into the trunks through cut arrays on every layer. A Metal1 bridge joins each R2 head to its load head, so R2 taps DP and DN at the foot of the trunk.
+
+Extracted with Magic, every switch drain terminal lies under 10 ohm from CIF's plate, and the load and R2 ends under 8 ohm.
+
+DP and DN are kept alike in capacitance as well.
+
+- CIF's bottom plate is DN and faces the substrate over its whole area, while the top plate does not. A DP plane on Metal1 under the lower part of CIF takes the same capacitance to VSS. Metal1 lies far under the plate, so the plane adds little between DP and DN. `BALANCE` sets its height.
+- G1 comes down from CRF in the gap between CLOP and C2P, away from the trunks. A VSS line on Metal5 and TopMetal1 between CRF and CIF keeps CIF's plates from G1 and RF.
+- Channel tracks that reach under one trunk are drawn under both.
+
+## Shields
+
+The LO feedthrough at the IF outputs comes mostly from the LO nets reaching IFP and IFN directly, since a coupling from GP to IFP and its mirror from GN to IFN add up in the differential output. We keep the IF nets behind VSS.
+
+- In the channel, a full-width VSS track stands wherever an IFP or IFN track would meet the track of another net.
+- TopMetal1 VSS lines run between the capacitor rows and down the gaps between CLOP and C2P and between C2N and CLON, above the IF landings. They drop to the bottom plates of C2P and C2N through TopVia1. The row gap is 3.2 um so that the line keeps 1.64 um from the top plates above and below.
 
 The capacitor rows set the block's width. The core grows with M1's fingers and the switch pieces, so the generator first lays the device band out on a scratch block and widens the whole block, on both sides of the centre line, where the PMOS or NMOS group would come nearer than 1 um to the core or the ring.
 
@@ -21,11 +45,11 @@ The capacitor rows set the block's width. The core grows with M1's fingers and t
 Most pins stand where their device terminal is: the small devices' strips and gates, the core's links, the load and pole resistor heads, the column resistor ends and the IF landings. Two kinds of pins slide instead, since any place along their strap or plate does.
 
 - M1's G1 pin may stand on any gate of the half and its VSS pin on any source strip. G1 starts over the middle of the half and VSS 1.2 um from it towards the centre line.
-- Each capacitor's two bottom-plate tabs start at set spots and may move by up to a quarter of the plate.
+- Each of CLOP's, CLON's, C2P's and C2N's two bottom-plate tabs starts at a set spot and may move by up to a quarter of the plate.
 
 The router places a sliding pin at its first place, nearest the start, whose Metal4 line passes no line of another net and keeps 0.24 um from other nets' metal. Where every place passes some line, it takes the first that still leaves the tracks an order. Mirrored pins move together, so both halves keep the same wiring.
 
-The tracks are then ordered so that wherever a line from above passes a line from below, the upper net's track lies above the lower net's. Pins of one net that come nearer than 0.5 um share one via on their track, with the Metal4 between their lines filled. A track whose pins all lie together is lengthened to the minimum Metal3 area.
+The tracks are then ordered so that wherever a line from above passes a line from below, the upper net's track lies above the lower net's. Pins of one net that come nearer than 0.5 um share one via on their track, with the Metal4 between their lines filled. A track whose pins all lie together is lengthened to the minimum Metal3 area. The IF tracks get their VSS shield tracks after the order is set, so the shields change no crossing.
 
 ## Ports
 
@@ -52,6 +76,7 @@ The generator refuses a sizing it cannot draw with a message, and writes nothing
 - switch pieces other than four each, or fingers too short for three straps,
 - fixed pins of two nets whose lines overlap from the same side, or a track order with a cycle,
 - a sliding pin that finds no free place,
+- a shield or the DP landing that would come nearer than 1.64 um to a top plate, or a cut array with no room,
 - a PCell capture that lacks a variant of the sizing.
 
 To try another sizing, we capture and generate it in a folder of its own, with the sizing's path in `SIZING` and the capture's in `PCELLS` for `layout/capture.py`, and the same paths in `--sizing` and `--pcells` for `layout/sbmixer.py`.
@@ -63,7 +88,9 @@ To try another sizing, we capture and generate it in a folder of its own, with t
 - The kit's nmos and pmos draw no gate contact. We join the gates with our own poly bar, contacts and Metal1 strap.
 - A lone via pad is under the minimum Metal2 and Metal3 area, so every inner pad of a via stack is lengthened.
 - MIM top plates are inset from the MIM edge by an amount that depends on the size. C2P and C2N move apart where their top plates would come nearer than 1.64 um.
+- We draw our own cut arrays. Via1 to Via4 stand on a 0.48 um pitch, which meets the array spacing of V1.b1 to V4.b1 in both directions, with 50 nm of metal around the array. Rows of two or three cuts along a strap use the plain 0.41 um pitch. TopVia1 stands on a 0.84 um pitch with 0.42 um of metal around.
+- The channel router's free places shift with the block's width. A trunk 4.2 um wide leaves CLOP's tabs no place, so the trunks are 3.4 um wide.
 
 ## Checks
 
-`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and the closed guard ring with its VSS label. Each check also runs on a broken copy, which must fail. Further cases drive the channel router on a block of via templates alone, without the kit. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
+`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and the closed guard ring with its VSS label. Each check also runs on a broken copy, which must fail. Further cases drive the channel router on a block of via templates alone, without the kit, including the shield tracks around quiet nets and the tracks drawn across the trunks. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
