@@ -57,6 +57,8 @@ RIGHT_COLUMN = ("RLON", "RT", "RS")
 COLUMN_NETS = {"RB1": ("BM", "G1"), "RLOP": ("VLO", "GP"), "RLON": ("VLO", "GN"), "RT": ("TR", "VSS"), "RS": ("SR", "VSS")}
 # The IF tracks lie between VSS shield tracks, away from the LO tracks.
 QUIET = ("IFP", "IFN")
+# The G1 track, which carries the RF signal across the block, has a Metal2 line this wide under it.
+UNDERLAY = 600
 CAP_NETS = {"G1", "GP", "GN", "VSS", "VLO", "BM", "TR", "SR", "IFP", "IFN"}
 # The gap between the capacitor rows leaves room for a TopMetal1 shield 1.64 um from the top plates on both sides.
 ROW_GAP = 3200
@@ -65,8 +67,9 @@ MIM_ENCLOSURE = 600
 # The TopMetal1 landing of C2P's top plate sits this far outside its bottom plate, in the gap to CLOP.
 LANDING = 1200
 IF_LANDING_Y = 3000
-# The G1 line comes down this far from CLOP's edge.
+# The G1 line comes down this far from CLOP's edge, G1_HALF either side.
 G1_INSET = 800
+G1_HALF = 400
 # A Metal4 line (200 nm) passing a via pad (290 nm) of another net needs 455 nm between centres.
 PIN_CLEARANCE = 460
 # Two via pads of one net on one track need 500 nm between centres, unless they are one pad.
@@ -942,11 +945,12 @@ def shielded(order, quiet):
     return slots
 
 
-def route_channel(block, y_bottom, x_range, ring_nets, cover=None, quiet=(), shield="VSS"):
+def route_channel(block, y_bottom, x_range, ring_nets, cover=None, quiet=(), shield="VSS", underlaid=()):
     """One Metal3 track per net, ordered so that no two Metal4 pin lines of different nets overlap.
 
     A track that reaches into the span cover (x0, x1) is drawn across the whole of it. The tracks of the quiet nets
-    are kept from the others' by shield tracks of the net shield, which run from ring to ring.
+    are kept from the others' by shield tracks of the net shield, which run from ring to ring. The tracks of the
+    underlaid nets have a wide Metal2 line under them, joined by a row of Via2.
     """
     settle(block, y_bottom)
     order = track_order(block.pins, stacking(block.pins))
@@ -976,6 +980,11 @@ def route_channel(block, y_bottom, x_range, ring_nets, cover=None, quiet=(), shi
             lo, hi = lo - short // 2, hi + short - short // 2
         tracks[net] = (y, lo, hi)
         block.rect("Metal3", [lo - 145, y - 100, hi + 145, y + 100], net)
+        if net in underlaid:
+            if lo - x_range[0] < RING or x_range[1] - hi < RING:
+                raise LayoutError(f"the Metal2 under the {net} track would reach the ring stacks")
+            block.rect("Metal2", [lo - 145, y - UNDERLAY // 2, hi + 145, y + UNDERLAY // 2], net)
+            row_cuts(block, "Metal2", lo - 145, hi + 145, [y], net)
         pins = sorted((p for p in block.pins if p["net"] == net), key=lambda p: p["x"])
         for p in pins:
             y0, y1 = sorted((p["y"], y))
@@ -1179,12 +1188,16 @@ def build(sizing, pcells):
     shield = [x_shield - SHIELD // 2, lower_top - 10, x_shield + SHIELD // 2, None]
 
     # RF INPUT
-    # CRF's bottom plate comes down to the channel in the gap between CLOP and C2P, away from DP and DN.
+    # CRF's bottom plate comes down to the channel in the gap between CLOP and C2P, away from DP and DN, on a wide
+    # Metal4 line that meets the channel below the capacitor row.
     plate = crf.terminal("bottom")
     x_g1 = snap(c2p.bbox()[0] - CAP_GAP + G1_INSET)
-    block.rect("Metal5", [x_g1 - 400, plate[1] - 1000, x_g1 + 400, plate[1] + 10], "G1")
-    block.via("via45", x_g1, plate[1] - 500, "G1")
-    block.pin("G1", x_g1, plate[1] - 500, "above")
+    tab = [x_g1 - G1_HALF, plate[1] - 1000, x_g1 + G1_HALF, plate[1] + 10]
+    block.rect("Metal5", tab, "G1")
+    cut_array(block, "Metal4", [tab[0], tab[1], tab[2], plate[1] - 100], "G1")
+    y_g1 = c2p.bbox()[1] - TAB_CLEAR
+    block.rect("Metal4", [tab[0], y_g1 - 100, tab[2], plate[1] - 100], "G1")
+    block.pin("G1", x_g1, y_g1, "above")
 
     # COLUMN RESISTORS
     column_y = upper_y + 1200
@@ -1201,7 +1214,7 @@ def build(sizing, pcells):
     # Tracks that pass under one trunk pass under both, so that DP and DN see the same nets.
     reach = max(core["trunk_reach"], TRUNK_GAP + TRUNK) + TRACK_MIN
     tracks, channel_end = route_channel(block, channel_bottom, (RING // 2, 2 * cx - RING // 2), {"VSS"},
-                                        (cx - reach, cx + reach), QUIET)
+                                        (cx - reach, cx + reach), QUIET, underlaid=("G1",))
     if channel_end > lower_y - 1300:
         raise LayoutError(f"the channel ends at {channel_end}, over the capacitor row at {lower_y}")
 
