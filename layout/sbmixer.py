@@ -82,6 +82,10 @@ TAB_MARGIN = 1000
 PAD_HALF = 250
 PAD_LONG = 380
 HEAD_PITCH = 600
+# Offsets of RLP's and R2P's placements from the core's first strip. They put R2P's drain head left of the GP link's
+# Metal4 line and RLP's right of it.
+LOAD_SETBACK = 300
+POLE_SETBACK = 1810
 # The load's drain pad reaches this far from the head's centre, outwards and towards the centre line.
 LOAD_PAD = (1250, 2400)
 # The bridge's cuts stop this far short of the load head and its pad, which keeps the via spacing to their cuts.
@@ -470,7 +474,7 @@ def build_core(block, sizing, cx, y0):
 
     # DRAIN STRAPS
     # Each drain strip takes a via on every drain row. The DP and DN straps run the whole row on Metal2 and again on
-    # Metal3, joined by full cut arrays, so that the drain current spreads into many vias at every layer change.
+    # Metal3, joined by rows of Via2, so that the drain current spreads into many vias at every layer change.
     dl, dr = dummies["A"][0].activ(), dummies["A"][1].activ()
     x_gp = (dl[0] + dl[2]) // 2
     x_tl = x_gp - 480
@@ -611,7 +615,7 @@ def build_core(block, sizing, cx, y0):
     base = top + 1000
     load = t[variant["RLP"]]
     length = load.layers["PolyRes"][0][3]
-    x_load = span[0] + 300 + length + 610
+    x_load = span[0] + LOAD_SETBACK + length + 610
     placed_loads = [block.place(variant["RLP"], "RLP", x_load, base + 200, transform="R90", group="loads"),
                     block.place(variant["RLN"], "RLN", 2 * cx - x_load, base + 200, transform="MXY", group="loads")]
     pads, heads = {}, {}
@@ -633,7 +637,7 @@ def build_core(block, sizing, cx, y0):
     # SECOND POLE RESISTORS
     # R2P lies across over M1's half, left of the core, with its IFP end outward; R2N mirrors it. A Metal1 bridge
     # joins its drain head to the load's, and the bridge drops into the load's pad through its own cuts.
-    x_pole = span[0] - 700 - 610 - 500
+    x_pole = span[0] - POLE_SETBACK
     y_pole = base + 200 + (load.layers["PolyRes"][0][2] - t[variant["R2P"]].layers["PolyRes"][0][2]) // 2
     poles = [block.place(variant["R2P"], "R2P", x_pole, y_pole, transform="R90", group="poles"),
              block.place(variant["R2N"], "R2N", 2 * cx - x_pole, y_pole, transform="MXY", group="poles")]
@@ -666,7 +670,7 @@ def build_core(block, sizing, cx, y0):
     trunk_top = max(max(p.bbox()[3] for p in placed_loads), max(p.bbox()[3] for p in poles))
     for net, (lo, hi) in halves.items():
         block.rect("Metal5", [min(lo, pads[net][0]), top_band - 10, max(hi, pads[net][2]), trunk_top], net)
-    return {"bottom": bottom,"left": min(h.bbox()[0] for h in m1_halves), "right": max(h.bbox()[2] for h in m1_halves),
+    return {"bottom": bottom, "left": min(h.bbox()[0] for h in m1_halves), "right": max(h.bbox()[2] for h in m1_halves),
             "trunk_top": trunk_top, "trunk_reach": cx - min(halves["DP"][0], pads["DP"][0], poles[0].bbox()[2])}
 
 

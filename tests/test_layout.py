@@ -500,3 +500,21 @@ def test_track_reaching_into_the_cover_runs_across_it():
     sbmixer.route_channel(block, 4000, (0, 30000), set(), cover=(10500, 20000))
     spans = {net: (x0, x1) for _, net, x0, x1 in metal3_tracks(block)}
     assert spans == {"A": (9855, 20145), "B": (1855, 3145)}
+
+
+def test_underlaid_track_has_metal2_under_it():
+    block = via_block()
+    block.pin("A", 10000, 0, "below")
+    block.pin("A", 20000, 9000, "above")
+    tracks, _ = sbmixer.route_channel(block, 4000, (0, 30000), set(), underlaid=("A",))
+    y = tracks["A"][0]
+    under = [box for box, net in block.metal("Metal2") if net == "A" and box[2] - box[0] > 1000]
+    assert under == [[9855, y - sbmixer.UNDERLAY // 2, 20145, y + sbmixer.UNDERLAY // 2]]
+
+
+def test_underlay_that_would_reach_the_ring_stops():
+    block = via_block()
+    block.pin("A", 500, 0, "below")
+    block.pin("A", 20000, 9000, "above")
+    with pytest.raises(sbmixer.LayoutError, match="would reach the ring stacks"):
+        sbmixer.route_channel(block, 4000, (0, 30000), set(), underlaid=("A",))

@@ -14,12 +14,14 @@ From the bottom of the block upwards:
 
 The core has two rows of switch pieces, ABBA over BAAB with A being M2 and B being M3. A dummy finger sits at both ends of each row, with its gate, source and drain tied to VSS so that LVS drops it. M1's halves sit beside row A, mirrored about the centre line, and their sources drop straight onto the guard ring. RLP and R2P lie across above the rows and RLN and R2N mirror them.
 
+The capacitor rows set the block's width. The core grows with M1's fingers and the switch pieces, so the generator first lays the device band out on a scratch block and widens the whole block, on both sides of the centre line, where the PMOS or NMOS group would come nearer than 1 um to the core or the ring.
+
 ## Drains and CIF
 
 CIF's impedance at the LO frequency is under 10 ohm per side, so the wiring from the switch drains to CIF must stay well below that. Every layer change carries an array of cuts, and the path runs straight up from the core to CIF.
 
 - Each drain strip has two Via1 rows. The DP and DN straps run the whole row on Metal2 and on a wider Metal3 band, joined by two rows of Via2. With equal switch pieces, row B swaps the two straps, so each drain lies once beside the GP strap and once beside the GN strap. Both gate straps run the whole row for the same reason.
-- DP takes the left half of the core on Metal4 and Metal5 and DN the right half, joined by Via3 rows to their bands and by full Via4 arrays to each other.
+- DP takes the left half of the core on Metal4 and Metal5 and DN the right half. Via3 rows join each half to its own bands, and a full Via4 array joins its two layers.
 - From there a Metal5 trunk per net climbs between C2P and C2N. TopMetal1 doubles it from the core to the lower row, and a Metal4 twin doubles it beside the capacitors. DN runs into CIF's bottom plate. DP stops under it and rises through five rows of TopVia1 to a tab of CIF's top plate.
 - The load heads drop into the trunks through cut arrays on every layer. A Metal1 bridge joins each R2 head to its load head, so R2 taps DP and DN at the foot of the trunk.
 
@@ -31,14 +33,16 @@ DP and DN are kept alike in capacitance as well.
 - G1 comes down from CRF in the gap between CLOP and C2P, away from the trunks. A VSS line on Metal5 and TopMetal1 between CRF and CIF keeps CIF's plates from G1 and RF.
 - Channel tracks that reach under one trunk are drawn under both.
 
+## RF input
+
+G1 carries the RF signal from CRF to M1's gates, and its resistance costs gain. It leaves CRF's bottom plate through a Via4 array, comes down the gap between CLOP and C2P on a 0.8 um Metal4 line, and its channel track has a 0.6 um Metal2 line under it, joined by a row of Via2. Extracted, CRF's plate lies 54 to 58 ohm from the two M1 halves.
+
 ## Shields
 
 The LO feedthrough at the IF outputs comes mostly from the LO nets reaching IFP and IFN directly, since a coupling from GP to IFP and its mirror from GN to IFN add up in the differential output. We keep the IF nets behind VSS.
 
 - In the channel, a full-width VSS track stands wherever an IFP or IFN track would meet the track of another net.
 - TopMetal1 VSS lines run between the capacitor rows and down the gaps between CLOP and C2P and between C2N and CLON, above the IF landings. They drop to the bottom plates of C2P and C2N through TopVia1. The row gap is 3.2 um so that the line keeps 1.64 um from the top plates above and below.
-
-The capacitor rows set the block's width. The core grows with M1's fingers and the switch pieces, so the generator first lays the device band out on a scratch block and widens the whole block, on both sides of the centre line, where the PMOS or NMOS group would come nearer than 1 um to the core or the ring.
 
 ## Channel
 
