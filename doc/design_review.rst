@@ -55,7 +55,7 @@ We keep one row for each finding of the plan's design review (R1 to R10, from "D
    * - R9
      - One IF pole leaves the LO near -5 dBc at the output.
      - low
-     - A second rppd and cap_cmim pole on each side (about 2 kohm and 1.45 pF, 41 MHz). The schematic gives -44.3 to -46.9 dBc.
+     - A second rppd and cap_cmim pole on each side (about 2 kohm and 1.45 pF, 41 MHz). The schematic gives -44.3 to -46.9 dBc and the extracted layout -39.4 to -42.1 dBc, once the wiring from the switch drains to CIF was brought under 10 ohm.
      - The lo_feedthrough stretch row on the conversion bench at all three corners.
    * - R10
      - A small LO coupling capacitor divides the LO at the switch gates.

@@ -113,15 +113,29 @@ slow_hot binds headroom (design review, R2).
 
 The compression bench, which measures the headroom at the IF trough, is not built yet and is on the pending list.
 
+## Extracted results
+
+The layout (about 140 by 114 um) is clean in DRC and LVS, and signoff simulates the benches on its Magic extraction with wiring resistance and capacitance. The figures below are from `signoff run signoff/sbmixer.toml` (`make test`).
+
+| Figure | tt | slow_hot | fast_cold | Schematic, tt |
+|---|---|---|---|---|
+| gain_db | 9.63 | 8.59 | 10.45 | 9.75 |
+| supply_ma | 1.269 | 1.470 | 1.116 | 1.272 |
+| lo_feedthrough_dbc | -41.0 | -39.4 | -42.1 | -45.9 |
+| bias_startup | 1.000 | 1.000 | 1.000 | 1.000 |
+| reference_error_pct | 0.02 | 0.22 | 0.01 | 0.05 |
+
+Extraction costs 0.12 to 0.17 dB of gain, mostly in the resistance from CRF to M1's gates. The LO feedthrough rises by about 4 dB, from coupling between the LO lines and the IF lines that the shields leave. A first layout lost 14 dB here, because 85 ohm of wiring stood between the switch drains and CIF. The drain wiring is now under 10 ohm per side, against 8.5 ohm of CIF reactance at 2.40 GHz.
+
 ## Crossing corners
 
-The specification's corners move transistors and passives together. We ran the conversion and startup benches once at the crossings, which `signoff/crossing.toml` adds as corners, with `signoff sim signoff/crossing.toml BENCH --schematic --corner NAME`. All hold the plan's budgets, so none is kept as a corner of the specification run.
+The specification's corners move transistors and passives together. We ran the conversion and startup benches once at the crossings, which `signoff/crossing.toml` adds as corners, with `signoff sim signoff/crossing.toml BENCH --corner NAME` on the extracted netlist. All hold the plan's budgets, so none is kept as a corner of the specification run.
 
 | Corner | Process, temperature, res, cap | Gain (dB) | Supply (mA) | LO feedthrough (dBc) | bias_ratio |
 |---|---|---|---|---|---|
-| slow_cold | ss, -20 C, bcs, wcs | 9.10 | 1.10 | -46.9 | 1.000 |
-| fast_hot | ff, 85 C, wcs, bcs | 10.15 | 1.51 | -44.2 | 1.000 |
-| slow_hot_high_r | ss, 85 C, wcs, bcs | 9.00 | 1.20 | -44.9 | 1.000 |
-| fast_cold_low_r | ff, -20 C, bcs, wcs | 10.45 | 1.39 | -46.3 | 1.000 |
+| slow_cold | ss, -20 C, bcs, wcs | 8.96 | 1.10 | -41.4 | 1.000 |
+| fast_hot | ff, 85 C, wcs, bcs | 9.98 | 1.51 | -40.1 | 1.000 |
+| slow_hot_high_r | ss, 85 C, wcs, bcs | 8.83 | 1.20 | -40.3 | 1.000 |
+| fast_cold_low_r | ff, -20 C, bcs, wcs | 10.38 | 1.40 | -41.4 | 1.000 |
 
 The startup post script refuses these corners, because the sizing carries reference currents for the specification's three corners only, so reference_current has no figure here.
