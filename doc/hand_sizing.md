@@ -125,7 +125,7 @@ The layout (about 140 by 114 um) is clean in DRC and LVS, and signoff simulates 
 | bias_startup | 1.000 | 1.000 | 1.000 | 1.000 |
 | reference_error_pct | 0.02 | 0.22 | 0.01 | 0.05 |
 
-Extraction costs 0.09 to 0.16 dB of gain, and the LO feedthrough rises by about 5 dB. A first layout lost 11 to 15 dB of LO feedthrough here, because 85 ohm of wiring stood between the switch drains and CIF, whose reactance is 8.5 ohm per side at 2.40 GHz. The drain wiring is now under 10 ohm per side, and VSS tracks shield the IF tracks from the LO lines.
+Extraction costs 0.09 to 0.16 dB of gain, and the LO feedthrough rises by about 5 dB. A first layout lost about 15 dB of LO feedthrough here, because 85 ohm of wiring stood between the switch drains and CIF, whose reactance is 8.5 ohm per side at 2.40 GHz. The drain wiring is now under 10 ohm per side, and VSS tracks shield the IF tracks from the LO lines.
 
 ## Crossing corners
 
