@@ -670,7 +670,10 @@ def build_core(block, sizing, cx, y0):
     trunk_top = max(max(p.bbox()[3] for p in placed_loads), max(p.bbox()[3] for p in poles))
     for net, (lo, hi) in halves.items():
         block.rect("Metal5", [min(lo, pads[net][0]), top_band - 10, max(hi, pads[net][2]), trunk_top], net)
-    return {"bottom": bottom, "left": min(h.bbox()[0] for h in m1_halves), "right": max(h.bbox()[2] for h in m1_halves),
+    # The core's sides are set by its widest parts. Under a small M1 the pole resistors reach furthest, and the
+    # IF pins on their heads come down where the NMOS group's pins would otherwise stand.
+    parts = m1_halves + placed_loads + poles + [p for row in "AB" for p in pieces[row] + dummies[row]]
+    return {"bottom": bottom, "left": min(p.bbox()[0] for p in parts), "right": max(p.bbox()[2] for p in parts),
             "trunk_top": trunk_top, "trunk_reach": cx - min(halves["DP"][0], pads["DP"][0], poles[0].bbox()[2])}
 
 

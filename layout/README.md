@@ -16,6 +16,8 @@ The core has two rows of switch pieces, ABBA over BAAB with A being M2 and B bei
 
 The capacitor rows set the block's width. The core grows with M1's fingers and the switch pieces, so the generator first lays the device band out on a scratch block and widens the whole block, on both sides of the centre line, where the PMOS or NMOS group would come nearer than 1 um to the core or the ring.
 
+The core's sides are its widest parts. These are M1's halves, or under a small M1 the pole resistors, whose IF heads bring pins down to the channel. The NMOS group starts 1.5 um right of the core, so its pins keep clear of the IFN pin.
+
 ## Drains and CIF
 
 CIF's impedance at the LO frequency is under 10 ohm per side, so the wiring from the switch drains to CIF must stay well below that. Every layer change carries an array of cuts, and the path runs straight up from the core to CIF.
@@ -93,6 +95,7 @@ To try another sizing, we capture and generate it in a folder of its own, with t
 - A lone via pad is under the minimum Metal2 and Metal3 area, so every inner pad of a via stack is lengthened.
 - MIM top plates are inset from the MIM edge by an amount that depends on the size. C2P and C2N move apart where their top plates would come nearer than 1.64 um.
 - We draw our own cut arrays. Via1 to Via4 stand on a 0.48 um pitch, which meets the array spacing of V1.b1 to V4.b1 in both directions, with 50 nm of metal around the array. Rows of two or three cuts along a strap use the plain 0.41 um pitch. TopVia1 stands on a 0.84 um pitch with 0.42 um of metal around.
+- The kit's PCell library writes a file of a fixed name to the temporary folder on loading and deletes it after, so two KLayout runs at once would race on it. Each KLayout script of the flow runs with its own `TMPDIR` under `build/tmp`.
 - The channel router's free places shift with the block's width. A trunk 4.2 um wide leaves CLOP's tabs no place, so the trunks are 3.4 um wide.
 
 ## Checks
