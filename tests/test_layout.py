@@ -1,4 +1,6 @@
 import json
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -336,6 +338,36 @@ def test_ring_check_catches_a_gap(layout):
         top.shapes(index).insert(kept)
     with pytest.raises(AssertionError, match="no closed ring"):
         check_ring(broken)
+
+
+# OTHER SIZINGS
+# These capture the kit's PCells for a sizing of their own, so they need KLayout and the kit but no built layout.
+def capture(sizing, folder):
+    """Writes sizing to folder and captures its PCells there; returns the capture's path."""
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set, so the kit's PCells cannot be captured")
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    pcells = folder / "pcells.json"
+    environment = dict(os.environ, SIZING=str(path), PCELLS=str(pcells), TMPDIR=str(folder),
+                       KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"))
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "capture.py")], env=environment,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not pcells.is_file():
+        pytest.fail(f"the capture failed: {result.stderr.strip()}")
+    return path, pcells
+
+
+@pytest.mark.parametrize("width, fingers", [(15.0, 5), (15.0, 8), (20.0, 10)])
+def test_small_transconductor_keeps_the_nmos_group_clear_of_the_pole_resistor(tmp_path, width, fingers):
+    sizing = json.loads((ROOT / "tool" / "hand_sizing.json").read_text())
+    sizing["devices"]["M1"].update(w_um=width, ng=fingers)
+    path, pcells = capture(sizing, tmp_path)
+    block = sbmixer.build(sbmixer.load_sizing(path), pcells)
+    pole = block.placed["R2N"].bbox()
+    assert pole[2] > block.placed["M1_1"].bbox()[2]
+    nmos = [block.placed[name].bbox() for name in block.groups["nmos"]]
+    assert min(box[0] for box in nmos) - pole[2] >= 1000
 
 
 # CHANNEL ROUTER
