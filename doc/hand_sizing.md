@@ -139,3 +139,18 @@ The specification's corners move transistors and passives together. We ran the c
 | fast_cold_low_r | ff, -20 C, bcs, wcs | 10.38 | 1.40 | -41.4 | 1.000 |
 
 The startup post script refuses these corners, because the sizing carries reference currents for the specification's three corners only, so reference_current has no figure here.
+
+## Against the plan's budgets
+
+| Budget | Target | Extracted or sized | Status |
+|---|---|---|---|
+| Supply current | 1.75 mA at tt, 2.7 mA at slow_hot, DAC at full scale | 1.27 and 1.47 mA without the DAC | met so far, about 50 uA of DAC to come |
+| Gain | 8 dB at tt, 7 dB at every corner | 9.63 dB at tt, 8.59 dB at slow_hot | met |
+| Headroom | 50 mV for M1 and the on switch | 118 mV for M1 at slow_hot at DC, by hand | not measured, compression bench pending |
+| LO common mode | 0.15 V under VDD | 0.25 V under VDD at slow_hot | met |
+| Input P1dB | -12 dBm | | not measured, compression bench pending |
+| Offset, trim | | | DAC and offset bench pending |
+| Capacitance | RF 3 to 5 pF, LO 1 to 2 pF, IF 4 pF plus 2 x 1.5 pF | 3.91, 1.02, 3.91 and 1.45 pF at tt | IF and second pole 2 to 3 % under, kept for area |
+| Area | 14,000 um2 | 15,975 um2 | over the target by 14 %, under the specification's 20,000 um2 |
+
+The area is set by the two capacitor rows and by the shield tracks between the IF and LO lines, which the LO feedthrough needed.
