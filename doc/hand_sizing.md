@@ -150,7 +150,7 @@ The startup post script refuses these corners, because the sizing carries refere
 | LO common mode | 0.15 V under VDD | 0.25 V under VDD at slow_hot | met |
 | Input P1dB | -12 dBm | | not measured, compression bench pending |
 | Offset, trim | | | DAC and offset bench pending |
-| Capacitance | RF 3 to 5 pF, LO 1 to 2 pF, IF 4 pF plus 2 x 1.5 pF | 3.91, 1.02, 3.91 and 1.45 pF at tt | IF and second pole 2 to 3 % under, kept for area |
+| Capacitance | RF 3 to 5 pF, LO 1 to 2 pF, IF 4 pF plus 2 x 1.5 pF | 3.91, 1.02, 3.91 and 1.45 pF at tt | IF and second pole 2 to 3 % under the round figures, poles at 44 and 41 MHz as intended |
 | Area | 14,000 um2 | 15,975 um2 | over the target by 14 %, under the specification's 20,000 um2 |
 
 The area is set by the two capacitor rows and by the shield tracks between the IF and LO lines, which the LO feedthrough needed.
