@@ -39,16 +39,8 @@ clean:
 	rm -rf build
 
 # SCHEMATIC OPERATING POINTS
-# Prints the operating points that the hand sizing note quotes, one ngspice run per corner.
-OPERATING_CORNERS := tt:mos_tt:res_typ:cap_typ:27 slow_hot:mos_ss:res_bcs:cap_wcs:85 fast_cold:mos_ff:res_wcs:cap_bcs:-20 ss_cold:mos_ss:res_bcs:cap_wcs:-20
-
+# Prints the operating points that the hand sizing note quotes.
 operating-point: netlist
-	mkdir -p build/operating_point
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/operating_point/
-	@for entry in $(OPERATING_CORNERS); do \
-	  set -- $$(echo $$entry | tr : ' '); \
-	  { echo "* $$1"; echo ".lib cornerMOSlv.lib $$2"; echo ".lib cornerRES.lib $$3"; echo ".lib cornerCAP.lib $$4"; \
-	    echo ".temp $$5"; echo ".include $(CURDIR)/build/cells/sbmixer.spice"; sed 1d benches/operating_point.sp; } > build/operating_point/$$1.sp; \
-	  (cd build/operating_point && PDK=ihp-sg13g2 ngspice -b $$1.sp > $$1.txt 2>&1) || exit 1; \
-	  echo "== $$1"; grep -E '^[a-z0-9_]+ += ' build/operating_point/$$1.txt; \
+	for corner in tt slow_hot fast_cold slow_cold; do \
+	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/crossing.toml operating_point --schematic --corner $$corner || exit 1; \
 	done

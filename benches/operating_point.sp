@@ -1,7 +1,6 @@
 * sbmixer schematic operating point for the hand sizing note
-* make operating-point puts the corner's model sections in front of this deck.
 
-VDD vdd 0 1.2
+VDD vdd 0 {vdd}
 XDUT vdd 0 0 0 0 ifp ifn sbmixer
 CIFP ifp 0 0.5p
 CIFN ifn 0 0.5p

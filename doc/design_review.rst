@@ -20,7 +20,7 @@ We keep one row for each finding of the plan's design review (R1 to R10, from "D
    * - R2
      - Headroom, output swing and P1dB bind at slow_hot, not fast_cold.
      - high
-     - The hand sizing checks headroom at slow_hot and at ss, -20 C (hand sizing note, Headroom). M1 keeps 118 mV over vdss at slow_hot and the LO replica sits 0.25 V under VDD.
+     - The hand sizing checks headroom at slow_hot and at slow_cold, ss at -20 C (hand sizing note, Headroom). M1 keeps 118 mV over vdss at slow_hot and the LO replica sits 0.25 V under VDD.
      - The headroom figures of the compression bench, which comes with that bench (pending).
    * - R3
      - The gain model left out the RF coupling divider and M1's output conductance.

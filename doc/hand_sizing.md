@@ -46,9 +46,9 @@ So a trim controller that measures a positive offset sets D4 = 1.
 
 ## Operating points
 
-`make operating-point` runs the schematic operating point at each corner and prints the figures below (ngspice, models and corners of the specification, ss at -20 C added for the crossing study). Currents are per half of M1 and per piece of M2.
+`make operating-point` runs the operating-point bench on the schematic at each corner through `signoff sim` and prints the figures below. slow_cold (ss, -20 C) is one of the crossing corners of `signoff/crossing.toml`. Currents are per half of M1 and per piece of M2.
 
-| Figure | tt | slow_hot | fast_cold | ss, -20 C |
+| Figure | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
 | reference current (uA) | 20.9 | 25.0 | 18.0 | 19.4 |
 | reference gm (uS) | 245 | 241 | 247 | 255 |
@@ -107,7 +107,7 @@ The supply carries both halves of M1, five reference currents (MP1, MP2, two of 
 
 slow_hot binds headroom (design review, R2).
 
-- M1 has VDS = 0.309 V against vdss = 0.191 V, 118 mV of margin at DC. At ss and -20 C the margin is 130 mV. PSP's vdss overstates the overdrive, so the true margin is larger.
+- M1 has VDS = 0.309 V against vdss = 0.191 V, 118 mV of margin at DC. At slow_cold the margin is 130 mV. At slow_hot vdss is larger than the overdrive VGS - VT (0.148 V), so the margin against the overdrive is larger still.
 - The IF swing at -15 dBm input is about 0.11 V per side with 8.7 dB of gain, and the DAC at full scale lowers one side by about 21 mV. The load node then falls to about 0.79 V at slow_hot, and the on switch still has about 0.4 V of VDS against 0.18 V of vdss.
 - The LO replica is 0.946 V at slow_hot, 0.25 V under VDD, against the plan's 0.15 V.
 
@@ -146,7 +146,7 @@ The startup post script refuses these corners, because the sizing carries refere
 |---|---|---|---|
 | Supply current | 1.75 mA at tt, 2.7 mA at slow_hot, DAC at full scale | 1.27 and 1.47 mA without the DAC | met so far, about 50 uA of DAC to come |
 | Gain | 8 dB at tt, 7 dB at every corner | 9.63 dB at tt, 8.59 dB at slow_hot | met |
-| Headroom | 50 mV for M1 and the on switch | 118 mV for M1 at slow_hot at DC, by hand | not measured, compression bench pending |
+| Headroom | 50 mV for M1 and the on switch | 118 mV for M1 at slow_hot at DC, from the hand calculation | not measured, compression bench pending |
 | LO common mode | 0.15 V under VDD | 0.25 V under VDD at slow_hot | met |
 | Input P1dB | -12 dBm | | not measured, compression bench pending |
 | Offset, trim | | | DAC and offset bench pending |
