@@ -10,6 +10,10 @@ LO_HZ = 2.40e9
 IF_HZ = RF_HZ - LO_HZ
 WAVEFORM = "conversion.txt"
 
+# The window's change from the IF period before it, RMS over the IF tone's RMS.
+# The benches note (Conversion) gives the runs that set it.
+SETTLING_LIMIT_PCT = 1.0
+
 
 class MeasurementError(Exception):
     pass
@@ -62,19 +66,47 @@ def tone_amplitude(time, values, frequency):
     return 2.0 * abs(spectrum[int(round(cycles))]) / count
 
 
+def split_periods(time):
+    """Sample count of one IF period; the record must hold the period before the window and the window."""
+    count, step = uniform_window(time)
+    period = int(round(1.0 / (IF_HZ * step)))
+    if abs(period * step * IF_HZ - 1.0) > 1e-3:
+        raise MeasurementError(f"the {step:.4g} s step makes no whole number of samples in an IF period")
+    if count != 2 * period:
+        raise MeasurementError(f"the record spans {count * step:.4g} s, not two IF periods ({2 * period * step:.4g} s)")
+    return period
+
+
+def settling_pct(difference, period, if_amplitude):
+    """RMS of the window's change from the period before it, in percent of the IF tone's RMS."""
+    change = difference[period:2 * period] - difference[:period]
+    return 100.0 * math.sqrt(numpy.mean(change ** 2)) / (if_amplitude / math.sqrt(2.0))
+
+
 def measure(path):
     time, (difference, rf) = read_waveform(path)
-    if_amplitude = tone_amplitude(time, difference, IF_HZ)
-    rf_amplitude = tone_amplitude(time, rf, RF_HZ)
-    lo_amplitude = tone_amplitude(time, difference, LO_HZ)
+    period = split_periods(time)
+    window = slice(period, 2 * period + 1)
+    if_amplitude = tone_amplitude(time[window], difference[window], IF_HZ)
+    rf_amplitude = tone_amplitude(time[window], rf[window], RF_HZ)
+    lo_amplitude = tone_amplitude(time[window], difference[window], LO_HZ)
     if rf_amplitude <= 0 or if_amplitude <= 0:
         raise MeasurementError("no RF or IF tone in the waveform")
     return {
         "gain_db": 20 * math.log10(if_amplitude / rf_amplitude),
         "lo_feedthrough_dbc": 20 * math.log10(max(lo_amplitude, 1e-30) / if_amplitude),
+        "settling_pct": settling_pct(difference, period, if_amplitude),
         "if_mv": 1e3 * if_amplitude,
         "rf_mv": 1e3 * rf_amplitude,
     }
+
+
+def check_settled(figures):
+    if not figures["settling_pct"] <= SETTLING_LIMIT_PCT:
+        raise MeasurementError(
+            f"the window has not settled: it differs from the IF period before it by {figures['settling_pct']:.3f} % "
+            f"of the IF tone (limit {SETTLING_LIMIT_PCT} %)"
+        )
 
 
 def main():
@@ -88,6 +120,12 @@ def main():
         print(f"conversion: {error}", file=sys.stderr)
         return 1
     print(f"IF tone {figures['if_mv']:.4f} mV peak, RF at the pin {figures['rf_mv']:.4f} mV peak")
+    print(f"settling_pct = {figures['settling_pct']:.4f}")
+    try:
+        check_settled(figures)
+    except MeasurementError as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"lo_feedthrough_dbc = {figures['lo_feedthrough_dbc']:.3f}")
     return 0

@@ -5,12 +5,13 @@ VDD vdd 0 {vdd}
 XDUT vdd 0 rf lop lon ifp ifn sbmixer
 
 * RF AT -30 DBM
-* The source drives the pin directly, so the pin carries 14.142 mV peak, -30 dBm referred to 100 ohm.
-VRF rf 0 dc 0 sin(0 14.142m 2.41G 0 0 90)
+* The source drives the pin directly, so its peak is sqrt(2 * 100 ohm * P), -30 dBm referred to 100 ohm.
+.param rf_dbm = -30
+VRF rf 0 dc 0 sin(0 {sqrt(200 * 10 ** ((rf_dbm - 30) / 10))} 2.41G)
 
 * LO, 0.3 V PEAK PER SIDE FROM 50 OHM
-VLOP lop_source 0 dc 0.6 sin(0.6 0.3 2.4G 0 0 90)
-VLON lon_source 0 dc 0.6 sin(0.6 -0.3 2.4G 0 0 90)
+VLOP lop_source 0 dc 0.6 sin(0.6 0.3 2.4G)
+VLON lon_source 0 dc 0.6 sin(0.6 -0.3 2.4G)
 RLOP lop_source lop 50
 RLON lon_source lon 50
 
@@ -18,10 +19,22 @@ RLON lon_source lon 50
 CIFP ifp 0 0.5p
 CIFN ifn 0 0.5p
 
+* SETTLING AND WINDOW
+* Both tones start at phase 0, at their mean value, so the transient operating point already holds CRF, CLOP and CLON
+* at their settled charge. A source started at another phase steps its DC value through the coupling capacitor.
+* The LO's onset still shifts the mean of the tail node and of M1's gate a little. The slowest time constant is RB1
+* against CRF and M1's gate, about 90 ns, and 2.2 of them pass before the window at 200 ns (the LO coupling, RLOP
+* against CLOP, is about 10 ns, and the IF poles about 4 ns).
+* The record holds the IF period before the window too, and the post script fails the run where the two differ.
+.param window_ns = 200
+.csparam record_start = {(window_ns - 100) * 1n}
+.csparam window_start = {window_ns * 1n}
+.csparam window_stop = {(window_ns + 100) * 1n}
+
 .control
 set num_threads=1
-tran 5p 150n 50n 5p
-meas tran supply_a avg i(vdd) from=50n to=150n
+tran 5p $&window_stop $&record_start 5p
+meas tran supply_a avg i(vdd) from=$&window_start to=$&window_stop
 let supply_ma = -1000 * supply_a
 print supply_ma
 linearize v(ifp) v(ifn) v(rf)

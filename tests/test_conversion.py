@@ -10,14 +10,15 @@ LO_PEAK = 0.002
 RF_PEAK = 0.014142
 
 
-def write_waveform(path, span=100e-9, step=5e-12, if_hz=conversion.IF_HZ):
-    """Two columns in ngspice wrdata form, the last point closing the window as linearize leaves it."""
-    time = numpy.arange(int(round(span / step)) + 1) * step + 50e-9
+def write_waveform(path, span=200e-9, step=5e-12, decay_volts=0.0, decay_seconds=20e-9):
+    """Two columns in ngspice wrdata form over the period before the window and the window, closed as linearize leaves it."""
+    time = numpy.arange(int(round(span / step)) + 1) * step + 100e-9
     difference = (
         0.3
-        + IF_PEAK * numpy.cos(2 * math.pi * if_hz * time + 0.4)
+        + IF_PEAK * numpy.cos(2 * math.pi * conversion.IF_HZ * time + 0.4)
         + LO_PEAK * numpy.sin(2 * math.pi * conversion.LO_HZ * time)
         + 0.004 * numpy.cos(2 * math.pi * 2 * conversion.IF_HZ * time)
+        + decay_volts * numpy.exp(-(time - time[0]) / decay_seconds)
     )
     rf = RF_PEAK * numpy.cos(2 * math.pi * conversion.RF_HZ * time + 1.1)
     rows = numpy.column_stack([time, difference, time, rf])
@@ -32,9 +33,65 @@ def test_gain_and_feedthrough_match_hand_calculation(tmp_path):
     assert figures["if_mv"] == pytest.approx(50.0, rel=1e-3)
 
 
+def decay_for_settling(percent, decay_seconds=20e-9, period=100e-9):
+    """Start of an exponential whose change from one IF period to the next is percent of the IF tone's RMS."""
+    # The change is a * exp(-t / tau) * (1 - exp(-T / tau)); its mean square over a period is integrated in closed form.
+    shrink = 1 - math.exp(-period / decay_seconds)
+    mean_square = decay_seconds / (2 * period) * (1 - math.exp(-2 * period / decay_seconds))
+    return percent / 100 * (IF_PEAK / math.sqrt(2)) / (shrink * math.sqrt(mean_square))
+
+
+def test_settled_waveform_has_no_residue(tmp_path):
+    figures = conversion.measure(write_waveform(tmp_path / "conversion.txt"))
+    assert figures["settling_pct"] < 1e-6
+    conversion.check_settled(figures)
+
+
+def test_decay_just_inside_the_limit_passes(tmp_path):
+    decay = decay_for_settling(0.95 * conversion.SETTLING_LIMIT_PCT)
+    figures = conversion.measure(write_waveform(tmp_path / "conversion.txt", decay_volts=decay))
+    assert figures["settling_pct"] == pytest.approx(0.95 * conversion.SETTLING_LIMIT_PCT, rel=0.01)
+    conversion.check_settled(figures)
+
+
+def test_decay_just_past_the_limit_fails(tmp_path, monkeypatch, capsys):
+    decay = decay_for_settling(1.05 * conversion.SETTLING_LIMIT_PCT)
+    write_waveform(tmp_path / "conversion.txt", decay_volts=-decay)
+    figures = conversion.measure(tmp_path / "conversion.txt")
+    assert figures["settling_pct"] == pytest.approx(1.05 * conversion.SETTLING_LIMIT_PCT, rel=0.01)
+    with pytest.raises(conversion.MeasurementError, match="not settled"):
+        conversion.check_settled(figures)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert conversion.main() == 1
+    captured = capsys.readouterr()
+    assert "settling_pct = 1.05" in captured.out
+    assert "gain_db" not in captured.out
+    assert "limit 1.0 %" in captured.err
+
+
+def test_slow_drift_of_the_gain_fails(tmp_path):
+    # The IF tone grows 2 % from the period before the window to the window, with no step at the window's edge.
+    path = write_waveform(tmp_path / "conversion.txt")
+    rows = numpy.loadtxt(path)
+    time = rows[:, 0] - rows[0, 0]
+    tone = IF_PEAK * numpy.cos(2 * math.pi * conversion.IF_HZ * rows[:, 0] + 0.4)
+    rows[:, 1] += 0.02 * tone * time / 100e-9
+    numpy.savetxt(path, rows, fmt="%.12e")
+    with pytest.raises(conversion.MeasurementError, match="not settled"):
+        conversion.check_settled(conversion.measure(path))
+
+
+def test_record_of_one_period_fails(tmp_path):
+    with pytest.raises(conversion.MeasurementError, match="not two IF periods"):
+        conversion.measure(write_waveform(tmp_path / "conversion.txt", span=100e-9))
+
+
 def test_window_that_is_not_whole_cycles_fails(tmp_path):
+    with pytest.raises(conversion.MeasurementError, match="not two IF periods"):
+        conversion.measure(write_waveform(tmp_path / "conversion.txt", span=190e-9))
+    time = numpy.arange(20001) * 5e-12
     with pytest.raises(conversion.MeasurementError, match="not a whole number"):
-        conversion.measure(write_waveform(tmp_path / "conversion.txt", span=95e-9))
+        conversion.tone_amplitude(time, numpy.zeros_like(time), 10.5e6)
 
 
 def test_uneven_time_points_fail(tmp_path):

@@ -3,7 +3,6 @@ import re
 import shutil
 import subprocess
 
-import numpy
 import pytest
 
 import conversion
@@ -28,11 +27,8 @@ def test_post_script_agrees_with_ngspice_fourier(tmp_path):
     if_fourier = fourier_fundamental(result.stdout, "v(difference)")
     rf_fourier = fourier_fundamental(result.stdout, "v(rf)")
 
-    # Fourier takes the last IF period, 50 to 150 ns, so the post script gets the same window.
-    rows = numpy.loadtxt(tmp_path / "conversion.txt")
-    window = rows[rows[:, 0] >= 50e-9 - 1e-15]
-    numpy.savetxt(tmp_path / "window.txt", window, fmt="%.12e")
-    figures = conversion.measure(tmp_path / "window.txt")
+    # Fourier takes the last IF period, 100 to 200 ns, the post script's window.
+    figures = conversion.measure(tmp_path / "conversion.txt")
 
     assert figures["if_mv"] == pytest.approx(1e3 * if_fourier, rel=0.005)
     assert figures["rf_mv"] == pytest.approx(1e3 * rf_fourier, rel=0.005)

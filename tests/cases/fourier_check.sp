@@ -6,7 +6,7 @@ VRF rf 0 sin(0 14.142m 2.41G 0 0 63)
 
 .control
 set num_threads=1
-tran 5p 150n 0 5p
+tran 5p 200n 0 5p
 fourier 10Meg v(difference)
 fourier 2.41G v(rf)
 linearize v(difference) v(rf)
