@@ -42,5 +42,5 @@ clean:
 # Prints the operating points that the hand sizing note quotes.
 operating-point: netlist
 	for corner in tt slow_hot fast_cold slow_cold; do \
-	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/crossing.toml operating_point --schematic --corner $$corner || exit 1; \
+	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/crossing.toml operating_point operating_point_lo --schematic --corner $$corner || exit 1; \
 	done

@@ -12,7 +12,7 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 |---|---|
 | `make` | creates `.venv` with the pinned packages, copies the sizing, renders the netlists and builds the GDS |
 | `make test` | `make`, then pytest, then `signoff run signoff/sbmixer.toml`, then prints `signoff/pending` |
-| `make operating-point` | prints the schematic operating points that the hand sizing note quotes |
+| `make operating-point` | prints the schematic operating points, without and with the LO, that the hand sizing note quotes |
 
 `.ci/run` runs `make test` on a clean clone.
 
@@ -32,5 +32,5 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 | `benches/` | ngspice decks and their post scripts |
 | `views/` | hand-over views (none yet) |
 | `signoff/` | configuration, locked limits copy, pending list |
-| `doc/` | hand sizing note, design review table |
+| `doc/` | hand sizing note, benches note, design review table |
 | `tests/` | pytest tests, `cases/` (own inputs and fault patches), `fixtures/` |
