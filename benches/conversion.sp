@@ -24,7 +24,7 @@ CIFN ifn 0 0.5p
 * at their settled charge. A source started at another phase steps its DC value through the coupling capacitor.
 * The LO's onset still shifts the mean of the tail node and of M1's gate a little. The slowest time constant is RB1
 * against CRF and M1's gate, about 90 ns, and 2.2 of them pass before the window at 200 ns (the LO coupling, RLOP
-* against CLOP, is about 10 ns, and the IF poles about 4 ns).
+* against CLOP, is about 11 ns, and the IF poles about 4 ns).
 * The record holds the IF period before the window too, and the post script fails the run where the two differ.
 .param window_ns = 200
 .csparam record_start = {(window_ns - 100) * 1n}

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row for each finding of the plan's design review (R1 to R10, from "Design review of the plan") and for each case of the second review that held for the plan (S1 and S2). Each row names the failing case, its severity, our fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names the part that brings it, and the item is on the pending list.
+We keep one row for each finding of "Design review of the plan" (R1 to R10), for each finding of its part "Review of the first landed block" (R11 and R12) and for each case of the second review that held for the plan (S1 and S2). Each row names the failing case, its severity, our fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names the part that brings it, and the item is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -13,9 +13,9 @@ We keep one row for each finding of the plan's design review (R1 to R10, from "D
      - Fix
      - Covered by
    * - R1
-     - The constant-gm reference rises at slow_hot and M1 needs more current there to hold gm*RL, which took the plan's sizing over 3 mA.
+     - The constant-gm reference rises at slow_hot and M1 needs more current there to hold gm*RL, which took a design of 1.9 mA at tt to between 2.5 and 3.3 mA at slow_hot.
      - high
-     - Budget of 1.75 mA at tt and 2.7 mA at slow_hot. The hand sizing draws 1.27 mA at tt and 1.48 mA at slow_hot under the LO, and its reference rises 1.20 times, not 1.61.
+     - Our supply budget (hand sizing note, Budgets). The extracted block draws 1.33 mA at tt and 1.53 mA at slow_hot under the LO, and its reference rises 1.20 times, not 1.61.
      - The supply_current row on the conversion bench at all three corners. The sizer's per-corner current ratio comes with the sizer.
    * - R2
      - Headroom, output swing and P1dB bind at slow_hot, not fast_cold.
@@ -25,7 +25,7 @@ We keep one row for each finding of the plan's design review (R1 to R10, from "D
    * - R3
      - The gain model left out the RF coupling divider and M1's output conductance.
      - high
-     - CRF is 3.9 pF against 0.30 pF of gate capacitance. The hand calculation carries both terms and lands 0.34 to 0.43 dB above the schematic.
+     - CRF is 3.9 pF against 0.30 pF of gate capacitance. The hand calculation carries both terms and lands 0.37 to 0.51 dB above the schematic.
      - The gain_prediction row, which comes with the mixer model (pending).
    * - R4
      - PSP's cgg leaves out the overlaps, and vdss is not the overdrive of the lecture.
@@ -55,13 +55,23 @@ We keep one row for each finding of the plan's design review (R1 to R10, from "D
    * - R9
      - One IF pole leaves the LO near -5 dBc at the output.
      - low
-     - A second rppd and cap_cmim pole on each side (about 2 kohm and 1.45 pF, 41 MHz). The schematic gives -44.3 to -46.9 dBc and the extracted layout -39.4 to -42.1 dBc, once the wiring from the switch drains to CIF was brought under 10 ohm.
+     - A second rppd and cap_cmim pole on each side (about 2 kohm and 1.45 pF, 41 MHz). The schematic gives -43.8 to -46.6 dBc and the extracted layout -38.6 to -41.6 dBc on the conversion bench's settled window, once the wiring from the switch drains to CIF was brought under 10 ohm.
      - The lo_feedthrough stretch row on the conversion bench at all three corners.
    * - R10
      - A small LO coupling capacitor divides the LO at the switch gates.
      - medium
      - CLOP and CLON are 1.02 pF, about 20 times the switch gate capacitance (0.95 divider). The 50 ohm LO source against that capacitor costs a further 22 % of the LO at 2.40 GHz, which the hand calculation carries in the switching factor (0.19 dB at tt).
      - The conversion_gain row at all three corners. The model's LO divider comes with the mixer model (pending).
+   * - R11
+     - The conversion bench started the LO and the RF at a phase of 90 degrees. The transient operating point took the sources' values at t = 0, so CLOP and CLON started 0.3 V off their settled charge and M1's gate started about 13 mV off. The window at 50 ns read the extracted gain 0.10 to 0.39 dB high, and the supply current 4 to 5 % low.
+     - high
+     - Both tones start at phase 0. The window starts after 2.2 of the slowest time constants (RB1 against CRF, about 90 ns), and the record holds the IF period before it. The post script fails the run when the window differs from that period by more than its limit (benches note, Conversion).
+     - The conversion post script's tests (a decaying step just either side of the limit, a gain drift with no step at the edge), and tests/test_settling.py, which holds the bench's gain at tt on the schematic within 0.05 dB of a window at 1000 ns and of a run at -40 dBm. settling_pct is printed at every corner of the signoff run.
+   * - R12
+     - Mirror mismatch gives an offset sigma of 3.3 mV in schematic samples, the extracted layout adds a systematic offset, and a current spread of that size moves the gain between samples.
+     - medium
+     - None yet. The trim DAC and the offset bench are not built.
+     - The offset bench's nominal offset of the extracted block and a stretch row of our own for the gain of the mismatch samples, which come with the offset trim (pending).
    * - S1
      - The startup bench divided by an operating point that could itself sit in the zero-current state, so a reference that never started could show a ratio of 1.
      - high

@@ -70,13 +70,15 @@ def test_decay_just_past_the_limit_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_slow_drift_of_the_gain_fails(tmp_path):
-    # The IF tone grows 2 % from the period before the window to the window, with no step at the window's edge.
+    # An IF component grows by 2 % of the tone each period and passes through zero at every period's edge,
+    # so the window's ends agree and only the comparison with the period before it sees the drift.
     path = write_waveform(tmp_path / "conversion.txt")
     rows = numpy.loadtxt(path)
-    time = rows[:, 0] - rows[0, 0]
-    tone = IF_PEAK * numpy.cos(2 * math.pi * conversion.IF_HZ * rows[:, 0] + 0.4)
-    rows[:, 1] += 0.02 * tone * time / 100e-9
+    elapsed = rows[:, 0] - rows[0, 0]
+    rows[:, 1] += 0.02 * IF_PEAK * numpy.sin(2 * math.pi * conversion.IF_HZ * rows[:, 0]) * elapsed / 100e-9
     numpy.savetxt(path, rows, fmt="%.12e")
+    window = rows[len(rows) // 2:, 1]
+    assert abs(window[-1] - window[0]) < 1e-6
     with pytest.raises(conversion.MeasurementError, match="not settled"):
         conversion.check_settled(conversion.measure(path))
 

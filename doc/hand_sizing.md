@@ -33,9 +33,27 @@ All transistors use 2 um fingers, the width that the gm/ID tables will be swept 
 - The switch gates sit on the output of the LO replica (MP4 into the diode MR over RT). MR has the switch's length and about its current density, so the tail node T sits near the voltage across RT, whatever the LO common mode.
 - MSU1 pulls node X up while the reference is off, and MSU3 then pulls PB down and starts the PMOS mirror. Once NB rises, MSU2 pulls X low and MSU3 turns off. MSU1 keeps about 3 uA flowing in MSU2.
 
+## Budgets
+
+These are our budgets for the block. Each sits inside the specification's limit for the same figure, where it has one, and the margin is kept for what the hand calculation leaves out: extraction, the trim DAC, mismatch and the crossing corners. The rest of this note and the design review table refer to this table.
+
+| Budget | Ours | Why |
+|---|---|---|
+| Supply current | at most 1.75 mA at tt and 2.7 mA at slow_hot, DAC at full scale | the constant-gm reference raises the current at slow_hot |
+| Gain | 8 dB at tt, at least 7 dB at every corner | extraction and the DAC's output capacitance cost gain |
+| Headroom | VDS - VDSAT of M1 and of the on switch at least 50 mV at the IF trough, -15 dBm input, DAC at full scale | keeps both devices out of triode at the compression point |
+| LO common mode | replica output at least 0.15 V under VDD | the switch gates need room above T |
+| Input P1dB | -12 dBm | the slow_hot corner has the largest I*RL |
+| Untrimmed offset sigma | 4 mV | sets the trim range |
+| Trim LSB | 1.2 to 2 mV, with LSB / 2 plus DNL under 1.5 mV | a rounding trim then leaves under 1.5 mV |
+| Trim range | 15 LSB on each side, at least 4.5 sigma | covers every sample with room for the layout's own offset |
+| Trimmed offset | under 1 mV | |
+| Capacitance | RF 3 to 5 pF, LO 1 to 2 pF per side, IF 4 pF differential and 1.5 pF per side for the second pole | RF and LO dividers under 0.5 dB, LO attenuated by two poles |
+| Area | 14,000 um2, about 9,500 um2 of it MIM | |
+
 ## Trim DAC
 
-D0..D4 are not ports yet. They arrive with the trim DAC, and with them the DAC's full-scale current, which the supply budget keeps room for (about 50 uA for 15 LSB of 1.5 mV over a 460 ohm load). The DAC is on the pending list. The sign rule that the DAC must follow is fixed now, so that cell, SAR bench, Verilog-A model and datasheet agree.
+D0..D4 are not ports yet. They arrive with the trim DAC, and with them the DAC's full-scale current, which our supply budget keeps room for (about 50 uA for 15 LSB of 1.5 mV over a 460 ohm load). The DAC is on the pending list. The sign rule that the DAC must follow is fixed now, so that cell, SAR bench, Verilog-A model and datasheet agree.
 
 | D4 | Current summed from D3..D0 | Effect |
 |---|---|---|
@@ -46,7 +64,7 @@ So a trim controller that measures a positive offset sets D4 = 1.
 
 ## Operating points
 
-`make operating-point` runs the operating-point bench on the schematic at each corner through `signoff sim` and prints the figures below. slow_cold (ss, -20 C) is one of the crossing corners of `signoff/crossing.toml`. Currents are per half of M1 and per piece of M2.
+`make operating-point` runs the operating-point benches on the schematic at each corner through `signoff sim` and prints the figures below. slow_cold (ss, -20 C) is one of the crossing corners of `signoff/crossing.toml`. Currents are per half of M1 and per piece of M2.
 
 | Figure | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
@@ -64,11 +82,20 @@ So a trim controller that measures a positive offset sets D4 = 1.
 | LO replica (V) | 0.912 | 0.946 | 0.860 | 0.923 |
 | supply (mA) | 1.235 | 1.440 | 1.078 | 1.061 |
 
+With the LO of the conversion bench on and no RF, the bench `operating_point_lo` gives the means below over the conversion bench's window. T is no longer at its DC value, and M1 carries more current through its output conductance.
+
+| Figure under the LO | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| tail node T, mean (V) | 0.413 | 0.399 | 0.410 | 0.375 |
+| tail node T, least (V) | 0.323 | 0.314 | 0.317 | 0.278 |
+| M1 half current (mA) | 0.612 | 0.706 | 0.539 | 0.529 |
+| supply (mA) | 1.330 | 1.537 | 1.172 | 1.159 |
+
 The kit's resistors and capacitors at the three corners (ngspice AC and DC runs of single devices) give RS = 3924, 3573 and 4282 ohm, RL = 461, 421 and 502 ohm, CRF and CIF = 3.91, 4.30 and 3.52 pF, CLOP = 1.02, 1.12 and 0.92 pF and C2P = 1.45, 1.59 and 1.30 pF at tt, slow_hot and fast_cold.
 
 ## Reference current
 
-With K = 4 the reference sets gm of MN1 to 1/RS, so I = 1 / (RS * gm/ID). At tt gm/ID of MN1 is 11.7 and RS is 3924 ohm, which gives 21.8 uA against 20.9 uA simulated. At slow_hot the same formula gives 29.1 uA against 25.0 uA, because MN1 sits in moderate inversion, where gm falls below the square-law value. The current rises only 1.20 times from tt to slow_hot, much less than the 1.61 of the plan's budget note, because the low sheet resistance at slow_hot is partly offset by the lower mobility.
+With K = 4 the reference sets gm of MN1 to 1/RS, so I = 1 / (RS * gm/ID). At tt gm/ID of MN1 is 11.7 and RS is 3924 ohm, which gives 21.8 uA against 20.9 uA simulated. At slow_hot the same formula gives 29.1 uA against 25.0 uA, because MN1 sits in moderate inversion, where gm falls below the square-law value. The current rises only 1.20 times from tt to slow_hot, much less than the 1.61 of the beta multiplier run in "Design review of the plan" (R1), because the low sheet resistance at slow_hot is partly offset by the lower mobility.
 
 The sizing file carries the current in RS at each corner (`corners.*.reference_ua`, V(SR) / RS from the operating points above, 20.90, 25.13 and 17.80 uA), with RS itself (`corners.*.rs_ohm`). The startup bench holds the live operating point of the extracted block to it within 10 %.
 
@@ -78,7 +105,7 @@ The voltage gain is
 
 G = (2/pi) * gm1 * RL * D_RF * S * k * H_IF
 
-with gm1 the gm of both halves of M1, D_RF = CRF / (CRF + Cin) the RF coupling divider, S = gT / (gT + gds1) the share of the RF current that reaches the pair, k the finite-LO factor of the plan and H_IF the two IF poles at 10 MHz.
+with gm1 the gm of both halves of M1, D_RF = CRF / (CRF + Cin) the RF coupling divider, S = gT / (gT + gds1) the share of the RF current that reaches the pair, k the finite-LO factor (the fundamental of the soft switching function) and H_IF the two IF poles at 10 MHz.
 
 - Cin is both halves' cgg with overlaps, plus the drain overlap once more for the Miller effect across T (the voltage gain from gate to T is about one). That is about 0.30 pF.
 - gT is the sum of both switches' gm at the crossing, taken as the DC balanced value (8 pieces).
@@ -93,15 +120,15 @@ with gm1 the gm of both halves of M1, D_RF = CRF / (CRF + Cin) the RF coupling d
 | k | -0.19 | -0.28 | -0.16 |
 | H_IF | -0.47 | -0.46 | -0.46 |
 | hand calculation | 10.17 | 9.02 | 11.04 |
-| schematic, conversion bench | 9.75 | 8.68 | 10.61 |
+| schematic, conversion bench | 9.70 | 8.51 | 10.67 |
 
-The schematic figures are from `signoff sim signoff/sbmixer.toml conversion --schematic --corner C` at each corner. The hand calculation is 0.34 to 0.43 dB high. It leaves out the RF current lost into the tail node capacitance while both switches conduct and the R2 and C2 branch loading the first pole. Both are terms for the model in tool/mixer.py.
+The schematic figures are from `signoff sim signoff/sbmixer.toml conversion --schematic --corner tt,slow_hot,fast_cold`, on the conversion bench with its settled window (benches note, Conversion). The hand calculation is 0.37 to 0.51 dB high. It leaves out the RF current lost into the tail node capacitance while both switches conduct and the R2 and C2 branch loading the first pole. Both are terms for the model in tool/mixer.py.
 
-The plan's gain budget (8 dB at tt, at least 7 dB at every corner) is met on the schematic with 1.7 dB to spare at slow_hot, which is kept for the extracted wiring and for the loss of the trim DAC's output capacitance.
+Our gain budget is met on the schematic with 1.5 dB to spare at slow_hot, which is kept for the extracted wiring and for the loss of the trim DAC's output capacitance.
 
 ## Supply current
 
-The supply carries both halves of M1, five reference currents (MP1, MP2, two of MP3 and MP4) and the start-up bleed of about 3 uA. That gives 1.236, 1.444 and 1.078 mA at tt, slow_hot and fast_cold, matching the operating point. Under the LO the mean current is about 3 % higher (1.27, 1.48 and 1.12 mA on the conversion bench), because the switches rectify part of the LO at T. The plan's budget of 1.75 mA at tt and 2.7 mA at slow_hot with the DAC at full scale leaves about 0.45 mA and 1.2 mA for the DAC.
+The supply carries both halves of M1, five reference currents (MP1, MP2, two of MP3 and MP4) and the start-up bleed of about 3 uA. That gives 1.236, 1.444 and 1.078 mA at tt, slow_hot and fast_cold, matching the operating point. Under the LO the mean current is 6 to 9 % higher (1.330, 1.536 and 1.173 mA in the schematic conversion runs of the gain table). The switches follow the LO peaks and lift the mean of T by about 0.1 V, and M1's output conductance turns that into about 48 uA more in each half (Operating points, under the LO). Our supply budget leaves about 0.42 mA at tt and 1.16 mA at slow_hot for the DAC.
 
 ## Headroom
 
@@ -109,48 +136,49 @@ slow_hot binds headroom (design review, R2).
 
 - M1 has VDS = 0.309 V against vdss = 0.191 V, 118 mV of margin at DC. At slow_cold the margin is 130 mV. At slow_hot vdss is larger than the overdrive VGS - VT (0.148 V), so the margin against the overdrive is larger still.
 - The IF swing at -15 dBm input is about 0.11 V per side with 8.7 dB of gain, and the DAC at full scale lowers one side by about 21 mV. The load node then falls to about 0.79 V at slow_hot, and the on switch still has about 0.4 V of VDS against 0.18 V of vdss.
-- The LO replica is 0.946 V at slow_hot, 0.25 V under VDD, against the plan's 0.15 V.
+- The LO replica is 0.946 V at slow_hot, 0.25 V under VDD, against our 0.15 V budget.
 
 The compression bench, which measures the headroom at the IF trough, is not built yet and is on the pending list.
 
 ## Extracted results
 
-The layout (about 140 by 114 um) is clean in DRC and LVS, and signoff simulates the benches on its Magic extraction with wiring resistance and capacitance. The figures below are from `signoff run signoff/sbmixer.toml` (`make test`).
+The layout (about 140 by 114 um) is clean in DRC and LVS, and signoff simulates the benches on its Magic extraction with wiring resistance and capacitance. The extracted figures below are from `signoff run signoff/sbmixer.toml` in `.ci/run` on a clean clone. The schematic column is from `signoff sim` with `--schematic` on the same benches.
 
 | Figure | tt | slow_hot | fast_cold | Schematic, tt |
 |---|---|---|---|---|
-| gain_db | 9.63 | 8.59 | 10.45 | 9.75 |
-| supply_ma | 1.269 | 1.470 | 1.116 | 1.272 |
-| lo_feedthrough_dbc | -41.0 | -39.4 | -42.1 | -45.9 |
-| bias_startup | 1.000 | 1.000 | 1.000 | 1.000 |
+| gain_db | 9.40 | 8.20 | 10.35 | 9.70 |
+| supply_ma | 1.328 | 1.529 | 1.175 | 1.330 |
+| lo_feedthrough_dbc | -40.4 | -38.7 | -41.6 | -45.5 |
+| settling_pct | 0.029 | 0.002 | 0.060 | 0.070 |
+| bias_ratio | 1.000 | 1.000 | 1.000 | 1.000 |
 | reference_error_pct | 0.02 | 0.22 | 0.01 | 0.05 |
 
-Extraction costs 0.09 to 0.16 dB of gain, and the LO feedthrough rises by about 5 dB. A first layout lost about 15 dB of LO feedthrough here, because 85 ohm of wiring stood between the switch drains and CIF, whose reactance is 8.5 ohm per side at 2.40 GHz. The drain wiring is now under 10 ohm per side, and VSS tracks shield the IF tracks from the LO lines.
+Extraction costs 0.30 to 0.32 dB of gain at the three corners, and the LO feedthrough rises by about 5 dB. A first layout lost about 15 dB of LO feedthrough here, because 85 ohm of wiring stood between the switch drains and CIF, whose reactance is 8.5 ohm per side at 2.40 GHz. The drain wiring is now under 10 ohm per side, and VSS tracks shield the IF tracks from the LO lines.
 
 ## Crossing corners
 
-The specification's corners move transistors and passives together. We ran the conversion and startup benches once at the crossings, which `signoff/crossing.toml` adds as corners, with `signoff sim signoff/crossing.toml BENCH --corner NAME` on the extracted netlist. All hold the plan's budgets, so none is kept as a corner of the specification run.
+The specification's corners move transistors and passives together. We ran the conversion and startup benches once at the crossings, which `signoff/crossing.toml` adds as corners, with `signoff sim signoff/crossing.toml BENCH --corner NAME` on the extracted netlist. All hold our budgets, so none is kept as a corner of the specification run.
 
-| Corner | Process, temperature, res, cap | Gain (dB) | Supply (mA) | LO feedthrough (dBc) | bias_ratio |
-|---|---|---|---|---|---|
-| slow_cold | ss, -20 C, bcs, wcs | 8.96 | 1.10 | -41.4 | 1.000 |
-| fast_hot | ff, 85 C, wcs, bcs | 9.98 | 1.51 | -40.1 | 1.000 |
-| slow_hot_high_r | ss, 85 C, wcs, bcs | 8.83 | 1.20 | -40.3 | 1.000 |
-| fast_cold_low_r | ff, -20 C, bcs, wcs | 10.38 | 1.40 | -41.4 | 1.000 |
+| Corner | Process, temperature, res, cap | Gain (dB) | Supply (mA) | LO feedthrough (dBc) | settling_pct | bias_ratio |
+|---|---|---|---|---|---|---|
+| slow_cold | ss, -20 C, bcs, wcs | 8.93 | 1.154 | -40.9 | 0.025 | 1.000 |
+| fast_hot | ff, 85 C, wcs, bcs | 9.48 | 1.567 | -39.2 | 0.034 | 1.000 |
+| slow_hot_high_r | ss, 85 C, wcs, bcs | 8.47 | 1.246 | -39.5 | 0.029 | 1.000 |
+| fast_cold_low_r | ff, -20 C, bcs, wcs | 10.25 | 1.465 | -40.8 | 0.017 | 1.000 |
 
-The startup post script refuses these corners, because the sizing carries reference currents for the specification's three corners only, so reference_current has no figure here.
+The startup post script refuses these corners, because the sizing carries reference currents for the specification's three corners only. bias_ratio is read from the deck's own output, and reference_current has no figure here.
 
-## Against the plan's budgets
+## Against our budgets
 
-| Budget | Target | Extracted or sized | Status |
-|---|---|---|---|
-| Supply current | 1.75 mA at tt, 2.7 mA at slow_hot, DAC at full scale | 1.27 and 1.47 mA without the DAC | met so far, about 50 uA of DAC to come |
-| Gain | 8 dB at tt, 7 dB at every corner | 9.63 dB at tt, 8.59 dB at slow_hot | met |
-| Headroom | 50 mV for M1 and the on switch | 118 mV for M1 at slow_hot at DC, from the hand calculation | not measured, compression bench pending |
-| LO common mode | 0.15 V under VDD | 0.25 V under VDD at slow_hot | met |
-| Input P1dB | -12 dBm | | not measured, compression bench pending |
-| Offset, trim | | | DAC and offset bench pending |
-| Capacitance | RF 3 to 5 pF, LO 1 to 2 pF, IF 4 pF plus 2 x 1.5 pF | 3.91, 1.02, 3.91 and 1.45 pF at tt | IF and second pole 2 to 3 % under the round figures, poles at 44 and 41 MHz as intended |
-| Area | 14,000 um2 | 15,975 um2 | over the target by 14 %, under the specification's 20,000 um2 |
+| Budget | Extracted or sized | Status |
+|---|---|---|
+| Supply current | 1.33 mA at tt and 1.53 mA at slow_hot without the DAC | met so far, about 50 uA of DAC to come |
+| Gain | 9.40 dB at tt, 8.20 dB at slow_hot | met |
+| Headroom | 118 mV for M1 at slow_hot at DC, from the hand calculation | not measured, compression bench pending |
+| LO common mode | 0.25 V under VDD at slow_hot | met |
+| Input P1dB | | not measured, compression bench pending |
+| Offset, trim | | DAC and offset bench pending |
+| Capacitance | 3.91, 1.02, 3.91 and 1.45 pF at tt | IF and second pole 2 to 3 % under the round figures, poles at 44 and 41 MHz as intended |
+| Area | 15,975 um2 | over our budget by 14 %, under the specification's limit |
 
 The area is set by the two capacitor rows and by the shield tracks between the IF and LO lines, which the LO feedthrough needed.
