@@ -35,15 +35,15 @@ All transistors use 2 um fingers, the width that the gm/ID tables will be swept 
 
 ## Budgets
 
-These are our budgets for the block. Each sits inside the specification's limit for the same figure, where it has one, and the margin is kept for what the hand calculation leaves out: extraction, the trim DAC, mismatch and the crossing corners. The rest of this note and the design review table refer to this table.
+These are our budgets for the block. Each sits inside the specification's limit for the same figure, where it has one, and the margin covers what the hand calculation leaves out, such as extraction, the trim DAC, mismatch and the crossing corners. The rest of this note and the design review table refer to this table.
 
-| Budget | Ours | Why |
+| Budget | Ours | Note |
 |---|---|---|
 | Supply current | at most 1.75 mA at tt and 2.7 mA at slow_hot, DAC at full scale | the constant-gm reference raises the current at slow_hot |
 | Gain | 8 dB at tt, at least 7 dB at every corner | extraction and the DAC's output capacitance cost gain |
 | Headroom | VDS - VDSAT of M1 and of the on switch at least 50 mV at the IF trough, -15 dBm input, DAC at full scale | keeps both devices out of triode at the compression point |
 | LO common mode | replica output at least 0.15 V under VDD | the switch gates need room above T |
-| Input P1dB | -12 dBm | the slow_hot corner has the largest I*RL |
+| Input P1dB | -12 dBm | binds at slow_hot, where I*RL is largest |
 | Untrimmed offset sigma | 4 mV | sets the trim range |
 | Trim LSB | 1.2 to 2 mV, with LSB / 2 plus DNL under 1.5 mV | a rounding trim then leaves under 1.5 mV |
 | Trim range | 15 LSB on each side, at least 4.5 sigma | covers every sample with room for the layout's own offset |
