@@ -30,7 +30,7 @@ We set the limit from the bench as it first landed, with both sources started at
 | 300 | 0.44 | 9.679 |
 | 900 | 0.00 | 9.696 |
 
-A window just at the limit is therefore about 0.04 dB off the settled gain. The present bench reads 0.07 % at tt on the schematic and no more than 0.06 % on the extracted block at any corner (signoff sim runs below).
+A window just at the limit is therefore about 0.04 dB off the settled gain. The check bounds the error this well only for time constants up to about one IF period. A drift ten times slower would change little from one period to the next and still leave a large error, so a block with a slower bias network needs a longer record. The present bench reads 0.07 % at tt on the schematic and no more than 0.06 % on the extracted block at any corner (signoff sim runs below).
 
 ### Second simulation
 
