@@ -17,7 +17,9 @@ TOLERANCE_DB = 0.05
 
 def start_run(folder, extra):
     command = ["signoff", "sim", CONFIGURATION, "conversion", "--schematic", "--corner", "tt", "-j", "1", "--out", str(folder)]
-    return subprocess.Popen(command + extra, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return subprocess.Popen(
+        command + extra, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True
+    )
 
 
 def conversion_gain(folder):
@@ -43,9 +45,17 @@ def test_bench_window_agrees_with_late_window_and_lower_level(tmp_path):
         "late": start_run(tmp_path / "late", ["--at", f"window_ns={LATE_WINDOW_NS}"]),
         "quiet": start_run(tmp_path / "quiet", ["--at", f"rf_dbm={QUIET_RF_DBM}"]),
     }
-    for name, run in runs.items():
-        output, _ = run.communicate(timeout=900)
-        assert "conversion tt" in output and "settling_pct=" in output, f"{name} run printed no figures:\n{output[-3000:]}"
+    # A run that times out or fails leaves none of the others running, ngspice included.
+    try:
+        for name, run in runs.items():
+            output, _ = run.communicate(timeout=900)
+            assert "conversion tt" in output and "settling_pct=" in output, f"{name} run printed no figures:\n{output[-3000:]}"
+    finally:
+        for run in runs.values():
+            if run.poll() is None:
+                # signoff gives ngspice a process group of its own, so the whole session is ended.
+                subprocess.run(["pkill", "-KILL", "-s", str(run.pid)], check=False)
+                run.wait()
 
     # GAINS
     bench = conversion_gain(tmp_path / "bench")
