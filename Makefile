@@ -1,9 +1,9 @@
 PYTHON := .venv/bin/python
 SIZING := build/sizing.json
 
-.PHONY: all venv sizing netlist gds test clean operating-point
+.PHONY: all venv tables gmid-plot sizing netlist gds test clean operating-point
 
-all: venv sizing netlist gds
+all: venv tables sizing netlist gds
 
 # VIRTUAL ENVIRONMENT
 venv: .venv/installed
@@ -12,6 +12,17 @@ venv: .venv/installed
 	python3 -m venv .venv
 	.venv/bin/pip install -q -e .
 	touch $@
+
+# GM/ID TABLES
+tables: build/gmid/built
+
+build/gmid/built: tool/gmid.py tool/gmid.spice.j2 .venv/installed
+	$(PYTHON) -m tool tables --out build/gmid
+	touch $@
+
+# The plot in doc/ is committed. This target remakes it from the tables.
+gmid-plot: tables
+	$(PYTHON) -m tool plot-gmid --tables build/gmid --out doc/gmid.png
 
 # SIZING
 # The sizer is not built yet, so the hand-written sizing stands in for its output.

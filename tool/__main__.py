@@ -1,8 +1,13 @@
 import sys
 
-from tool import netlist
+from tool import gmid, netlist
 
-COMMANDS = {"netlist": netlist.main}
+COMMANDS = {
+    "tables": gmid.main_tables,
+    "lookup": gmid.main_lookup,
+    "plot-gmid": gmid.main_plot,
+    "netlist": netlist.main,
+}
 
 
 def main(argv=None):

@@ -4,13 +4,16 @@ toko-mixsize sizes CMOS active downconversion mixers on IHP SG13G2 1.2 V devices
 
 ## Status
 
-The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. Its sizes come from a hand calculation (the hand sizing note) until the sizer exists, and the hand-written sizing stands in for the sizer's output. The trim DAC, the gm/ID tables, the model, the sizer and the other benches come later. `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
+The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. Its sizes come from a hand calculation (the hand sizing note) until the sizer exists, and the hand-written sizing stands in for the sizer's output. The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos are built from source with a lookup that the sizer will use (the gm/ID tables note). The trim DAC, the model, the sizer and the other benches come later. `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make` | creates `.venv` with the pinned packages, copies the sizing, renders the netlists and builds the GDS |
+| `make` | creates `.venv` with the pinned packages, builds the gm/ID tables, copies the sizing, renders the netlists and builds the GDS |
+| `make tables` | builds the gm/ID tables into `build/gmid/` (`python -m tool tables`) |
+| `python -m tool lookup` | answers a gm/ID or bias-point query from the tables, for example `python -m tool lookup sg13_lv_nmos tt 27 --l 0.25 --gmid 10 --vds 0.6` |
+| `make gmid-plot` | redraws `doc/gmid.png` from the tables |
 | `make test` | `make`, then pytest, then `signoff run signoff/sbmixer.toml`, then prints `signoff/pending` |
 | `make operating-point` | prints the schematic operating points, without and with the LO, that the hand sizing note quotes |
 
@@ -20,17 +23,18 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 
 - `signoff`, the machine's sign-off command. It judges DRC, LVS, extraction and every row of the specification on the extracted netlist. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 - ngspice with the OSDI models of the kit, KLayout (the application, for the kit's PCells), Magic and Netgen (used by `signoff`), and the ihp-sg13g2 kit under `$PDK_ROOT`.
-- Python 3.11 and the packages pinned in `pyproject.toml` (jinja2, numpy, laygo2, klayout, pytest and what laygo2 imports). All are served by PyPI.
+- Python 3.11 and the packages pinned in `pyproject.toml` (jinja2, numpy, laygo2, klayout, matplotlib, spicelib, pytest and what they import). All are served by PyPI.
+- `PDK_ROOT` pointing at the folder that holds ihp-sg13g2. `.ci/run` sets it to `/opt/pdk` when it is unset.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
-| `tool/` | netlist rendering and the hand-written sizing |
+| `tool/` | gm/ID tables and their lookup, netlist rendering, the hand-written sizing |
 | `cells/` | one jinja2 SPICE template per cell |
 | `layout/` | PCell capture, laygo2 templates and grids, the block's generator, GDS export |
 | `benches/` | ngspice decks and their post scripts |
 | `views/` | hand-over views (none yet) |
 | `signoff/` | configuration, locked limits copy, pending list |
-| `doc/` | hand sizing note, benches note, design review table |
+| `doc/` | hand sizing note, gm/ID tables note and plot, benches note, design review table |
 | `tests/` | pytest tests, `cases/` (own inputs and fault patches), `fixtures/` |

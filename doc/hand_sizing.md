@@ -26,7 +26,7 @@ The sizer is not built yet, so the sizes of sbmixer come from a hand calculation
 | CIF | cap_cmim | 51 x 51 um | 1 | first IF pole, differential |
 | C2P, C2N | cap_cmim | 31 x 31 um | 1 each | second IF pole |
 
-All transistors use 2 um fingers, the width that the gm/ID tables will be swept at. Every multiple device is a repeated instance, never m=.
+All transistors use 2 um fingers, the width that the gm/ID tables are swept at. Every multiple device is a repeated instance, never m=.
 
 - The constant-gm reference is a beta multiplier with K = 4 (MN2 is four copies of MN1). Its transconductance is then 1/RS, so gm of M1 tracks 1/R and gm*RL holds over corners.
 - M1 is a mirror of MB at the same finger size and length. MP3 gives MB twice the reference current, so M1 (60 fingers against 2) carries about 60 times the reference, less what the lower VDS of M1 costs.
