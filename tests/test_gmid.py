@@ -257,6 +257,34 @@ def test_table_of_another_device_fails(tables, tmp_path):
         gmid.load("sg13_lv_pmos", "tt", 27, folder=tmp_path)
 
 
+def test_table_of_another_finger_count_fails(tables, tmp_path):
+    name = gmid.table_name("sg13_lv_nmos", "tt", 27)
+    with np.load(tables / name) as archive:
+        contents = {key: archive[key] for key in archive.files}
+    contents["fingers"] = np.array(gmid.FINGERS // 2)
+    np.savez(tmp_path / name, **contents)
+    with pytest.raises(gmid.GmidError, match="built for 5 fingers"):
+        gmid.load("sg13_lv_nmos", "tt", 27, folder=tmp_path)
+
+
+def test_build_without_ngspice_fails(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(gmid.GmidError, match="ngspice is not on PATH"):
+        gmid.build(out=tmp_path / "tables", processes=("tt",), temperatures=(27,))
+
+
+def test_build_of_a_deck_that_ngspice_rejects_fails(kit, tmp_path, monkeypatch):
+    rendered = gmid.render_deck
+
+    def broken(*arguments):
+        return rendered(*arguments).replace("sg13_lv_nmos w=", "sg13_no_such_device w=", 1)
+
+    monkeypatch.setattr(gmid, "render_deck", broken)
+    with pytest.raises(gmid.GmidError, match="tt_27C: ngspice failed"):
+        gmid.build(out=tmp_path, processes=("tt",), temperatures=(27,))
+    assert not list(tmp_path.glob("*.npz"))
+
+
 def test_lookup_command_exits_non_zero_off_grid(tables):
     command = [sys.executable, "-m", "tool", "lookup", "sg13_lv_nmos", "tt", "27", "--vds", "0.6", "--tables", str(tables)]
     environment = dict(os.environ, PYTHONPATH=str(ROOT))

@@ -208,13 +208,17 @@ def load(device, process, temperature, kit=KIT, folder=TABLES):
     except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
         raise GmidError(f"{path} is not a readable table ({type(error).__name__}: {error})")
 
-    required = QUANTITIES + ("lengths_um", "vsb", "vgs", "vds", "kit", "device", "process", "temperature", "format")
+    required = QUANTITIES + ("lengths_um", "vsb", "vgs", "vds", "kit", "device", "process", "temperature",
+                             "finger_width_um", "fingers", "format")
     missing = [key for key in required if key not in contents]
     if missing:
         raise GmidError(f"{path} lacks {', '.join(missing)}")
     stated = (str(contents["kit"]), str(contents["device"]), str(contents["process"]), float(contents["temperature"]))
-    if stated != (kit, device, process, float(temperature)) or int(contents["format"]) != FORMAT:
-        raise GmidError(f"{path} holds {' '.join(map(str, stated))}, format {int(contents['format'])}")
+    if stated != (kit, device, process, float(temperature)):
+        raise GmidError(f"{path} holds {' '.join(map(str, stated))}")
+    drawn = (float(contents["finger_width_um"]), int(contents["fingers"]), int(contents["format"]))
+    if drawn != (FINGER_WIDTH_UM, FINGERS, FORMAT):
+        raise GmidError(f"{path} was built for {drawn[1]} fingers of {drawn[0]:g} um in format {drawn[2]} (make tables)")
     shape = (contents["lengths_um"].size, contents["vsb"].size, contents["vgs"].size, contents["vds"].size)
     for quantity in QUANTITIES:
         if contents[quantity].shape != shape:
