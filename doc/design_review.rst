@@ -31,7 +31,7 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
      - PSP's cgg leaves out the overlaps, and vdss is not the overdrive of the lecture.
      - medium
      - The gm/ID tables save cgsol, cgdol, cjs and cjd beside cgg, the lookup's input capacitance is cgg + cgsol + cgdol, and its overdrive is VGS - VT. The table device has 2 um fingers, the layout's width (gm/ID tables note).
-     - tests/test_gmid.py holds table points to a second ngspice run (ID, gm, gds, input and gate-drain capacitance), and the overdrive of a 5 um device to the curvature of its drain current, where gm / (2 vdss) is 1.58 dB off.
+     - tests/test_gmid.py holds table points to a second ngspice run (ID, gm, gds, input and gate-drain capacitance, junctions), and the overdrive of a 5 um device to the curvature of its drain current, where gm / (2 vdss) is 1.58 dB off.
    * - R5
      - The SAR truncates, and an LSB that follows sigma grows past 2 mV.
      - high

@@ -106,6 +106,53 @@ def test_point_against_second_simulation(tables, kit, tmp_path, device, process,
     assert point["ft"] == pytest.approx(second["transconductance"] / (2 * math.pi * second["input_capacitance"]), rel=0.05)
 
 
+@pytest.mark.parametrize(
+    "device, process, temperature, length_um, vds, vsb",
+    [("sg13_lv_nmos", "tt", 27, 0.25, 0.6, 0.2), ("sg13_lv_pmos", "ff", 85, 1.0, 0.4, 0.0)],
+)
+def test_junctions_against_second_simulation(tables, kit, tmp_path, device, process, temperature, length_um, vds, vsb):
+    # With the channel off, the bulk current of a driven drain or source is that junction's alone.
+    models, osdi = kit
+    sign = 1 if device == "sg13_lv_nmos" else -1
+    modules = "\n".join(f"pre_osdi {module}" for module in osdi)
+    deck = f"""* junctions of one table device with the channel off
+.lib {models} mos_{process}
+.temp {temperature}
+VG gate 0 dc 0
+VD drain 0 dc {sign * vds}
+VS source 0 dc 0
+VB bulk 0 dc {-sign * vsb}
+X1 drain gate source bulk {device} w={gmid.WIDTH_UM}u l={length_um}u ng={gmid.FINGERS}
+.control
+{modules}
+set num_threads=1
+op
+alter VD ac = 1
+ac lin 1 1e6 1e6
+let drain_junction = abs(imag(i(VB))) / (2 * pi * 1e6)
+print drain_junction
+alter VD ac = 0
+alter VS ac = 1
+ac lin 1 1e6 1e6
+let source_junction = abs(imag(i(VB))) / (2 * pi * 1e6)
+print source_junction
+.endc
+.end
+"""
+    (tmp_path / "junctions.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "junctions.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        if name.strip() in ("drain_junction", "source_junction"):
+            values[name.strip()] = float(value) / gmid.WIDTH_UM
+    assert len(values) == 2, result.stdout[-2000:] + result.stderr[-2000:]
+
+    table = gmid.load(device, process, temperature, folder=tables)
+    assert table.value("cjd", length_um, 0.0, vds, vsb) == pytest.approx(values["drain_junction"], rel=0.05)
+    assert table.value("cjs", length_um, 0.0, vds, vsb) == pytest.approx(values["source_junction"], rel=0.05)
+
+
 def test_length_between_grid_points_against_second_simulation(tables, kit, tmp_path):
     # Between 0.25 and 0.35 um the threshold moves fastest with L, so the blend across lengths is least exact there.
     table = gmid.load("sg13_lv_nmos", "tt", 27, folder=tables)

@@ -83,13 +83,15 @@ The lookup refuses with a message, and the command with exit status 1:
 
 ## Checks against a second simulation
 
-`tests/test_gmid.py` holds table figures against ngspice runs of the same device at the same bias, made apart from the tables: an operating point, an AC run at 1 MHz with the gate and then the drain driven, and DC steps of 5 mV for gds and the curvature of ID. The figures below are from those decks on the tables of `make tables`.
+`tests/test_gmid.py` holds table figures against ngspice runs of the same device at the same bias, made apart from the tables: an operating point, AC runs at 1 MHz with the gate, the drain or the source driven, and DC steps of 5 mV for gds and the curvature of ID. The figures below are from those decks on the tables of `make tables`.
 
 | Case | ID | gm | Input capacitance | Gate-drain capacitance | gds |
 |---|---|---|---|---|---|
 | NMOS, tt, 27 C, L = 0.25 um, grid point at VGS = 0.55 V, VDS = 0.6 V | 0.000 % | 0.000 % | 0.000 % | 0.000 % | -0.001 % |
 | PMOS, ss, -20 C, L = 1 um, gm/ID = 12 at VDS = 0.41 V, VSB = 0.25 V | +0.47 % | +0.11 % | -0.17 % | +0.02 % | +0.53 % |
 | NMOS, tt, 27 C, gm/ID = 10 at L = 0.3 um, between grid lengths | -1.74 % | -1.27 % | -0.42 % | | |
+
+The junctions are held with the channel off (VGS = 0), where the bulk current of a driven drain or source is that junction's alone. The NMOS at tt, 27 C, L = 0.25 um, VDS = 0.6 V and VSB = 0.2 V reads -0.01 % in cjd and +0.06 % in cjs, and the PMOS at ff, 85 C, L = 1 um and VDS = 0.4 V reads -0.13 % and +0.15 %.
 
 The test holds ID within 1 %, gm and gds within 2 % and the capacitances within 5 % on the grid. Between grid lengths it holds ID and gm within 3 %, and L = 0.3 um is the worst place, where the threshold moves fastest with L. The same query at L = 0.6, 1.25 and 4 um is off by -0.99, -0.40 and -0.17 % in ID.
 
