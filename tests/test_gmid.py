@@ -33,6 +33,19 @@ def kit():
 TIGHT = ".options reltol=1e-9 abstol=1e-18 vntol=1e-12"
 
 
+def run_deck(folder, name, deck, printed):
+    """Runs a deck and returns the printed values, per um of the table device's width."""
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    values = {}
+    for line in result.stdout.splitlines():
+        key, _, value = line.partition(" = ")
+        if key.strip() in printed:
+            values[key.strip()] = float(value) / gmid.WIDTH_UM
+    assert sorted(values) == sorted(printed), f"{name} printed {sorted(values)}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    return values
+
+
 def simulate(folder, kit, device, process, temperature, length_um, vgs, vds, vsb):
     """Operating point, AC and two small DC steps of the table's device, run apart from the tables."""
     models, osdi = kit
@@ -68,16 +81,8 @@ print output_conductance
 .endc
 .end
 """
-    (folder / "point.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name.strip() in ("drain_current", "transconductance", "input_capacitance", "gate_drain_capacitance",
-                            "output_conductance"):
-            values[name.strip()] = float(value) / gmid.WIDTH_UM
-    assert len(values) == 5, f"second simulation printed {sorted(values)}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    return values
+    printed = ("drain_current", "transconductance", "input_capacitance", "gate_drain_capacitance", "output_conductance")
+    return run_deck(folder, "point", deck, printed)
 
 
 @pytest.mark.parametrize(
@@ -139,14 +144,7 @@ print source_junction
 .endc
 .end
 """
-    (tmp_path / "junctions.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "junctions.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    values = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        if name.strip() in ("drain_junction", "source_junction"):
-            values[name.strip()] = float(value) / gmid.WIDTH_UM
-    assert len(values) == 2, result.stdout[-2000:] + result.stderr[-2000:]
+    values = run_deck(tmp_path, "junctions", deck, ("drain_junction", "source_junction"))
 
     table = gmid.load(device, process, temperature, folder=tables)
     assert table.value("cjd", length_um, 0.0, vds, vsb) == pytest.approx(values["drain_junction"], rel=0.05)
@@ -189,11 +187,7 @@ print curvature
 .endc
 .end
 """
-    (tmp_path / "curvature.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "curvature.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    lines = [line for line in result.stdout.splitlines() if line.startswith("curvature = ")]
-    assert len(lines) == 1, result.stdout[-2000:] + result.stderr[-2000:]
-    c2_simulated = abs(float(lines[0].split("=")[1])) / gmid.WIDTH_UM / 2
+    c2_simulated = abs(run_deck(tmp_path, "curvature", deck, ("curvature",))["curvature"]) / 2
 
     c2_overdrive = gm / (2 * point["overdrive"])
     c2_vdss = gm / (2 * point["vdss"])
