@@ -1,9 +1,9 @@
 PYTHON := .venv/bin/python
 SIZING := build/sizing.json
 
-.PHONY: all venv tables gmid-plot sizing netlist gds test clean operating-point
+.PHONY: all venv tables passives gmid-plot sizing netlist gds test clean operating-point
 
-all: venv tables sizing netlist gds
+all: venv tables passives sizing netlist gds
 
 # VIRTUAL ENVIRONMENT
 venv: .venv/installed
@@ -23,6 +23,13 @@ build/gmid/built: tool/gmid.py tool/gmid.spice.j2 .venv/installed
 # The plot in doc/ is committed. This target remakes it from the tables.
 gmid-plot: tables
 	$(PYTHON) -m tool plot-gmid --tables build/gmid --out doc/gmid.png
+
+# PASSIVES
+passives: build/passives/built
+
+build/passives/built: tool/passives.py tool/passives.spice.j2 tool/gmid.py .venv/installed
+	$(PYTHON) -m tool passives --out build/passives
+	touch $@
 
 # SIZING
 # The sizer is not built yet, so the hand-written sizing stands in for its output.

@@ -1,12 +1,13 @@
 import sys
 
-from tool import gmid, netlist
+from tool import gmid, netlist, passives
 
 COMMANDS = {
     "tables": gmid.main_tables,
     "lookup": gmid.main_lookup,
     "plot-gmid": gmid.main_plot,
     "netlist": netlist.main,
+    "passives": passives.main,
 }
 
 
