@@ -1,14 +1,21 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy
 
+from tool import gmid, mixer, passives, predict
+from tool.sizing import SizingError, load_sizing
+
 RF_HZ = 2.41e9
 LO_HZ = 2.40e9
 IF_HZ = RF_HZ - LO_HZ
 WAVEFORM = "conversion.txt"
+DECK_LOG = "run.log"
+SIZING = predict.SIZING
+SUPPLY = re.compile(r"supply_ma\s*=\s*(\S+)")
 
 # The window's change from the IF period before it, RMS over the IF tone's RMS.
 # The benches note (Conversion) gives the runs that set it.
@@ -109,6 +116,37 @@ def check_settled(figures):
         )
 
 
+# PREDICTION
+def read_supply(path):
+    """Supply current in mA from the one supply_ma line that the deck printed into its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"deck log {path} not found")
+    values = []
+    for line in path.read_text().splitlines():
+        match = SUPPLY.fullmatch(line.strip())
+        if match:
+            try:
+                values.append(float(match.group(1)))
+            except ValueError:
+                raise MeasurementError(f"{path}: supply_ma is not a number: {match.group(1)}")
+    if len(values) != 1:
+        raise MeasurementError(f"{path} prints supply_ma {len(values)} times, not once")
+    if not math.isfinite(values[0]) or values[0] <= 0:
+        raise MeasurementError(f"{path}: supply_ma = {values[0]:g} is not a positive current")
+    return values[0]
+
+
+def prediction_errors(predicted, gain_db, supply_ma):
+    """Signed errors of the prediction, in dB of gain and percent of the simulated supply current."""
+    return predicted["gain_db"] - gain_db, 100 * (predicted["supply_ma"] - supply_ma) / supply_ma
+
+
+def predicted_at_corner(environment):
+    corner = predict.corner_from_environment(environment, predict.read_corners())
+    return predict.predict(load_sizing(SIZING), corner)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -128,6 +166,26 @@ def main():
         return 1
     print(f"gain_db = {figures['gain_db']:.4f}")
     print(f"lo_feedthrough_dbc = {figures['lo_feedthrough_dbc']:.3f}")
+
+    # PREDICTION AGAINST THE RUN
+    try:
+        supply_ma = read_supply(Path(folder) / DECK_LOG)
+        predicted = predicted_at_corner(os.environ)
+    except (
+        MeasurementError,
+        SizingError,
+        predict.PredictError,
+        gmid.GmidError,
+        passives.PassivesError,
+        mixer.ModelError,
+    ) as error:
+        print(f"conversion: prediction: {error}", file=sys.stderr)
+        return 1
+    gain_error, current_error = prediction_errors(predicted, figures["gain_db"], supply_ma)
+    print(f"predicted at {predicted['corner']}: gain {predicted['gain_db']:.4f} dB, supply {predicted['supply_ma']:.4f} mA")
+    print(f"signed errors, predicted less simulated: gain {gain_error:+.4f} dB, supply current {current_error:+.3f} %")
+    print(f"gain_error_db = {abs(gain_error):.4f}")
+    print(f"current_error_pct = {abs(current_error):.3f}")
     return 0
 
 

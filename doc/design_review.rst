@@ -25,8 +25,8 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R3
      - The gain model left out the RF coupling divider and M1's output conductance.
      - high
-     - CRF is 3.9 pF against 0.30 pF of gate capacitance. The hand calculation carries both terms and lands 0.37 to 0.51 dB above the schematic.
-     - The gain_prediction row, which comes with the mixer model (pending).
+     - CRF is 3.9 pF against 0.30 pF of gate capacitance. The mixer model carries the divider, the split gT / (gT + gds1) with the tail capacitance, and the drains' swing at the RF. It lands within 0.06 dB of the schematic and 0.34 to 0.38 dB above the extracted block (mixer model note).
+     - The gain_prediction row at all three corners, and tests/test_predict.py against the tt schematic run.
    * - R4
      - PSP's cgg leaves out the overlaps, and vdss is not the overdrive of the lecture.
      - medium
@@ -45,8 +45,8 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R7
      - The prediction needs the res and cap corner and must print magnitudes.
      - medium
-     - None yet. The startup post script already refuses a corner that the sizing does not name, the same rule the prediction will follow.
-     - The prediction rows and their post script tests, which come with the mixer model (pending).
+     - The conversion post script predicts at the corner that SIGNOFF_CORNER names, after checking SIGNOFF_PROCESS, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RES and SIGNOFF_CAP against it, and exits non-zero on a missing or unknown corner. It prints the errors as magnitudes and the signed errors in its log.
+     - The gain_prediction and current_prediction rows at all three corners, and the post script tests in tests/test_predict.py (an unknown corner, each missing variable, each mismatched setting, errors of both signs).
    * - R8
      - The compression sweep ends before the 1 dB point.
      - medium
@@ -60,8 +60,8 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R10
      - A small LO coupling capacitor divides the LO at the switch gates.
      - medium
-     - CLOP and CLON are 1.02 pF, about 20 times the switch gate capacitance (0.95 divider). The 50 ohm LO source against that capacitor costs a further 22 % of the LO at 2.40 GHz, which the hand calculation carries in the switching factor (0.19 dB at tt).
-     - The conversion_gain row at all three corners. The model's LO divider comes with the mixer model (pending).
+     - CLOP and CLON are 1.02 pF, about 20 times the switch gate capacitance. The 50 ohm source drives CLOP in series with the gate, so the gates keep 0.285 V of the 0.3 V EMF at tt. The hand calculation took 0.78 for the source against CLOP alone, which was wrong (hand sizing note, Gain).
+     - The conversion_gain row at all three corners, and the mixer model's LO divider, held with the whole model to the schematic and the extracted block (mixer model note).
    * - R11
      - The conversion bench started the LO and the RF at a phase of 90 degrees. The transient operating point took the sources' values at t = 0, so CLOP and CLON started 0.3 V off their settled charge and M1's gate started about 13 mV off. The window at 50 ns read the extracted gain 0.10 to 0.39 dB high, and the supply current 4 to 5 % low.
      - high

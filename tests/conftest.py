@@ -1,6 +1,65 @@
+import csv
+import shutil
+import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+
+NETLIST = ROOT / "build" / "cells" / "sbmixer.spice"
+CONFIGURATION = "signoff/sbmixer.toml"
+
+# The late window starts after ten of the slowest time constants, RB1 against CRF and M1's gate (about 90 ns at tt).
+LATE_WINDOW_NS = 1000
+QUIET_RF_DBM = -40
+
+
+# TT SCHEMATIC CONVERSION RUNS
+def start_run(folder, extra):
+    command = ["signoff", "sim", CONFIGURATION, "conversion", "--schematic", "--corner", "tt", "-j", "1", "--out", str(folder)]
+    return subprocess.Popen(
+        command + extra, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True
+    )
+
+
+@pytest.fixture(scope="session")
+def conversion_runs(tmp_path_factory):
+    """Folders of three tt schematic runs of the conversion bench: as written, a late window and a lower RF level."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    if not NETLIST.is_file():
+        pytest.fail(f"{NETLIST} not built (run make first)")
+    folder = tmp_path_factory.mktemp("conversion")
+    runs = {
+        "bench": start_run(folder / "bench", []),
+        "late": start_run(folder / "late", ["--at", f"window_ns={LATE_WINDOW_NS}"]),
+        "quiet": start_run(folder / "quiet", ["--at", f"rf_dbm={QUIET_RF_DBM}"]),
+    }
+    # A run that times out or fails leaves none of the others running, ngspice included.
+    try:
+        for name, run in runs.items():
+            output, _ = run.communicate(timeout=900)
+            assert "conversion tt" in output and "settling_pct=" in output, f"{name} run printed no figures:\n{output[-3000:]}"
+    finally:
+        for run in runs.values():
+            if run.poll() is None:
+                # signoff gives ngspice a process group of its own, so the whole session is ended.
+                subprocess.run(["pkill", "-KILL", "-s", str(run.pid)], check=False)
+                run.wait()
+    return {name: folder / name for name in runs}
+
+
+def row_value(folder, row):
+    """The one value of a specification row that a signoff sim run wrote into values.csv."""
+    path = folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise AssertionError(f"{path} not written")
+    with path.open() as file:
+        values = [float(entry["value"]) for entry in csv.DictReader(file) if entry["row"] == row]
+    if len(values) != 1:
+        raise AssertionError(f"{path} holds {len(values)} values of {row}, not one")
+    return values[0]

@@ -127,11 +127,13 @@ def test_truncated_waveform_fails(tmp_path):
         conversion.measure(path)
 
 
-def test_main_prints_figures_and_fails_without_folder(tmp_path, monkeypatch, capsys):
+def test_main_prints_figures_and_fails_without_deck_log_or_folder(tmp_path, monkeypatch, capsys):
     write_waveform(tmp_path / "conversion.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert conversion.main() == 0
-    printed = capsys.readouterr().out
-    assert "gain_db = 10.969" in printed
+    assert conversion.main() == 1
+    captured = capsys.readouterr()
+    assert "gain_db = 10.969" in captured.out
+    assert "gain_error_db" not in captured.out
+    assert "run.log not found" in captured.err
     monkeypatch.delenv("SIGNOFF_DIR")
     assert conversion.main() == 1

@@ -218,7 +218,7 @@ def test_every_table_is_built_on_the_layout_finger(tables):
         (0.25, 0.6, -0.001, 0.0, "VDS = -0.001"),
         (0.25, 0.6, 1.201, 0.0, "VDS = 1.201"),
         (0.25, 0.6, 0.6, -0.001, "VSB = -0.001"),
-        (0.25, 0.6, 0.6, 0.501, "VSB = 0.501"),
+        (0.25, 0.6, 0.6, 0.701, "VSB = 0.701"),
     ],
 )
 def test_point_just_outside_grid_fails(tables, length_um, vgs, vds, vsb, message):
@@ -229,7 +229,7 @@ def test_point_just_outside_grid_fails(tables, length_um, vgs, vds, vsb, message
 
 def test_points_on_the_grid_edges_pass(tables):
     table = gmid.load("sg13_lv_nmos", "tt", 27, folder=tables)
-    for length_um, vgs, vds, vsb in [(0.13, 0.0, 0.0, 0.0), (5.0, 1.2, 1.2, 0.5)]:
+    for length_um, vgs, vds, vsb in [(0.13, 0.0, 0.0, 0.0), (5.0, 1.2, 1.2, 0.7)]:
         assert math.isfinite(table.value("ids", length_um, vgs, vds, vsb))
 
 

@@ -1,6 +1,6 @@
 import sys
 
-from tool import gmid, netlist, passives
+from tool import gmid, netlist, passives, predict
 
 COMMANDS = {
     "tables": gmid.main_tables,
@@ -8,6 +8,7 @@ COMMANDS = {
     "plot-gmid": gmid.main_plot,
     "netlist": netlist.main,
     "passives": passives.main,
+    "predict": predict.main,
 }
 
 

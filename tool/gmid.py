@@ -30,11 +30,11 @@ FINGER_WIDTH_UM = 2.0
 FINGERS = 10
 WIDTH_UM = FINGER_WIDTH_UM * FINGERS
 
-# Sweeps in mV, VGS and VDS as (start, stop, step). The switching pair's source sits at 0.27 to 0.42 V,
-# and the trim DAC's switches sit on their unit sinks, so VSB reaches 0.5 V.
+# Sweeps in mV, VGS and VDS as (start, stop, step). The switching pair's source, the tail node, sits at
+# 0.27 to 0.32 V at DC and follows the LO peaks up to about 0.53 V, so VSB reaches 0.7 V.
 VGS_MV = (0, 1200, 10)
 VDS_MV = (0, 1200, 25)
-VSB_MV = (0, 100, 200, 300, 400, 500)
+VSB_MV = (0, 100, 200, 300, 400, 500, 600, 700)
 
 QUANTITIES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgsol", "cgdol", "cgs", "cgd", "cjs", "cjd")
 VOLTAGES = ("vth", "vdss")
@@ -42,7 +42,7 @@ VOLTAGES = ("vth", "vdss")
 # Between two lengths, currents and conductances blend as times L and the channel
 # capacitances as over L, which follows their first-order dependence on L.
 LENGTH_POWER = {"ids": 1, "gm": 1, "gds": 1, "gmb": 1, "cgg": -1, "cgs": -1, "cgd": -1}
-FORMAT = 1
+FORMAT = 2
 
 # A query this close to the edge of an axis is taken as on it.
 EDGE = 1e-9

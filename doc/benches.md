@@ -12,6 +12,10 @@ The deck drives RF at 2.41 GHz into the pin from an ideal source and a different
 | settling_pct | post script | RMS of the window's change from the period before it, in percent of the IF tone's RMS |
 | gain_db | post script | IF tone over the RF tone at the pin |
 | lo_feedthrough_dbc | post script | LO tone in the IF difference against the IF tone |
+| gain_error_db | post script | magnitude of the predicted gain less gain_db |
+| current_error_pct | post script | magnitude of the predicted supply current less supply_ma, in percent of supply_ma |
+
+The post script predicts gain and supply current with the mixer model at the corner that signoff names, and fails the run when that corner is missing or unknown (mixer model note, Prediction rows).
 
 ### Settling
 

@@ -26,9 +26,9 @@ These are single ngspice operating points at VGS = 0.468 V and VDS = 0.317 V, tt
 | L | 0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 3 and 5 um |
 | VGS | 0 to 1.2 V in steps of 10 mV |
 | VDS | 0 to 1.2 V in steps of 25 mV |
-| VSB | 0 to 0.5 V in steps of 0.1 V |
+| VSB | 0 to 0.7 V in steps of 0.1 V |
 
-The switching pair's source, the tail node T, sits at 0.27 to 0.42 V (hand sizing note, Operating points), and the trim DAC's switches will sit on their unit sinks, so VSB reaches 0.5 V. The PMOS is swept with its terminals mirrored, and all its voltages are magnitudes. PSP reports its current and capacitances as positive numbers already.
+The switching pair's source, the tail node T, sits at 0.27 to 0.32 V at DC (hand sizing note, Operating points) and follows the LO peaks up to about 0.53 V, and the trim DAC's switches will sit on their unit sinks, so the grid runs VSB to 0.7 V. The PMOS is swept with its terminals mirrored, and all its voltages are magnitudes. PSP reports its current and capacitances as positive numbers already.
 
 | Saved | Unit | Meaning |
 |---|---|---|

@@ -109,7 +109,7 @@ with gm1 the gm of both halves of M1, D_RF = CRF / (CRF + Cin) the RF coupling d
 
 - Cin is both halves' cgg with overlaps, plus the drain overlap once more for the Miller effect across T (the voltage gain from gate to T is about one). That is about 0.30 pF.
 - gT is the sum of both switches' gm at the crossing, taken as the DC balanced value (8 pieces).
-- k comes from x = V_X / A_LO with V_X = sqrt(2) * (VGS - VT) of a switch at the crossing. The LO at a gate is 0.3 V reduced by the 50 ohm source against the coupling capacitor and the gate (|1 / (1 + j w R C)| = 0.78 at tt) and by the coupling divider (0.95). A_LO is the differential peak, about 0.45 V.
+- k comes from x = V_X / A_LO with V_X = sqrt(2) * (VGS - VT) of a switch at the crossing. The LO at a gate was taken as 0.3 V reduced by the 50 ohm source against the coupling capacitor alone (0.78 at tt) and by the coupling divider (0.95), which gives a differential peak A_LO of about 0.45 V. That is too low. The source sees CLOP in series with the gate, and the gate keeps 0.285 V per side at tt (mixer model note, Pair under the LO), so A_LO is about 0.57 V.
 - The first pole is RL against twice CIF, about 44 MHz. The second is R2 (about 2 kohm) against C2 and the 0.5 pF load, about 41 MHz.
 
 | Term (dB) | tt | slow_hot | fast_cold |
@@ -122,7 +122,7 @@ with gm1 the gm of both halves of M1, D_RF = CRF / (CRF + Cin) the RF coupling d
 | hand calculation | 10.17 | 9.02 | 11.04 |
 | schematic, conversion bench | 9.70 | 8.51 | 10.67 |
 
-The schematic figures are from `signoff sim signoff/sbmixer.toml conversion --schematic --corner tt,slow_hot,fast_cold`, on the conversion bench with its settled window (benches note, Conversion). The hand calculation is 0.37 to 0.51 dB high. It leaves out the RF current lost into the tail node capacitance while both switches conduct and the R2 and C2 branch loading the first pole. Both are terms for the model in tool/mixer.py.
+The schematic figures are from `signoff sim signoff/sbmixer.toml conversion --schematic --corner tt,slow_hot,fast_cold`, on the conversion bench with its settled window (benches note, Conversion). The hand calculation is 0.37 to 0.51 dB high. It leaves out the RF current lost into the tail node capacitance while both switches conduct, the R2 and C2 branch loading the first pole, the switches' output conductance across the load and the drains' swing at the RF. The mixer model carries all four and lands within 0.06 dB of the schematic (mixer model note, Against ngspice).
 
 Our gain budget is met on the schematic with 1.5 dB to spare at slow_hot, which is kept for the extracted wiring and for the loss of the trim DAC's output capacitance.
 
