@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy
 
-from tool import gmid, mixer, passives, predict
-from tool.sizing import SizingError, load_sizing
+from tool import predict
+from tool.sizing import load_sizing
 
 RF_HZ = 2.41e9
 LO_HZ = 2.40e9
@@ -171,14 +171,7 @@ def main():
     try:
         supply_ma = read_supply(Path(folder) / DECK_LOG)
         predicted = predicted_at_corner(os.environ)
-    except (
-        MeasurementError,
-        SizingError,
-        predict.PredictError,
-        gmid.GmidError,
-        passives.PassivesError,
-        mixer.ModelError,
-    ) as error:
+    except (MeasurementError,) + predict.ERRORS as error:
         print(f"conversion: prediction: {error}", file=sys.stderr)
         return 1
     gain_error, current_error = prediction_errors(predicted, figures["gain_db"], supply_ma)

@@ -53,6 +53,19 @@ def conversion_runs(tmp_path_factory):
     return {name: folder / name for name in runs}
 
 
+def run_printed(folder, name, deck, printed):
+    """Runs a deck in ngspice and returns the values it printed as "name = value"."""
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    values = {}
+    for line in result.stdout.splitlines():
+        key, _, value = line.partition(" = ")
+        if key.strip() in printed:
+            values[key.strip()] = float(value)
+    assert sorted(values) == sorted(printed), f"{name} printed {sorted(values)}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
+    return values
+
+
 def row_value(folder, row):
     """The one value of a specification row that a signoff sim run wrote into values.csv."""
     path = folder / "spec" / "values.csv"

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_printed
 from tool import gmid
 
 TABLES = ROOT / "build" / "gmid"
@@ -35,15 +35,7 @@ TIGHT = ".options reltol=1e-9 abstol=1e-18 vntol=1e-12"
 
 def run_deck(folder, name, deck, printed):
     """Runs a deck and returns the printed values, per um of the table device's width."""
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    values = {}
-    for line in result.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if key.strip() in printed:
-            values[key.strip()] = float(value) / gmid.WIDTH_UM
-    assert sorted(values) == sorted(printed), f"{name} printed {sorted(values)}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    return values
+    return {key: value / gmid.WIDTH_UM for key, value in run_printed(folder, name, deck, printed).items()}
 
 
 def simulate(folder, kit, device, process, temperature, length_um, vgs, vds, vsb):

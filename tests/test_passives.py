@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_printed
 from tool import passives
 
 TABLE = ROOT / "build" / "passives"
@@ -39,18 +39,6 @@ def kit_parameter(path, section, name):
     return float(value.group(1))
 
 
-def run_deck(folder, name, deck, printed):
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    values = {}
-    for line in result.stdout.splitlines():
-        key, _, value = line.partition(" = ")
-        if key.strip() in printed:
-            values[key.strip()] = float(value)
-    assert sorted(values) == sorted(printed), f"{name} printed {sorted(values)}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}"
-    return values
-
-
 # SECOND SIMULATION
 # These decks drive the devices with a current, where the build drives them with a voltage.
 @pytest.mark.parametrize("corner, temperature", [("bcs", 85), ("wcs", -20)])
@@ -70,7 +58,7 @@ print resistance
 .endc
 .end
 """
-    simulated = run_deck(tmp_path, "resistor", deck, ("resistance",))["resistance"]
+    simulated = run_printed(tmp_path, "resistor", deck, ("resistance",))["resistance"]
     assert table.resistance(1.2, 11, corner, temperature) == pytest.approx(simulated, rel=0.005)
 
 
@@ -91,7 +79,7 @@ print capacitance
 .endc
 .end
 """
-    simulated = run_deck(tmp_path, "capacitor", deck, ("capacitance",))["capacitance"]
+    simulated = run_printed(tmp_path, "capacitor", deck, ("capacitance",))["capacitance"]
     assert table.capacitance(40, 33, corner, temperature) == pytest.approx(simulated, rel=0.005)
 
 

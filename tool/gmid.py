@@ -377,6 +377,31 @@ UNITS = {
 
 
 # BUILD
+def run_ngspice(folder, deck, name, timeout_s, error):
+    """Runs one deck in batch on one thread, its log in ngspice.log, and raises error where the run failed."""
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "-o", "ngspice.log", deck],
+            cwd=folder,
+            env=environment,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=timeout_s,
+        )
+    except FileNotFoundError:
+        raise error("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise error(f"{name}: ngspice did not finish within {timeout_s} s")
+    log = Path(folder) / "ngspice.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit status {result.returncode}"
+        raise error(f"{name}: ngspice failed ({reason}), see {log}")
+
+
 def run_corner(process, temperature, out, models, osdi):
     name = f"{process}_{temperature}C"
     folder = Path(out) / "runs" / name
@@ -385,27 +410,7 @@ def run_corner(process, temperature, out, models, osdi):
         old.unlink()
     (folder / "gmid.spice").write_text(render_deck(process, temperature, models, osdi))
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "-o", "ngspice.log", "gmid.spice"],
-            cwd=folder,
-            env=environment,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=RUN_TIMEOUT_S,
-        )
-    except FileNotFoundError:
-        raise GmidError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise GmidError(f"{name}: ngspice did not finish within {RUN_TIMEOUT_S} s")
-    log = folder / "ngspice.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit status {result.returncode}"
-        raise GmidError(f"{name}: ngspice failed ({reason}), see {log}")
+    run_ngspice(folder, "gmid.spice", name, RUN_TIMEOUT_S, GmidError)
 
     names = saved_vectors()
     sweeps = [read_sweep(folder / f"vsb{index}.raw", vsb, names) for index, vsb in enumerate(VSB)]

@@ -3,7 +3,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -215,27 +214,7 @@ def run_corner(device, corner, temperature, out, library, osdi):
         old.unlink()
     (folder / f"{device}.spice").write_text(render_deck(device, corner, temperature, library, osdi))
 
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "-o", "ngspice.log", f"{device}.spice"],
-            cwd=folder,
-            env=environment,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=RUN_TIMEOUT_S,
-        )
-    except FileNotFoundError:
-        raise PassivesError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise PassivesError(f"{name}: ngspice did not finish within {RUN_TIMEOUT_S} s")
-    log = folder / "ngspice.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit status {result.returncode}"
-        raise PassivesError(f"{name}: ngspice failed ({reason}), see {log}")
+    gmid.run_ngspice(folder, f"{device}.spice", name, RUN_TIMEOUT_S, PassivesError)
 
     fit = fit_run(device, read_values(folder / f"{device}.raw", device), name)
     fit["run"] = name

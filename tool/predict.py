@@ -26,6 +26,10 @@ class PredictError(Exception):
     pass
 
 
+# Every error that a prediction can end in.
+ERRORS = (PredictError, SizingError, gmid.GmidError, passives.PassivesError, mixer.ModelError)
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -426,7 +430,7 @@ def main(argv=None):
             raise PredictError(f"corner {', '.join(unknown)} is not in {arguments.configuration}")
         parts = passives.load(folder=arguments.passives) if arguments.passives else passives.load()
         results = [predict(sizing, corners[name], arguments.tables, parts) for name in names]
-    except (PredictError, SizingError, gmid.GmidError, passives.PassivesError, mixer.ModelError) as error:
+    except ERRORS as error:
         print(f"predict: {error}", file=sys.stderr)
         return 1
     for result in results:
