@@ -201,6 +201,17 @@ def test_too_few_phases_fail():
         mixer.phases(4)
 
 
+def test_replica_source_above_the_tables_fails(monkeypatch):
+    # MP4 leaves saturation as RT grows, so only twenty times RT lifts MR's source past 0.7 V.
+    resistance = predict.Devices.resistance
+    monkeypatch.setattr(
+        predict.Devices, "resistance", lambda self, name: resistance(self, name) * (20 if name == "RT" else 1)
+    )
+    sizing = predict.load_sizing(predict.SIZING)
+    with pytest.raises(predict.PredictError, match="LO replica's source sits at"):
+        predict.predict(sizing, predict.read_corners()["tt"])
+
+
 # POST SCRIPT
 def deck_log(folder, supply="1.3301650000e+00"):
     path = folder / conversion.DECK_LOG

@@ -207,11 +207,15 @@ def mirrors(devices, vdd, vsg):
     bm = solve(lambda v: devices.current("MB", v, v) - devices.current("MP3", vsg, vdd - v), 0.0, vdd, "MB diode")
     rt = devices.resistance("RT")
 
+    # The search clamps MR's source to the tables' last VSB, and the solution is then held inside them.
     def replica(v):
         current = devices.current("MP4", vsg, vdd - v)
-        return devices.current("MR", v - current * rt, v - current * rt, min(current * rt, 0.7)) - current
+        return devices.current("MR", v - current * rt, v - current * rt, min(current * rt, gmid.VSB[-1])) - current
 
     vlo = solve(replica, 0.0, vdd, "LO replica")
+    source = devices.current("MP4", vsg, vdd - vlo) * rt
+    if source > gmid.VSB[-1]:
+        raise PredictError(f"the LO replica's source sits at {source:.3f} V, above the tables' {gmid.VSB[-1]:g} V")
     return {
         "bm": bm,
         "mp3": devices.current("MP3", vsg, vdd - bm),
