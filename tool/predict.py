@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import sys
 import tomllib
@@ -6,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from tool import gmid, mixer, passives
 from tool.sizing import SizingError, load_sizing
@@ -116,8 +118,8 @@ def describe(process, vdd, temperature, res, cap):
 
 
 # SOLVER
-def solve(function, low, high, name, tolerance=1e-7):
-    """Root of an increasing or decreasing function between low and high, by bisection."""
+def solve(function, low, high, name, tolerance=1e-10):
+    """Root of an increasing or decreasing function between low and high."""
     f_low, f_high = function(low), function(high)
     if f_low == 0:
         return low
@@ -125,26 +127,21 @@ def solve(function, low, high, name, tolerance=1e-7):
         return high
     if (f_low > 0) == (f_high > 0):
         raise PredictError(f"{name}: no solution between {low:g} and {high:g} V")
-    for _ in range(80):
-        middle = 0.5 * (low + high)
-        f_middle = function(middle)
-        if (f_middle > 0) == (f_low > 0):
-            low, f_low = middle, f_middle
-        else:
-            high = middle
-        if high - low < tolerance:
-            break
-    return 0.5 * (low + high)
+    return optimize.brentq(function, low, high, xtol=tolerance, rtol=1e-9)
 
 
 # DEVICES AT A CORNER
+# A sizer predicts many sizings at each corner, so each table is read once.
+@functools.lru_cache(maxsize=None)
+def table(model, process, temperature, folder):
+    return gmid.load(model, process, temperature, folder=folder)
+
+
 class Devices:
     def __init__(self, sizing, corner, tables, parts):
         self.sizing = sizing
         self.corner = corner
-        self.tables = {
-            model: gmid.load(model, corner.process, corner.temperature, folder=tables) for model in gmid.DEVICES
-        }
+        self.tables = {model: table(model, corner.process, corner.temperature, Path(tables)) for model in gmid.DEVICES}
         self.parts = parts
 
     def entry(self, name):
@@ -190,8 +187,9 @@ def reference(devices, vdd):
         mn2 = devices.current("MN2", vnb - vsr, vdd - vsg - vsr, vsr)
         return mn2 - current, vsg, vnb
 
-    # The live state is the upper root. The search starts above it so that the zero-current state is not found.
-    high = min(vdd / rs, 0.99 * devices.current("MP2", vdd, vdd))
+    # The live state is the upper root. The search starts above it so that the zero-current state is not found, and
+    # holds MN2's source inside the tables.
+    high = min(vdd / rs, gmid.VSB[-1] / rs, 0.99 * devices.current("MP2", vdd, vdd))
     current = solve(lambda i: state(i)[0], 1e-3 * high, high, "reference current")
     _, vsg, vnb = state(current)
     return {
@@ -295,9 +293,11 @@ def pair_under_lo(devices, tail, vlo, lo_side, drain, rf_hz, z_drain=0.0, count=
         c_tail = switch_capacitance(devices, gate_p, gate_n, drain, t) + tail.capacitance(t)
         share = mixer.tail_share(g_pair, tail.gds(t), c_tail, rf_hz)
         output = mixer.output_conductance(g_p, g_n, gds_p, gds_n, tail.gds(t))
-        rows.append((t, tail.current(t), tail.gm(t), steering, share, g_pair / share, c_tail, output))
+        difference = devices.current("M2", gate_p - t, drain - t, t) - devices.current("M3", gate_n - t, drain - t, t)
+        rows.append((t, tail.current(t), tail.gm(t), steering, share, g_pair / share, c_tail, output, difference))
     columns = (np.array(column) for column in zip(*rows))
-    return dict(zip(("tail", "current", "gm", "steering", "share", "y_tail", "c_tail", "output"), columns))
+    names = ("tail", "current", "gm", "steering", "share", "y_tail", "c_tail", "output", "difference")
+    return dict(zip(names, columns))
 
 
 def steering_slope(devices, vlo, drain, t, step=0.002):
@@ -308,14 +308,47 @@ def steering_slope(devices, vlo, drain, t, step=0.002):
 
 
 # PREDICTION
-def predict(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive()):
-    """Predicted conversion gain and supply current of a sizing at a corner, with the terms of each."""
+@dataclass
+class Operation:
+    """The block solved at one corner under the conversion bench's drive."""
+
+    corner: Corner
+    drive: Drive
+    devices: Devices
+    tail: Transconductor
+    bias: dict
+    mirror: dict
+    bleed: float
+    t_dc: float
+    drain: float
+    lo_side: float
+    z_drain: complex
+    pair: dict
+    gm1: float
+    k: float
+    share: float
+    rf_divider: complex
+    rl: float
+    r_second: float
+    c_second: float
+    g_output: float
+    z_if: complex
+    second_pole: complex
+    gain: float
+    branches: dict
+
+
+def operate(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive(), phases=PHASES, bias=None):
+    """The block's operating point, pair under the LO and gain at a corner.
+
+    bias is the reference's solution at this corner where the caller has it already.
+    """
     parts = parts or passives.load()
     devices = Devices(sizing, corner, tables, parts)
     vdd = corner.vdd
 
     # BIAS
-    bias = reference(devices, vdd)
+    bias = bias or reference(devices, vdd)
     mirror = mirrors(devices, vdd, bias["pmos_gate"])
     bleed_current = bleed(devices, vdd, bias["nb"])
     vbm, vlo = mirror["bm"], mirror["vlo"]
@@ -345,13 +378,12 @@ def predict(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive()):
     z_drain = mixer.drain_impedance(rl, r_second, c_second, c_drain, drive.rf_hz)
 
     # The load nodes sit at the mean of their current, so the pair is solved twice.
-    pair = pair_under_lo(devices, tail, vlo, lo_side, drain, drive.rf_hz, z_drain)
+    pair = pair_under_lo(devices, tail, vlo, lo_side, drain, drive.rf_hz, z_drain, phases)
     drain = vdd - rl * float(np.mean(pair["current"])) / 2
-    pair = pair_under_lo(devices, tail, vlo, lo_side, drain, drive.rf_hz, z_drain)
+    pair = pair_under_lo(devices, tail, vlo, lo_side, drain, drive.rf_hz, z_drain, phases)
     gm1 = float(np.mean(pair["gm"]))
     k = mixer.steering_factor(pair["steering"])
     share = mixer.steered_share(pair["share"] * pair["gm"] / gm1, pair["steering"])
-    x = mixer.crossing_width(steering_slope(devices, vlo, drain, t_dc)) / (2 * lo_side)
 
     # RF AT M1'S GATE
     # The gate-drain capacitance sees the gate's swing and T's, which is about as large and opposite.
@@ -379,41 +411,53 @@ def predict(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive()):
         "MP4": mirror["mp4"],
         "MSU1": bleed_current,
     }
-    supply = mixer.supply_current(branches)
+    return Operation(corner, drive, devices, tail, bias, mirror, bleed_current, t_dc, drain, lo_side, z_drain, pair,
+                     gm1, k, share, rf_divider, rl, r_second, c_second, g_output, z_if, second_pole, gain, branches)
 
+
+def summary(operation):
+    """Gain and supply current of a solved block, with the terms of each."""
+    o = operation
+    supply = mixer.supply_current(o.branches)
+    x = mixer.crossing_width(steering_slope(o.devices, o.mirror["vlo"], o.drain, o.t_dc)) / (2 * o.lo_side)
     return {
-        "corner": corner.name,
-        "gain_db": mixer.decibels(gain),
+        "corner": o.corner.name,
+        "gain_db": mixer.decibels(o.gain),
         "supply_ma": 1e3 * supply,
         "terms_db": {
-            "sideband_gm_rl": mixer.decibels(mixer.SIDEBAND * gm1 * rl),
-            "rf_divider": mixer.decibels(abs(rf_divider)),
-            "tail_share": mixer.decibels(share),
-            "switching": mixer.decibels(k),
-            "if_load": mixer.decibels(abs(z_if) / rl),
-            "second_pole": mixer.decibels(abs(second_pole)),
+            "sideband_gm_rl": mixer.decibels(mixer.SIDEBAND * o.gm1 * o.rl),
+            "rf_divider": mixer.decibels(abs(o.rf_divider)),
+            "tail_share": mixer.decibels(o.share),
+            "switching": mixer.decibels(o.k),
+            "if_load": mixer.decibels(abs(o.z_if) / o.rl),
+            "second_pole": mixer.decibels(abs(o.second_pole)),
         },
         "operating_point": {
-            "reference_ua": 1e6 * bias["reference"],
-            "m1_half_ma_dc": 1e3 * devices.current("M1", vbm, t_dc) / 2,
-            "m1_half_ma_lo": 1e3 * float(np.mean(pair["current"])) / 2,
-            "gm1_ms": 1e3 * gm1,
-            "tail_dc": t_dc,
-            "tail_mean": float(np.mean(pair["tail"])),
-            "tail_least": float(np.min(pair["tail"])),
-            "tail_greatest": float(np.max(pair["tail"])),
-            "tail_capacitance_ff": 1e15 * float(np.mean(pair["c_tail"])),
-            "replica": vlo,
-            "load_node": drain,
-            "lo_at_gate": lo_side,
+            "reference_ua": 1e6 * o.bias["reference"],
+            "m1_half_ma_dc": 1e3 * o.devices.current("M1", o.mirror["bm"], o.t_dc) / 2,
+            "m1_half_ma_lo": 1e3 * float(np.mean(o.pair["current"])) / 2,
+            "gm1_ms": 1e3 * o.gm1,
+            "tail_dc": o.t_dc,
+            "tail_mean": float(np.mean(o.pair["tail"])),
+            "tail_least": float(np.min(o.pair["tail"])),
+            "tail_greatest": float(np.max(o.pair["tail"])),
+            "tail_capacitance_ff": 1e15 * float(np.mean(o.pair["c_tail"])),
+            "replica": o.mirror["vlo"],
+            "load_node": o.drain,
+            "lo_at_gate": o.lo_side,
             "clipped_linear_x": x,
             "clipped_linear_switching_db": mixer.decibels(mixer.switching_factor(x)),
-            "rl_ohm": rl,
-            "drain_impedance_ohm": abs(z_drain),
-            "output_conductance_us": 1e6 * g_output,
+            "rl_ohm": o.rl,
+            "drain_impedance_ohm": abs(o.z_drain),
+            "output_conductance_us": 1e6 * o.g_output,
         },
-        "branches_ma": {name: 1e3 * value for name, value in branches.items()},
+        "branches_ma": {name: 1e3 * value for name, value in o.branches.items()},
     }
+
+
+def predict(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive(), phases=PHASES):
+    """Predicted conversion gain and supply current of a sizing at a corner, with the terms of each."""
+    return summary(operate(sizing, corner, tables, parts, drive, phases))
 
 
 # COMMAND
