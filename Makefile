@@ -32,12 +32,12 @@ build/passives/built: tool/passives.py tool/passives.spice.j2 tool/gmid.py .venv
 	touch $@
 
 # SIZING
-# The sizer is not built yet, so the hand-written sizing stands in for its output.
+# The sizer writes the sizing only when a design meets every target, so a failed search stops the build here.
 sizing: $(SIZING)
 
-$(SIZING): tool/hand_sizing.json
-	mkdir -p build
-	cp $< $@
+$(SIZING): tool/sizer.py tool/targets.toml tool/predict.py tool/mixer.py signoff/sbmixer.limits.toml \
+		build/gmid/built build/passives/built
+	$(PYTHON) -m tool size --out $@ --candidates build/sizer/candidates.csv
 
 # NETLISTS
 netlist: build/cells/sbmixer.spice

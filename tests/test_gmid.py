@@ -190,7 +190,7 @@ print curvature
 
 # GRID AND REFUSALS
 def test_every_table_is_built_on_the_layout_finger(tables):
-    sizing = json.loads((ROOT / "tool" / "hand_sizing.json").read_text())
+    sizing = json.loads((ROOT / "tests" / "cases" / "hand_sizing.json").read_text())
     assert sizing["finger_width_um"] == gmid.FINGER_WIDTH_UM
     for device in gmid.DEVICES:
         for process in gmid.PROCESSES:

@@ -360,7 +360,7 @@ def capture(sizing, folder):
 
 @pytest.mark.parametrize("width, fingers", [(15.0, 5), (15.0, 8), (20.0, 10)])
 def test_small_transconductor_keeps_the_nmos_group_clear_of_the_pole_resistor(tmp_path, width, fingers):
-    sizing = json.loads((ROOT / "tool" / "hand_sizing.json").read_text())
+    sizing = json.loads((ROOT / "tests" / "cases" / "hand_sizing.json").read_text())
     sizing["devices"]["M1"].update(w_um=width, ng=fingers)
     path, pcells = capture(sizing, tmp_path)
     block = sbmixer.build(sbmixer.load_sizing(path), pcells)
@@ -481,7 +481,7 @@ def test_sizing_without_its_captured_variants_stops_and_writes_nothing(tmp_path,
     pcells = tmp_path / "pcells.json"
     pcells.write_text(json.dumps({"variants": {}}))
     out = tmp_path / "sbmixer.json"
-    status = sbmixer.main(["--sizing", str(ROOT / "tool" / "hand_sizing.json"), "--pcells", str(pcells),
+    status = sbmixer.main(["--sizing", str(ROOT / "tests" / "cases" / "hand_sizing.json"), "--pcells", str(pcells),
                            "--out", str(out)])
     assert status == 1
     assert "run the capture step with this sizing" in capsys.readouterr().err

@@ -7,7 +7,7 @@ import pytest
 from conftest import ROOT
 from tool import netlist
 
-HAND_SIZING = ROOT / "tool" / "hand_sizing.json"
+HAND_SIZING = ROOT / "tests" / "cases" / "hand_sizing.json"
 
 
 def write_sizing(folder, sizing):

@@ -1,6 +1,6 @@
 import sys
 
-from tool import gmid, netlist, passives, predict
+from tool import gmid, netlist, passives, predict, sizer
 
 COMMANDS = {
     "tables": gmid.main_tables,
@@ -9,6 +9,7 @@ COMMANDS = {
     "netlist": netlist.main,
     "passives": passives.main,
     "predict": predict.main,
+    "size": sizer.main,
 }
 
 
