@@ -366,6 +366,13 @@ def plate_stack(block, box, bottom, top, net):
         cut_array(block, METALS[level], box, net)
 
 
+def shield_gap(least, room):
+    """The gap between two capacitors, at least least, that leaves a TopMetal1 shield of TOP_METAL_WIDTH between
+    their top plates with TOP_METAL_SPACE to both. room is what the plates' margins already give beyond those spaces."""
+    needed = TOP_METAL_WIDTH - room
+    return max(least, -(-needed // (2 * kit.PLACEMENT_PITCH)) * 2 * kit.PLACEMENT_PITCH)
+
+
 def places(preferred, low, high):
     """Places from low to high on the sliding step, nearest to preferred first."""
     found = range(low + (preferred - low) % SLIDE_STEP, high + 1, SLIDE_STEP)
@@ -1046,15 +1053,24 @@ def build(sizing, pcells):
     def inset_of(name):
         return t[v[name]].layers["TopMetal1"][0][0] - t[v[name]].layers["MIM"][0][0]
 
+    # The top plate's inset depends on the size, and the plate may even overhang the MIM. Every gap that holds a
+    # TopMetal1 shield grows until the shield keeps TopMetal1's space from the top plates on both sides (TM1.b).
+    def margin_of(*names):
+        return min(t[v[name]].layers["TopMetal1"][0][0] - t[v[name]].bbox().flatten().tolist()[0] for name in names)
+
+    lower_gap = shield_gap(CAP_GAP, margin_of("C2P", "C2N") + margin_of("CLOP", "CLON") - 2 * TOP_METAL_SPACE)
+    upper_gap = shield_gap(CAP_GAP, 2 * margin_of("CRF", "CIF") - 2 * TOP_METAL_SPACE)
+    row_gap = shield_gap(ROW_GAP, 2 * margin_of("C2P", "C2N", "CLOP", "CLON", "CRF", "CIF") - 2 * TOP_METAL_SPACE)
+
     inset = max(inset_of("C2P"), inset_of("C2N"))
     deficit = TOP_METAL_SPACE - 2 * (MIM_ENCLOSURE + inset)
     middle = max(0, int(np.ceil(deficit / (2 * kit.PLACEMENT_PITCH)))) * kit.PLACEMENT_PITCH
     # The DP and DN trunks pass between C2P and C2N.
     middle = max(middle, TRUNK_GAP + TRUNK + TRUNK_SPACE)
-    half_lower = middle + max(footprint("C2P"), footprint("C2N")) + CAP_GAP + max(footprint("CLOP"), footprint("CLON"))
+    half_lower = middle + max(footprint("C2P"), footprint("C2N")) + lower_gap + max(footprint("CLOP"), footprint("CLON"))
     # CIF reaches left of the centre line until its top plate covers the DP trunk, and CRF sits left of it.
     cif_left = TRUNK_GAP + TRUNK + MIM_ENCLOSURE + inset_of("CIF")
-    half_upper = max(cif_left + CAP_GAP + footprint("CRF") + column_width(LEFT_COLUMN),
+    half_upper = max(cif_left + upper_gap + footprint("CRF") + column_width(LEFT_COLUMN),
                      footprint("CIF") - cif_left + column_width(RIGHT_COLUMN))
     half = max(half_lower + RING_MARGIN, half_upper + RESISTOR_MARGIN)
     cx = whole_micron(RING + half)
@@ -1086,8 +1102,8 @@ def build(sizing, pcells):
     # LOWER ROW
     c2p = place_cap("C2P", cx - middle - footprint("C2P"), lower_y)
     c2n = place_cap("C2N", cx + middle, lower_y, transform="MY")
-    clop = place_cap("CLOP", cx - middle - footprint("C2P") - CAP_GAP - footprint("CLOP"), lower_y)
-    clon = place_cap("CLON", cx + middle + footprint("C2N") + CAP_GAP, lower_y, transform="MY")
+    clop = place_cap("CLOP", cx - middle - footprint("C2P") - lower_gap - footprint("CLOP"), lower_y)
+    clon = place_cap("CLON", cx + middle + footprint("C2N") + lower_gap, lower_y, transform="MY")
     # Two bottom-plate tabs for each capacitor, mirrored. Each starts at its spot and slides up to a quarter of the
     # plate to keep clear of the lines that pass under the plates.
     for (left, right), (net_left, net_right), spots in (((clop, clon), ("GP", "GN"), ("middle", "inner")),
@@ -1114,9 +1130,9 @@ def build(sizing, pcells):
         plate_label(block, cap, text)
 
     # UPPER ROW
-    upper_y = max(c.bbox()[3] for c in (c2p, c2n, clop, clon)) + ROW_GAP
+    upper_y = max(c.bbox()[3] for c in (c2p, c2n, clop, clon)) + row_gap
     cif = place_cap("CIF", cx - cif_left, upper_y)
-    crf = place_cap("CRF", cx - cif_left - CAP_GAP - footprint("CRF"), upper_y)
+    crf = place_cap("CRF", cx - cif_left - upper_gap - footprint("CRF"), upper_y)
     plate_label(block, crf, "RF")
 
     # TRUNKS
@@ -1198,7 +1214,7 @@ def build(sizing, pcells):
     # CRF's bottom plate comes down to the channel in the gap between CLOP and C2P, away from DP and DN, on a wide
     # Metal4 line that meets the channel below the capacitor row.
     plate = crf.terminal("bottom")
-    x_g1 = snap(c2p.bbox()[0] - CAP_GAP + G1_INSET)
+    x_g1 = snap(c2p.bbox()[0] - lower_gap + G1_INSET)
     tab = [x_g1 - G1_HALF, plate[1] - 1000, x_g1 + G1_HALF, plate[1] + 10]
     block.rect("Metal5", tab, "G1")
     cut_array(block, "Metal4", [tab[0], tab[1], tab[2], plate[1] - 100], "G1")

@@ -44,7 +44,7 @@ G1 carries the RF signal from CRF to M1's gates, and its resistance costs gain. 
 The LO feedthrough at the IF outputs comes mostly from the LO nets reaching IFP and IFN directly, since a coupling from GP to IFP and its mirror from GN to IFN add up in the differential output. We keep the IF nets behind VSS.
 
 - In the channel, a full-width VSS track stands wherever an IFP or IFN track would meet the track of another net.
-- TopMetal1 VSS lines run between the capacitor rows and down the gaps between CLOP and C2P and between C2N and CLON, above the IF landings. They drop to the bottom plates of C2P and C2N through TopVia1. The row gap is 3.2 um so that the line keeps 1.64 um from the top plates above and below.
+- TopMetal1 VSS lines run between the capacitor rows and down the gaps between CLOP and C2P and between C2N and CLON, above the IF landings. They drop to the bottom plates of C2P and C2N through TopVia1. The row gap is at least 3.2 um. It grows, as do the gaps beside the side shields and between CRF and CIF, wherever a shield would come nearer than 1.64 um to a top plate.
 
 ## Channel
 
@@ -93,7 +93,7 @@ To try another sizing, we capture and generate it in a folder of its own, with t
 - ntap1 draws nBuLay, so its tiles are 1 um wide (NBL.a).
 - The kit's nmos and pmos draw no gate contact. We join the gates with our own poly bar, contacts and Metal1 strap.
 - A lone via pad is under the minimum Metal2 and Metal3 area, so every inner pad of a via stack is lengthened.
-- MIM top plates are inset from the MIM edge by an amount that depends on the size. C2P and C2N move apart where their top plates would come nearer than 1.64 um.
+- MIM top plates are inset from the MIM edge by an amount that depends on the size, from 560 nm down to an overhang of 60 nm over sides of 20 to 60 um. C2P and C2N move apart where their top plates would come nearer than 1.64 um, and so do the capacitors on either side of a shield.
 - We draw our own cut arrays. Via1 to Via4 stand on a 0.48 um pitch, which meets the array spacing of V1.b1 to V4.b1 in both directions, with 50 nm of metal around the array. Rows of two or three cuts along a strap use the plain 0.41 um pitch. TopVia1 stands on a 0.84 um pitch with 0.42 um of metal around.
 - The kit's PCell library writes a file of a fixed name to the temporary folder on loading and deletes it after, so two KLayout runs at once would race on it. Each KLayout script of the flow runs with its own `TMPDIR` under `build/tmp`.
 - The channel router's free places shift with the block's width. A trunk 4.2 um wide leaves CLOP's tabs no place, so the trunks are 3.4 um wide.
