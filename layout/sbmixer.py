@@ -1185,16 +1185,18 @@ def build(sizing, pcells):
     row_shields = [[crf.bbox()[0], middle_y - half, tab[0] - TOP_METAL_SPACE, middle_y + half],
                    [tab[2] + TOP_METAL_SPACE, middle_y - half, cif.bbox()[2], middle_y + half]]
     for row_shield, cap, landing in zip(row_shields, (c2p, c2n), (-1, 1)):
+        plate = cap.terminal("top")
+        outer = clop if landing < 0 else clon
+        beside = outer.terminal("top")
+        x = (plate[0] + beside[2]) // 2 if landing < 0 else (plate[2] + beside[0]) // 2
+        # Under a small CRF or CIF the row shield reaches on to the side shield, which would otherwise leave a notch.
+        row_shield[0], row_shield[2] = min(row_shield[0], x - half), max(row_shield[2], x + half)
         block.rect("TopMetal1", row_shield, "VSS")
         bottom = cap.terminal("bottom")
         tie = [max(row_shield[0], bottom[0]) + SHIELD_LIP, lower_top - 10, min(row_shield[2], bottom[2]) - SHIELD_LIP,
                row_shield[3]]
         block.rect("Metal5", tie, "VSS")
         cut_array(block, "Metal5", [tie[0] - SHIELD_LIP, row_shield[1], tie[2] + SHIELD_LIP, row_shield[3]], "VSS")
-        plate = cap.terminal("top")
-        outer = clop if landing < 0 else clon
-        beside = outer.terminal("top")
-        x = (plate[0] + beside[2]) // 2 if landing < 0 else (plate[2] + beside[0]) // 2
         side = [x - half, lower_y + IF_LANDING_Y + TAB_HALF + TOP_METAL_SPACE, x + half, row_shield[3]]
         if apart(side, plate) < TOP_METAL_SPACE or apart(side, beside) < TOP_METAL_SPACE:
             raise LayoutError(f"the shield beside {outer.instance.name} comes nearer than 1.64 um to a top plate")

@@ -45,6 +45,7 @@ The LO feedthrough at the IF outputs comes mostly from the LO nets reaching IFP 
 
 - In the channel, a full-width VSS track stands wherever an IFP or IFN track would meet the track of another net.
 - TopMetal1 VSS lines run between the capacitor rows and down the gaps between CLOP and C2P and between C2N and CLON, above the IF landings. They drop to the bottom plates of C2P and C2N through TopVia1. The row gap is at least 3.2 um. It grows, as do the gaps beside the side shields and between CRF and CIF, wherever a shield would come nearer than 1.64 um to a top plate.
+- Under a small CIF the row shield ends before the side shield on the IFN side, so it is drawn on to meet it and leaves no notch.
 
 ## Channel
 
