@@ -88,6 +88,8 @@ LOAD_SETBACK = 300
 POLE_SETBACK = 1810
 # The load's drain pad reaches this far from the head's centre, outwards and towards the centre line.
 LOAD_PAD = (1250, 2400)
+# RLP and RLN keep this far from the centre line, 1 um apart.
+LOAD_CENTRE = 500
 # The bridge's cuts stop this far short of the load head and its pad, which keeps the via spacing to their cuts.
 BRIDGE_END = 250
 # Straps across the fingers are 200 nm wide on a 410 nm pitch; a via pad reaches 105 nm either side.
@@ -397,6 +399,11 @@ def along(head):
 
 
 # CORE: TRANSCONDUCTOR, SWITCHING QUAD AND LOADS
+def load_origin(left, load):
+    """Where RLP, turned a quarter, is placed for a core whose strips start at left."""
+    return left + LOAD_SETBACK + load.layers["PolyRes"][0][3] + 610
+
+
 def strap_lines(heights):
     """Heights of the T, DP and DN straps across the switch rows, measured from the bottom of Activ.
 
@@ -460,6 +467,18 @@ def build_core(block, sizing, cx, y0):
     dummy_width = t[dummy].layers["Activ"][0][2]
     total = 2 * dummy_width + sum(widths) + 5 * PIECE_GAP
     left = snap(cx - total // 2)
+
+    # CENTRE GAP
+    # RLP and RLN lie across the two halves of the core from its first strip. Small switches under long loads would
+    # bring them together on the centre line, so the gap between the middle pieces grows until each load keeps
+    # LOAD_CENTRE from it.
+    load = t[variant["RLP"]]
+    first = min(snap(left + dummy_width + PIECE_GAP) + sum(t[variant[rows[row][0]]].pins()["sd0"].bbox[:, 0]) // 2
+                for row in "AB")
+    load_right = load_origin(first - 145, load) - load.bbox()[0][1]
+    spread = max(0, int(np.ceil((load_right + LOAD_CENTRE - cx) / kit.PLACEMENT_PITCH))) * kit.PLACEMENT_PITCH
+    centre_gap = PIECE_GAP + 2 * spread
+    left -= spread
     row_pitch = height + 1200
     row_y = {"A": y0, "B": y0 + row_pitch}
     pieces = {"A": [], "B": []}
@@ -470,13 +489,13 @@ def build_core(block, sizing, cx, y0):
         x += dummy_width + PIECE_GAP
         counters = {"M2": sum(1 for r in "AB" if r < row for n in rows[r] if n == "M2"),
                     "M3": sum(1 for r in "AB" if r < row for n in rows[r] if n == "M3")}
-        for name in order:
+        for position, name in enumerate(order):
             index = counters[name]
             counters[name] += 1
             piece = block.place(variant[name], f"{name}_{index}", x, row_y[row], group=name)
             piece.role = name
             pieces[row].append(piece)
-            x += t[variant[name]].layers["Activ"][0][2] + PIECE_GAP
+            x += t[variant[name]].layers["Activ"][0][2] + (centre_gap if position == 1 else PIECE_GAP)
         dummies[row].append(block.place(dummy, f"MD{row}_1", x, row_y[row], group="dummy"))
 
     # DRAIN STRAPS
@@ -621,8 +640,7 @@ def build_core(block, sizing, cx, y0):
     # arrays on every layer.
     base = top + 1000
     load = t[variant["RLP"]]
-    length = load.layers["PolyRes"][0][3]
-    x_load = span[0] + LOAD_SETBACK + length + 610
+    x_load = load_origin(span[0], load)
     placed_loads = [block.place(variant["RLP"], "RLP", x_load, base + 200, transform="R90", group="loads"),
                     block.place(variant["RLN"], "RLN", 2 * cx - x_load, base + 200, transform="MXY", group="loads")]
     pads, heads = {}, {}

@@ -16,6 +16,8 @@ The core has two rows of switch pieces, ABBA over BAAB with A being M2 and B bei
 
 The capacitor rows set the block's width. The core grows with M1's fingers and the switch pieces, so the generator first lays the device band out on a scratch block and widens the whole block, on both sides of the centre line, where the PMOS or NMOS group would come nearer than 1 um to the core or the ring.
 
+RLP and RLN lie across the two halves of the core, so long loads over small switches would meet on the centre line. There the gap between the middle switch pieces grows until each load keeps 0.5 um from the centre line.
+
 The core's sides are its widest parts. These are M1's halves, or under a small M1 the pole resistors, whose IF heads bring pins down to the channel. The NMOS group starts 1.5 um right of the core, so its pins keep clear of the IFN pin.
 
 ## Drains and CIF
