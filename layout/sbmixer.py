@@ -55,6 +55,8 @@ RESISTOR_MARGIN = 1300
 LEFT_COLUMN = ("RLOP", "RB1")
 RIGHT_COLUMN = ("RLON", "RT", "RS")
 COLUMN_NETS = {"RB1": ("BM", "G1"), "RLOP": ("VLO", "GP"), "RLON": ("VLO", "GN"), "RT": ("TR", "VSS"), "RS": ("SR", "VSS")}
+# Column ends on these nets rise to the guard ring on Metal1 and take no line down to the channel.
+RING_TIED = ("VSS",)
 # The IF tracks lie between VSS shield tracks, away from the LO tracks.
 QUIET = ("IFP", "IFN")
 # The G1 track, which carries the RF signal across the block, has a Metal2 line this wide under it.
@@ -858,6 +860,8 @@ def column_resistor(block, variant, name, x, y, near_net, far_net, group):
     nx, ny = centre(near)
     block.stack(nx, ny, "Metal1", "Metal4", near_net)
     block.pin(near_net, nx, ny, "above")
+    if far_net in RING_TIED:
+        return res
     fx, fy = centre(far)
     block.stack(fx, fy, "Metal1", "Metal3", far_net)
     jog = fx + JOG
@@ -1279,6 +1283,11 @@ def build(sizing, pcells):
     y = tracks["VSS"][0]
     for x in (RING // 2, width - RING // 2):
         block.stack(x, y, "Metal1", "Metal3", "VSS")
+    # The column ends on VSS rise straight to the ring.
+    for name in LEFT_COLUMN + RIGHT_COLUMN:
+        if COLUMN_NETS[name][1] in RING_TIED:
+            head = block.placed[name].terminal("minus")
+            block.rect("Metal1", [head[0], head[1], head[2], height - RING + RING_INSET + 10], "VSS")
 
     # LABELS
     # VSS and VDD are labelled on the centre line, next to M1's sources and between the loads, so that

@@ -9,7 +9,7 @@ From the bottom of the block upwards:
 - A device band holds the core on the centre line, the reference PMOS on the left and the reference NMOS on the right.
 - A routing channel of Metal3 tracks, one per net, runs across the block. Every pin reaches its track on a Metal4 line from below or from above.
 - The lower capacitor row holds CLOP, C2P, C2N and CLON, with a gap on the centre line for the DP and DN trunks.
-- The upper row holds CRF and CIF side by side, with RB1 and RLOP in a column on the left and RLON, RT and RS on the right. CIF reaches left of the centre line until its top plate lies over the DP trunk.
+- The upper row holds CRF and CIF side by side, with RB1 and RLOP in a column on the left and RLON, RT and RS on the right. CIF reaches left of the centre line until its top plate lies over the DP trunk. The VSS ends of RT and RS rise straight to the guard ring on Metal1.
 - A closed ring of ptap tiles, tied to VSS, encloses everything. The PMOS sit in one NWell inside a ring of ntap tiles tied to VDD.
 
 The core has two rows of switch pieces, ABBA over BAAB with A being M2 and B being M3. A dummy finger sits at both ends of each row, with its gate, source and drain tied to VSS so that LVS drops it. M1's halves sit beside row A, mirrored about the centre line, and their sources drop straight onto the guard ring. RLP and R2P lie across above the rows and RLN and R2N mirror them.
@@ -57,6 +57,8 @@ Most pins stand where their device terminal is: the small devices' strips and ga
 - Each of CLOP's, CLON's, C2P's and C2N's two bottom-plate tabs starts at a set spot and may move by up to a quarter of the plate.
 
 The router places a sliding pin at its first place, nearest the start, whose Metal4 line passes no line of another net and keeps 0.24 um from other nets' metal. Where every place passes some line, it takes the first that still leaves the tracks an order. Mirrored pins move together, so both halves keep the same wiring.
+
+RT and RS reach VSS through the ring, which keeps their VSS ends out of the channel. Under a large core the NMOS group stands below the right column, and VSS lines from both sides there would close a cycle in the track order.
 
 The tracks are then ordered so that wherever a line from above passes a line from below, the upper net's track lies above the lower net's. Pins of one net that come nearer than 0.5 um share one via on their track, with the Metal4 between their lines filled. A track whose pins all lie together is lengthened to the minimum Metal3 area. The IF tracks get their VSS shield tracks after the order is set, so the shields change no crossing.
 
