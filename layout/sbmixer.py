@@ -1092,8 +1092,21 @@ def build(sizing, pcells):
     half_lower = middle + max(footprint("C2P"), footprint("C2N")) + lower_gap + max(footprint("CLOP"), footprint("CLON"))
     # CIF reaches left of the centre line until its top plate covers the DP trunk, and CRF sits left of it.
     cif_left = TRUNK_GAP + TRUNK + MIM_ENCLOSURE + inset_of("CIF")
+    # The right column's lines come down past the IFN landing beside C2N. Where one would come nearer to the landing
+    # than PIN_CLEARANCE, the column moves out.
+    landing = middle + footprint("C2N") + LANDING
+    start = footprint("CIF") - cif_left + COLUMN_START
+    lines = []
+    for index, name in enumerate(RIGHT_COLUMN):
+        ends = [centre(t[v[name]].pins()[end].bbox.flatten().tolist())[0] for end in ("plus", "minus")]
+        lines.append(index * COLUMN_PITCH + ends[0])
+        if COLUMN_NETS[name][1] not in RING_TIED:
+            lines.append(index * COLUMN_PITCH + ends[1] + JOG)
+    column_shift = 0
+    while any(abs(start + column_shift + line - landing) < PIN_CLEARANCE for line in lines):
+        column_shift += kit.PLACEMENT_PITCH
     half_upper = max(cif_left + upper_gap + footprint("CRF") + column_width(LEFT_COLUMN),
-                     footprint("CIF") - cif_left + column_width(RIGHT_COLUMN))
+                     footprint("CIF") - cif_left + column_shift + column_width(RIGHT_COLUMN))
     half = max(half_lower + RING_MARGIN, half_upper + RESISTOR_MARGIN)
     cx = whole_micron(RING + half)
 
@@ -1252,7 +1265,7 @@ def build(sizing, pcells):
     for name in LEFT_COLUMN:
         column_resistor(block, v[name], name, x, column_y, *COLUMN_NETS[name], "columns")
         x -= COLUMN_PITCH
-    x = cif.bbox()[2] + COLUMN_START
+    x = cif.bbox()[2] + COLUMN_START + column_shift
     for name in RIGHT_COLUMN:
         column_resistor(block, v[name], name, x, column_y, *COLUMN_NETS[name], "columns")
         x += COLUMN_PITCH

@@ -58,7 +58,7 @@ Most pins stand where their device terminal is: the small devices' strips and ga
 
 The router places a sliding pin at its first place, nearest the start, whose Metal4 line passes no line of another net and keeps 0.24 um from other nets' metal. Where every place passes some line, it takes the first that still leaves the tracks an order. Mirrored pins move together, so both halves keep the same wiring.
 
-RT and RS reach VSS through the ring, which keeps their VSS ends out of the channel. Under a large core the NMOS group stands below the right column, and VSS lines from both sides there would close a cycle in the track order.
+The right column's lines come down past the IFN landing beside C2N. Where one would come within 0.46 um of the landing, the column moves out until all clear it. RT and RS reach VSS through the ring, which keeps their VSS ends out of the channel. Under a large core the NMOS group stands below the right column, and VSS lines from both sides there would close a cycle in the track order.
 
 The tracks are then ordered so that wherever a line from above passes a line from below, the upper net's track lies above the lower net's. Pins of one net that come nearer than 0.5 um share one via on their track, with the Metal4 between their lines filled. A track whose pins all lie together is lengthened to the minimum Metal3 area. The IF tracks get their VSS shield tracks after the order is set, so the shields change no crossing.
 
