@@ -370,6 +370,102 @@ def test_small_transconductor_keeps_the_nmos_group_clear_of_the_pole_resistor(tm
     assert min(box[0] for box in nmos) - pole[2] >= 1000
 
 
+# SIZER CORNERS
+# Sizings at the corners of the sizer's ranges. Each once stopped the generator or failed DRC: long loads over small
+# switches met on the centre line, small capacitors left TopMetal1 shields too near a top plate or a notch between
+# two shields, the right column's lines met the IFN landing, and under a large core the column's VSS ends closed a
+# cycle in the track order.
+CORNERS = {
+    "long loads over small switches": {"M2": 3, "M3": 8, "RLP": 6.0, "CRF": 40.0, "CIF": 60.0, "CLOP": 32.0,
+                                       "C2P": 25.0},
+    "small capacitors": {"M1": (48, 0.35), "M2": 3, "M3": 3, "RLP": 2.5, "R2P": 4.0, "CRF": 40.0, "CIF": 35.0,
+                         "CLOP": 20.0, "C2P": 25.0},
+    "large core and capacitors": {"M1": (48, 0.18), "M2": 8, "M3": 8, "MP3": 3, "RT": 15.0, "RS": 10.0,
+                                  "CRF": 60.0, "CIF": 60.0, "CLOP": 32.0, "C2P": 35.0},
+    "sizes in odd tenths": {"M1": (34, 0.18), "M2": 7, "M3": 7, "RLP": 4.7, "R2P": 11.3, "RT": 41.3, "RB1": 33.3,
+                            "CRF": 47.3, "CIF": 52.7, "CLOP": 23.9, "C2P": 29.3},
+}
+MIRRORS = {"RLP": "RLN", "R2P": "R2N", "CLOP": "CLON", "C2P": "C2N"}
+TOP_PLATES = {"CRF": "RF", "CIF": "DP", "CLOP": "LOP", "CLON": "LON", "C2P": "IFP", "C2N": "IFN"}
+TOP_METAL_SPACE = 1640
+
+
+def resized(changes):
+    """The hand sizing with fingers, lengths and sides changed as the sizer may change them."""
+    sizing = json.loads((ROOT / "tool" / "hand_sizing.json").read_text())
+    devices = sizing["devices"]
+    for name, value in changes.items():
+        for target in (name, MIRRORS.get(name)):
+            if target is None:
+                continue
+            device = devices[target]
+            if name == "M1":
+                device.update(ng=value[0], w_um=2.0 * value[0], l_um=value[1])
+                devices["MB"]["l_um"] = value[1]
+            elif name == "MP3":
+                device["count"] = value
+            elif device["model"] == "sg13_lv_nmos":
+                device.update(ng=value, w_um=2.0 * value)
+            elif device["model"] == "rppd":
+                device["l_um"] = value
+            else:
+                device.update(w_um=value, l_um=value)
+    return sizing
+
+
+def check_top_metal(block, extra=()):
+    """TopMetal1, with extra (box, net) pairs, keeps TM1.b, space and notch, and no two nets touch."""
+    boxes = block.metal("TopMetal1") + [(block.placed[name].terminal("top"), net) for name, net in TOP_PLATES.items()]
+    boxes += list(extra)
+    for index, (box, net) in enumerate(boxes):
+        for other, other_net in boxes[index + 1:]:
+            if net != other_net and sbmixer.apart(box, other) <= 0:
+                raise AssertionError(f"TopMetal1 of {net} at {box} touches {other_net} at {other}")
+    region = db.Region()
+    for box, _ in boxes:
+        region.insert(db.Box(*box))
+    found = [pair.bbox() for pair in region.merged().space_check(TOP_METAL_SPACE).each()]
+    if found:
+        raise AssertionError(f"TopMetal1 comes nearer than {TOP_METAL_SPACE} nm to itself at {found[0]}")
+
+
+@pytest.fixture(scope="module", params=sorted(CORNERS))
+def corner(request, tmp_path_factory):
+    path, pcells = capture(resized(CORNERS[request.param]), tmp_path_factory.mktemp("corner"))
+    return sbmixer.build(sbmixer.load_sizing(path), pcells)
+
+
+def test_corner_keeps_the_loads_apart(corner):
+    assert corner.placed["RLN"].bbox()[0] - corner.placed["RLP"].bbox()[2] >= 2 * sbmixer.LOAD_CENTRE
+
+
+def test_corner_keeps_top_metal_spacing(corner):
+    check_top_metal(corner)
+
+
+def test_top_metal_check_catches_a_shield_near_a_plate(corner):
+    plate = corner.placed["CRF"].terminal("top")
+    shield = [plate[0], plate[3] + 1000, plate[0] + 2000, plate[3] + 3000]
+    with pytest.raises(AssertionError, match="comes nearer"):
+        check_top_metal(corner, [(shield, "VSS")])
+
+
+def test_corner_keeps_the_column_lines_clear_of_the_if_landing(corner):
+    landing = corner.placed["C2N"].bbox()[2] + sbmixer.LANDING
+    near = [pin for pin in corner.pins if pin["net"] != "IFN" and abs(pin["x"] - landing) < sbmixer.PIN_CLEARANCE]
+    assert not [pin for pin in near if pin["side"] == "above"]
+
+
+def test_corner_ties_the_column_vss_ends_to_the_ring(corner):
+    column = min(corner.placed[name].bbox()[0] for name in sbmixer.RIGHT_COLUMN)
+    assert not [pin for pin in corner.pins if pin["net"] == "VSS" and pin["side"] == "above" and pin["x"] >= column]
+    ring = corner.size[1] - sbmixer.RING + sbmixer.RING_INSET
+    for name in ("RT", "RS"):
+        head = corner.placed[name].terminal("minus")
+        assert any(net == "VSS" and box[0] <= head[0] and box[2] >= head[2] and box[1] <= head[1] and box[3] > ring
+                   for box, net in corner.metal("Metal1"))
+
+
 # CHANNEL ROUTER
 # These build a block from via templates written here, so they need neither the kit nor a built layout.
 PAD = [-145, -100, 145, 100]

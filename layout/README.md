@@ -105,4 +105,4 @@ To try another sizing, we capture and generate it in a folder of its own, with t
 
 ## Checks
 
-`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and the closed guard ring with its VSS label. Each check also runs on a broken copy, which must fail. Cases for a small M1 capture the kit's PCells for a sizing of their own and check that the NMOS group keeps clear of R2N. Further cases drive the channel router on a block of via templates alone, without the kit, including the shield tracks around quiet nets and the tracks drawn across the trunks. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
+`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and the closed guard ring with its VSS label. Each check also runs on a broken copy, which must fail. Cases for a small M1 capture the kit's PCells for a sizing of their own and check that the NMOS group keeps clear of R2N. Cases at corners of the sizer's ranges do the same and check that the loads keep apart, that TopMetal1 keeps its space and leaves no notch, that the right column's lines clear the IFN landing and that RT and RS reach the ring. Further cases drive the channel router on a block of via templates alone, without the kit, including the shield tracks around quiet nets and the tracks drawn across the trunks. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
