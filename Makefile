@@ -57,7 +57,7 @@ clean:
 	rm -rf build
 
 # SCHEMATIC OPERATING POINTS
-# Prints the operating points that the hand sizing note quotes.
+# Prints the schematic operating points of the built block at each corner.
 operating-point: netlist
 	for corner in tt slow_hot fast_cold slow_cold; do \
 	  PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/crossing.toml operating_point operating_point_lo --schematic --corner $$corner || exit 1; \

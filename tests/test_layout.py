@@ -392,7 +392,7 @@ TOP_METAL_SPACE = 1640
 
 def resized(changes):
     """The hand sizing with fingers, lengths and sides changed as the sizer may change them."""
-    sizing = json.loads((ROOT / "tool" / "hand_sizing.json").read_text())
+    sizing = json.loads((ROOT / "tests" / "cases" / "hand_sizing.json").read_text())
     devices = sizing["devices"]
     for name, value in changes.items():
         for target in (name, MIRRORS.get(name)):

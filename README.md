@@ -4,20 +4,21 @@ toko-mixsize sizes CMOS active downconversion mixers on IHP SG13G2 1.2 V devices
 
 ## Status
 
-The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. Its sizes come from a hand calculation (the hand sizing note) until the sizer exists, and the hand-written sizing stands in for the sizer's output. The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source with lookups that the sizer will use (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC, the sizer and the other benches come later. `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
+The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC and the other benches come later. `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make` | creates `.venv` with the pinned packages, builds the gm/ID and passives tables, copies the sizing, renders the netlists and builds the GDS |
+| `make` | creates `.venv` with the pinned packages, builds the gm/ID and passives tables, sizes the block, renders the netlists and builds the GDS |
+| `python -m tool size` | sizes sbmixer into `build/sizing.json` and prints each target's margin and the targets that bind (`make sizing`) |
 | `make tables` | builds the gm/ID tables into `build/gmid/` (`python -m tool tables`) |
 | `python -m tool lookup` | answers a gm/ID or bias-point query from the tables, for example `python -m tool lookup sg13_lv_nmos tt 27 --l 0.25 --gmid 10 --vds 0.6` |
 | `make passives` | builds the rppd and cap_cmim table into `build/passives/` (`python -m tool passives`) |
 | `python -m tool predict` | predicts the gain and supply current of `build/sizing.json` at every corner, with the model's terms, for example `python -m tool predict --corner slow_hot` |
 | `make gmid-plot` | redraws `doc/gmid.png` from the tables |
 | `make test` | `make`, then pytest, then `signoff run signoff/sbmixer.toml`, then prints `signoff/pending` |
-| `make operating-point` | prints the schematic operating points, without and with the LO, that the hand sizing note quotes |
+| `make operating-point` | prints the schematic operating points of the built block, without and with the LO |
 
 `.ci/run` runs `make test` on a clean clone.
 
@@ -25,18 +26,18 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 
 - `signoff`, the machine's sign-off command. It judges DRC, LVS, extraction and every row of the specification on the extracted netlist. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 - ngspice with the OSDI models of the kit, KLayout (the application, for the kit's PCells), Magic and Netgen (used by `signoff`), and the ihp-sg13g2 kit under `$PDK_ROOT`.
-- Python 3.11 and the packages pinned in `pyproject.toml` (jinja2, numpy, laygo2, klayout, matplotlib, spicelib, pytest and what they import). All are served by PyPI.
+- Python 3.11 and the packages pinned in `pyproject.toml` (jinja2, numpy, scipy, pandas, laygo2, klayout, matplotlib, spicelib, pytest and what they import). All are served by PyPI.
 - `PDK_ROOT` pointing at the folder that holds ihp-sg13g2. `.ci/run` sets it to `/opt/pdk` when it is unset.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
-| `tool/` | gm/ID and passives tables and their lookups, the mixer model and prediction, netlist rendering, the hand-written sizing |
+| `tool/` | gm/ID and passives tables and their lookups, the mixer model and prediction, the sizer and our targets, netlist rendering |
 | `cells/` | one jinja2 SPICE template per cell |
 | `layout/` | PCell capture, laygo2 templates and grids, the block's generator, GDS export |
 | `benches/` | ngspice decks and their post scripts |
 | `views/` | hand-over views (none yet) |
 | `signoff/` | configuration, locked limits copy, pending list |
-| `doc/` | hand sizing note, gm/ID tables note and plot, passives note, mixer model note, benches note, design review table |
-| `tests/` | pytest tests, `cases/` (own inputs and fault patches), `fixtures/` |
+| `doc/` | sizer note, hand sizing note, gm/ID tables note and plot, passives note, mixer model note, benches note, design review table |
+| `tests/` | pytest tests, `cases/` (own inputs, the hand-written sizing and fault patches), `fixtures/` |

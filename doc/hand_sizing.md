@@ -1,6 +1,6 @@
 # sbmixer hand sizing
 
-The sizer is not built yet, so the sizes of sbmixer come from a hand calculation, checked by schematic runs at each corner. The result is `tool/hand_sizing.json`, in the format that the sizer will write to `build/sizing.json`, and `make` copies it there. The file says that it is hand-written. The cell template `cells/sbmixer.spice.j2` renders it into `build/cells/sbmixer.spice`.
+Before the sizer, the sizes of sbmixer came from this hand calculation, checked by schematic runs at each corner. The result is `tests/cases/hand_sizing.json`, in the format that the sizer writes to `build/sizing.json`, and the file says that it is hand-written. The sizer's tests hold their prediction of this block to the schematic figures below, and the sizer note compares the sizer's block with it. Every figure in this note is of the hand-sized block.
 
 ## The circuit
 
@@ -35,7 +35,7 @@ All transistors use 2 um fingers, the width that the gm/ID tables are swept at. 
 
 ## Budgets
 
-These are our budgets for the block. Each sits inside the specification's limit for the same figure, where it has one, and the margin covers what the hand calculation leaves out, such as extraction, the trim DAC, mismatch and the crossing corners. The rest of this note and the design review table refer to this table.
+These were our budgets for the hand-sized block. Each sits inside the specification's limit for the same figure, where it has one, and the margin covers what the hand calculation leaves out, such as extraction, the trim DAC, mismatch and the crossing corners. The rest of this note refers to this table. For the sizer's block, our targets file (`tool/targets.toml`) replaces it (sizer note, Targets).
 
 | Budget | Ours | Note |
 |---|---|---|
@@ -64,7 +64,7 @@ So a trim controller that measures a positive offset sets D4 = 1.
 
 ## Operating points
 
-`make operating-point` runs the operating-point benches on the schematic at each corner through `signoff sim` and prints the figures below. slow_cold (ss, -20 C) is one of the crossing corners of `signoff/crossing.toml`. Currents are per half of M1 and per piece of M2.
+`make operating-point` runs the operating-point benches on the schematic at each corner through `signoff sim`, and on the hand-sized block it printed the figures below. slow_cold (ss, -20 C) is one of the crossing corners of `signoff/crossing.toml`. Currents are per half of M1 and per piece of M2.
 
 | Figure | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
