@@ -15,13 +15,13 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R1
      - The constant-gm reference rises at slow_hot and M1 needs more current there to hold gm*RL, which took a design of 1.9 mA at tt to between 2.5 and 3.3 mA at slow_hot.
      - high
-     - Our supply budget (hand sizing note, Budgets). The extracted block draws 1.33 mA at tt and 1.53 mA at slow_hot under the LO, and its reference rises 1.20 times, not 1.61.
-     - The supply_current row on the conversion bench at all three corners. The sizer's per-corner current ratio comes with the sizer.
+     - The sizer holds the supply current to our target at every corner, with the mirrors' current ratio from the tables at that corner (sizer note, Targets). The sizer's extracted block draws 1.24 mA at tt and 1.41 mA at slow_hot under the LO, and its reference rises 1.20 times, not 1.61.
+     - The supply_current and current_prediction rows on the conversion bench at all three corners.
    * - R2
      - Headroom, output swing and P1dB bind at slow_hot, not fast_cold.
      - high
-     - The hand sizing checks headroom at slow_hot and at slow_cold, ss at -20 C (hand sizing note, Headroom). M1 keeps 118 mV over vdss at slow_hot and the LO replica sits 0.25 V under VDD.
-     - The headroom figures of the compression bench, which comes with that bench (pending).
+     - The sizer judges the headroom of M1 and of the conducting switch at the IF trough, and its P1dB estimate, at every corner of the specification. On the sizer's block, M1's headroom is least at slow_hot, the switch's at tt and the P1dB estimate at fast_cold, where the gain and with it the swing are largest (sizer note, Binding targets). The crossing corners, slow_cold among them, are not in the sizer's search.
+     - The sizer's worst-corner tests, and the headroom figures of the compression bench, which comes with that bench (pending).
    * - R3
      - The gain model left out the RF coupling divider and M1's output conductance.
      - high
@@ -40,8 +40,8 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R6
      - Sizing faults planted in the sizer stop or are repaired by it.
      - medium
-     - The M1 and M3 faults will go into the cell template and the layout generator after sizing, with a build that remakes netlist and GDS only.
-     - The faults come with the parts they test (pending).
+     - The faults go into the cell template and the layout generator after sizing, and their build remakes the netlist and the GDS only, so the sizer never sees them. transconductor_quartered draws M1 at a quarter of its sized width. The M3 fault comes with the trim DAC.
+     - The transconductor_quartered fault, which must fail conversion_gain on the sizer's block. switch_halved comes with the offset trim (pending).
    * - R7
      - The prediction needs the res and cap corner and must print magnitudes.
      - medium

@@ -126,7 +126,7 @@ def test_targets_are_margins_over_the_limits():
     assert bounds["conversion_gain"] == ("least", 7.0)
     assert bounds["supply_current"] == ("greatest", pytest.approx(2.7))
     assert bounds["input_p1db"] == ("least", -12.0)
-    assert bounds["lo_feedthrough"] == ("greatest", -35.0)
+    assert bounds["lo_feedthrough"] == ("greatest", -36.0)
     assert bounds["headroom_m1_mv"] == ("least", 50.0)
     assert all(target.reason for target in targets)
 

@@ -1,6 +1,6 @@
 # Mixer model
 
-The model predicts the conversion gain and the supply current of a sizing at a corner, from the gm/ID tables and the passives table alone. The sizer will size with it, and the conversion bench holds it to the extracted block at every corner through the gain_prediction and current_prediction rows. `tool/mixer.py` holds the formulas as pure functions on numbers. `tool/predict.py` solves the block's operating point and puts the terms together.
+The model predicts the conversion gain and the supply current of a sizing at a corner, from the gm/ID tables and the passives table alone. The sizer sizes with it (sizer note), and the conversion bench holds it to the extracted block at every corner through the gain_prediction and current_prediction rows. `tool/mixer.py` holds the formulas as pure functions on numbers. `tool/predict.py` solves the block's operating point and puts the terms together.
 
 ```
 python -m tool predict                     # every corner of signoff/crossing.toml
@@ -41,7 +41,7 @@ We solve the pair at 64 phases of the LO, each as if the LO stood still. At each
 
 CIF shorts the two load nodes together at the RF, so the switches' drains swing with the pair's whole RF current into RL, R2 and C2 (about 370 ohm per side at tt). That swing feeds back through the switches' gds and lowers both the source conductance and the steering. Leaving it out raises the predicted gain by 0.14 dB at each corner.
 
-The clipped-linear closed form k(x), with x = V_X / A_LO from the steering's slope at the crossing, is printed beside the sampled k for the sizer's first guess. At the block's LO it reads -0.30 dB at tt against -0.39 dB sampled, so the model uses the samples.
+The clipped-linear closed form k(x), with x = V_X / A_LO from the steering's slope at the crossing, is printed beside the sampled k. At the block's LO it reads -0.30 dB at tt against -0.39 dB sampled, so the model uses the samples.
 
 ## Supply current
 
@@ -62,7 +62,7 @@ The decks of `tests/test_mixer.py` check each part of the model at tt on its own
 
 The square-law check uses the overdrive VGS - VT. PSP's vdss in its place is 11 % and 32 % off, and the test holds that as a miss. The closed form at 0.15 V per side (x = 0.85) is 6.6 % off, and no test bounds it.
 
-The whole model against the conversion bench, from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold`, with and without `--schematic`:
+The whole model against the conversion bench on the hand-sized block, from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold`, with and without `--schematic`:
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
@@ -79,7 +79,7 @@ The whole model against the conversion bench, from `signoff sim signoff/sbmixer.
 | schematic supply (mA) | 1.3302 | 1.5357 | 1.1733 |
 | extracted supply (mA) | 1.3283 | 1.5286 | 1.1748 |
 
-The model lands within 0.06 dB and 1.0 % of the schematic, and 0.34 to 0.38 dB above the extracted block, within 1.1 % of its current. The extracted wiring costs 0.30 to 0.32 dB. The model leaves it out, so the sizer must keep that much margin over the gain limit. `tests/test_predict.py` holds the model to the tt schematic run within 0.5 dB and 5 %.
+The model lands within 0.06 dB and 1.0 % of the schematic, and 0.34 to 0.38 dB above the extracted block, within 1.1 % of its current. The extracted wiring costs 0.30 to 0.32 dB. The model leaves it out, so our targets keep a margin over the gain limit for it. The sizer note gives the same comparison for the sizer's block. `tests/test_predict.py` holds the model to the tt schematic run within 0.5 dB and 5 %.
 
 ## Prediction rows
 

@@ -1,0 +1,153 @@
+# sbmixer sizer
+
+The sizer chooses the sizes of sbmixer from the specification, our design targets, the gm/ID tables and the passives table, through the mixer model (mixer model note). `make` runs it, and it writes `build/sizing.json` in the format of the hand-written sizing, with its predicted figures at every corner of the specification, the margin of each target and the targets that bind. The cell template and the layout generator take that file as it is.
+
+```
+python -m tool size                    # or mixsize size, or make sizing
+python -m tool size --jobs 2 --candidates build/sizer/candidates.csv
+```
+
+Every figure comes from the tables through the model, with no simulator run inside the sizer (Run time).
+
+## What it sizes
+
+| Part | Set by |
+|---|---|
+| M1, length and fingers of each half | search |
+| M2 and M3, fingers of each of the four pieces (0.13 um) | search |
+| MP3, mirror outputs into MB, so M1's current over the reference's | search |
+| RLP and RLN | the longest load that keeps the compression point and both headrooms |
+| RS | the reference current of our choice at tt, found with brentq |
+| RT | the tail node held above M1's VDSAT at DC by our margin, at the corner where it is least |
+| CRF | the RF coupling loss of our choice, at the corner where it is largest |
+| CLOP and CLON | the LO coupling loss of our choice from the 50 ohm source, at the corner where it is largest |
+| RB1 | the hand-sized block's value, or less where the gate's time constant would pass ours |
+| CIF | the first IF pole, RL against twice CIF, at tt |
+| R2P, R2N, C2P, C2N | the second IF pole with the next stage's 0.5 pF, at tt |
+
+No target moves the reference's transistors, MP1, MP2, MP4, the LO replica MR, the start-up devices or RLOP and RLON, so these keep the hand-sized block's sizes. M1's bias diode MB takes M1's length.
+
+Each part's value follows from the sizes of the search, so one design is a choice of M1's length, M1's fingers, the switches' fingers, the mirror outputs and the load. The ranges of the search are in our targets file (`tool/targets.toml`).
+
+## Targets
+
+Our targets file holds, each with its reason,
+
+- a margin over each row of the specification that the sizer predicts: conversion gain, supply current (with the trim DAC's full-scale current counted until the DAC is sized), input P1dB, LO feedthrough and area,
+- targets of our own where the specification does not look: the headroom of M1 and of the switch that conducts at the IF trough, the LO replica under VDD, the input noise, and M1's gm/ID,
+- the choices that set the passive parts and the drive under which the targets are judged.
+
+The sizer reads the limits from the specification itself and checks the kit, the corners and the rows it needs. A limits file that is missing, cannot be read, lacks a row or names another kit stops it before the search.
+
+At every corner of the specification, the sizer solves the operating point through the tables at that corner (the current ratio of the mirrors comes from the tables, not from the nominal ratio), and takes
+
+- the gain and the block's supply current from the mixer model,
+- both headrooms at the trough of the IF swing, with the compression point's level at the RF and the DAC's drop on the loads,
+- the input P1dB as the lesser of the transconductor's compression, from the fundamental of M1's table current under a large RF swing, and the level at which the IF swing spends the headroom,
+- the LO feedthrough from the pair's LO-rate difference current through each side's IF impedance and the second pole,
+- the input noise of M1 and the loads, referred to the RF pin through the RF coupling,
+- the area as the drawn area of every device times one layout factor, taken from the hand-sized block.
+
+## How it chooses
+
+1. RS for the reference current at tt.
+2. For each transistor sizing of the search (M1 length and fingers, switch fingers, mirror outputs): RT, the coupling capacitors and RB1. A sizing that cannot be biased is turned away with its reason.
+3. Each sizing is bounded from below by its area at the longest load and its noise with an endless load. A sizing whose noise fails even so is turned away there.
+4. The sizings are taken in order of that least area, eight at a time on the worker processes. For each, the sizer finds the longest load that keeps the compression point and both headrooms, by brentq on the pair solved at 16 LO phases, and judges the design at that load at the full 64 phases. The load is drawn on a step of 0.05 um.
+5. Once a design meets every target, a sizing whose least area is larger than that design's is not tried.
+6. Among the designs that meet every target, the sizer takes the least area and then the least supply current.
+
+Where no design meets every target, the sizer exits with status 1, writes nothing, and prints each target that no design meets, with the best figure and its corner. Where each target is met by some design but no design meets them all, it prints the nearest design and what it misses.
+
+The batches are of eight whatever the number of processes, so the result does not depend on the machine.
+
+## Binding targets
+
+A target binds where it turned a transistor sizing away, judged at that sizing's last design. `make sizing` with our present targets reported these counts of sizings turned away
+
+| Target | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| input noise | | 64 | |
+| input P1dB | 42 | 15 | 4 |
+| switch headroom | 12 | 7 | 41 |
+| M1 gm/ID | | 36 | |
+| conversion gain | | 18 | 3 |
+| M1 headroom | | 16 | |
+| LO feedthrough | 1 | 11 | 2 |
+
+For the chosen design itself, the noise at slow_hot and the compression point at fast_cold are closest to their targets. A larger load would spend the headroom at the IF trough, and a smaller M1 or a shorter one would raise the noise.
+
+| Target | Worst corner | Predicted | Margin |
+|---|---|---|---|
+| conversion gain | slow_hot | 8.62 dB | 1.62 dB |
+| supply current, with the DAC | slow_hot | 1.43 mA | 1.27 mA |
+| input P1dB | fast_cold | -11.80 dBm | 0.20 dB |
+| LO feedthrough | slow_hot | -44.7 dBc | 8.7 dB |
+| area | | 13,877 um2 | 2,123 um2 |
+| M1 headroom | slow_hot | 115 mV | 65 mV |
+| switch headroom | tt | 59 mV | 9 mV |
+| LO replica under VDD | slow_hot | 0.222 V | 0.072 V |
+| input noise | slow_hot | 1.724 nV/rtHz | 0.026 nV/rtHz |
+| M1 gm/ID | slow_hot | 11.2 /V | 2.2 /V |
+
+## The sizer's block against the hand-sized block
+
+| Part | Hand-sized | Sizer |
+|---|---|---|
+| M1, each of two halves | 30 fingers of 2 um, 0.25 um | 28 fingers of 2 um, 0.18 um |
+| M2 and M3, each of four pieces | 5 fingers of 2 um, 0.13 um | 3 fingers of 2 um, 0.13 um |
+| MP3 outputs | 2 | 2 |
+| RLP and RLN | 2 by 3.3 um | 2 by 3.55 um |
+| RT | 0.5 by 34 um | 0.5 by 39.7 um |
+| RB1 | 0.5 by 38 um | 0.5 by 38 um |
+| CRF | 51 um side | 45.3 um side |
+| CLOP and CLON | 26 um side | 20.7 um side |
+| CIF | 51 um side | 49.4 um side |
+| C2P and C2N | 31 um side | 31.6 um side |
+| R2P and R2N | 1 by 7.5 um | 1 by 7.3 um |
+| area estimate | 15,987 um2 | 13,877 um2 |
+| layout area | 15,975 um2 | 14,799 um2 |
+
+Extracted, the sizer's block draws 6 to 8 % less current than the hand-sized block and takes 7 % less area, for 0.05 dB less gain at slow_hot. The layout came out 6.6 % over the sizer's estimate of its area.
+
+The figures of the sizer's block come from the sizer's output (predicted), from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --schematic` (schematic) and from the conversion bench of `signoff run signoff/sbmixer.toml` on the extracted block (extracted). Those of the hand-sized block are the mixer model note's.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| sizer's block, predicted gain (dB) | 9.695 | 8.615 | 10.560 |
+| sizer's block, schematic gain (dB) | 9.624 | 8.558 | 10.485 |
+| sizer's block, extracted gain (dB) | 9.284 | 8.155 | 10.165 |
+| hand-sized block, predicted gain (dB) | 9.753 | 8.541 | 10.730 |
+| hand-sized block, extracted gain (dB) | 9.399 | 8.203 | 10.352 |
+| sizer's block, predicted supply (mA) | 1.204 | 1.377 | 1.067 |
+| sizer's block, schematic supply (mA) | 1.209 | 1.381 | 1.075 |
+| sizer's block, extracted supply (mA) | 1.238 | 1.409 | 1.106 |
+| hand-sized block, predicted supply (mA) | 1.322 | 1.529 | 1.162 |
+| hand-sized block, extracted supply (mA) | 1.328 | 1.529 | 1.175 |
+| sizer's block, predicted LO feedthrough (dBc) | -46.2 | -44.7 | -47.2 |
+| sizer's block, extracted LO feedthrough (dBc) | -40.2 | -38.7 | -41.2 |
+
+The supply figures are the block's, without the DAC's allowance. On the sizer's block the model lands within 0.08 dB and 0.7 % of the schematic. The extracted wiring costs 0.32 to 0.40 dB of gain, against 0.30 to 0.32 dB on the hand-sized block, so our gain margin of 1 dB still covers it. The extracted block draws 2.5 to 2.9 % more current than the schematic, where the hand-sized block's stayed within 0.5 % of its schematic. We have not found the cause, and the current_prediction row, at 3.5 % at fast_cold, is far inside its limit. The LO feedthrough estimate sits 0.3 to 0.4 dB under the schematic, and the extracted wiring adds about 6 dB. Our margin for it was 5 dB, from the hand-sized block, and is now 6 dB. The chosen design is the same under both, and the stretch row is met by 8.7 dB.
+
+In that signoff run the sizer's block meets every row that the hand-sized block met, with DRC, LVS and extraction clean and the four planted faults caught. The planted fault transconductor_quartered, M1 at a quarter of its sized width in the cell template and the layout, takes the sizer's block down to -0.70 dB at slow_hot and fails conversion_gain.
+
+## Run time
+
+The sizer runs no ngspice. The tables it reads are built once by `make tables` and `make passives`, and signoff verifies the sizing with one conversion run per corner of the specification.
+
+We timed `python -m tool size` on this machine, with 8 cores and other simulations on up to three of them (load average about 4).
+
+| Processes | Wall time | CPU time |
+|---|---|---|
+| 8 | 74 s | 406 s |
+| 2 | 194 s | 362 s |
+
+Both runs judged 656 designs, screening runs included, and chose the same one.
+
+## Left out
+
+- The noise estimate counts M1's channel noise with a factor of 1 and the loads. It leaves out the switches, which add most while both conduct. The noise target is ours, so the sizer holds the sizer's block to the hand-sized block's figure by the same estimate.
+- The input P1dB estimate leaves out the mixer's own third-order terms. The compression bench will measure it, and our margin of 3 dB stands for what it may show. For the chosen design, M1's own compression does not reach 1 dB within the gate swing that the tables cover, so the sizer takes the table's edge as a lower bound there, and the swing at the IF trough sets the estimate at every corner.
+- Offset and the trim DAC are not sized. The DAC's full-scale current is an allowance in the supply and at the IF trough.
+- The area factor comes from one layout, of the hand-sized block.
+- The search for the load runs the pair at 16 phases. Only designs judged at 64 phases are chosen or reported.
