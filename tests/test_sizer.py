@@ -131,33 +131,16 @@ def test_targets_are_margins_over_the_limits():
     assert all(target.reason for target in targets)
 
 
-def test_negative_margin_fails(tmp_path):
-    path = targets_with(tmp_path, replace=[("margin = 1.0", "margin = -1.0")])
-    with pytest.raises(sizer.SizerError, match="negative"):
-        sizer.read_targets(path, sizer.read_specification(LIMITS))
-
-
-def test_target_on_a_row_the_sizer_does_not_predict_fails(tmp_path):
-    path = targets_with(tmp_path, replace=[('row = "input_p1db"', 'row = "trimmed_offset"')])
-    with pytest.raises(sizer.SizerError, match="predicts no row trimmed_offset"):
-        sizer.read_targets(path, sizer.read_specification(LIMITS))
-
-
-def test_targets_without_a_choice_fail(tmp_path):
-    path = targets_with(tmp_path, replace=[("tail_margin_v = 0.12\n", "")])
-    with pytest.raises(sizer.SizerError, match="lacks tail_margin_v"):
-        sizer.read_targets(path, sizer.read_specification(LIMITS))
-
-
-def test_garbled_targets_fail(tmp_path):
-    path = targets_with(tmp_path, replace=[("reference_ua = 21.0", "reference_ua = twenty")])
-    with pytest.raises(sizer.SizerError, match="is not TOML"):
-        sizer.read_targets(path, sizer.read_specification(LIMITS))
-
-
-def test_loads_in_the_wrong_order_fail(tmp_path):
-    path = targets_with(tmp_path, replace=[("load_lengths_um = [2.0, 12.0]", "load_lengths_um = [12.0, 2.0]")])
-    with pytest.raises(sizer.SizerError, match="shortest and the longest"):
+@pytest.mark.parametrize("old, new, message", [
+    ("margin = 1.0", "margin = -1.0", "negative"),
+    ('row = "input_p1db"', 'row = "trimmed_offset"', "predicts no row trimmed_offset"),
+    ("tail_margin_v = 0.12\n", "", "lacks tail_margin_v"),
+    ("reference_ua = 21.0", "reference_ua = twenty", "is not TOML"),
+    ("load_lengths_um = [2.0, 12.0]", "load_lengths_um = [12.0, 2.0]", "shortest and the longest"),
+], ids=["negative margin", "row not predicted", "choice missing", "garbled", "loads in the wrong order"])
+def test_bad_targets_fail(tmp_path, old, new, message):
+    path = targets_with(tmp_path, replace=[(old, new)])
+    with pytest.raises(sizer.SizerError, match=message):
         sizer.read_targets(path, sizer.read_specification(LIMITS))
 
 
