@@ -25,7 +25,7 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R3
      - The gain model left out the RF coupling divider and M1's output conductance.
      - high
-     - CRF is 3.9 pF against 0.30 pF of gate capacitance. The mixer model carries the divider, the split gT / (gT + gds1) with the tail capacitance, and the drains' swing at the RF. It lands within 0.06 dB of the schematic and 0.34 to 0.38 dB above the extracted block (mixer model note).
+     - CRF is 3.9 pF against 0.30 pF of gate capacitance. The mixer model carries the divider, the split gT / (gT + gds1) with the tail capacitance, and the drains' swing at the RF. It lands within 0.06 dB of the schematic and 0.19 to 0.20 dB above the extracted hand-sized block (mixer model note), and 0.39 to 0.46 dB above the extracted sizer's block (sizer note).
      - The gain_prediction row at all three corners, and tests/test_predict.py against the tt schematic run.
    * - R4
      - PSP's cgg leaves out the overlaps, and vdss is not the overdrive of the lecture.
@@ -55,7 +55,7 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R9
      - One IF pole leaves the LO near -5 dBc at the output.
      - low
-     - A second rppd and cap_cmim pole on each side (about 2 kohm and 1.45 pF, 41 MHz). The schematic gives -43.8 to -46.6 dBc and the extracted layout -38.6 to -41.6 dBc on the conversion bench's settled window, once the wiring from the switch drains to CIF was brought under 10 ohm.
+     - A second rppd and cap_cmim pole on each side (about 2 kohm and 1.45 pF, 41 MHz). On the sizer's block the schematic gives -44.4 to -46.8 dBc and the extracted layout -38.7 to -41.2 dBc on the conversion bench's settled window, with the wiring from the switch drains to CIF under 10 ohm.
      - The lo_feedthrough stretch row on the conversion bench at all three corners.
    * - R10
      - A small LO coupling capacitor divides the LO at the switch gates.

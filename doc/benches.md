@@ -34,13 +34,13 @@ We set the limit from the bench as it first landed, with both sources started at
 | 300 | 0.44 | 9.679 |
 | 900 | 0.00 | 9.696 |
 
-A window just at the limit is therefore about 0.04 dB off the settled gain. The check bounds the error this well only for time constants up to about one IF period. A drift ten times slower would change little from one period to the next and still leave a large error, so a block with a slower bias network needs a longer record. The present bench reads 0.07 % at tt on the schematic and no more than 0.06 % on the extracted block at any corner (signoff sim runs below).
+A window just at the limit is therefore about 0.04 dB off the settled gain. The check bounds the error this well only for time constants up to about one IF period. A drift ten times slower would change little from one period to the next and still leave a large error, so a block with a slower bias network needs a longer record. On the hand-sized block the bench read 0.07 % at tt on the schematic and no more than 0.06 % on the extracted block at any corner (signoff sim runs below).
 
 ### Second simulation
 
 The test `tests/test_settling.py` runs the bench on the schematic at tt three times in parallel through `signoff sim`: as it is, with the window moved to 1000 ns (eleven of the slowest time constants), and with the RF at -40 dBm. Both gains must agree with the bench within 0.05 dB. It takes 75 s of wall time on 8 cores, most of it in the 1100 ns run.
 
-The same comparison on the extracted block at all three corners, from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold` with `--at window_ns=1000` or `--at rf_dbm=-40` added:
+The same comparison on the hand-sized block, in a layout of the generator before the sizer, at all three corners, from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold` with `--at window_ns=1000` or `--at rf_dbm=-40` added:
 
 | Run | tt | slow_hot | fast_cold |
 |---|---|---|---|

@@ -142,7 +142,7 @@ The compression bench, which measures the headroom at the IF trough, is not buil
 
 ## Extracted results
 
-The layout (about 140 by 114 um) is clean in DRC and LVS, and signoff simulates the benches on its Magic extraction with wiring resistance and capacitance. The extracted figures below are from `signoff run signoff/sbmixer.toml` in `.ci/run` on a clean clone. The schematic column is from `signoff sim` with `--schematic` on the same benches.
+The layout that the generator drew before the sizer (about 140 by 114 um) is clean in DRC and LVS, and signoff simulates the benches on its Magic extraction with wiring resistance and capacitance. The extracted figures below are from `signoff run signoff/sbmixer.toml` in `.ci/run` on a clean clone. The schematic column is from `signoff sim` with `--schematic` on the same benches.
 
 | Figure | tt | slow_hot | fast_cold | Schematic, tt |
 |---|---|---|---|---|
@@ -153,7 +153,7 @@ The layout (about 140 by 114 um) is clean in DRC and LVS, and signoff simulates 
 | bias_ratio | 1.000 | 1.000 | 1.000 | 1.000 |
 | reference_error_pct | 0.02 | 0.22 | 0.01 | 0.05 |
 
-Extraction costs 0.30 to 0.32 dB of gain at the three corners, and the LO feedthrough rises by about 5 dB. A first layout lost about 15 dB of LO feedthrough here, because 85 ohm of wiring stood between the switch drains and CIF, whose reactance is 8.5 ohm per side at 2.40 GHz. The drain wiring is now under 10 ohm per side, and VSS tracks shield the IF tracks from the LO lines.
+Extraction costs 0.30 to 0.32 dB of gain at the three corners, and the LO feedthrough rises by about 5 dB. A first layout lost about 15 dB of LO feedthrough here, because 85 ohm of wiring stood between the switch drains and CIF, whose reactance is 8.5 ohm per side at 2.40 GHz. The drain wiring is now under 10 ohm per side, and VSS tracks shield the IF tracks from the LO lines. The present generator's layout of this sizing loses less gain in extraction, and its figures are in the sizer note.
 
 ## Crossing corners
 

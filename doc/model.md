@@ -74,12 +74,12 @@ The whole model against the conversion bench on the hand-sized block, from `sign
 | H_2 (dB) | -0.252 | -0.241 | -0.256 |
 | predicted gain (dB) | 9.753 | 8.541 | 10.730 |
 | schematic gain (dB) | 9.699 | 8.508 | 10.669 |
-| extracted gain (dB) | 9.399 | 8.203 | 10.352 |
+| extracted gain (dB) | 9.555 | 8.333 | 10.528 |
 | predicted supply (mA) | 1.3222 | 1.5290 | 1.1618 |
 | schematic supply (mA) | 1.3302 | 1.5357 | 1.1733 |
-| extracted supply (mA) | 1.3283 | 1.5286 | 1.1748 |
+| extracted supply (mA) | 1.3710 | 1.5751 | 1.2149 |
 
-The model lands within 0.06 dB and 1.0 % of the schematic, and 0.34 to 0.38 dB above the extracted block, within 1.1 % of its current. The extracted wiring costs 0.30 to 0.32 dB. The model leaves it out, so our targets keep a margin over the gain limit for it. The sizer note gives the same comparison for the sizer's block. `tests/test_predict.py` holds the model to the tt schematic run within 0.5 dB and 5 %.
+The model lands within 0.06 dB and 1.0 % of the schematic, and 0.19 to 0.20 dB above the extracted block, within 4.6 % of its current. The extracted wiring costs 0.14 to 0.17 dB and raises the current 2.5 to 3.6 % (sizer note, Extraction). The extracted figures are of the layout that the present generator draws for the hand-written sizing. The model leaves it out, so our targets keep a margin over the gain limit for it. The sizer note gives the same comparison for the sizer's block. `tests/test_predict.py` holds the model to the tt schematic run within 0.5 dB and 5 %.
 
 ## Prediction rows
 

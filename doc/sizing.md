@@ -108,9 +108,9 @@ For the chosen design itself, the noise at slow_hot and the compression point at
 | area estimate | 15,987 um2 | 13,877 um2 |
 | layout area | 15,975 um2 | 14,799 um2 |
 
-Extracted, the sizer's block draws 6 to 8 % less current than the hand-sized block and takes 7 % less area, for 0.05 dB less gain at slow_hot. The layout came out 6.6 % over the sizer's estimate of its area.
+Both layouts come from the present generator, so the areas are the bounding boxes that signoff measured. Extracted, the sizer's block draws 9 to 11 % less current than the hand-sized block and takes 7 % less area, for 0.18 to 0.36 dB less gain. The layout came out 6.6 % over the sizer's estimate of its area.
 
-The figures of the sizer's block come from the sizer's output (predicted), from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --schematic` (schematic) and from the conversion bench of `signoff run signoff/sbmixer.toml` on the extracted block (extracted). Those of the hand-sized block are the mixer model note's.
+The figures of the sizer's block come from the sizer's output (predicted), from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --schematic` (schematic) and from the conversion bench of `signoff run signoff/sbmixer.toml` (extracted). The hand-sized block's predicted and schematic figures are the mixer model note's. Its extracted figures come from `signoff run signoff/sbmixer.toml --only lvs,pex,spec` with the hand-written sizing copied to `build/sizing.json` and the netlist and GDS rebuilt from it.
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
@@ -118,18 +118,40 @@ The figures of the sizer's block come from the sizer's output (predicted), from 
 | sizer's block, schematic gain (dB) | 9.624 | 8.558 | 10.485 |
 | sizer's block, extracted gain (dB) | 9.284 | 8.155 | 10.165 |
 | hand-sized block, predicted gain (dB) | 9.753 | 8.541 | 10.730 |
-| hand-sized block, extracted gain (dB) | 9.399 | 8.203 | 10.352 |
+| hand-sized block, schematic gain (dB) | 9.699 | 8.508 | 10.669 |
+| hand-sized block, extracted gain (dB) | 9.555 | 8.333 | 10.528 |
 | sizer's block, predicted supply (mA) | 1.204 | 1.377 | 1.067 |
 | sizer's block, schematic supply (mA) | 1.209 | 1.381 | 1.075 |
 | sizer's block, extracted supply (mA) | 1.238 | 1.409 | 1.106 |
 | hand-sized block, predicted supply (mA) | 1.322 | 1.529 | 1.162 |
-| hand-sized block, extracted supply (mA) | 1.328 | 1.529 | 1.175 |
+| hand-sized block, schematic supply (mA) | 1.330 | 1.536 | 1.173 |
+| hand-sized block, extracted supply (mA) | 1.371 | 1.575 | 1.215 |
 | sizer's block, predicted LO feedthrough (dBc) | -46.2 | -44.7 | -47.2 |
+| sizer's block, schematic LO feedthrough (dBc) | -45.8 | -44.4 | -46.8 |
 | sizer's block, extracted LO feedthrough (dBc) | -40.2 | -38.7 | -41.2 |
+| hand-sized block, extracted LO feedthrough (dBc) | -40.4 | -38.7 | -41.6 |
 
-The supply figures are the block's, without the DAC's allowance. On the sizer's block the model lands within 0.08 dB and 0.7 % of the schematic. The extracted wiring costs 0.32 to 0.40 dB of gain, against 0.30 to 0.32 dB on the hand-sized block, so our gain margin of 1 dB still covers it. The extracted block draws 2.5 to 2.9 % more current than the schematic, where the hand-sized block's stayed within 0.5 % of its schematic. We have not found the cause, and the current_prediction row, at 3.5 % at fast_cold, is far inside its limit. The LO feedthrough estimate sits 0.3 to 0.4 dB under the schematic, and the extracted wiring adds about 6 dB. Our margin for it was 5 dB, from the hand-sized block, and is now 6 dB. The chosen design is the same under both, and the stretch row is met by 8.7 dB.
+The supply figures are the block's, without the DAC's allowance. On the sizer's block the model lands within 0.08 dB and 0.7 % of the schematic. The extracted wiring costs 0.32 to 0.40 dB of gain on the sizer's block and 0.14 to 0.17 dB on the hand-sized block, so our gain margin of 1 dB covers both. Both extracted blocks draw 2.0 to 3.6 % more current than their schematics (Extraction, below), and the current_prediction row stands at 3.5 % at the most on the sizer's block and 4.5 % on the hand-sized block, far inside its limit. The LO feedthrough estimate sits 0.3 to 0.4 dB under the schematic, and the extracted wiring adds about 6 dB. Our margin for it was 5 dB, from the hand-sized block, and is now 6 dB. The chosen design is the same under both, and the stretch row is met by 8.7 dB.
 
-In that signoff run the sizer's block meets every row that the hand-sized block met, with DRC, LVS and extraction clean and the four planted faults caught. The planted fault transconductor_quartered, M1 at a quarter of its sized width in the cell template and the layout, takes the sizer's block down to -0.70 dB at slow_hot and fails conversion_gain.
+In the signoff run the sizer's block meets every row that the hand-sized block met, with DRC, LVS and extraction clean and the four planted faults caught. The planted fault transconductor_quartered, M1 at a quarter of its sized width in the cell template and the layout, takes the sizer's block down to -0.70 dB at slow_hot and fails conversion_gain.
+
+## Extraction
+
+We traced the sizer's block's loss from schematic to extracted netlist net by net. Each run was the conversion bench at tt, through `signoff sim --schematic` on a copy of the extracted netlist with one net's wiring capacitance removed or its wiring resistance shorted, or on a copy of the schematic with lumped wiring of the extracted size added. The scripts of these runs are not kept in the repository.
+
+| Wiring | Extracted size | Gain it costs at tt |
+|---|---|---|
+| capacitance on M1's gate net G1 | 94 fF | 0.24 to 0.27 dB |
+| capacitance on the LO gate nets GP and GN | 53 and 49 fF | 0.24 dB |
+| resistance from CRF to M1's gates | 38 ohm | 0.10 to 0.14 dB |
+| resistance on the tail node | 3.5 ohm to the nearer switch row, 22 ohm to the farther | 0.05 to 0.16 dB |
+| capacitance on the tail node | 37 fF | 0.07 dB at most |
+| resistance of each load's own VDD feed | 22 ohm | 0.31 dB gained |
+
+- The gate wiring of M1 and of the switches costs most. The hand-sized block carries a little more wiring, but on larger gates and larger coupling capacitors, so it loses less.
+- Each load's own VDD feed adds to the load and gives gain back.
+- MB's sources sit 35 ohm above M1's sources, which raises M1's current by about 2 %. This is most of the extracted current's rise on both blocks.
+- The sizer sizes CRF and CLOP against the gate alone. The switch gate of the sizer's block is 30 fF at tt, so counting 51 fF of wiring would raise CLOP's capacitance roughly 2.7 times and CRF's 1.4 times, about 4,300 um2 more on this design's area estimate, more than the area target leaves it. Shorter gate wiring in the generator is the better mend, and we have not made it.
 
 ## Run time
 
