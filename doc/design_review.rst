@@ -20,7 +20,7 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R2
      - Headroom, output swing and P1dB bind at slow_hot, not fast_cold.
      - high
-     - The sizer judges the headroom of M1 and of the conducting switch at the IF trough, and its P1dB estimate, at every corner of the specification. On the sizer's block, M1's headroom is least at slow_hot, the switch's at tt and the P1dB estimate at fast_cold, where the gain and with it the swing are largest (sizer note, Binding targets). The crossing corners, slow_cold among them, are not in the sizer's search.
+     - The sizer judges the headroom of M1 and of the conducting switch at the IF trough, and its P1dB estimate, at every corner of the specification. On the sizer's block, M1's headroom is least at slow_hot, the switch's at tt and the P1dB estimate at fast_cold, where the gain and with it the swing are largest (sizer note, Binding targets). The crossing corners, slow_cold among them, are not in the sizer's search, and a run of the extracted sizer's block at all four meets every conversion row (sizer note, Crossing corners).
      - The sizer's worst-corner tests, and the headroom figures of the compression bench, which comes with that bench (pending).
    * - R3
      - The gain model left out the RF coupling divider and M1's output conductance.

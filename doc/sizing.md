@@ -135,6 +135,19 @@ The supply figures are the block's, without the DAC's allowance. On the sizer's 
 
 In the signoff run the sizer's block meets every row that the hand-sized block met, with DRC, LVS and extraction clean and the four planted faults caught. The planted fault transconductor_quartered, M1 at a quarter of its sized width in the cell template and the layout, takes the sizer's block down to -0.70 dB at slow_hot and fails conversion_gain.
 
+### Crossing corners
+
+The sizer judges the specification's three corners only. We ran the conversion and startup benches once on the extracted sizer's block at the crossing corners of `signoff/crossing.toml`, with `signoff sim signoff/crossing.toml conversion startup --corner slow_cold,fast_hot,slow_hot_high_r,fast_cold_low_r`. Every conversion row is met there.
+
+| Corner | Gain (dB) | Supply (mA) | LO feedthrough (dBc) | gain_error_db | settling_pct | bias_ratio |
+|---|---|---|---|---|---|---|
+| slow_cold | 8.81 | 1.078 | -40.7 | 0.28 | 0.014 | 1.000 |
+| fast_hot | 9.35 | 1.473 | -39.0 | 0.72 | 0.019 | 1.000 |
+| slow_hot_high_r | 8.46 | 1.150 | -39.6 | 0.58 | 0.022 | 1.000 |
+| fast_cold_low_r | 10.05 | 1.379 | -40.4 | 0.27 | 0.018 | 1.000 |
+
+The prediction is furthest from the extracted gain at fast_hot, 0.72 dB, against 0.46 dB at the specification's corners. As with the hand-sized block, the startup post script refuses these corners because the sizing carries reference currents for the specification's corners only, so bias_ratio is read from the deck's own output.
+
 ## Extraction
 
 We traced the sizer's block's loss from schematic to extracted netlist net by net. Each run was the conversion bench at tt, through `signoff sim --schematic` on a copy of the extracted netlist with one net's wiring capacitance removed or its wiring resistance shorted, or on a copy of the schematic with lumped wiring of the extracted size added. The scripts of these runs are not kept in the repository.
@@ -171,5 +184,6 @@ Both runs judged 656 designs, screening runs included, and chose the same one.
 - The noise estimate counts M1's channel noise with a factor of 1 and the loads. It leaves out the switches, which add most while both conduct. The noise target is ours, so the sizer holds the sizer's block to the hand-sized block's figure by the same estimate.
 - The input P1dB estimate leaves out the mixer's own third-order terms. The compression bench will measure it, and our margin of 3 dB stands for what it may show. For the chosen design, M1's own compression does not reach 1 dB within the gate swing that the tables cover, so the sizer takes the table's edge as a lower bound there, and the swing at the IF trough sets the estimate at every corner.
 - Offset and the trim DAC are not sized. The DAC's full-scale current is an allowance in the supply and at the IF trough.
+- The sizer judges the specification's corners only. The crossing corners were run once on the extracted block (Crossing corners, above).
 - The area factor comes from one layout, of the hand-sized block.
 - The search for the load runs the pair at 16 phases. Only designs judged at 64 phases are chosen or reported.
