@@ -72,21 +72,16 @@ def test_missing_limits_file_fails(tmp_path):
         sizer.read_specification(tmp_path / "none.toml")
 
 
-def test_garbled_limits_file_fails(tmp_path):
-    path = limits_with(tmp_path, "[[corner]]\nname = \"tt\"", "[[corner]\nname = \"tt\"")
-    with pytest.raises(sizer.SizerError, match="is not TOML"):
-        sizer.read_specification(path)
-
-
-def test_limits_file_without_a_row_the_sizer_predicts_fails(tmp_path):
-    path = limits_with(tmp_path, 'name = "area"', 'name = "block_area"')
-    with pytest.raises(sizer.SizerError, match="lacks the rows area"):
-        sizer.read_specification(path)
-
-
-def test_limits_file_with_an_incomplete_corner_fails(tmp_path):
-    path = limits_with(tmp_path, 'process = "ss"\n', "")
-    with pytest.raises(sizer.SizerError, match="lacks name, process"):
+@pytest.mark.parametrize("old, new, message", [
+    ('[[corner]]\nname = "tt"', '[[corner]\nname = "tt"', "is not TOML"),
+    ('name = "area"', 'name = "block_area"', "lacks the rows area"),
+    ('process = "ss"\n', "", "lacks name, process"),
+    ("max = 20000\n", "", "row area has neither min nor max"),
+    ('kit = "ihp-sg13g2"', 'kit = "nokit"', "kit nokit"),
+], ids=["garbled", "row missing", "corner incomplete", "row without a bound", "another kit"])
+def test_bad_limits_file_fails(tmp_path, old, new, message):
+    path = limits_with(tmp_path, old, new)
+    with pytest.raises(sizer.SizerError, match=message):
         sizer.read_specification(path)
 
 
@@ -95,18 +90,6 @@ def test_limits_file_without_corners_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(text)
     with pytest.raises(sizer.SizerError, match="names no corner"):
-        sizer.read_specification(path)
-
-
-def test_row_with_neither_bound_fails(tmp_path):
-    path = limits_with(tmp_path, "max = 20000\n", "")
-    with pytest.raises(sizer.SizerError, match="row area has neither min nor max"):
-        sizer.read_specification(path)
-
-
-def test_another_kit_fails(tmp_path):
-    path = limits_with(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"')
-    with pytest.raises(sizer.SizerError, match="kit nokit"):
         sizer.read_specification(path)
 
 
