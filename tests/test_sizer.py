@@ -209,6 +209,15 @@ def test_supply_counts_the_trim_allowance(hand_figures, context):
         assert figures["supply_ma"] - figures["block_supply_ma"] == pytest.approx(1e-3 * context.choices["dac_full_scale_ua"])
 
 
+def test_reference_is_solved_again_for_other_reference_devices(context):
+    sizing = json.loads(HAND_SIZING.read_text())
+    corner = context.typical
+    first = sizer.reference_point(sizing["devices"], corner, context)["reference"]
+    sizing["devices"]["MN2"]["count"] = 2
+    second = sizer.reference_point(sizing["devices"], corner, context)["reference"]
+    assert second != pytest.approx(first, rel=0.05)
+
+
 # SEARCH
 @pytest.fixture(scope="module")
 def one_core(tmp_path_factory):

@@ -275,6 +275,17 @@ def switch_capacitance(devices, gate_p, gate_n, drain, t):
     )
 
 
+def switch_gate_capacitance(devices, vlo, drain, t):
+    """One side's switch gate capacitance with its overlaps, at the balanced crossing."""
+    return sum(devices.value("M2", quantity, vlo - t, drain - t, t) for quantity in ("cgg", "cgsol", "cgdol"))
+
+
+def m1_input_capacitance(devices, vbm, t, miller):
+    """M1's gate capacitance with its overlaps, the gate-drain part once more times miller."""
+    gate = sum(devices.value("M1", quantity, vbm, t) for quantity in ("cgg", "cgsol", "cgdol"))
+    return gate + miller * sum(devices.value("M1", quantity, vbm, t) for quantity in ("cgd", "cgdol"))
+
+
 def pair_under_lo(devices, tail, vlo, lo_side, drain, rf_hz, z_drain=0.0, count=PHASES):
     """The pair at each LO phase, with the gates at vlo +- lo_side and the load nodes at drain.
 
@@ -364,10 +375,7 @@ def operate(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive(), phase
         drain = vdd - rl * devices.current("M1", vbm, t_dc) / 2
 
     # LO AT THE SWITCH GATES
-    gate_capacitance = sum(
-        devices.value("M2", quantity, vlo - t_dc, drain - t_dc, t_dc) for quantity in ("cgg", "cgsol", "cgdol")
-    )
-    y_gate = 2j * math.pi * drive.lo_hz * gate_capacitance + 1 / devices.resistance("RLOP")
+    y_gate = 2j * math.pi * drive.lo_hz * switch_gate_capacitance(devices, vlo, drain, t_dc) + 1 / devices.resistance("RLOP")
     lo_gain = mixer.source_divider(drive.lo_source_ohm, devices.capacitance("CLOP"), y_gate, drive.lo_hz)
     lo_side = abs(lo_gain) * drive.lo_emf
 
@@ -388,11 +396,9 @@ def operate(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive(), phase
     # RF AT M1'S GATE
     # The gate-drain capacitance sees the gate's swing and T's, which is about as large and opposite.
     swing = complex(np.mean(pair["gm"] / pair["y_tail"]))
-    m1_input = sum(devices.value("M1", quantity, vbm, t_dc) for quantity in ("cgg", "cgsol", "cgdol"))
-    m1_miller = sum(devices.value("M1", quantity, vbm, t_dc) for quantity in ("cgd", "cgdol")) * swing
     gm_mb = devices.value("MB", "gm", vbm, vbm)
     y_bias = 1 / (devices.resistance("RB1") + 1 / gm_mb)
-    y_input = 2j * math.pi * drive.rf_hz * (m1_input + m1_miller) + y_bias
+    y_input = 2j * math.pi * drive.rf_hz * m1_input_capacitance(devices, vbm, t_dc, swing) + y_bias
     rf_divider = mixer.divider(devices.capacitance("CRF"), y_input, drive.rf_hz)
 
     # IF LOAD

@@ -298,12 +298,14 @@ def core_devices(core, rs_length, rt_length, load_length):
     return devices
 
 
-# The reference does not change between candidates, so each process solves it once for each corner.
+# The reference does not change between candidates, so each process solves it once for each corner and each set
+# of its devices.
+REFERENCE_DEVICES = ("MN1", "MN2", "MP1", "MP2", "RS")
 REFERENCE = {}
 
 
 def reference_point(devices, corner, context):
-    key = (corner, devices["RS"]["l_um"], context.tables)
+    key = (corner, context.tables, json.dumps([devices[name] for name in REFERENCE_DEVICES], sort_keys=True))
     if key not in REFERENCE:
         found = predict.Devices({"devices": devices}, corner, context.tables, context.parts)
         REFERENCE[key] = predict.reference(found, corner.vdd)
@@ -327,7 +329,7 @@ def size_reference(context):
     axis = (4.0, 30.0)
 
     def excess(length):
-        devices = {name: FIXED[name] for name in ("MN1", "MN2", "MP1", "MP2")}
+        devices = {name: FIXED[name] for name in REFERENCE_DEVICES if name != "RS"}
         devices["RS"] = resistor(1.0, length, "reference resistor")
         found = predict.Devices({"devices": devices}, corner, context.tables, context.parts)
         return predict.reference(found, corner.vdd)["reference"] - wanted
@@ -371,7 +373,7 @@ def size_coupling(devices, context):
         drain = corner.vdd - DROP
 
         # RF coupling, M1's gate with its gate-drain capacitance once more for the Miller effect
-        m1 = sum(found.value("M1", q, vbm, t) for q in ("cgg", "cgsol", "cgdol", "cgd", "cgdol"))
+        m1 = predict.m1_input_capacitance(found, vbm, t, 1.0)
         gate_capacitance[corner.name] = m1
         y_rf = 2j * math.pi * drive.rf_hz * m1
 
@@ -380,8 +382,8 @@ def size_coupling(devices, context):
             return abs(mixer.divider(c, y_rf, drive.rf_hz)) - rf_wanted
 
         # LO coupling, from the 50 ohm source into the switch gate and RLOP
-        switch = sum(found.value("M2", q, vlo - t, drain - t, t) for q in ("cgg", "cgsol", "cgdol"))
-        r_gate = context.parts.resistance(0.5, FIXED["RLOP"]["l_um"], corner.res, corner.temperature)
+        switch = predict.switch_gate_capacitance(found, vlo, drain, t)
+        r_gate = context.parts.resistance(FIXED["RLOP"]["w_um"], FIXED["RLOP"]["l_um"], corner.res, corner.temperature)
         y_lo = 2j * math.pi * drive.lo_hz * switch + 1 / r_gate
 
         def lo_loss(side):
@@ -671,7 +673,7 @@ def least_noise(core, rs_length, sized_core, context):
         found, mirror, t = dc_point(devices, corner, context)
         gm1 = found.value("M1", "gm", mirror["bm"], t)
         crf = context.parts.capacitance(devices["CRF"]["w_um"], devices["CRF"]["l_um"], corner.cap, corner.temperature)
-        c_in = sum(found.value("M1", q, mirror["bm"], t) for q in ("cgg", "cgsol", "cgdol", "cgd", "cgdol"))
+        c_in = predict.m1_input_capacitance(found, mirror["bm"], t, 1.0)
         divider = crf / (crf + c_in)
         worst = max(worst, input_noise(gm1, math.inf, divider, corner.temperature))
     return worst
