@@ -1,8 +1,9 @@
 * sbmixer conversion gain, supply current and LO feedthrough
 
-* SUPPLY AND BLOCK
+* SUPPLY AND BLOCK, TRIM CODE AT FULL SCALE
+* D0..D3 high and D4 low, so the DAC sinks its full current from the DN load.
 VDD vdd 0 {vdd}
-XDUT vdd 0 rf lop lon ifp ifn sbmixer
+XDUT vdd 0 rf lop lon ifp ifn vdd vdd vdd vdd 0 sbmixer
 
 * RF AT -30 DBM
 * The source drives the pin directly, so its peak is sqrt(2 * 100 ohm * P), -30 dBm referred to 100 ohm.

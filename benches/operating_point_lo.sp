@@ -1,7 +1,7 @@
 * sbmixer schematic operating point under the LO, for the hand sizing note
 
 VDD vdd 0 {vdd}
-XDUT vdd 0 0 lop lon ifp ifn sbmixer
+XDUT vdd 0 0 lop lon ifp ifn 0 0 0 0 0 sbmixer
 CIFP ifp 0 0.5p
 CIFN ifn 0 0.5p
 

@@ -2,7 +2,7 @@
 
 * SUPPLY RAMP AND BLOCK
 VDD vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-XDUT vdd 0 rf lop lon ifp ifn sbmixer
+XDUT vdd 0 rf lop lon ifp ifn 0 0 0 0 0 sbmixer
 
 * INPUTS AT REST
 VRF rf 0 0

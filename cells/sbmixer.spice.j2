@@ -14,7 +14,7 @@ X{{ name }} {{ a }} {{ b }} VSS rppd w={{ dev.w_um }}u l={{ dev.l_um }}u b=0
 X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ dev.w_um }}u l={{ dev.l_um }}u
 {%- endmacro -%}
 * sbmixer: single-balanced active mixer, generated from {{ source }}
-.subckt sbmixer VDD VSS RF LOP LON IFP IFN
+.subckt sbmixer VDD VSS RF LOP LON IFP IFN D0 D1 D2 D3 D4
 
 * TRANSCONDUCTOR
 {{- cap("CRF", "RF", "G1") }}
@@ -58,4 +58,21 @@ X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ dev.w_um }}u l={{ dev.l_um }}u
 {{- mos("MP4", "VLO", "PB", "VDD", "VDD") }}
 {{- mos("MR", "VLO", "VLO", "TR", "VSS") }}
 {{- res("RT", "TR", "VSS") }}
+
+* TRIM DAC BIAS
+{{- mos("MP5", "DB", "PB", "VDD", "VDD") }}
+{{- mos("MDB", "DB", "DB", "VSS", "VSS") }}
+
+* TRIM DAC UNIT SINKS AND BIT SWITCHES
+{%- for bit in range(4) %}
+{{- mos("MD%d" % bit, "S%d" % bit, "DB", "VSS", "VSS") }}
+{{- mos("MW%d" % bit, "SUM", "D%d" % bit, "S%d" % bit, "VSS") }}
+{%- endfor %}
+
+* TRIM DAC SIGN
+* D4 = 1 sinks the summed current from the DP load and lowers V(IFP) - V(IFN).
+{{- mos("MSP", "DP", "D4", "SUM", "VSS") }}
+{{- mos("MSN", "DN", "D4B", "SUM", "VSS") }}
+{{- mos("MIP", "D4B", "D4", "VDD", "VDD") }}
+{{- mos("MIN", "D4B", "D4", "VSS", "VSS") }}
 .ends sbmixer

@@ -56,7 +56,8 @@ def targets_with(tmp_path, search=ONE_CORE, replace=()):
 def context():
     specification = sizer.read_specification(LIMITS)
     targets, choices, search = sizer.read_targets(TARGETS, specification)
-    return sizer.Context(specification, targets, choices, search, sizer.gmid.TABLES, sizer.passives.load())
+    return sizer.Context(specification, targets, choices, search, sizer.gmid.TABLES, sizer.passives.load(),
+                         kit_mismatch=sizer.mismatch.load())
 
 
 # SPECIFICATION
@@ -204,9 +205,10 @@ def test_hand_sizing_headroom_of_m1_against_its_operating_point(hand_figures):
     assert hand_figures["slow_hot"]["headroom_m1_mv"] == pytest.approx(expected, abs=20)
 
 
-def test_supply_counts_the_trim_allowance(hand_figures, context):
+def test_supply_counts_the_trim_dac(hand_figures):
     for figures in hand_figures.values():
-        assert figures["supply_ma"] - figures["block_supply_ma"] == pytest.approx(1e-3 * context.choices["dac_full_scale_ua"])
+        assert figures["supply_ma"] - figures["block_supply_ma"] == pytest.approx(1e-3 * figures["dac_ua"])
+        assert 50 < figures["dac_ua"] < 100
 
 
 def test_reference_is_solved_again_for_other_reference_devices(context):

@@ -228,6 +228,38 @@ def bleed(devices, vdd, vnb):
     return devices.current("MSU2", vnb, x)
 
 
+# TRIM DAC
+DAC_BITS = 4
+
+
+def dac(devices, vdd, vsg, drain):
+    """The trim DAC at full scale into a load node at drain: bias diode, one unit's current and gm, summed current.
+
+    The steering switch runs as a cascode, so the summed node sits where it carries the full-scale current, and the
+    units' drains sit there too (the bit switches drop a few millivolts).
+    """
+    vdb = solve(lambda v: devices.current("MDB", v, v) - devices.current("MP5", vsg, vdd - v), 0.0, vdd, "DAC bias diode")
+    bits = [f"MD{bit}" for bit in range(DAC_BITS)]
+
+    def excess(node):
+        sunk = sum(devices.current(name, vdb, node) for name in bits)
+        return devices.current("MSP", vdd - node, drain - node, node) - sunk
+
+    node = solve(excess, 0.0, min(drain, gmid.VSB[-1]), "DAC summing node")
+    units = sum(int(devices.entry(name).get("count", 1)) for name in bits)
+    full_scale = sum(devices.current(name, vdb, node) for name in bits)
+    unit = full_scale / units
+    return {
+        "vdb": vdb,
+        "bias": devices.current("MP5", vsg, vdd - vdb),
+        "sum_node": node,
+        "units": units,
+        "unit": unit,
+        "unit_gm": sum(devices.value(name, "gm", vdb, node) for name in bits) / units,
+        "full_scale": full_scale,
+    }
+
+
 # SWITCHING PAIR
 class Transconductor:
     """M1 as the pair's tail, at its gate bias, as a function of the tail voltage."""
@@ -347,6 +379,7 @@ class Operation:
     second_pole: complex
     gain: float
     branches: dict
+    trim: dict
 
 
 def operate(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive(), phases=PHASES, bias=None):
@@ -408,6 +441,9 @@ def operate(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive(), phase
 
     gain = mixer.conversion_gain(gm1, rf_divider, share, k, z_if, second_pole)
 
+    # TRIM DAC AT FULL SCALE
+    trim = dac(devices, vdd, bias["pmos_gate"], drain)
+
     # SUPPLY
     branches = {
         "M1": float(np.mean(pair["current"])),
@@ -416,9 +452,12 @@ def operate(sizing, corner, tables=gmid.TABLES, parts=None, drive=Drive(), phase
         "MP3": mirror["mp3"],
         "MP4": mirror["mp4"],
         "MSU1": bleed_current,
+        "MP5": trim["bias"],
+        "DAC": trim["full_scale"],
     }
     return Operation(corner, drive, devices, tail, bias, mirror, bleed_current, t_dc, drain, lo_side, z_drain, pair,
-                     gm1, k, share, rf_divider, rl, r_second, c_second, g_output, z_if, second_pole, gain, branches)
+                     gm1, k, share, rf_divider, rl, r_second, c_second, g_output, z_if, second_pole, gain, branches,
+                     trim)
 
 
 def summary(operation):

@@ -15,7 +15,7 @@ import numpy as np
 import pandas as pd
 from scipy import optimize
 
-from tool import gmid, mixer, passives, predict
+from tool import gmid, mismatch, mixer, passives, predict
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sbmixer.limits.toml"
@@ -64,7 +64,18 @@ FIXED = {
     "MSU3": {"model": "sg13_lv_nmos", "w_um": 1.0, "l_um": 0.25, "ng": 1, "count": 1, "role": "start-up kick"},
     "RLOP": {"model": "rppd", "w_um": 0.5, "l_um": 19.0, "role": "LO gate bias, LOP side"},
     "RLON": {"model": "rppd", "w_um": 0.5, "l_um": 19.0, "role": "LO gate bias, LON side"},
+    "MP5": {"model": "sg13_lv_pmos", "w_um": 4.0, "l_um": 1.0, "ng": 2, "count": 1,
+            "role": "mirror output to the DAC bias diode"},
+    "MW": {"model": "sg13_lv_nmos", "w_um": 1.0, "l_um": 0.13, "ng": 1, "count": 1, "role": "DAC bit switch"},
+    "MSP": {"model": "sg13_lv_nmos", "w_um": 2.0, "l_um": 0.13, "ng": 1, "count": 1,
+            "role": "DAC sign switch to DP, on when D4 = 1"},
+    "MSN": {"model": "sg13_lv_nmos", "w_um": 2.0, "l_um": 0.13, "ng": 1, "count": 1,
+            "role": "DAC sign switch to DN, on when D4 = 0"},
+    "MIP": {"model": "sg13_lv_pmos", "w_um": 1.0, "l_um": 0.13, "ng": 1, "count": 1, "role": "D4 inverter, pull-up"},
+    "MIN": {"model": "sg13_lv_nmos", "w_um": 0.5, "l_um": 0.13, "ng": 1, "count": 1, "role": "D4 inverter, pull-down"},
 }
+# MW is the bit switch of one unit; each bit repeats it with its unit sinks.
+DAC_FIXED = ("MP5", "MSP", "MSN", "MIP", "MIN")
 
 
 class SizerError(Exception):
@@ -161,12 +172,13 @@ def read_targets(path, specification):
         raise SizerError(f"{path} lacks {error}")
     except (TypeError, ValueError) as error:
         raise SizerError(f"{path} holds a value that is not a number: {error}")
-    wanted = ("reference_ua", "dac_full_scale_ua", "headroom_rf_dbm", "feedthrough_rf_dbm", "tail_margin_v",
+    wanted = ("reference_ua", "offset_allowance_mv", "headroom_rf_dbm", "feedthrough_rf_dbm", "tail_margin_v",
               "rf_divider_db", "lo_divider_db", "first_pole_mhz", "second_pole_mhz", "second_pole_pf",
               "gate_bias_kohm", "gate_time_constant_ns", "layout_factor")
     missing = [key for key in wanted if key not in choices]
-    missing += [key for key in ("m1_lengths_um", "m1_fingers", "switch_fingers", "mirror_outputs", "load_lengths_um")
-                if not search.get(key)]
+    missing += [key for key in ("m1_lengths_um", "m1_fingers", "switch_fingers", "mirror_outputs", "load_lengths_um",
+                                "dac_unit_lengths_um") if not search.get(key)]
+    missing += [name for name in DAC_TARGETS if name not in {target.name for target in targets}]
     if not missing and (len(search["load_lengths_um"]) != 2 or not 0 < search["load_lengths_um"][0] < search["load_lengths_um"][1]):
         raise SizerError(f"{path}: load_lengths_um is the shortest and the longest load, in that order")
     if missing:
@@ -256,6 +268,7 @@ class Context:
     tables: Path
     parts: passives.Passives
     drive: predict.Drive = predict.Drive()
+    kit_mismatch: mismatch.Mismatch | None = None
 
     def corner(self, name):
         return next(corner for corner in self.specification.corners if corner.name == name)
@@ -437,10 +450,96 @@ def size_core(core, rs_length, context):
         return {"error": str(error)}
 
 
+# TRIM DAC
+# The DAC's own targets. The LSB and the step bound the unit's size and the bias ratio, which the sizer chooses
+# before the block is judged. The range is judged with the block, against the offset spread at its operating point.
+DAC_TARGETS = ("trim_lsb_mv", "trim_step_mv", "trim_range_sigmas")
+# The bias diode takes at most this many units.
+DIODE_UNITS = 24
+
+
+def dac_devices(unit_length, diode_units):
+    """MP5 into a diode of diode_units units, the binary-weighted unit sinks with their bit switches, and the sign."""
+    devices = {name: copy.deepcopy(FIXED[name]) for name in DAC_FIXED}
+    devices["MDB"] = mos("sg13_lv_nmos", 1, unit_length, diode_units, "DAC bias diode, unit devices")
+    for bit in range(predict.DAC_BITS):
+        devices[f"MD{bit}"] = mos("sg13_lv_nmos", 1, unit_length, 2 ** bit, f"DAC unit sinks, bit {bit}")
+        devices[f"MW{bit}"] = dict(FIXED["MW"], count=2 ** bit, role=f"DAC bit switches, bit {bit}")
+    return devices
+
+
+def dac_figures(found, trim, rl, kit):
+    """The LSB (mV), the larger step of the midscale carry at three sigma (mV) and their sum that bounds the trim."""
+    unit = found.entry("MD0")
+    vt = kit.vt_sigma(unit["model"], float(unit["w_um"]), float(unit["l_um"]))
+    beta = kit.beta_sigma(unit["model"], float(unit["w_um"]), float(unit["l_um"]))
+    unit_sigma = math.hypot(trim["unit_gm"] / trim["unit"] * vt, beta)
+    lsb = 1e3 * trim["unit"] * rl
+    # At the carry from 7 to 8 the eight units of bit 3 replace the seven of bits 0 to 2.
+    dnl = 3 * math.sqrt(trim["units"]) * unit_sigma * lsb
+    return {"lsb_mv": lsb, "dnl_mv": dnl, "step_mv": lsb / 2 + dnl, "unit_sigma": unit_sigma}
+
+
+def bound(context, name):
+    return next(target.bound for target in context.targets if target.name == name)
+
+
+# The DAC depends on the reference and the loads only, so each process sizes it once for each of those.
+DAC = {}
+
+
+def size_dac(devices, context):
+    """The diode with fewest units, and for it the shortest unit, that keep the LSB and the step at every corner.
+
+    The fewest diode units give the largest LSB and with it the widest range. A longer unit matches better, which
+    lets the LSB grow before the step binds.
+    """
+    key = (context.tables, json.dumps([devices[name] for name in REFERENCE_DEVICES + ("RLP",)], sort_keys=True))
+    if key not in DAC:
+        DAC[key] = search_dac(devices, context)
+    return copy.deepcopy(DAC[key])
+
+
+def search_dac(devices, context):
+    for diode_units in range(1, DIODE_UNITS + 1):
+        for length in context.search["dac_unit_lengths_um"]:
+            dac = dac_devices(float(length), diode_units)
+            trial = dict(devices, **dac)
+            kept = True
+            for corner in context.specification.corners:
+                found = predict.Devices({"devices": trial}, corner, context.tables, context.parts)
+                bias = reference_point(trial, corner, context)
+                trim = predict.dac(found, corner.vdd, bias["pmos_gate"], corner.vdd - DROP)
+                figures = dac_figures(found, trim, found.resistance("RLP"), context.kit_mismatch)
+                if figures["lsb_mv"] > bound(context, "trim_lsb_mv") or figures["step_mv"] > bound(context, "trim_step_mv"):
+                    kept = False
+                    break
+            if kept:
+                return dac
+    raise SizerError("no DAC unit length and diode keep the trim LSB and step at every corner")
+
+
+def offset_sigma(operation, kit):
+    """Standard deviation of the untrimmed IF offset (V), from the loads and the switches' VT.
+
+    A VT difference dv between the switches moves the LO crossing, and with it 2 I RL dv / (pi A) of the output,
+    where A is the LO's differential amplitude at the gates. The switches' current factor and M1 are left out.
+    """
+    o = operation
+    current = float(np.mean(o.pair["current"]))
+    load = o.devices.entry("RLP")
+    loads = current / 2 * o.rl * math.sqrt(2) * kit.resistor_sigma(float(load["w_um"]), float(load["l_um"]))
+    switch = o.devices.entry("M2")
+    vt = math.sqrt(2) * kit.vt_sigma(switch["model"], float(switch["w_um"]), float(switch["l_um"]), int(switch["count"]))
+    switches = 2 * current * o.rl * vt / (math.pi * 2 * o.lo_side)
+    return math.hypot(loads, switches)
+
+
 def sizing_of(candidate, rs_length, sized_core, context):
     devices = core_devices(candidate.core, rs_length, sized_core["RT"], candidate.load_length_um)
     devices.update(sized_core["parts"])
     devices.update(size_poles(candidate.load_length_um, context))
+    devices.update(size_dac(devices, context))
     return {"devices": devices}
 
 
@@ -518,7 +617,7 @@ def corner_figures(sizing, corner, context, phases=predict.PHASES):
     bias = reference_point(sizing["devices"], corner, context)
     o = predict.operate(sizing, corner, context.tables, context.parts, context.drive, phases, bias)
     found = predict.summary(o)
-    dac_a = 1e-6 * choices["dac_full_scale_ua"]
+    dac_a = o.trim["full_scale"]
 
     # HEADROOM
     m1, switch, swing = trough(o, choices["headroom_rf_dbm"], dac_a, phases)
@@ -537,12 +636,25 @@ def corner_figures(sizing, corner, context, phases=predict.PHASES):
     v_lo = i_lo * abs(z_side) * abs(second)
     v_if = o.gain * peak(choices["feedthrough_rf_dbm"])
 
+    # TRIM
+    trim = dac_figures(o.devices, o.trim, o.rl, context.kit_mismatch)
+    sigma = offset_sigma(o, context.kit_mismatch)
+    trim_range = 1e3 * o.trim["full_scale"] * o.rl
+
     dc_current = o.devices.current("M1", vbm, o.t_dc)
+    dac_ma = 1e3 * (o.branches["MP5"] + o.branches["DAC"])
     return {
         "input_noise_nv": input_noise(o.gm1, o.rl, abs(o.rf_divider), corner.temperature),
         "gain_db": found["gain_db"],
-        "supply_ma": found["supply_ma"] + 1e3 * dac_a,
-        "block_supply_ma": found["supply_ma"],
+        "supply_ma": found["supply_ma"],
+        "block_supply_ma": found["supply_ma"] - dac_ma,
+        "dac_ua": 1e3 * dac_ma,
+        "trim_lsb_mv": trim["lsb_mv"],
+        "trim_dnl_mv": trim["dnl_mv"],
+        "trim_step_mv": trim["step_mv"],
+        "trim_range_mv": trim_range,
+        "offset_sigma_mv": 1e3 * sigma,
+        "trim_range_sigmas": (trim_range - choices["offset_allowance_mv"]) / (1e3 * sigma),
         "p1db_dbm": min(transconductor, output),
         "p1db_transconductor_dbm": transconductor,
         "p1db_transconductor_crossed": crossed,
@@ -809,7 +921,8 @@ def shortfall_report(records, targets):
 def document(chosen, records, context, limits_path, targets_path, seconds):
     sizing = chosen["sizing"]
     order = ("M1", "M2", "M3", "MB", "MN1", "MN2", "MP1", "MP2", "MP3", "MP4", "MR", "MSU1", "MSU2", "MSU3", "RS",
-             "RB1", "RLOP", "RLON", "RT", "RLP", "RLN", "R2P", "R2N", "CRF", "CLOP", "CLON", "CIF", "C2P", "C2N")
+             "RB1", "RLOP", "RLON", "RT", "RLP", "RLN", "R2P", "R2N", "CRF", "CLOP", "CLON", "CIF", "C2P", "C2N",
+             "MP5", "MDB", "MD0", "MW0", "MD1", "MW1", "MD2", "MW2", "MD3", "MW3", "MSP", "MSN", "MIP", "MIN")
     devices = {name: sizing["devices"][name] for name in order}
     corners = {}
     for name, figures in chosen["figures"].items():
@@ -835,7 +948,8 @@ def size(limits=LIMITS, targets_path=TARGETS, tables=gmid.TABLES, parts=None, jo
     """Runs the search and returns (the chosen record or None, every record, the context)."""
     specification = read_specification(limits)
     targets, choices, search = read_targets(targets_path, specification)
-    context = Context(specification, targets, choices, search, Path(tables), parts or passives.load())
+    context = Context(specification, targets, choices, search, Path(tables), parts or passives.load(),
+                      kit_mismatch=mismatch.load())
     rs_length = size_reference(context)
     records = run_search(context, rs_length, jobs)
     return choose(records), records, context
