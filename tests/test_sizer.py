@@ -121,7 +121,10 @@ def test_targets_are_margins_over_the_limits():
     ("tail_margin_v = 0.12\n", "", "lacks tail_margin_v"),
     ("reference_ua = 21.0", "reference_ua = twenty", "is not TOML"),
     ("load_lengths_um = [2.0, 12.0]", "load_lengths_um = [12.0, 2.0]", "shortest and the longest"),
-], ids=["negative margin", "row not predicted", "choice missing", "garbled", "loads in the wrong order"])
+    ("dac_unit_lengths_um = [1.0, 2.0, 3.0, 5.0]", "dac_unit_lengths_um = []", "lacks dac_unit_lengths_um"),
+    ('name = "trim_step_mv"', 'name = "trim_steps_mv"', "lacks trim_step_mv"),
+], ids=["negative margin", "row not predicted", "choice missing", "garbled", "loads in the wrong order",
+        "no DAC unit lengths", "DAC target missing"])
 def test_bad_targets_fail(tmp_path, old, new, message):
     path = targets_with(tmp_path, replace=[(old, new)])
     with pytest.raises(sizer.SizerError, match=message):

@@ -53,12 +53,12 @@ These were our budgets for the hand-sized block. Each sits inside the specificat
 
 ## Trim DAC
 
-D0..D4 are not ports yet. They arrive with the trim DAC, and with them the DAC's full-scale current, which our supply budget keeps room for (about 50 uA for 15 LSB of 1.5 mV over a 460 ohm load). The DAC is on the pending list. The sign rule that the DAC must follow is fixed now, so that cell, SAR bench, Verilog-A model and datasheet agree.
+The hand-sized block had no DAC. The sizer sizes it (sizer note, Trim DAC), and the sign rule below, fixed with the hand sizing, holds for the cell, the offset bench and every later view.
 
 | D4 | Current summed from D3..D0 | Effect |
 |---|---|---|
-| 1 | sunk from IFP | lowers V(IFP) - V(IFN) |
-| 0 | sunk from IFN | raises V(IFP) - V(IFN) |
+| 1 | sunk from the DP load | lowers V(IFP) - V(IFN) |
+| 0 | sunk from the DN load | raises V(IFP) - V(IFN) |
 
 So a trim controller that measures a positive offset sets D4 = 1.
 

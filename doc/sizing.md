@@ -24,8 +24,9 @@ Every figure comes from the tables through the model, with no simulator run insi
 | RB1 | the hand-sized block's value, or less where the gate's time constant would pass ours |
 | CIF | the first IF pole, RL against twice CIF, at tt |
 | R2P, R2N, C2P, C2N | the second IF pole with the next stage's 0.5 pF, at tt |
+| MDB and the DAC's units MD0 to MD3 | the largest LSB and then the shortest unit that keep the trim's LSB and step at every corner (Trim DAC) |
 
-No target moves the reference's transistors, MP1, MP2, MP4, the LO replica MR, the start-up devices or RLOP and RLON, so these keep the hand-sized block's sizes. M1's bias diode MB takes M1's length.
+No target moves the reference's transistors, MP1, MP2, MP4, the LO replica MR, the start-up devices or RLOP and RLON, so these keep the hand-sized block's sizes. The DAC's mirror output MP5 is a copy of MP1, and its switches and D4's inverter have fixed small sizes. M1's bias diode MB takes M1's length.
 
 Each part's value follows from the sizes of the search, so one design is a choice of M1's length, M1's fingers, the switches' fingers, the mirror outputs and the load. The ranges of the search are in our targets file (`tool/targets.toml`).
 
@@ -33,16 +34,16 @@ Each part's value follows from the sizes of the search, so one design is a choic
 
 Our targets file holds, each with its reason,
 
-- a margin over each row of the specification that the sizer predicts: conversion gain, supply current (with the trim DAC's full-scale current counted until the DAC is sized), input P1dB, LO feedthrough and area,
-- targets of our own where the specification does not look: the headroom of M1 and of the switch that conducts at the IF trough, the LO replica under VDD, the input noise, and M1's gm/ID,
+- a margin over each row of the specification that the sizer predicts: conversion gain, supply current (with the trim DAC at full scale), input P1dB, LO feedthrough and area,
+- targets of our own where the specification does not look: the headroom of M1 and of the switch that conducts at the IF trough, the LO replica under VDD, the input noise, M1's gm/ID, and the trim DAC's LSB, step and range,
 - the choices that set the passive parts and the drive under which the targets are judged.
 
 The sizer reads the limits from the specification itself and checks the kit, the corners and the rows it needs. A limits file that is missing, cannot be read, lacks a row or names another kit stops it before the search.
 
 At every corner of the specification, the sizer solves the operating point through the tables at that corner (the current ratio of the mirrors comes from the tables, not from the nominal ratio), and takes
 
-- the gain and the block's supply current from the mixer model,
-- both headrooms at the trough of the IF swing, with the compression point's level at the RF and the DAC's drop on the loads,
+- the gain and the supply current from the mixer model, the DAC at full scale included,
+- both headrooms at the trough of the IF swing, with the compression point's level at the RF and the DAC's full-scale drop on one load,
 - the input P1dB as the lesser of the transconductor's compression, from the fundamental of M1's table current under a large RF swing, and the level at which the IF swing spends the headroom,
 - the LO feedthrough from the pair's LO-rate difference current through each side's IF impedance and the second pole,
 - the input noise of M1 and the loads, referred to the RF pin through the RF coupling,
@@ -67,28 +68,68 @@ A target binds where it turned a transistor sizing away, judged at that sizing's
 
 | Target | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| input noise | | 64 | |
-| input P1dB | 42 | 15 | 4 |
-| switch headroom | 12 | 7 | 41 |
-| M1 gm/ID | | 36 | |
-| conversion gain | | 18 | 3 |
-| M1 headroom | | 16 | |
-| LO feedthrough | 1 | 11 | 2 |
+| input noise | | 63 | |
+| input P1dB | 33 | 15 | 3 |
+| M1 gm/ID | | 32 | |
+| switch headroom | 7 | 14 | 30 |
+| conversion gain | | 13 | 1 |
+| M1 headroom | | 12 | |
+| trim range | | | 10 |
+| LO feedthrough | | 7 | 1 |
 
 For the chosen design itself, the noise at slow_hot and the compression point at fast_cold are closest to their targets. A larger load would spend the headroom at the IF trough, and a smaller M1 or a shorter one would raise the noise.
+
+The DAC's LSB and step sit near their bounds by design, since the sizer takes the largest LSB that they allow (Trim DAC).
 
 | Target | Worst corner | Predicted | Margin |
 |---|---|---|---|
 | conversion gain | slow_hot | 8.62 dB | 1.62 dB |
-| supply current, with the DAC | slow_hot | 1.43 mA | 1.27 mA |
-| input P1dB | fast_cold | -11.80 dBm | 0.20 dB |
+| supply current, DAC at full scale | slow_hot | 1.47 mA | 1.23 mA |
+| input P1dB | fast_cold | -11.78 dBm | 0.22 dB |
 | LO feedthrough | slow_hot | -44.7 dBc | 8.7 dB |
-| area | | 13,877 um2 | 2,123 um2 |
-| M1 headroom | slow_hot | 115 mV | 65 mV |
-| switch headroom | tt | 59 mV | 9 mV |
+| area | | 14,045 um2 | 1,955 um2 |
+| M1 headroom | slow_hot | 114 mV | 64 mV |
+| switch headroom | tt | 56 mV | 6 mV |
 | LO replica under VDD | slow_hot | 0.222 V | 0.072 V |
 | input noise | slow_hot | 1.724 nV/rtHz | 0.026 nV/rtHz |
 | M1 gm/ID | slow_hot | 11.2 /V | 2.2 /V |
+| trim LSB | slow_hot | 1.92 mV | 0.08 mV |
+| trim step | fast_cold | 1.46 mV | 0.04 mV |
+| trim range over the offset sigma | fast_cold | 9.0 | 4.5 |
+
+## Trim DAC
+
+The trim DAC is a sign-magnitude current DAC on the loads.
+
+- MP5, a copy of MP1, feeds the diode MDB of several unit devices, and each unit sink of MD0 to MD3 mirrors it, so that one unit carries the reference current over the diode's unit count.
+- D3..D0 switch 1, 2, 4 and 8 units through the bit switches MW0 to MW3 onto a summing node.
+- D4 steers the summing node into the DP load through MSP (D4 = 1, lowers V(IFP) - V(IFN)) or into the DN load through MSN (D4 = 0). A CMOS inverter in the block makes D4's complement.
+- MSP and MSN run as cascodes, so the units' drains sit near 0.5 V whatever the load node does.
+
+The LSB is one unit's current through RL. The unit current follows the reference, which tracks 1/RS, and RL is of the same rppd, so the LSB moves by 8 % over the corners.
+
+The sizer judges three figures of the DAC at every corner.
+
+- The LSB, at most 2.0 mV, so that a rounding trim leaves about 1 mV.
+- The step, half the LSB plus the DNL of the midscale carry at three sigma, at most 1.5 mV. At the carry from 7 to 8 the eight units of bit 3 replace the seven of bits 0 to 2, so the DNL's sigma is the root of 15 times one unit's current sigma. That sigma comes from the kit's mismatch coefficients, which the sizer reads from the kit's model files, and from the unit's gm/ID in the tables.
+- The range, 15 LSB less our allowance of 1.5 mV for the layout's own offset, over the sigma of the untrimmed offset, at least 4.5.
+
+The offset estimate has two parts. The loads give half of M1's current through RL times the root of 2 times the rppd's sheet mismatch over the root of its area. A VT difference between the switches moves the LO crossing, and with it 2 I RL dVT / (pi A) of the output, where A is the LO's differential amplitude at the gates.
+
+The sizer takes the diode with fewest units, which gives the largest LSB and the widest range, and for it the shortest unit length of our list (1, 2, 3 and 5 um) that keeps the step. The DAC depends only on the reference and the loads, so it is sized for each load before the block is judged, and the block carries it at full scale in its supply and at the IF trough.
+
+For the sizer's block, MDB has 6 units and each unit is one finger of 2 um by 2 um.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| LSB (mV) | 1.824 | 1.921 | 1.768 |
+| DNL of the midscale carry at three sigma (mV) | 0.483 | 0.402 | 0.576 |
+| step (mV) | 1.395 | 1.362 | 1.460 |
+| range, 15 LSB (mV) | 27.4 | 28.8 | 26.5 |
+| offset sigma, estimated (mV) | 2.87 | 2.98 | 2.78 |
+| DAC current at full scale, MP5 included (uA) | 76.5 | 89.1 | 67.4 |
+
+The step binds at fast_cold, where the unit runs at its highest gm/ID. In schematic conversion runs with the DAC at full scale (`signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --schematic`), the supply is 1.284, 1.469 and 1.141 mA, within 0.6 % of the prediction, and the gain is 9.611, 8.543 and 10.473 dB, 0.01 to 0.02 dB under the block without the DAC.
 
 ## The sizer's block against the hand-sized block
 
@@ -183,7 +224,7 @@ Both runs judged 656 designs, screening runs included, and chose the same one.
 
 - The noise estimate counts M1's channel noise with a factor of 1 and the loads. It leaves out the switches, which add most while both conduct. The noise target is ours, so the sizer holds the sizer's block to the hand-sized block's figure by the same estimate.
 - The input P1dB estimate leaves out the mixer's own third-order terms. The compression bench will measure it, and our margin of 3 dB stands for what it may show. For the chosen design, M1's own compression does not reach 1 dB within the gate swing that the tables cover, so the sizer takes the table's edge as a lower bound there, and the swing at the IF trough sets the estimate at every corner.
-- Offset and the trim DAC are not sized. The DAC's full-scale current is an allowance in the supply and at the IF trough.
+- The offset estimate counts the loads and the switches' VT, and leaves out the switches' current factor, M1 and the extracted layout's own offset. Our allowance of 1.5 mV stands for the last (Trim DAC).
 - The sizer judges the specification's corners only. The crossing corners were run once on the extracted block (Crossing corners, above).
 - The area factor comes from one layout, of the hand-sized block.
 - The search for the load runs the pair at 16 phases. Only designs judged at 64 phases are chosen or reported.
