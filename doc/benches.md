@@ -4,7 +4,7 @@ Each bench is an ngspice deck in `benches/` that signoff runs at every corner of
 
 ## Conversion
 
-The deck drives RF at 2.41 GHz into the pin from an ideal source and a differential LO at 2.40 GHz from 50 ohm per side, and loads each IF output with 0.5 pF. It writes the IF difference and the RF at the pin over two IF periods, the period before the window and the window itself. The post script takes the tones from an unwindowed FFT of the window, which holds a whole number of cycles of every tone.
+The deck drives RF at 2.41 GHz into the pin from an ideal source and a differential LO at 2.40 GHz from 50 ohm per side, and loads each IF output with 0.5 pF. The trim code is at full scale, D0..D3 high and D4 low, so the DAC sinks its whole current from the DN load and the supply figure carries it. It writes the IF difference and the RF at the pin over two IF periods, the period before the window and the window itself. The post script takes the tones from an unwindowed FFT of the window, which holds a whole number of cycles of every tone.
 
 | Figure | Printed by | Meaning |
 |---|---|---|
