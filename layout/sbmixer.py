@@ -17,7 +17,7 @@ from tool.sizing import SizingError, load_sizing  # noqa: E402
 from variants import SWITCHES, device_variant, dummy_variant, variants  # noqa: E402
 
 CELL = "sbmixer"
-PORTS = ("VDD", "VSS", "RF", "LOP", "LON", "IFP", "IFN")
+PORTS = ("VDD", "VSS", "RF", "LOP", "LON", "IFP", "IFN", "D0", "D1", "D2", "D3", "D4")
 # Text purpose that the kit's LVS deck and Magic read as net labels.
 LABEL_DATATYPE = 25
 LAYER_NUMBERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
@@ -123,6 +123,16 @@ SHIELD_LIP = 320
 # on Metal1 under this share of CIF's height takes the same capacitance to VSS, so DP and DN stay alike. Metal1 lies
 # far below the plate, so the plane adds little to the capacitance between DP and DN.
 BALANCE = 0.105
+# The trim DAC's unit sinks stand DAC_GAP apart, and its Metal2 lines on LINE_PITCH, the first LINE_CLEAR above a row.
+DAC_BITS = 4
+DAC_GAP = 600
+LINE_PITCH = 480
+LINE_CLEAR = 500
+# An odd diode unit sits under the centre sink with its gate bar on the sink row's: the gate contacts' height under
+# the sink row (405 nm) plus the same above the unit's Activ (245 nm).
+BELOW = 650
+# The sink row's gate bar reaches this far under its Activ.
+SINK_FOOT = 480
 
 
 class LayoutError(Exception):
@@ -770,7 +780,8 @@ def build_pmos(block, sizing, x0, y0):
     devices = sizing["devices"]
     plan = [("MP1", {"s": "VDD", "d": "NB", "g": "PB"}), ("MP2", {"s": "VDD", "d": "PB", "g": "PB"}),
             ("MP3", {"s": "VDD", "d": "BM", "g": "PB"}), ("MP4", {"s": "VDD", "d": "VLO", "g": "PB"}),
-            ("MSU1", {"s": "VDD", "d": "X", "g": "VSS"})]
+            ("MSU1", {"s": "VDD", "d": "X", "g": "VSS"}), ("MP5", {"s": "VDD", "d": "DB", "g": "PB"}),
+            ("MIP", {"s": "VDD", "d": "D4B", "g": "D4"})]
     inner = RING + 1200
     x = x0 + inner + GATE_REACH
     y = y0 + inner + 400
@@ -797,7 +808,8 @@ def build_nmos(block, sizing, x0, y0):
     devices = sizing["devices"]
     plan = [("MN1", {"s": "VSS", "d": "NB", "g": "NB"}), ("MN2", {"s": "SR", "d": "PB", "g": "NB"}),
             ("MSU2", {"s": "VSS", "d": "X", "g": "NB"}), ("MSU3", {"s": "VSS", "d": "PB", "g": "X"}),
-            ("MB", {"s": "VSS", "d": "BM", "g": "BM"}), ("MR", {"s": "TR", "d": "VLO", "g": "VLO"})]
+            ("MB", {"s": "VSS", "d": "BM", "g": "BM"}), ("MR", {"s": "TR", "d": "VLO", "g": "VLO"}),
+            ("MIN", {"s": "VSS", "d": "D4B", "g": "D4"})]
     x = x0 + GATE_REACH
     right, top = x0, y0
     for name, nets in plan:
@@ -818,6 +830,233 @@ def build_band(block, sizing, cx):
     pmos_box = build_pmos(block, sizing, even_micron(RING + RING_MARGIN), even_micron(band_y - 600, up=False))
     nmos_box = build_nmos(block, sizing, core["right"] + 1500, band_y + 500)
     return core, pmos_box, nmos_box
+
+
+# TRIM DAC
+def spread(kinds, slots):
+    """Names for the slots of one half from the centre outwards, each kind's units spread evenly over the half.
+
+    kinds: [(name, units)]. Each unit wants the middle of its share of the slots, and ties keep the order of kinds.
+    """
+    wanted = [((index + 0.5) * slots / units, order, name)
+              for order, (name, units) in enumerate(kinds) for index in range(units)]
+    return [name for _, _, name in sorted(wanted)]
+
+
+def dac_plan(devices):
+    """The unit sinks and diode units of one half from the centre outwards, the centre sink and the unit under it.
+
+    Each bit's units and the diode's split equally between the halves. A bit with an odd count puts its last unit on
+    the centre line, and an odd diode puts its last unit under that one.
+    """
+    sinks = [f"MD{bit}" for bit in range(DAC_BITS)]
+    counts = {name: int(devices[name].get("count", 1)) for name in sinks + ["MDB"]}
+    odd = [name for name in sinks if counts[name] % 2]
+    if len(odd) > 1:
+        raise LayoutError(f"the DAC bits {', '.join(odd)} all have odd counts; one unit fits on the centre line")
+    middle = odd[0] if odd else None
+    below = "MDB" if counts["MDB"] % 2 else None
+    kinds = [(name, counts[name] // 2) for name in list(reversed(sinks)) + ["MDB"] if counts[name] // 2]
+    return spread(kinds, sum(units for _, units in kinds)), middle, below
+
+
+def dac_variants(devices):
+    """The unit and the bit switch variants, which every bit must share."""
+    units = {device_variant(devices[name])[0] for name in [f"MD{bit}" for bit in range(DAC_BITS)] + ["MDB"]}
+    switches = {device_variant(devices[f"MW{bit}"])[0] for bit in range(DAC_BITS)}
+    if len(units) != 1 or len(switches) != 1:
+        raise LayoutError(f"the DAC's units ({', '.join(sorted(units))}) or bit switches ({', '.join(sorted(switches))}) "
+                          f"are not all alike")
+    for name in [f"MW{bit}" for bit in range(DAC_BITS)]:
+        if int(devices[name].get("count", 1)) != int(devices[f"MD{name[2:]}"].get("count", 1)):
+            raise LayoutError(f"{name} does not have one switch for each unit of MD{name[2:]}")
+    return units.pop(), switches.pop()
+
+
+def dac_half_width(templates, devices):
+    """How far the DAC's sink row, with its end dummies, reaches from the centre line."""
+    unit, _ = dac_variants(devices)
+    half, _, _ = dac_plan(devices)
+    width = templates[unit].layers["Activ"][0][2]
+    return (len(half) + 1) * (width + DAC_GAP) + width // 2
+
+
+def build_dac(block, sizing, cx, y_base):
+    """The trim DAC on the centre line above y_base: the sink row, the bit switch row and the sign switches.
+
+    Returns the top of the DAC.
+    """
+    devices = sizing["devices"]
+    t = block.templates
+    unit, switch = dac_variants(devices)
+    half, centre_unit, below = dac_plan(devices)
+    width, height = t[unit].layers["Activ"][0][2], t[unit].layers["Activ"][0][3]
+    pitch = width + DAC_GAP
+    y0 = y_base + SINK_FOOT + (BELOW + height if below else 0)
+    count = {}
+
+    def place(variant, name, x_centre, y, mirrored):
+        index = count.setdefault(name, 0)
+        count[name] += 1
+        box = t[variant].layers["Activ"][0]
+        x = x_centre + (box[2] // 2 if mirrored else -(box[2] // 2))
+        placed = block.place(variant, f"dac_{name}_{index}", x, y, transform="MY" if mirrored else "R0", group="dac")
+        placed.role = name
+        return placed
+
+    # SINK ROW
+    # The left half stands unturned with its drains towards the centre line, and the right half mirrors it. A
+    # dummy closes each end of the row.
+    sinks = []
+    if centre_unit:
+        sinks.append(place(unit, centre_unit, cx, y0, False))
+    for position, name in enumerate(half, start=1):
+        sinks.append(place(unit, name, cx - position * pitch, y0, False))
+        sinks.append(place(unit, name, cx + position * pitch, y0, True))
+    ends = (len(half) + 1) * pitch
+    dummies = [place(unit, "dummy", cx - ends, y0, False), place(unit, "dummy", cx + ends, y0, True)]
+    row = [cx - ends - width // 2, cx + ends + width // 2]
+    s_line = [y0 + height + LINE_CLEAR + bit * LINE_PITCH for bit in range(DAC_BITS)]
+    middle = y0 + height // 2
+    block.rect("Metal2", [row[0], middle - 100, row[1], middle + 100], "VSS")
+    for bit in range(DAC_BITS):
+        block.rect("Metal2", [row[0], s_line[bit] - 100, row[1], s_line[bit] + 100], f"S{bit}")
+    gate_straps = []
+    drains = []
+    for sink in sinks:
+        source, drain = block.strips(sink)
+        strap, _ = block.gate_bar(sink, "DB", "bottom")
+        gate_straps.append(strap)
+        block.via("via12", (source[0] + source[2]) // 2, middle, "VSS")
+        x = (drain[0] + drain[2]) // 2
+        if sink.role == "MDB":
+            block.rect("Metal1", [drain[0], strap[1], drain[2], drain[1] + 10], "DB")
+            continue
+        bit = int(sink.role[2:])
+        block.rect("Metal1", [drain[0], drain[3] - 10, drain[2], s_line[bit] + 105], f"S{bit}")
+        block.via("via12", x, s_line[bit], f"S{bit}")
+        drains.append((x, bit, sink.transform == "MY"))
+    db_line = [min(s[0] for s in gate_straps), gate_straps[0][1], max(s[2] for s in gate_straps), gate_straps[0][3]]
+    block.rect("Metal1", db_line, "DB")
+
+    # Each dummy's gate, source and drain are one net, tied to VSS, so that LVS drops it as a shorted dummy.
+    for dummy in dummies:
+        strap, _ = block.gate_bar(dummy, "VSS", "bottom")
+        strips = block.strips(dummy)
+        for strip in strips:
+            block.rect("Metal1", [strip[0], strap[1], strip[2], strip[3]], "VSS")
+        block.rect("Metal1", [min(s[0] for s in strips), strap[1], max(s[2] for s in strips), strap[3]], "VSS")
+        block.via("via12", (strips[0][0] + strips[0][2]) // 2, middle, "VSS")
+
+    # The odd diode unit shares the centre sink's gate bar, and its source rises to the VSS line on Metal2.
+    if below:
+        under = place(unit, below, cx, y0 - BELOW - height, False)
+        strap, _ = block.gate_bar(under, "DB", "top")
+        source, drain = block.strips(under)
+        block.rect("Metal1", [drain[0], drain[3] - 10, drain[2], strap[3]], "DB")
+        x = (source[0] + source[2]) // 2
+        block.via("via12", x, (source[1] + source[3]) // 2, "VSS")
+        block.rect("Metal2", [x - 145, (source[1] + source[3]) // 2 - 100, x + 145, middle + 100], "VSS")
+
+    # BIT SWITCH ROW
+    # Each switch stands over a sink of its bit with its source strip on the sink's drain strip, so that one Metal1
+    # line joins both to the bit's line. The switch of a lone centre unit stands on the centre line.
+    y_switch = s_line[-1] + LINE_CLEAR
+    switch_box = t[switch].layers["Activ"][0]
+    source_x = (t[switch].pins()["sd0"].bbox[0][0] + t[switch].pins()["sd0"].bbox[1][0]) // 2
+    switches = []
+    for x, bit, mirrored in drains:
+        if centre_unit and not mirrored and x > cx:
+            placed = place(switch, f"MW{bit}", cx, y_switch, False)
+        else:
+            origin = x - source_x if mirrored else x + source_x
+            placed = block.place(switch, f"dac_MW{bit}_{count.setdefault(f'MW{bit}', 0)}", origin, y_switch,
+                                 transform="R0" if mirrored else "MY", group="dac")
+            count[f"MW{bit}"] += 1
+        switches.append((placed, bit))
+    y_sum = y_switch + switch_box[3] // 2
+    gate_tops = []
+    for placed, bit in switches:
+        source, drain = block.strips(placed)
+        x = (source[0] + source[2]) // 2
+        block.rect("Metal1", [source[0], s_line[bit] - 105, source[2], source[1] + 10], f"S{bit}")
+        if not any(abs(x - other) < 10 for other, _, _ in drains):
+            block.via("via12", x, s_line[bit], f"S{bit}")
+        block.via("via12", (drain[0] + drain[2]) // 2, y_sum, "SUM")
+        strap, centres = block.gate_bar(placed, f"D{bit}", "top")
+        gate_tops.append((strap, centres[0], bit))
+    d_line = [max(strap[3] for strap, _, _ in gate_tops) + LINE_CLEAR - 80 + bit * LINE_PITCH for bit in range(DAC_BITS)]
+    for strap, x, bit in gate_tops:
+        block.rect("Metal1", [x - 100, strap[1], x + 100, d_line[bit] + 105], f"D{bit}")
+        block.via("via12", x, d_line[bit], f"D{bit}")
+    block.rect("Metal2", [row[0], y_sum - 100, row[1], y_sum + 100], "SUM")
+    for bit in range(DAC_BITS):
+        block.rect("Metal2", [row[0], d_line[bit] - 100, row[1], d_line[bit] + 100], f"D{bit}")
+
+    # SIGN SWITCHES
+    # MSP stands under the DP trunk and MSN under the DN trunk, so each drain rises straight into its trunk. Their
+    # sources drop to the SUM line on Metal3, across the bit lines. The load heads' VDD lines rise past the trunks,
+    # so the pair takes the first place from the trunk's middle whose drain pads keep clear of every line.
+    sign = {name: device_variant(devices[name])[0] for name in ("MSP", "MSN")}
+    if sign["MSP"] != sign["MSN"]:
+        raise LayoutError("MSP and MSN differ, so they cannot mirror each other")
+    y_sign = d_line[-1] + LINE_CLEAR
+    box = t[sign["MSP"]].layers["Activ"][0]
+    drain_offset = sum(t[sign["MSP"]].pins()["sd1"].bbox[:, 0]) // 2 - box[2] // 2
+    tile = [name for name in t if name.startswith("ptap")][0]
+    inner = cx - t[tile].layers["Activ"][0][2] // 2 - DEVICE_GAP - box[2] // 2
+    low, high = cx - TRUNK_GAP - TRUNK + 300 - drain_offset, min(cx - TRUNK_GAP - 300 - drain_offset, inner)
+    below_pins = [pin["x"] for pin in block.pins if pin["side"] == "below"]
+    free = [x for x in places(snap(cx - TRUNK_GAP - TRUNK // 2), snap(low), snap(high))
+            if all(abs(other - x - drain_offset) >= PIN_CLEARANCE and abs(other - 2 * cx + x + drain_offset) >= PIN_CLEARANCE
+                   for other in below_pins)]
+    if not free:
+        raise LayoutError("no place under the trunks keeps the sign switches' drains clear of the lines that pass")
+    top = y_sign
+    copies, reaches = [], []
+    for name, x, mirrored, drain_net, gate_net in (("MSP", free[0], False, "DP", "D4"),
+                                                     ("MSN", 2 * cx - free[0], True, "DN", "D4B")):
+        placed = place(sign[name], name, x, y_sign, mirrored)
+        activ = placed.activ()
+        strap, _ = block.gate_bar(placed, gate_net, "top")
+        gy = (strap[1] + strap[3]) // 2
+        # The gate's pin stands outside the pair, as far out as the lines that pass it need.
+        copies.append((gate_net, gy, "below", lambda x, strap=strap, y=gy: [
+            ("rect", "Metal1", [min(x - 145, strap[0]), strap[1], max(x + 145, strap[2]), strap[3]])] +
+            stack_parts(x, y, "Metal1", "Metal4")))
+        reaches.append(activ[2] + GATE_REACH if mirrored else activ[0] - GATE_REACH)
+        source, drain = block.strips(placed)
+        sx, dx = (source[0] + source[2]) // 2, (drain[0] + drain[2]) // 2
+        low, high = activ[1] + (activ[3] - activ[1]) // 4, activ[3] - (activ[3] - activ[1]) // 4
+        block.stack(sx, low, "Metal1", "Metal3", "SUM")
+        block.rect("Metal3", [sx - 100, y_sum - 100, sx + 100, low + 100], "SUM")
+        block.via("via23", sx, y_sum, "SUM")
+        block.stack(dx, high, "Metal1", "Metal4", drain_net)
+        block.rect("Metal4", [dx - 145, high - PAD_HALF, dx + 145, high + PAD_HALF], drain_net)
+        block.via("via45", dx, high, drain_net)
+        top = max(top, strap[3])
+    block.slide(copies, [(reaches[0] - step, reaches[1] + step) for step in range(0, 80 * SLIDE_STEP, SLIDE_STEP)])
+
+    # SUBSTRATE TIE
+    # The sign switches lie over 20 um from the guard ring (LU.b), so a ptap tile between them ties the substrate
+    # to VSS. It drops to the VSS line on Metal3.
+    tap = block.place(tile, "dac_tap", cx - t[tile].layers["Activ"][0][2] // 2, y_sign, group="dac_tap")
+    ty = centre(tap.terminal("tap"))[1]
+    block.stack(cx, ty, "Metal1", "Metal3", "VSS")
+    block.rect("Metal3", [cx - 100, middle - 100, cx + 100, ty + 100], "VSS")
+    block.via("via23", cx, middle, "VSS")
+
+    # CHANNEL PINS
+    # Each line takes a pin on each half, mirrored, at the first place that keeps clear of other nets.
+    lines = [("VSS", middle, "Metal2")] + [(f"D{bit}", d_line[bit], "Metal2") for bit in range(DAC_BITS)]
+    lines.append(("DB", (db_line[1] + db_line[3]) // 2, "Metal1"))
+    reach = [max(row[0], db_line[0]) + 400, cx - 600]
+    for index, (net, y, layer) in enumerate(lines):
+        copy = (net, y, "below", lambda x, y=y, layer=layer: stack_parts(x, y, layer, "Metal4"))
+        preferred = snap(reach[0] + (index + 0.5) * (reach[1] - reach[0]) / len(lines))
+        xs = places(preferred, snap(reach[0]), snap(reach[1]))
+        block.slide([copy, copy], [(x, 2 * cx - x) for x in xs])
+    return top
 
 
 def whole_micron(value):
@@ -1108,7 +1347,7 @@ def build(sizing, pcells):
     half_upper = max(cif_left + upper_gap + footprint("CRF") + column_width(LEFT_COLUMN),
                      footprint("CIF") - cif_left + column_shift + column_width(RIGHT_COLUMN))
     half = max(half_lower + RING_MARGIN, half_upper + RESISTOR_MARGIN)
-    cx = whole_micron(RING + half)
+    cx = whole_micron(RING + max(half, dac_half_width(t, devices) + RING_MARGIN))
 
     # DEVICE BAND
     # The core grows with M1 and the switch pieces, so we lay the band out once on a scratch block and widen the
@@ -1123,6 +1362,11 @@ def build(sizing, pcells):
         raise LayoutError(f"the NMOS group reaches x={nmos_box[2]} over the ring at {2 * cx - RING}")
 
     band_top = max(max(b.bbox()[3] for b in block.placed.values()), pmos_box[3]) + 800
+
+    # TRIM DAC
+    # The DAC stands on the centre line between the device band and the channel, under the trunks.
+    dac_top = build_dac(block, sizing, cx, band_top)
+    band_top = max(max(b.bbox()[3] for b in block.placed.values()), dac_top) + 800
     # The channel's height is set before the capacitors, whose pins come down to it.
     nets_count = len(block.pin_nets() | CAP_NETS) + len(QUIET) * 2
     channel_bottom = band_top + 400
@@ -1306,7 +1550,7 @@ def build(sizing, pcells):
     # VSS and VDD are labelled on the centre line, next to M1's sources and between the loads, so that
     # the supply wiring to either side of the mixer is alike.
     block.label("Metal1", "VSS", cx, RING // 2)
-    for net in ("VDD", "IFP", "IFN"):
+    for net in ("VDD", "IFP", "IFN", "D0", "D1", "D2", "D3", "D4"):
         y, lo, hi = tracks[net]
         block.label("Metal3", net, cx if net == "VDD" and lo < cx < hi else (lo + hi) // 2, y)
     labelled = {text.text for text in block.design.texts.values()}

@@ -17,6 +17,8 @@ SIZING = ROOT / "build" / "sizing.json"
 CELL = "sbmixer"
 LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "pSD": 14, "NWell": 31, "MIM": 36, "PolyRes": 128}
 LABEL = (8, 25)
+METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
+DAC_PORTS = ("D0", "D1", "D2", "D3", "D4")
 # Two shapes count as mirror images when they differ by less than this (nm).
 TOLERANCE = 5
 # A row's end dummies lie within this distance of its outer pieces (nm).
@@ -209,6 +211,45 @@ def check_ring(layout):
     raise AssertionError("no closed ring of substrate ties encloses all devices")
 
 
+def dac_instances(layout, sizing):
+    """The trim DAC's transistors: its unit, bit switch and sign switch shapes without NWell, from the sink row up."""
+    shapes = {wanted_mos(sizing[name]) for name in ("MD0", "MW0", "MSP")}
+    found = [instance for instance in instances(layout)
+             if mos_shape(layout, instance) in shapes and shapes_of(layout, instance, "NWell").is_empty()]
+    units = [instance for instance in found if mos_shape(layout, instance) == wanted_mos(sizing["MD0"])]
+    if not units:
+        raise AssertionError("found no DAC unit")
+    floor = min(instance.bbox().bottom for instance in units)
+    return [instance for instance in found if instance.bbox().bottom >= floor]
+
+
+def check_mirrored_group(layout, group, names=("Activ", "GatPoly", "Metal1")):
+    """The group's shapes, taken together, are their own mirror image about the block's centre line."""
+    mirror = db.Trans(db.Trans.M90, int(round(2 * centre_x(layout))), 0)
+    for name in names:
+        region = db.Region()
+        for instance in group:
+            region += shapes_of(layout, instance, name)
+        region.merge()
+        if not (region.transformed(mirror) ^ region).sized(-TOLERANCE).is_empty():
+            raise AssertionError(f"{name} of the group is not mirrored about x={centre_x(layout) / 1000:.3f} um")
+
+
+def check_ports_on_metal(layout, ports):
+    """Each port has a label in the top cell on the text purpose of a metal, over that metal's own shapes there."""
+    top = layout.cell(CELL)
+    found = set()
+    for number in METALS.values():
+        metal = db.Region(top.shapes(layout.layer(number, 0)))
+        for shape in top.shapes(layout.layer(number, LABEL[1])).each(db.Shapes.STexts):
+            text = shape.text
+            spot = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            if text.string in ports and metal.interacting(spot).count():
+                found.add(text.string)
+    if missing := [port for port in ports if port not in found]:
+        raise AssertionError(f"the ports {missing} have no label on metal in the top cell")
+
+
 # FIXTURES
 @pytest.fixture(scope="module")
 def layout():
@@ -338,6 +379,53 @@ def test_ring_check_catches_a_gap(layout):
         top.shapes(index).insert(kept)
     with pytest.raises(AssertionError, match="no closed ring"):
         check_ring(broken)
+
+
+def test_dac_ports_are_on_metal(layout):
+    check_ports_on_metal(layout, DAC_PORTS)
+
+
+def test_port_check_catches_a_missing_label(layout):
+    broken = broken_copy(layout)
+    top = broken.cell(CELL)
+    for number in METALS.values():
+        shapes = top.shapes(broken.layer(number, LABEL[1]))
+        for shape in list(shapes.each(db.Shapes.STexts)):
+            if shape.text.string == "D2":
+                shapes.erase(shape)
+    with pytest.raises(AssertionError, match="D2"):
+        check_ports_on_metal(broken, DAC_PORTS)
+
+
+def test_dac_has_every_unit_switch_and_dummy(layout, sizing):
+    names = [f"MD{bit}" for bit in range(4)] + [f"MW{bit}" for bit in range(4)] + ["MDB", "MSP", "MSN"]
+    # One shorted dummy closes each end of the sink row.
+    assert len(dac_instances(layout, sizing)) == sum(int(sizing[name]["count"]) for name in names) + 2
+
+
+def test_dac_halves_are_mirrored(layout, sizing):
+    check_mirrored_group(layout, dac_instances(layout, sizing))
+
+
+def test_mirror_check_catches_a_shifted_dac_unit(layout, sizing):
+    broken = broken_copy(layout)
+    group = dac_instances(broken, sizing)
+    move(group[len(group) // 2], 100, 0)
+    with pytest.raises(AssertionError, match="not mirrored"):
+        check_mirrored_group(broken, dac_instances(broken, sizing))
+
+
+def test_dac_plan_splits_each_bit_and_puts_odd_units_at_the_centre():
+    devices = {f"MD{bit}": {"count": 2 ** bit} for bit in range(4)}
+    devices["MDB"] = {"count": 5}
+    half, centre, below = sbmixer.dac_plan(devices)
+    assert (centre, below) == ("MD0", "MDB")
+    assert sorted(half) == ["MD1", "MD2", "MD2", "MD3", "MD3", "MD3", "MD3", "MDB", "MDB"]
+    # Each kind spans the half rather than bunching at one end.
+    assert half[0] == "MD3" and half[-1] == "MD3"
+    devices["MD1"]["count"] = 3
+    with pytest.raises(sbmixer.LayoutError, match="odd counts"):
+        sbmixer.dac_plan(devices)
 
 
 # OTHER SIZINGS

@@ -7,6 +7,7 @@ We draw sbmixer from the kit's SG13_dev PCells and our own wiring. Every device 
 From the bottom of the block upwards:
 
 - A device band holds the core on the centre line, the reference PMOS on the left and the reference NMOS on the right.
+- The trim DAC stands on the centre line above the band, under the DP and DN trunks.
 - A routing channel of Metal3 tracks, one per net, runs across the block. Every pin reaches its track on a Metal4 line from below or from above.
 - The lower capacitor row holds CLOP, C2P, C2N and CLON, with a gap on the centre line for the DP and DN trunks.
 - The upper row holds CRF and CIF side by side, with RB1 and RLOP in a column on the left and RLON, RT and RS on the right. CIF reaches left of the centre line until its top plate lies over the DP trunk. The VSS ends of RT and RS rise straight to the guard ring on Metal1.
@@ -19,6 +20,18 @@ The capacitor rows set the block's width. The core grows with M1's fingers and t
 RLP and RLN lie across the two halves of the core, so long loads over small switches would meet on the centre line. There the gap between the middle switch pieces grows until each load keeps 0.5 um from the centre line.
 
 The core's sides are its widest parts. These are M1's halves, or under a small M1 the pole resistors, whose IF heads bring pins down to the channel. The NMOS group starts 1.5 um right of the core, so its pins keep clear of the IFN pin.
+
+## Trim DAC
+
+The DAC's halves mirror each other about the centre line, as M1's halves do. From the bottom up it has three rows.
+
+- The sink row holds the unit sinks of MD0 to MD3 and the diode units of MDB, all of one size. Each bit's units and the diode's split equally between the halves, spread evenly over each half from the centre outwards. The lone unit of MD0 sits on the centre line. An odd diode takes its last unit under MD0, on MD0's gate bar. A shorted dummy, tied to VSS as in the core, closes each end of the row.
+- The switch row holds the bit switches. Each stands over a sink of its bit with its source strip on the sink's drain strip, so that one Metal1 line joins both to the bit's Metal2 line S0 to S3. MW0 stands on the centre line.
+- MSP stands under the DP trunk and MSN under the DN trunk, just above the loads. Each drain rises through a via stack straight into its trunk, and each source drops to the SUM line on Metal3. The pair takes the first place from the trunk's middle whose drain pads keep clear of the load heads' VDD lines.
+
+The gates of the sinks and diode units join on one Metal1 line under the sink row. VSS runs on Metal2 through the middle of the sink row, SUM through the middle of the switch row, and D0 to D3 on Metal2 above it. VSS, DB and D0 to D3 reach the channel from mirrored pins on both halves, and D4 and D4B from the gates of MSP and MSN. MP5 and MIP join the PMOS group and MIN the NMOS group.
+
+A ptap tile between MSP and MSN ties the substrate to VSS, since the DAC's top lies over 20 um from the guard ring (LU.b).
 
 ## Drains and CIF
 
@@ -73,6 +86,7 @@ Ports are labelled in the top cell on the text purpose (datatype 25) of the meta
 | RF | TopMetal1 | CRF top plate |
 | LOP, LON | TopMetal1 | CLOP and CLON top plates |
 | IFP, IFN | Metal3 | IFP and IFN tracks |
+| D0 to D4 | Metal3 | D0 to D4 tracks |
 
 ## Flow
 
@@ -85,6 +99,8 @@ Ports are labelled in the top cell on the text purpose (datatype 25) of the meta
 The generator refuses a sizing it cannot draw with a message, and writes nothing. It stops on
 
 - switch pieces other than four each, or fingers too short for three straps,
+- DAC units or bit switches of more than one size, a bit switch count unlike its bit's, or more than one bit with an odd count,
+- no place under the trunks that keeps the sign switches' drains clear of the passing lines,
 - fixed pins of two nets whose lines overlap from the same side, or a track order with a cycle,
 - a sliding pin that finds no free place,
 - a shield or the DP landing that would come nearer than 1.64 um to a top plate, or a cut array with no room,
@@ -105,4 +121,4 @@ To try another sizing, we capture and generate it in a folder of its own, with t
 
 ## Checks
 
-`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and the closed guard ring with its VSS label. Each check also runs on a broken copy, which must fail. Cases for a small M1 capture the kit's PCells for a sizing of their own and check that the NMOS group keeps clear of R2N. Cases at corners of the sizer's ranges do the same and check that the loads keep apart, that TopMetal1 keeps its space and leaves no notch, that the right column's lines clear the IFN landing and that RT and RS reach the ring. Further cases drive the channel router on a block of via templates alone, without the kit, including the shield tracks around quiet nets and the tracks drawn across the trunks. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
+`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and the closed guard ring with its VSS label. It checks that the DAC holds every unit, switch and end dummy, that its transistors mirror about the centre line, and that D0 to D4 are labelled on metal in the top cell. Each check also runs on a broken copy, which must fail. Cases for a small M1 capture the kit's PCells for a sizing of their own and check that the NMOS group keeps clear of R2N. Cases at corners of the sizer's ranges do the same and check that the loads keep apart, that TopMetal1 keeps its space and leaves no notch, that the right column's lines clear the IFN landing and that RT and RS reach the ring. Further cases drive the channel router on a block of via templates alone, without the kit, including the shield tracks around quiet nets and the tracks drawn across the trunks. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
