@@ -246,7 +246,7 @@ def test_area_just_past_the_target_fails_naming_it(tmp_path, capsys, one_core, s
     targets, sizing = one_core
     area = sizing["area_um2_estimate"]
     # The area target is the limit less our margin, so the limit moves the target by as much.
-    margin = 4000
+    margin = 2000
     path = limits_with(tmp_path, "max = 20000", f"max = {area + margin + step}")
     out = tmp_path / "sizing.json"
     status = sizer.main(["--limits", str(path), "--targets", str(targets), "--out", str(out), "--jobs", "2"])

@@ -76,6 +76,7 @@ FIXED = {
 }
 # MW is the bit switch of one unit; each bit repeats it with its unit sinks.
 DAC_FIXED = ("MP5", "MSP", "MSN", "MIP", "MIN")
+DAC_DEVICES = DAC_FIXED + ("MDB", "MD0", "MD1", "MD2", "MD3", "MW0", "MW1", "MW2", "MW3")
 
 
 class SizerError(Exception):
@@ -174,7 +175,7 @@ def read_targets(path, specification):
         raise SizerError(f"{path} holds a value that is not a number: {error}")
     wanted = ("reference_ua", "offset_allowance_mv", "headroom_rf_dbm", "feedthrough_rf_dbm", "tail_margin_v",
               "rf_divider_db", "lo_divider_db", "first_pole_mhz", "second_pole_mhz", "second_pole_pf",
-              "gate_bias_kohm", "gate_time_constant_ns", "layout_factor")
+              "gate_bias_kohm", "gate_time_constant_ns", "layout_factor", "dac_layout_factor")
     missing = [key for key in wanted if key not in choices]
     missing += [key for key in ("m1_lengths_um", "m1_fingers", "switch_fingers", "mirror_outputs", "load_lengths_um",
                                 "dac_unit_lengths_um") if not search.get(key)]
@@ -231,6 +232,13 @@ def resistor_length(parts, resistance, width, res, temperature):
 
 def drawn_area(devices):
     return sum(float(d["w_um"]) * float(d["l_um"]) * int(d.get("count", 1)) for d in devices.values())
+
+
+def estimated_area(devices, choices):
+    """Layout area: the core's drawn area and the DAC's, each times the factor of its own layout."""
+    dac = {name: device for name, device in devices.items() if name in DAC_DEVICES}
+    core = {name: device for name, device in devices.items() if name not in DAC_DEVICES}
+    return choices["layout_factor"] * drawn_area(core) + choices["dac_layout_factor"] * drawn_area(dac)
 
 
 # CANDIDATES
@@ -688,7 +696,7 @@ def judge(figures, area, targets):
 
 def record_of(candidate, sizing, context, error=None):
     return {"candidate": candidate, "sizing": sizing, "error": error, "figures": {}, "judged": [], "failed": [],
-            "area_um2": context.choices["layout_factor"] * drawn_area(sizing["devices"]) if sizing else math.nan,
+            "area_um2": estimated_area(sizing["devices"], context.choices) if sizing else math.nan,
             "supply_ma": math.nan, "phases": 0}
 
 

@@ -47,7 +47,7 @@ At every corner of the specification, the sizer solves the operating point throu
 - the input P1dB as the lesser of the transconductor's compression, from the fundamental of M1's table current under a large RF swing, and the level at which the IF swing spends the headroom,
 - the LO feedthrough from the pair's LO-rate difference current through each side's IF impedance and the second pole,
 - the input noise of M1 and the loads, referred to the RF pin through the RF coupling,
-- the area as the drawn area of every device times one layout factor, taken from the hand-sized block.
+- the area as the drawn area of the core's devices times one layout factor, taken from the hand-sized block, and the DAC's drawn area times a factor of its own, taken from the first layout with it.
 
 ## How it chooses
 
@@ -66,16 +66,14 @@ The batches are of eight whatever the number of processes, so the result does no
 
 A target binds where it turned a transistor sizing away, judged at that sizing's last design. `make sizing` with our present targets reported these counts of sizings turned away
 
-| Target | tt | slow_hot | fast_cold |
-|---|---|---|---|
-| input noise | | 63 | |
-| input P1dB | 33 | 15 | 3 |
-| M1 gm/ID | | 32 | |
-| switch headroom | 7 | 14 | 30 |
-| conversion gain | | 13 | 1 |
-| M1 headroom | | 12 | |
-| trim range | | | 10 |
-| LO feedthrough | | 7 | 1 |
+| Target | Corner | Sizings turned away |
+|---|---|---|
+| input noise | slow_hot | 38 |
+| M1 gm/ID | slow_hot | 10 |
+| conversion gain | slow_hot | 6 |
+| area | every corner | 2 |
+
+Most sizings are never judged in full, since a sizing whose least area lies above that of a design meeting every target is not tried (How it chooses).
 
 For the chosen design itself, the noise at slow_hot and the compression point at fast_cold are closest to their targets. A larger load would spend the headroom at the IF trough, and a smaller M1 or a shorter one would raise the noise.
 
@@ -87,7 +85,7 @@ The DAC's LSB and step sit near their bounds by design, since the sizer takes th
 | supply current, DAC at full scale | slow_hot | 1.47 mA | 1.23 mA |
 | input P1dB | fast_cold | -11.78 dBm | 0.22 dB |
 | LO feedthrough | slow_hot | -44.7 dBc | 8.7 dB |
-| area | | 14,045 um2 | 1,955 um2 |
+| area | | 16,244 um2 | 1,756 um2 |
 | M1 headroom | slow_hot | 114 mV | 64 mV |
 | switch headroom | tt | 56 mV | 6 mV |
 | LO replica under VDD | slow_hot | 0.222 V | 0.072 V |
@@ -226,5 +224,5 @@ Both runs judged 656 designs, screening runs included, and chose the same one.
 - The input P1dB estimate leaves out the mixer's own third-order terms. The compression bench will measure it, and our margin of 3 dB stands for what it may show. For the chosen design, M1's own compression does not reach 1 dB within the gate swing that the tables cover, so the sizer takes the table's edge as a lower bound there, and the swing at the IF trough sets the estimate at every corner.
 - The offset estimate counts the loads and the switches' VT, and leaves out the switches' current factor, M1 and the extracted layout's own offset. Our allowance of 1.5 mV stands for the last (Trim DAC).
 - The sizer judges the specification's corners only. The crossing corners were run once on the extracted block (Crossing corners, above).
-- The area factor comes from one layout, of the hand-sized block.
+- The core's area factor comes from one layout, of the hand-sized block, and the DAC's from one, of the sizer's block. The DAC's row spans the block under the loads, so its factor is about 26.
 - The search for the load runs the pair at 16 phases. Only designs judged at 64 phases are chosen or reported.
