@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 SIZING := build/sizing.json
 
-.PHONY: all venv tables passives gmid-plot sizing netlist gds test clean operating-point
+.PHONY: all venv tables passives gmid-plot sizing netlist gds test clean operating-point mc
 
 all: venv tables passives sizing netlist gds
 
@@ -55,6 +55,19 @@ test: all
 
 clean:
 	rm -rf build
+
+# MONTE CARLO OF THE TRIM
+# The offset bench on MC_SAMPLES mismatch samples at tt, then our check of every sample against the binding rows.
+# MC_VIEW is --schematic until the layout has the trim DAC. An empty MC_VIEW runs the extracted block.
+MC_SAMPLES := 300
+MC_CORES := 4
+MC_VIEW := --schematic
+MC_OUT := build/mc
+
+mc: netlist gds
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/sbmixer.toml offset $(MC_VIEW) --corner tt \
+	  --samples $(MC_SAMPLES) -j $(MC_CORES) --out $(MC_OUT); status=$$?; \
+	$(PYTHON) -m tool mc-check $(MC_OUT) --samples $(MC_SAMPLES) && exit $$status
 
 # SCHEMATIC OPERATING POINTS
 # Prints the schematic operating points of the built block at each corner.

@@ -1,6 +1,6 @@
 import sys
 
-from tool import gmid, netlist, passives, predict, sizer
+from tool import gmid, montecarlo, netlist, passives, predict, sizer
 
 COMMANDS = {
     "tables": gmid.main_tables,
@@ -10,6 +10,7 @@ COMMANDS = {
     "passives": passives.main,
     "predict": predict.main,
     "size": sizer.main,
+    "mc-check": montecarlo.main,
 }
 
 
