@@ -88,7 +88,7 @@ while step < 8
   end
   if step = 6
     set role = final
-    let trial = sign * magnitude + 0
+    let trial = sign * magnitude
   end
   if step = 7
     set role = full_scale
@@ -97,6 +97,8 @@ while step < 8
 
   if go = 1
     * CODE
+    * Adding 0 turns a code of -0 into 0, which the record would print as -0.
+    let trial = trial + 0
     let level = high * (trial gt 0)
     alter vd4 dc = $&level
     let rest = abs(trial)
@@ -121,8 +123,10 @@ while step < 8
     let previous_mv = 1000 * previous_mean
     set window_text = "$&window_mv"
     set previous_text = "$&previous_mv"
+    * destroy all drops the transient's plot and returns to the const plot, where the search's vectors are.
     destroy all
     echo $role $&trial $window_text $previous_text >> offset_record.txt
+    * The decisions take the offset as the record prints it, so the record reproduces each of them.
     let offset = $window_text
 
     * DECISION
@@ -159,7 +163,7 @@ end
 let untrimmed_mv = untrimmed
 let trimmed_mv = abs(final)
 let coverage_mv = abs(untrimmed - full_scale) - abs(untrimmed)
-let code = sign * magnitude
+let code = sign * magnitude + 0
 print untrimmed_mv trimmed_mv coverage_mv code
 .endc
 .end

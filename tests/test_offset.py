@@ -69,6 +69,15 @@ def test_search_in_both_signs(tmp_path, offset_lsb, code):
     assert figures["coverage_mv"] == pytest.approx((15 - abs(offset_lsb)) * LSB_MV, abs=1e-3)
 
 
+@pytest.mark.parametrize("offset_lsb", [0.3, -0.3])
+def test_offset_under_half_an_lsb_stays_at_code_0(tmp_path, offset_lsb):
+    figures, record, post = run_synthetic(tmp_path, offset_lsb)
+    assert post.returncode == 0, post.stderr
+    assert figures["code"] == 0
+    assert "\nfinal 0 " in (tmp_path / offset.RECORD).read_text()
+    assert figures["trimmed_mv"] == pytest.approx(0.3 * LSB_MV, abs=1e-3)
+
+
 @pytest.mark.parametrize("offset_lsb, code", [(6.49, 6), (6.51, 7), (-3.49, -3), (-3.51, -4)])
 def test_offsets_either_side_of_a_code_boundary(tmp_path, offset_lsb, code):
     figures, record, post = run_synthetic(tmp_path, offset_lsb)

@@ -4,7 +4,7 @@ toko-mixsize sizes CMOS active downconversion mixers on IHP SG13G2 1.2 V devices
 
 ## Status
 
-The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC and the other benches come later. `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
+The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC is in the schematic, not yet in the layout. The offset bench trims each mismatch sample with a search in the deck, and `make mc` runs it on 300 samples (the benches note, Offset). The other benches come later. `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
 
 ## Commands
 
@@ -18,6 +18,7 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 | `python -m tool predict` | predicts the gain and supply current of `build/sizing.json` at every corner, with the model's terms, for example `python -m tool predict --corner slow_hot` |
 | `make gmid-plot` | redraws `doc/gmid.png` from the tables |
 | `make test` | `make`, then pytest, then `signoff run signoff/sbmixer.toml`, then prints `signoff/pending` |
+| `make mc` | runs the offset bench on 300 mismatch samples at tt and names each sample that misses trimmed_offset or trim_coverage (`MC_SAMPLES`, `MC_CORES`, `MC_VIEW`) |
 | `make operating-point` | prints the schematic operating points of the built block, without and with the LO |
 
 `.ci/run` runs `make test` on a clean clone.

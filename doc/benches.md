@@ -52,3 +52,85 @@ The same comparison on the hand-sized block, in a layout of the generator before
 | extracted, -40 dBm | 9.3845 | 8.1956 | 10.335 |
 
 On the extracted block the bench's 300 ns run takes about 3.5 min on one core in the signoff run of `.ci/run`.
+
+## Offset
+
+The deck holds the RF pin at 0 V with a source and drives only the LO, as the conversion bench does, into the same 0.5 pF loads. Ideal sources VD0 to VD4 set the trim code, each at 0 V or the supply. An ngspice control loop in the deck runs the trim search on one mismatch sample. It sets the code with alter, so the circuit and its sample stay the same from one transient to the next. Each transient measures the IF DC offset, the mean of V(IFP) - V(IFN) over 24 whole LO periods (10 ns) from 60 ns, and also the mean over the 10 ns before that window.
+
+We write a code as a signed integer, the magnitude on D3..D0 and the sign on D4.
+
+| Code | D4 | D3..D0 | Effect on V(IFP) - V(IFN) |
+|---|---|---|---|
+| +1 to +15 | 1 | magnitude | lowered by the magnitude in LSB |
+| -1 to -15 | 0 | magnitude | raised by the magnitude in LSB |
+| 0 | 0 | 0000 | none |
+
+### Search
+
+The search takes eight transients, or seven when the bits reach full scale.
+
+| Step | Code | Kept when |
+|---|---|---|
+| untrimmed | 0 | always, its sign sets D4 (a positive offset sets D4 = 1) |
+| bit3 to bit0 | the code so far with the bit added, from D3 down | the offset keeps the sign of the untrimmed offset |
+| next | the code so far plus one in magnitude, below 15 only | it leaves a smaller magnitude than the code so far |
+| final | the code that the search chose | the run that gives the trimmed offset |
+| full_scale | 15 on the side of the offset | the run that gives the coverage |
+
+The next step repeats the bit0 trial when that bit was not kept. We run it anyway, so that a sample always takes the same steps.
+
+The deck writes one row for each transient into `offset_record.txt` (role, code, window_mv, previous_mv) and prints its figures. The post script checks the record and prints three more.
+
+| Figure | Printed by | Meaning |
+|---|---|---|
+| untrimmed_mv | deck | signed offset at code 0 |
+| trimmed_mv | deck | magnitude of the offset in the final run |
+| coverage_mv | deck | magnitude of the change from code 0 to full scale on the side of the offset, less the magnitude of untrimmed_mv |
+| code | deck | final code, signed as in the table above |
+| lsb_mv | post script | the same change from code 0 to full scale, over 15 |
+| settling_lsb | post script | largest change of a window's mean from the window before it, in LSB, over all transients |
+| remeasure_lsb | post script | final run against the search's own run at the same code, in LSB |
+
+The post script fails the run when the record or a figure is missing or garbled, when the steps are not those above, when settling_lsb is over 0.02 or remeasure_lsb over 0.01, and when a printed figure differs from the record. A failed post script voids the deck's figures too, so such a sample gives no trimmed_mv.
+
+The final run and the search's run at the same code simulate the same sample at the same code, and on the schematic they agree to the six digits of the record. A sample redrawn between the two would move the offset by millivolts, so remeasure_lsb shows that the sample was kept across the transients.
+
+### Settling
+
+The LO starts at phase 0, at its mean, as in the conversion bench. The fast part of its onset, the LO coupling and the IF poles, rings in the difference for about 50 ns. The slowest time constant of the block, RB1 against CRF and M1's gate (about 90 ns), moves the difference only through the bias currents, by about 0.5 % of the offset that the window measures.
+
+A run of code 0 to 400 ns at a 5 ps step on the schematic at tt, samples 1 and 2, gave these 10 ns windows. The change is from the window before, and the error is against the window from 390 ns. One LSB is 1.82 mV here.
+
+| Window start (ns) | Change, sample 1 (uV) | Error, sample 1 (uV) | Change, sample 2 (uV) | Error, sample 2 (uV) |
+|---|---|---|---|---|
+| 30 | -117.1 | +60.1 | +64.4 | -11.6 |
+| 40 | -57.2 | +2.9 | -22.6 | -34.2 |
+| 50 | -17.1 | -14.2 | -7.8 | -42.0 |
+| 60 | -3.0 | -17.2 | +1.5 | -40.5 |
+| 100 | +1.7 | -11.0 | +3.6 | -24.0 |
+
+Sample 1 has an offset of -2.97 mV and sample 2 one of -7.63 mV. The window starts at 60 ns, where the ringing has gone. Its limit of 0.02 LSB (36 uV) is about ten times the change there and fails a window that starts at 40 ns.
+
+The rule does not see the slow tail, which changes a 10 ns window by less than a tenth of what is left of it. At 60 ns that remainder is 0.022 LSB on sample 2, and it scales with the offset at the code in the run. It moves untrimmed_mv by about 0.5 % and trimmed_mv, under 1 LSB, by less than 0.005 LSB.
+
+The time step is 20 ps (step_ps). The 390 ns window moved by 0.7 uV on sample 1 and 2.6 uV on sample 2 from 5 ps to 20 ps, and the search's final offsets by 0.7 uV and 2.3 uV. A sample takes about 30 s on one core at 20 ps, against about 100 s at 5 ps.
+
+### Tests
+
+`tests/test_offset.py` runs the deck in ngspice on a synthetic sbmixer (`tests/cases/offset_synthetic.spice`), whose V(IFP) - V(IFN) is an offset of our choice less the signed code times an LSB of 1.6 mV, plus an LO term that only whole LO periods average out. The cases are offsets of both signs, offsets 0.01 LSB either side of a code boundary, an offset past full scale, and a copy of the deck with `tests/cases/offset_truncated.patch` applied, which never tries the next code up. The post script is tested on hand-written records and logs, missing, garbled and inconsistent.
+
+On the block, the test runs the bench on the schematic at tt and takes sample 1. A second bench, `tests/cases/offset_code.sp` with `tests/cases/offset_code.toml`, runs the same circuit with the code fixed through `--at code=...` and prints the offset and the current of the unit sink MD0 from the operating point. The search's final offset must agree with the fixed run at its code within 0.01 LSB. The LSB, the offset at code 0 less that at code +1, must agree with the unit current times RL from the sizing within 15 %.
+
+| Figure, sample 1 | Value |
+|---|---|
+| code | -2 |
+| trimmed offset, search and fixed run | 0.383881 mV, 0.383881 mV |
+| offset at 0 and at +1, fixed runs | -2.969594 mV, -4.634793 mV |
+| LSB | 1.6652 mV |
+| unit current times RL | 3.4655 uA times 493.75 ohm, 1.7111 mV |
+
+The hand calculation leaves out the switching pair's output resistance and the load's own mismatch.
+
+### Monte Carlo
+
+`make mc` runs the bench on 300 mismatch samples at tt through `signoff sim`, four at a time, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view. MC_VIEW is `--schematic` until the layout has the trim DAC, and `make mc MC_VIEW=` runs the extracted block.
