@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -47,7 +48,7 @@ def run_synthetic(folder, offset_lsb, deck=DECK):
     record = pandas.read_csv(folder / offset.RECORD, sep=r"\s+")
     post = subprocess.run(
         ["python3", "benches/offset.py"], cwd=ROOT, capture_output=True, text=True, timeout=60,
-        env={"PATH": shutil.os.environ["PATH"], "SIGNOFF_DIR": str(folder)},
+        env={"PATH": os.environ["PATH"], "SIGNOFF_DIR": str(folder)},
     )
     return figures, record, post
 

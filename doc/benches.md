@@ -97,7 +97,7 @@ The final run and the search's run at the same code simulate the same sample at 
 
 ### Settling
 
-The LO starts at phase 0, at its mean, as in the conversion bench. The fast part of its onset, the LO coupling and the IF poles, rings in the difference for about 50 ns. The slowest time constant of the block, RB1 against CRF and M1's gate (about 90 ns), moves the difference only through the bias currents, by about 0.5 % of the offset that the window measures.
+The LO starts at phase 0, at its mean, as in the conversion bench. The fast part of its onset, the LO coupling and the IF poles, rings in the difference for about 50 ns. The slowest time constant of the block, RB1 against CRF and M1's gate (about 90 ns), moves the difference only through the bias currents, by well under 1 % of the offset.
 
 A run of code 0 to 400 ns at a 5 ps step on the schematic at tt, samples 1 and 2, gave these 10 ns windows. The change is from the window before, and the error is against the window from 390 ns. One LSB is 1.82 mV here.
 
@@ -109,11 +109,11 @@ A run of code 0 to 400 ns at a 5 ps step on the schematic at tt, samples 1 and 2
 | 60 | -3.0 | -17.2 | +1.5 | -40.5 |
 | 100 | +1.7 | -11.0 | +3.6 | -24.0 |
 
-Sample 1 has an offset of -2.97 mV and sample 2 one of -7.63 mV. The window starts at 60 ns, where the ringing has gone. Its limit of 0.02 LSB (36 uV) is about ten times the change there and fails a window that starts at 40 ns.
+Sample 1 has an offset of -2.97 mV and sample 2 one of -7.63 mV. The window starts at 60 ns, where the ringing has gone, and the limit is 0.02 LSB, which a window from 40 ns fails. Over the 40 samples of the specification settling_lsb was at most 0.0098, on sample 31, whose every step changed by about -17 uV. The change grows with the untrimmed offset, about -6 uV plus -1.3 uV per mV, so a sample would reach the limit only near 20 mV, over five sigma.
 
-The rule does not see the slow tail, which changes a 10 ns window by less than a tenth of what is left of it. At 60 ns that remainder is 0.022 LSB on sample 2, and it scales with the offset at the code in the run. It moves untrimmed_mv by about 0.5 % and trimmed_mv, under 1 LSB, by less than 0.005 LSB.
+The rule does not see the slow tail, which changes a 10 ns window by a tenth of what is left of it or less. The 60 ns window of code 0 read 0.6 % of the offset from the 390 ns window over 32 samples (`signoff sim` with the exploration deck, not kept), at most 56 uV on sample 31 (8.64 mV). The error follows the untrimmed offset at every code, not the offset left at the code. The whole bench with the window moved to 300 ns (`--at window_ns=300`, samples 1 to 8) chose the same codes, and trimmed_mv moved by at most 39 uV (0.02 LSB, sample 7, untrimmed -6.23 mV) and coverage_mv by at most 51 uV. We accept that error, which stays under 0.1 mV up to 15 mV of untrimmed offset, for a run five times shorter.
 
-The time step is 20 ps (step_ps). The 390 ns window moved by 0.7 uV on sample 1 and 2.6 uV on sample 2 from 5 ps to 20 ps, and the search's final offsets by 0.7 uV and 2.3 uV. A sample takes about 30 s on one core at 20 ps, against about 100 s at 5 ps.
+The time step is 20 ps (step_ps). The 390 ns window moved by 0.7 uV on sample 1 and 2.6 uV on sample 2 from 5 ps to 20 ps, and the search's final offsets by 0.7 uV and 2.3 uV.
 
 ### Tests
 
@@ -134,3 +134,19 @@ The hand calculation leaves out the switching pair's output resistance and the l
 ### Monte Carlo
 
 `make mc` runs the bench on 300 mismatch samples at tt through `signoff sim`, four at a time, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view. MC_VIEW is `--schematic` until the layout has the trim DAC, and `make mc MC_VIEW=` runs the extracted block.
+
+### Figures at tt
+
+All on the schematic, with the search at window_ns = 60 and step_ps = 20.
+
+| Figure | Value | Command |
+|---|---|---|
+| untrimmed offset, sigma of 40 samples | 3.60 mV (mean -0.94 mV, from -9.38 to 8.64 mV) | `signoff sim signoff/sbmixer.toml offset --schematic --corner tt --samples 40 -j 4` |
+| trimmed offset, worst of 40 | 0.963 mV (sample 27), at most 0.53 LSB of its own sample | same run |
+| trim coverage, least of 40 | 17.46 mV (sample 39) | same run |
+| LSB over 40 samples | 1.53 to 2.06 mV, mean 1.74 mV | same run |
+| codes over 40 samples | -5 to +5 | same run |
+| conversion gain, 40 samples | 8.34 to 10.65 dB, sigma 0.49 dB (sample 9 lowest) | `signoff sim signoff/sbmixer.toml conversion --schematic --corner tt --samples 40 -j 4` |
+| time of one sample, one core | about 30 s for 8 transients | `signoff sim signoff/sbmixer.toml offset --schematic --corner tt --samples 2 -j 1` (61 s) |
+
+The 40 offset samples took 5.1 min on 4 cores, so 300 samples take about 38 min there. The 40 conversion samples took 9.5 min on 4 cores, and their supply current spread from 1.03 to 1.58 mA with the reference's mismatch.
