@@ -20,7 +20,11 @@ QUIET_RF_DBM = -40
 
 # TT SCHEMATIC CONVERSION RUNS
 def start_run(folder, extra):
-    command = ["signoff", "sim", CONFIGURATION, "conversion", "--schematic", "--corner", "tt", "-j", "1", "--out", str(folder)]
+    # --samples 0 leaves out the 40 mismatch samples of the gain_mismatch row, which these tests do not compare.
+    command = [
+        "signoff", "sim", CONFIGURATION, "conversion", "--schematic", "--corner", "tt", "--samples", "0", "-j", "1",
+        "--out", str(folder),
+    ]
     return subprocess.Popen(
         command + extra, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True
     )

@@ -38,7 +38,7 @@ A window just at the limit is therefore about 0.04 dB off the settled gain. The 
 
 ### Second simulation
 
-The test `tests/test_settling.py` runs the bench on the schematic at tt three times in parallel through `signoff sim`: as it is, with the window moved to 1000 ns (eleven of the slowest time constants), and with the RF at -40 dBm. Both gains must agree with the bench within 0.05 dB. It takes 75 s of wall time on 8 cores, most of it in the 1100 ns run.
+The test `tests/test_settling.py` runs the bench on the schematic at tt three times in parallel through `signoff sim`: as it is, with the window moved to 1000 ns (eleven of the slowest time constants), and with the RF at -40 dBm. Both gains must agree with the bench within 0.05 dB. It takes 75 s of wall time on 8 cores, most of it in the 1100 ns run. The gain_mismatch row gives the conversion bench 40 mismatch samples at tt, which `signoff sim` runs unless it has `--samples 0`, so the test passes that.
 
 The same comparison on the hand-sized block, in a layout of the generator before the sizer, at all three corners, from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold` with `--at window_ns=1000` or `--at rf_dbm=-40` added:
 
