@@ -38,7 +38,7 @@ A window just at the limit is therefore about 0.04 dB off the settled gain. The 
 
 ### Second simulation
 
-The test `tests/test_settling.py` runs the bench on the schematic at tt three times in parallel through `signoff sim`: as it is, with the window moved to 1000 ns (eleven of the slowest time constants), and with the RF at -40 dBm. Both gains must agree with the bench within 0.05 dB. It takes 75 s of wall time on 8 cores, most of it in the 1100 ns run.
+The test `tests/test_settling.py` runs the bench on the schematic at tt three times in parallel through `signoff sim`: as it is, with the window moved to 1000 ns (eleven of the slowest time constants), and with the RF at -40 dBm. Both gains must agree with the bench within 0.05 dB. It takes 75 s of wall time on 8 cores, most of it in the 1100 ns run. The gain_mismatch row gives the conversion bench 40 mismatch samples at tt, which `signoff sim` runs unless it has `--samples 0`, so the test passes that.
 
 The same comparison on the hand-sized block, in a layout of the generator before the sizer, at all three corners, from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold` with `--at window_ns=1000` or `--at rf_dbm=-40` added:
 
@@ -52,3 +52,101 @@ The same comparison on the hand-sized block, in a layout of the generator before
 | extracted, -40 dBm | 9.3845 | 8.1956 | 10.335 |
 
 On the extracted block the bench's 300 ns run takes about 3.5 min on one core in the signoff run of `.ci/run`.
+
+## Offset
+
+The deck holds the RF pin at 0 V with a source and drives only the LO, as the conversion bench does, into the same 0.5 pF loads. Ideal sources VD0 to VD4 set the trim code, each at 0 V or the supply. An ngspice control loop in the deck runs the trim search on one mismatch sample. It sets the code with alter, so the circuit and its sample stay the same from one transient to the next. Each transient measures the IF DC offset, the mean of V(IFP) - V(IFN) over 24 whole LO periods (10 ns) from 60 ns, and also the mean over the 10 ns before that window.
+
+We write a code as a signed integer, the magnitude on D3..D0 and the sign on D4.
+
+| Code | D4 | D3..D0 | Effect on V(IFP) - V(IFN) |
+|---|---|---|---|
+| +1 to +15 | 1 | magnitude | lowered by the magnitude in LSB |
+| -1 to -15 | 0 | magnitude | raised by the magnitude in LSB |
+| 0 | 0 | 0000 | none |
+
+### Search
+
+The search takes eight transients, or seven when the bits reach full scale.
+
+| Step | Code | Kept when |
+|---|---|---|
+| untrimmed | 0 | always, its sign sets D4 (a positive offset sets D4 = 1) |
+| bit3 to bit0 | the code so far with the bit added, from D3 down | the offset keeps the sign of the untrimmed offset |
+| next | the code so far plus one in magnitude, below 15 only | it leaves a smaller magnitude than the code so far |
+| final | the code that the search chose | the run that gives the trimmed offset |
+| full_scale | 15 on the side of the offset | the run that gives the coverage |
+
+The next step repeats the bit0 trial when that bit was not kept. We run it anyway, so that a sample always takes the same steps.
+
+The deck writes one row for each transient into `offset_record.txt` (role, code, window_mv, previous_mv) and prints its figures. The post script checks the record and prints three more.
+
+| Figure | Printed by | Meaning |
+|---|---|---|
+| untrimmed_mv | deck | signed offset at code 0 |
+| trimmed_mv | deck | magnitude of the offset in the final run |
+| coverage_mv | deck | magnitude of the change from code 0 to full scale on the side of the offset, less the magnitude of untrimmed_mv |
+| code | deck | final code, signed as in the table above |
+| lsb_mv | post script | the same change from code 0 to full scale, over 15 |
+| settling_lsb | post script | largest change of a window's mean from the window before it, in LSB, over all transients |
+| remeasure_lsb | post script | final run against the search's own run at the same code, in LSB |
+
+The post script fails the run when the record or a figure is missing or garbled, when the steps are not those above, when settling_lsb is over 0.02 or remeasure_lsb over 0.01, and when a printed figure differs from the record. A failed post script voids the deck's figures too, so such a sample gives no trimmed_mv.
+
+The final run and the search's run at the same code simulate the same sample at the same code, and on the schematic they agree to the six digits of the record. A sample redrawn between the two would move the offset by millivolts, so remeasure_lsb shows that the sample was kept across the transients.
+
+### Settling
+
+The LO starts at phase 0, at its mean, as in the conversion bench. The fast part of its onset, the LO coupling and the IF poles, rings in the difference for about 50 ns. The slowest time constant of the block, RB1 against CRF and M1's gate (about 90 ns), moves the difference only through the bias currents, by well under 1 % of the offset.
+
+A run of code 0 to 400 ns at a 5 ps step on the schematic at tt, samples 1 and 2, gave these 10 ns windows. The change is from the window before, and the error is against the window from 390 ns. One LSB is 1.82 mV here.
+
+| Window start (ns) | Change, sample 1 (uV) | Error, sample 1 (uV) | Change, sample 2 (uV) | Error, sample 2 (uV) |
+|---|---|---|---|---|
+| 30 | -117.1 | +60.1 | +64.4 | -11.6 |
+| 40 | -57.2 | +2.9 | -22.6 | -34.2 |
+| 50 | -17.1 | -14.2 | -7.8 | -42.0 |
+| 60 | -3.0 | -17.2 | +1.5 | -40.5 |
+| 100 | +1.7 | -11.0 | +3.6 | -24.0 |
+
+Sample 1 has an offset of -2.97 mV and sample 2 one of -7.63 mV. The window starts at 60 ns, where the ringing has gone, and the limit is 0.02 LSB, which a window from 40 ns fails. Over the 40 samples of the specification settling_lsb was at most 0.0098, on sample 31, whose every step changed by about -17 uV. The change grows with the untrimmed offset, about -6 uV plus -1.3 uV per mV, so a sample would reach the limit only near 20 mV, over five sigma.
+
+The rule does not see the slow tail, which changes a 10 ns window by a tenth of what is left of it or less. The 60 ns window of code 0 read 0.6 % of the offset from the 390 ns window over 32 samples (`signoff sim` with the exploration deck, not kept), at most 56 uV on sample 31 (8.64 mV). The error follows the untrimmed offset at every code, not the offset left at the code. The whole bench with the window moved to 300 ns (`--at window_ns=300`, samples 1 to 8) chose the same codes, and trimmed_mv moved by at most 39 uV (0.02 LSB, sample 7, untrimmed -6.23 mV) and coverage_mv by at most 51 uV. We accept that error, which stays under 0.1 mV up to 15 mV of untrimmed offset, for a run five times shorter.
+
+The time step is 20 ps (step_ps). The 390 ns window moved by 0.7 uV on sample 1 and 2.6 uV on sample 2 from 5 ps to 20 ps, and the search's final offsets by 0.7 uV and 2.3 uV.
+
+### Tests
+
+`tests/test_offset.py` runs the deck in ngspice on a synthetic sbmixer (`tests/cases/offset_synthetic.spice`), whose V(IFP) - V(IFN) is an offset of our choice less the signed code times an LSB of 1.6 mV, plus an LO term that only whole LO periods average out. The cases are offsets of both signs, offsets 0.01 LSB either side of a code boundary, an offset past full scale, and a copy of the deck with `tests/cases/offset_truncated.patch` applied, which never tries the next code up. The post script is tested on hand-written records and logs, missing, garbled and inconsistent.
+
+On the block, the test runs the bench on the schematic at tt and takes sample 1. A second bench, `tests/cases/offset_code.sp` with `tests/cases/offset_code.toml`, runs the same circuit with the code fixed through `--at code=...` and prints the offset and the current of the unit sink MD0 from the operating point. The search's final offset must agree with the fixed run at its code within 0.01 LSB. The LSB, the offset at code 0 less that at code +1, must agree with the unit current times RL from the sizing within 15 %.
+
+| Figure, sample 1 | Value |
+|---|---|
+| code | -2 |
+| trimmed offset, search and fixed run | 0.383881 mV, 0.383881 mV |
+| offset at 0 and at +1, fixed runs | -2.969594 mV, -4.634793 mV |
+| LSB | 1.6652 mV |
+| unit current times RL | 3.4655 uA times 493.75 ohm, 1.7111 mV |
+
+The hand calculation leaves out the switching pair's output resistance and the load's own mismatch.
+
+### Monte Carlo
+
+`make mc` runs the bench on 300 mismatch samples at tt through `signoff sim`, four at a time, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view. MC_VIEW is `--schematic` until the layout has the trim DAC, and `make mc MC_VIEW=` runs the extracted block.
+
+### Figures at tt
+
+All on the schematic, with the search at window_ns = 60 and step_ps = 20.
+
+| Figure | Value | Command |
+|---|---|---|
+| untrimmed offset, sigma of 40 samples | 3.60 mV (mean -0.94 mV, from -9.38 to 8.64 mV) | `signoff sim signoff/sbmixer.toml offset --schematic --corner tt --samples 40 -j 4` |
+| trimmed offset, worst of 40 | 0.963 mV (sample 27), at most 0.53 LSB of its own sample | same run |
+| trim coverage, least of 40 | 17.46 mV (sample 39) | same run |
+| LSB over 40 samples | 1.53 to 2.06 mV, mean 1.74 mV | same run |
+| codes over 40 samples | -5 to +5 | same run |
+| conversion gain, 40 samples | 8.34 to 10.65 dB, sigma 0.49 dB (sample 9 lowest) | `signoff sim signoff/sbmixer.toml conversion --schematic --corner tt --samples 40 -j 4` |
+| time of one sample, one core | about 30 s for 8 transients | `signoff sim signoff/sbmixer.toml offset --schematic --corner tt --samples 2 -j 1` (61 s) |
+
+The 40 offset samples took 5.1 min on 4 cores, so 300 samples take about 38 min there. The 40 conversion samples took 9.5 min on 4 cores, and their supply current spread from 1.03 to 1.58 mA with the reference's mismatch.
