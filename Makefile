@@ -57,11 +57,11 @@ clean:
 	rm -rf build
 
 # MONTE CARLO OF THE TRIM
-# The offset bench on MC_SAMPLES mismatch samples at tt, then our check of every sample against the binding rows.
-# MC_VIEW is --schematic until the layout has the trim DAC. An empty MC_VIEW runs the extracted block.
+# The offset bench on MC_SAMPLES mismatch samples at tt on the extracted block, then our check of every sample
+# against the binding rows. MC_VIEW=--schematic runs the schematic instead.
 MC_SAMPLES := 300
-MC_CORES := 4
-MC_VIEW := --schematic
+MC_CORES := $(shell nproc)
+MC_VIEW :=
 MC_OUT := build/mc
 
 mc: netlist gds

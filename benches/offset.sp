@@ -32,7 +32,7 @@ CIFN ifn 0 0.5p
 * by more than its limit. The benches note (Offset) gives the runs that set the window.
 .param window_ns = 60
 .param lo_periods = 24
-.param step_ps = 20
+.param step_ps = 40
 .csparam high = {vdd}
 .csparam time_step = {step_ps * 1p}
 .csparam previous_start = {window_ns * 1n - lo_periods / 2.4G}

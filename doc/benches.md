@@ -113,7 +113,7 @@ Sample 1 has an offset of -2.97 mV and sample 2 one of -7.63 mV. The window star
 
 The rule does not see the slow tail, which changes a 10 ns window by a tenth of what is left of it or less. The 60 ns window of code 0 read 0.6 % of the offset from the 390 ns window over 32 samples (`signoff sim` with the exploration deck, not kept), at most 56 uV on sample 31 (8.64 mV). The error follows the untrimmed offset at every code, not the offset left at the code. The whole bench with the window moved to 300 ns (`--at window_ns=300`, samples 1 to 8) chose the same codes, and trimmed_mv moved by at most 39 uV (0.02 LSB, sample 7, untrimmed -6.23 mV) and coverage_mv by at most 51 uV. We accept that error, which stays under 0.1 mV up to 15 mV of untrimmed offset, for a run five times shorter.
 
-The time step is 20 ps (step_ps). The 390 ns window moved by 0.7 uV on sample 1 and 2.6 uV on sample 2 from 5 ps to 20 ps, and the search's final offsets by 0.7 uV and 2.3 uV.
+The time step is 40 ps (step_ps). On the schematic the 390 ns window moved by 0.7 uV on sample 1 and 2.6 uV on sample 2 from 5 ps to 20 ps, and the search's final offsets by 0.7 uV and 2.3 uV. On the extracted block at tt without mismatch (`signoff sim signoff/sbmixer.toml offset --corner tt --samples 0`, with `--at step_ps=40` and with the step at 20 ps), 40 ps moved each step of the search by at most 29 uV (0.016 LSB, at code -8), chose the same code and took 130 s for the sample against about 250 s.
 
 ### Tests
 
@@ -133,11 +133,11 @@ The hand calculation leaves out the switching pair's output resistance and the l
 
 ### Monte Carlo
 
-`make mc` runs the bench on 300 mismatch samples at tt through `signoff sim`, four at a time, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view. MC_VIEW is `--schematic` until the layout has the trim DAC, and `make mc MC_VIEW=` runs the extracted block.
+`make mc` runs the bench on 300 mismatch samples at tt on the extracted block through `signoff sim`, on every core, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view, and `make mc MC_VIEW=--schematic` runs the schematic.
 
 ### Figures at tt
 
-All on the schematic, with the search at window_ns = 60 and step_ps = 20.
+All on the schematic, with the search at window_ns = 60 and step_ps = 20, before the step went to 40 ps.
 
 | Figure | Value | Command |
 |---|---|---|
