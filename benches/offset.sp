@@ -30,11 +30,13 @@ CIFN ifn 0 0.5p
 * The offset is the mean of V(IFP) - V(IFN) over lo_periods whole LO periods from window_ns.
 * The record also holds the equal window before it, and the post script fails the run where the two means differ
 * by more than its limit. The benches note (Offset) gives the runs that set the window.
+* The step is a whole fraction of the LO period, so that every window samples the LO ripple at the same
+* phases. A step of 40 ps, 10.4 to the period, left a window 0.06 LSB from the one before it.
 .param window_ns = 60
 .param lo_periods = 24
-.param step_ps = 40
+.param lo_steps = 12
 .csparam high = {vdd}
-.csparam time_step = {step_ps * 1p}
+.csparam time_step = {1 / (2.4G * lo_steps)}
 .csparam previous_start = {window_ns * 1n - lo_periods / 2.4G}
 .csparam window_start = {window_ns * 1n}
 .csparam window_stop = {window_ns * 1n + lo_periods / 2.4G}

@@ -30,8 +30,8 @@ CIFN ifn 0 0.5p
 * WINDOW, AS IN THE OFFSET BENCH
 .param window_ns = 60
 .param lo_periods = 24
-.param step_ps = 40
-.csparam time_step = {step_ps * 1p}
+.param lo_steps = 12
+.csparam time_step = {1 / (2.4G * lo_steps)}
 .csparam previous_start = {window_ns * 1n - lo_periods / 2.4G}
 .csparam window_start = {window_ns * 1n}
 .csparam window_stop = {window_ns * 1n + lo_periods / 2.4G}
