@@ -14,9 +14,12 @@ FULL_SCALE = 15
 FIGURES = ["untrimmed_mv", "trimmed_mv", "coverage_mv", "code"]
 FIGURE = re.compile(r"(\w+)\s*=\s*(\S+)")
 
-# Largest change of a transient's mean from the equal window before it, in LSB of the same sample.
-# The benches note (Offset) gives the runs that set it.
+# Largest change of a transient's mean from the equal window before it: 0.02 LSB of the same sample, and 0.2 % of
+# the untrimmed offset. The slow bias tail moves every window by about 0.13 % of the untrimmed offset, whatever the
+# code, so a sample far outside the trim range must still be measured and fail its coverage, not be refused here.
+# The benches note (Offset) gives the runs that set both terms.
 SETTLING_LIMIT_LSB = 0.02
+SETTLING_TAIL = 0.002
 
 # Largest difference between the final run and the search's own run at the same code, in LSB.
 # Both runs simulate the same sample at the same code, so they agree to the solver's tolerance unless the
@@ -109,6 +112,7 @@ def measure(table):
     return {
         "lsb_mv": lsb,
         "settling_lsb": (table["window_mv"] - table["previous_mv"]).abs().max() / lsb,
+        "settling_limit_lsb": SETTLING_LIMIT_LSB + SETTLING_TAIL * abs(untrimmed) / lsb,
         "remeasure_lsb": (search["window_mv"] - final["window_mv"]).abs().max() / lsb,
         "untrimmed_mv": untrimmed,
         "trimmed_mv": abs(final["window_mv"]),
@@ -118,10 +122,10 @@ def measure(table):
 
 
 def check(measured, printed):
-    if not measured["settling_lsb"] <= SETTLING_LIMIT_LSB:
+    if not measured["settling_lsb"] <= measured["settling_limit_lsb"]:
         raise MeasurementError(
             f"a window has not settled: its mean differs from the window before it by {measured['settling_lsb']:.4f} LSB "
-            f"(limit {SETTLING_LIMIT_LSB} LSB)"
+            f"(limit {measured['settling_limit_lsb']:.4f} LSB)"
         )
     if not measured["remeasure_lsb"] <= REMEASURE_LIMIT_LSB:
         raise MeasurementError(

@@ -143,12 +143,44 @@ def test_hand_written_record_gives_its_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_window_that_moved_fails(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path, drift_mv=1.05 * offset.SETTLING_LIMIT_LSB * 1.6)
+    # 0.02 LSB of 1.6 mV and 0.2 % of the untrimmed 7.7 mV.
+    limit = 0.032 + 0.0154
+    write_run(tmp_path, drift_mv=1.05 * limit)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert offset.main() == 1
     assert "has not settled" in capsys.readouterr().err
-    write_run(tmp_path, drift_mv=0.95 * offset.SETTLING_LIMIT_LSB * 1.6)
+    write_run(tmp_path, drift_mv=0.95 * limit)
     assert offset.main() == 0
+
+
+FAR_ROWS = [
+    ("untrimmed", 0, -60.0),
+    ("bit3", -8, -46.8),
+    ("bit2", -12, -40.2),
+    ("bit1", -14, -37.0),
+    ("bit0", -15, -35.4),
+    ("final", -15, -35.4),
+    ("full_scale", -15, -35.4),
+]
+
+
+def test_sample_far_outside_the_range_is_measured(tmp_path, monkeypatch, capsys):
+    # The LSB is 24.6 mV over 15, 1.64 mV. The slow tail moves a window by about 0.13 % of 60 mV, 0.078 mV, under
+    # the limit of 0.0328 + 0.12 mV, so the sample gives its negative coverage.
+    lines = ["role code window_mv previous_mv"] + [f"{role} {code} {value} {value - 0.078}" for role, code, value in FAR_ROWS]
+    (tmp_path / offset.RECORD).write_text("\n".join(lines) + "\n")
+    figures = {"untrimmed_mv": -60.0, "trimmed_mv": 35.4, "coverage_mv": -35.4, "code": -15}
+    (tmp_path / offset.DECK_LOG).write_text("".join(f"{name} = {value:e}\n" for name, value in figures.items()))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert offset.main() == 0
+    measured = offset.measure(offset.read_record(tmp_path / offset.RECORD))
+    assert measured["coverage_mv"] == pytest.approx(-35.4)
+    assert measured["settling_limit_lsb"] * measured["lsb_mv"] == pytest.approx(0.02 * 24.6 / 15 + 0.12)
+    # Ringing of 0.2 mV on the same sample is still refused.
+    lines = ["role code window_mv previous_mv"] + [f"{role} {code} {value} {value - 0.2}" for role, code, value in FAR_ROWS]
+    (tmp_path / offset.RECORD).write_text("\n".join(lines) + "\n")
+    assert offset.main() == 1
+    assert "has not settled" in capsys.readouterr().err
 
 
 def test_final_run_that_disagrees_with_the_search_fails(tmp_path, monkeypatch, capsys):
