@@ -35,13 +35,13 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R5
      - The SAR truncates, and an LSB that follows sigma grows past 2 mV.
      - high
-     - None yet. The trim DAC and the offset bench are not built.
-     - The trimmed_offset and trim_coverage rows, which come with the trim DAC and the offset bench (pending).
+     - The offset bench's search ends with a step that tries the next code up and keeps the smaller magnitude, then measures the final code again. The sizer fixes the LSB in millivolts from the reference current and RL, which track each other, so it moves by 8 % over the corners and not with sigma. It takes the largest LSB that keeps the LSB at most 2 mV and half the LSB plus the midscale carry's DNL at three sigma under 1.5 mV at every corner, and holds the range of 15 LSB to at least 4.5 sigma of its offset estimate (sizer note, Trim DAC).
+     - The trimmed_offset and trim_coverage rows over 40 samples on the extracted block, `make mc` over 300, and the offset bench's tests on a synthetic cell (offsets 0.01 LSB either side of a code boundary, both signs, past full scale, and a truncating copy of the deck that must lose to the real one).
    * - R6
      - Sizing faults planted in the sizer stop or are repaired by it.
      - medium
-     - The faults go into the cell template and the layout generator after sizing, and their build remakes the netlist and the GDS only, so the sizer never sees them. transconductor_quartered draws M1 at a quarter of its sized width. The M3 fault comes with the trim DAC.
-     - The transconductor_quartered fault, which must fail conversion_gain on the sizer's block. switch_halved comes with the offset trim (pending).
+     - The faults go into the cell template and the layout generator after sizing, and their build remakes the netlist and the GDS only, so the sizer never sees them. transconductor_quartered draws M1 at a quarter of its sized width, and switch_halved M3 at half its sized width.
+     - The transconductor_quartered fault, which must fail conversion_gain, and the switch_halved fault, which must fail trim_coverage, on the sizer's block.
    * - R7
      - The prediction needs the res and cap corner and must print magnitudes.
      - medium
@@ -70,8 +70,8 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R12
      - Mirror mismatch gives an offset sigma of 3.3 mV in schematic samples, the extracted layout adds a systematic offset, and a current spread of that size moves the gain between samples.
      - medium
-     - None yet. The trim DAC and the offset bench are not built.
-     - The offset bench's nominal offset of the extracted block and a stretch row of our own for the gain of the mismatch samples, which come with the offset trim (pending).
+     - The trim range covers both parts with room. The extracted block has -0.97 mV of its own at tt without mismatch, and the sizer's range of 15 LSB is over 9 of its estimated sigmas after our allowance of 1.5 mV for it. The gain of the mismatch samples is the stretch row gain_mismatch of our own (benches note, Offset).
+     - The untrimmed_offset_sigma, trimmed_offset, trim_coverage and gain_mismatch rows over 40 samples on the extracted block, and the nominal offset runs in the benches note.
    * - S1
      - The startup bench divided by an operating point that could itself sit in the zero-current state, so a reference that never started could show a ratio of 1.
      - high
@@ -80,5 +80,5 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - S2
      - The polarity of the sign bit D4 was never defined, so a controller written from the port table could double the offset.
      - medium
-     - D4 = 1 sinks the DAC current from IFP and lowers V(IFP) - V(IFN). D4 = 0 sinks from IFN (hand sizing note, Trim DAC).
-     - The trim DAC, the SAR bench, the Verilog-A model and the datasheet, which come later and follow this rule (pending).
+     - D4 = 1 sinks the DAC current from the DP load and lowers V(IFP) - V(IFN). D4 = 0 sinks from the DN load (hand sizing note, Trim DAC). The cell follows it, and the offset bench's search sets D4 = 1 for a positive offset.
+     - The offset bench's tests on a synthetic cell, where a positive offset must end with D4 = 1 and a negative one with D4 = 0. The Verilog-A model and the datasheet, which come later, follow the same rule (pending).

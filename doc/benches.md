@@ -109,7 +109,7 @@ A run of code 0 to 400 ns at a 5 ps step on the schematic at tt, samples 1 and 2
 | 60 | -3.0 | -17.2 | +1.5 | -40.5 |
 | 100 | +1.7 | -11.0 | +3.6 | -24.0 |
 
-Sample 1 has an offset of -2.97 mV and sample 2 one of -7.63 mV. The window starts at 60 ns, where the ringing has gone. The limit is 0.02 LSB, which a window from 40 ns fails, plus 0.2 % of the untrimmed offset for the slow tail below. The second term came after the switch_halved fault (M3 at half width) gave untrimmed offsets of -60 and -87 mV on the schematic, whose windows moved by 0.056 LSB from the tail alone. A limit of 0.02 LSB alone refused those runs, and would refuse any sample beyond about 20 mV, where the coverage row must fail instead. Over the 40 samples of the specification settling_lsb was at most 0.0098, on sample 31, whose every step changed by about -17 uV. The change grows with the untrimmed offset, about -6 uV plus -1.3 uV per mV, so a sample would reach the limit only near 20 mV, over five sigma.
+Sample 1 has an offset of -2.97 mV and sample 2 one of -7.63 mV. The window starts at 60 ns, where the ringing has gone. The limit is 0.02 LSB, which a window from 40 ns fails, plus 0.2 % of the untrimmed offset for the slow tail below. The second term came after the switch_halved fault (M3 at half width) gave untrimmed offsets of -60 and -87 mV on the schematic, whose windows moved by 0.056 LSB from the tail alone. A limit of 0.02 LSB alone refused those runs, and would refuse any sample beyond about 20 mV, where the coverage row must fail instead. Over the 40 samples of the specification settling_lsb was at most 0.0098, on sample 31, whose every step changed by about -17 uV. The change grows with the untrimmed offset, about -6 uV plus -1.3 uV per mV, which the second term of the limit holds with room at any offset.
 
 The rule does not see the slow tail, which changes a 10 ns window by a tenth of what is left of it or less. The 60 ns window of code 0 read 0.6 % of the offset from the 390 ns window over 32 samples (`signoff sim` with the exploration deck, not kept), at most 56 uV on sample 31 (8.64 mV). The error follows the untrimmed offset at every code, not the offset left at the code. The whole bench with the window moved to 300 ns (`--at window_ns=300`, samples 1 to 8) chose the same codes, and trimmed_mv moved by at most 39 uV (0.02 LSB, sample 7, untrimmed -6.23 mV) and coverage_mv by at most 51 uV. We accept that error, which stays under 0.1 mV up to 15 mV of untrimmed offset, for a run five times shorter.
 
