@@ -135,6 +135,8 @@ The hand calculation leaves out the switching pair's output resistance and the l
 
 `make mc` runs the bench on 300 mismatch samples at tt on the extracted block through `signoff sim`, on every core, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view, and `make mc MC_VIEW=--schematic` runs the schematic.
 
+We have not yet run the 300 samples to the end. At 157 s a sample on one core, they take about 98 minutes on 8 cores. A run beside `.ci/run`, on the cores that CI left idle, finished seeds 1 to 48 before we stopped it. All 48 meet both binding rows: the worst trimmed offset is 0.896 mV (seed 10), the least coverage 16.11 mV (seed 44), and the untrimmed offset has a sigma of 3.06 mV. mc-check did not run, since signoff writes values.csv only at the end, so these figures come from the samples' own logs. The item is on the pending list.
+
 ### Figures at tt
 
 All on the schematic, with the search at window_ns = 60 and step_ps = 20, before the step went to 40 ps.
@@ -150,3 +152,29 @@ All on the schematic, with the search at window_ns = 60 and step_ps = 20, before
 | time of one sample, one core | about 30 s for 8 transients | `signoff sim signoff/sbmixer.toml offset --schematic --corner tt --samples 2 -j 1` (61 s) |
 
 The 40 offset samples took 5.1 min on 4 cores, so 300 samples take about 38 min there. The 40 conversion samples took 9.5 min on 4 cores, and their supply current spread from 1.03 to 1.58 mA with the reference's mismatch.
+
+### Extracted block
+
+Without mismatch, the extracted block has an offset of its own with the LO on. We ran the bench at each corner with `signoff sim signoff/sbmixer.toml offset --corner tt,slow_hot,fast_cold --samples 0`, at a 20 ps step before it went to a twelfth of the LO period. At tt the present step gives -0.971 mV.
+
+| Corner | Offset without mismatch (mV) | Code | Trimmed (mV) |
+|---|---|---|---|
+| tt | -0.967 | -1 | 0.901 |
+| slow_hot | -1.008 | -1 | 0.957 |
+| fast_cold | -0.914 | -1 | 0.909 |
+
+The random part comes from the 40 samples of the signoff run in `.ci/run` on a clean clone, on the extracted block at tt.
+
+| Figure | Value |
+|---|---|
+| untrimmed offset, sigma of 40 samples | 2.66 mV (mean -0.37 mV, from -5.75 to +5.76 mV) |
+| trimmed offset, worst of 40 | 0.896 mV (sample 10) |
+| trim coverage, least of 40 | 16.68 mV (sample 14) |
+| LSB over 40 samples | 1.43 to 1.99 mV, mean 1.79 mV |
+| codes over 40 samples | -3 to +3 |
+| settling_lsb, worst of 40 | 0.0101 (sample 19) |
+| conversion gain, 8 samples | 8.89 to 9.84 dB |
+| time of one sample, one core, 8 runs in parallel | 147 to 173 s, mean 157 s |
+| time of the 40 samples on 8 cores, beside the conversion runs | 17.4 min |
+
+The trim range covers the layout's own offset and the random part together with 16.7 mV to spare on the worst sample, about 6 sigma.

@@ -127,9 +127,11 @@ For the sizer's block, MDB has 6 units and each unit is one finger of 2 um by 2 
 | offset sigma, estimated (mV) | 2.87 | 2.98 | 2.78 |
 | DAC current at full scale, MP5 included (uA) | 76.5 | 89.1 | 67.4 |
 
-The step binds at fast_cold, where the unit runs at its highest gm/ID. In schematic conversion runs with the DAC at full scale (`signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --schematic`), the supply is 1.284, 1.469 and 1.141 mA, within 0.6 % of the prediction, and the gain is 9.611, 8.543 and 10.473 dB, 0.01 to 0.02 dB under the block without the DAC.
+The step binds at fast_cold, where the unit runs at its highest gm/ID. Over the 40 mismatch samples of the signoff run, on the extracted block at tt, the untrimmed offset has a sigma of 2.66 mV against our estimate of 2.87 mV, and the measured LSB is 1.43 to 1.99 mV against 1.82 mV predicted without mismatch (benches note, Offset). On the schematic the same 40 seeds gave a sigma of 3.60 mV. In schematic conversion runs with the DAC at full scale (`signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --schematic`), the supply is 1.284, 1.469 and 1.141 mA, within 0.6 % of the prediction, and the gain is 9.611, 8.543 and 10.473 dB, 0.01 to 0.02 dB under the block without the DAC.
 
 ## The sizer's block against the hand-sized block
+
+This comparison is of both blocks without the trim DAC, as laid out before it. The figures with the DAC follow it (With the trim DAC).
 
 | Part | Hand-sized | Sizer |
 |---|---|---|
@@ -144,8 +146,8 @@ The step binds at fast_cold, where the unit runs at its highest gm/ID. In schema
 | CIF | 51 um side | 49.4 um side |
 | C2P and C2N | 31 um side | 31.6 um side |
 | R2P and R2N | 1 by 7.5 um | 1 by 7.3 um |
-| area estimate | 15,987 um2 | 13,877 um2 |
-| layout area | 15,975 um2 | 14,799 um2 |
+| area estimate, without the DAC | 15,987 um2 | 13,877 um2 |
+| layout area, without the DAC | 15,975 um2 | 14,799 um2 |
 
 Both layouts come from the present generator, so the areas are the bounding boxes that signoff measured. Extracted, the sizer's block draws 9 to 11 % less current than the hand-sized block and takes 7 % less area, for 0.18 to 0.36 dB less gain. The layout came out 6.6 % over the sizer's estimate of its area.
 
@@ -170,9 +172,25 @@ The figures of the sizer's block come from the sizer's output (predicted), from 
 | sizer's block, extracted LO feedthrough (dBc) | -40.2 | -38.7 | -41.2 |
 | hand-sized block, extracted LO feedthrough (dBc) | -40.4 | -38.7 | -41.6 |
 
-The supply figures are the block's, without the DAC's allowance. On the sizer's block the model lands within 0.08 dB and 0.7 % of the schematic. The extracted wiring costs 0.32 to 0.40 dB of gain on the sizer's block and 0.14 to 0.17 dB on the hand-sized block, so our gain margin of 1 dB covers both. Both extracted blocks draw 2.0 to 3.6 % more current than their schematics (Extraction, below), and the current_prediction row stands at 3.5 % at the most on the sizer's block and 4.5 % on the hand-sized block, far inside its limit. The LO feedthrough estimate sits 0.3 to 0.4 dB under the schematic, and the extracted wiring adds about 6 dB. Our margin for it was 5 dB, from the hand-sized block, and is now 6 dB. The chosen design is the same under both, and the stretch row is met by 8.7 dB.
+The supply figures are the block's, without a DAC. On the sizer's block the model lands within 0.08 dB and 0.7 % of the schematic. The extracted wiring costs 0.32 to 0.40 dB of gain on the sizer's block and 0.14 to 0.17 dB on the hand-sized block, so our gain margin of 1 dB covers both. Both extracted blocks draw 2.0 to 3.6 % more current than their schematics (Extraction, below), and the current_prediction row stands at 3.5 % at the most on the sizer's block and 4.5 % on the hand-sized block, far inside its limit. The LO feedthrough estimate sits 0.3 to 0.4 dB under the schematic, and the extracted wiring adds about 6 dB. Our margin for it was 5 dB, from the hand-sized block, and is now 6 dB. The chosen design is the same under both, and the stretch row is met by 8.7 dB.
 
 In the signoff run the sizer's block meets every row that the hand-sized block met, with DRC, LVS and extraction clean and the four planted faults caught. The planted fault transconductor_quartered, M1 at a quarter of its sized width in the cell template and the layout, takes the sizer's block down to -0.70 dB at slow_hot and fails conversion_gain.
+
+### With the trim DAC
+
+With the DAC drawn, the sizer's block is 17,168 um2 against its estimate of 16,244 um2. The conversion bench runs with the code at full scale, so the supply carries the DAC's whole current. The extracted figures come from the signoff run of `.ci/run` on a clean clone, and the schematic ones from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --schematic`.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| predicted gain (dB) | 9.695 | 8.615 | 10.560 |
+| schematic gain (dB) | 9.611 | 8.543 | 10.473 |
+| extracted gain (dB) | 9.361 | 8.226 | 10.239 |
+| predicted supply (mA) | 1.281 | 1.466 | 1.135 |
+| schematic supply (mA) | 1.284 | 1.469 | 1.141 |
+| extracted supply (mA) | 1.325 | 1.509 | 1.182 |
+| extracted LO feedthrough (dBc) | -40.9 | -39.3 | -41.9 |
+
+gain_prediction stands at 0.32 to 0.39 dB and current_prediction at 2.9 to 4.0 %. The layout with the DAC loses 0.23 to 0.32 dB of gain in extraction, against 0.32 to 0.40 dB before it. We have not traced the difference.
 
 ### Crossing corners
 
