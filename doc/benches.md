@@ -135,7 +135,7 @@ The hand calculation leaves out the switching pair's output resistance and the l
 
 `make mc` runs the bench on 300 mismatch samples at tt on the extracted block through `signoff sim`, on every core, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view, and `make mc MC_VIEW=--schematic` runs the schematic.
 
-We have not yet run the 300 samples to the end. At 157 s a sample on one core, they take about 98 minutes on 8 cores. A run beside `.ci/run`, on the cores that CI left idle, finished seeds 1 to 48 before we stopped it. All 48 meet both binding rows: the worst trimmed offset is 0.896 mV (seed 10), the least coverage 16.11 mV (seed 44), and the untrimmed offset has a sigma of 3.06 mV. mc-check did not run, since signoff writes values.csv only at the end, so these figures come from the samples' own logs. The item is on the pending list.
+We have not yet run the 300 samples to the end. At 157 s a sample on one core, they take about 98 minutes on 8 cores. A run that we stopped after about an hour, most of it beside `.ci/run`, finished seeds 1 to 120. All 120 meet both binding rows: the worst trimmed offset is 0.958 mV (seed 81), the least coverage 16.11 mV (seed 44), and the untrimmed offset has a sigma of 3.22 mV, from -9.96 to +6.69 mV. mc-check did not run, since signoff writes values.csv only at the end, so these figures come from the samples' own logs. The item is on the pending list.
 
 ### Figures at tt
 
