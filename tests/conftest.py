@@ -18,9 +18,26 @@ LATE_WINDOW_NS = 1000
 QUIET_RF_DBM = -40
 
 
+# SIGNOFF SIM
+def run_signoff(command, cwd=ROOT, timeout=1200):
+    """Runs signoff sim in a session of its own, so that a time-out ends ngspice too; returns its output."""
+    run = subprocess.Popen(
+        ["signoff", "sim"] + command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        start_new_session=True,
+    )
+    try:
+        output, _ = run.communicate(timeout=timeout)
+    finally:
+        if run.poll() is None:
+            subprocess.run(["pkill", "-KILL", "-s", str(run.pid)], check=False)
+            run.wait()
+    assert run.returncode == 0, output[-3000:]
+    return output
+
+
 # TT SCHEMATIC CONVERSION RUNS
 def start_run(folder, extra):
-    # --samples 0 leaves out the 40 mismatch samples of the gain_mismatch row, which these tests do not compare.
+    # --samples 0 leaves out the mismatch samples of the gain_mismatch row, which these tests do not compare.
     command = [
         "signoff", "sim", CONFIGURATION, "conversion", "--schematic", "--corner", "tt", "--samples", "0", "-j", "1",
         "--out", str(folder),

@@ -8,7 +8,7 @@ import pandas
 import pytest
 
 import offset
-from conftest import CONFIGURATION, NETLIST, ROOT
+from conftest import CONFIGURATION, NETLIST, ROOT, run_signoff
 
 DECK = ROOT / "benches" / "offset.sp"
 SYNTHETIC_CELL = ROOT / "tests" / "cases" / "offset_synthetic.spice"
@@ -238,22 +238,6 @@ def test_missing_record_or_folder_fails(tmp_path, monkeypatch, capsys):
 
 
 # REAL BLOCK, SCHEMATIC AT TT, SAMPLE 1
-def run_signoff(command, timeout=1200):
-    """Runs signoff sim in a session of its own, so that a time-out ends ngspice too."""
-    run = subprocess.Popen(
-        ["signoff", "sim"] + command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-        start_new_session=True,
-    )
-    try:
-        output, _ = run.communicate(timeout=timeout)
-    finally:
-        if run.poll() is None:
-            subprocess.run(["pkill", "-KILL", "-s", str(run.pid)], check=False)
-            run.wait()
-    assert run.returncode == 0, output[-3000:]
-    return output
-
-
 def sample_run(folder, bench, where):
     return folder / "spec" / bench / where.replace(" ", "_").replace("=", "_")
 

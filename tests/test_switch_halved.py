@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_signoff
 
 PATCH = ROOT / "tests" / "cases" / "faults" / "switch_halved.patch"
 SIZING = ROOT / "build" / "sizing.json"
@@ -26,14 +26,10 @@ def copy_project(folder, patched):
 
 
 def coverage(folder):
-    run = subprocess.run(
-        ["signoff", "sim", "signoff/sbmixer.toml", "offset", "--schematic", "--corner", "tt", "--samples", "0", "-j", "1",
-         "--out", str(folder / "run")],
-        cwd=folder, capture_output=True, text=True, timeout=1200,
-    )
-    assert run.returncode in (0, 1), run.stdout[-2000:] + run.stderr[-2000:]
+    run_signoff(["signoff/sbmixer.toml", "offset", "--schematic", "--corner", "tt", "--samples", "0", "-j", "1",
+                 "--out", str(folder / "run")], cwd=folder)
     log = folder / "run" / "spec" / "offset" / "tt" / "run.log"
-    assert log.is_file(), run.stdout[-2000:]
+    assert log.is_file(), f"{log} not written"
     found = re.findall(r"^coverage_mv = (\S+)$", log.read_text(), re.M)
     assert len(found) == 1, f"{log} prints coverage_mv {len(found)} times"
     post = (folder / "run" / "spec" / "offset" / "tt" / "post.log").read_text()
