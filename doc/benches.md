@@ -2,6 +2,12 @@
 
 Each bench is an ngspice deck in `benches/` that signoff runs at every corner of the specification on the extracted netlist. A post script beside the deck reads what the deck wrote and prints further figures. This note says how each bench drives the block and why its window can be trusted.
 
+## Solver
+
+signoff runs every bench with ngspice's KLU solver, set by `options = "klu"` under `[spice]` in `signoff/sbmixer.toml`. The extracted block with its DAC has about 3,000 lines of devices and parasitics, and KLU takes about half the time of the default sparse solver on it. A 30 ns piece of the conversion bench on the extracted block took 75 s with KLU and 155 s without, both beside eight other runs.
+
+KLU changes no figure that we read. `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --samples 0` gave 9.3606, 8.2259 and 10.239 dB with it, as the signoff run of `.ci/run` gave without it, and in 170 s on three cores. `signoff sim signoff/sbmixer.toml offset --corner tt --samples 8 -j 5` gave the same trimmed offsets and coverages as the sparse solver's run of the same seeds to the fifth digit, in 129 s.
+
 ## Conversion
 
 The deck drives RF at 2.41 GHz into the pin from an ideal source and a differential LO at 2.40 GHz from 50 ohm per side, and loads each IF output with 0.5 pF. The trim code is at full scale, D0..D3 high and D4 low, so the DAC sinks its whole current from the DN load and the supply figure carries it. It writes the IF difference and the RF at the pin over two IF periods, the period before the window and the window itself. The post script takes the tones from an unwindowed FFT of the window, which holds a whole number of cycles of every tone.
