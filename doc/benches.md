@@ -141,7 +141,17 @@ The hand calculation leaves out the switching pair's output resistance and the l
 
 `make mc` runs the bench on 300 mismatch samples at tt on the extracted block through `signoff sim`, on every core, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view, and `make mc MC_VIEW=--schematic` runs the schematic.
 
-We have not yet run the 300 samples to the end. At 157 s a sample on one core, they take about 98 minutes on 8 cores. A run that we stopped after about an hour, most of it beside `.ci/run`, finished seeds 1 to 120. All 120 meet both binding rows: the worst trimmed offset is 0.958 mV (seed 81), the least coverage 16.11 mV (seed 44), and the untrimmed offset has a sigma of 3.22 mV, from -9.96 to +6.69 mV. mc-check did not run, since signoff writes values.csv only at the end, so these figures come from the samples' own logs. The item is on the pending list.
+We ran `make mc` on commit d3981eb, with the KLU solver, on 8 cores. It took 44.6 min of wall time, for part of which two other signoff sim runs shared the cores at a lower priority, and a sample took 58 to 96 s on one core, 70 s on average. mc-check passed: all 300 samples hold trimmed_offset and trim_coverage.
+
+| Figure | Value |
+|---|---|
+| untrimmed offset, sigma of 300 samples | 3.76 mV (mean -0.81 mV, from -12.53 to +7.31 mV) |
+| trimmed offset, worst of 300 | 1.007 mV (sample 144) |
+| trim coverage, least of 300 | 13.82 mV (sample 181, untrimmed -9.38 mV) |
+| LSB over 300 samples | 1.43 to 2.07 mV, mean 1.81 mV |
+| codes over 300 samples | -7 to +4 |
+
+The sigma of 300 samples is larger than that of the 40 in CI (2.66 mV) and than the sizer's estimate of 2.87 mV, and the range still covers the worst sample with 13.8 mV to spare. On the worst trimmed sample, codes -1 and -2 leave -1.034 and +1.007 mV, a step of 2.04 mV, and the search keeps the smaller of the two, about half the step. The largest LSB, 2.07 mV, is past our target of 2 mV for the DAC's nominal LSB, a target of ours that the specification does not set.
 
 ### Figures at tt
 
