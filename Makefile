@@ -40,9 +40,9 @@ $(SIZING): tool/sizer.py tool/targets.toml tool/predict.py tool/mixer.py signoff
 	$(PYTHON) -m tool size --out $@ --candidates build/sizer/candidates.csv
 
 # NETLISTS
-netlist: build/cells/sbmixer.spice
+netlist: build/cells/sbmixer.spice build/cells/copies.spice
 
-build/cells/sbmixer.spice: $(SIZING) cells/sbmixer.spice.j2 tool/netlist.py .venv/installed
+build/cells/sbmixer.spice build/cells/copies.spice &: $(SIZING) cells/sbmixer.spice.j2 cells/copies.spice.j2 tool/netlist.py .venv/installed
 	$(PYTHON) -m tool.netlist --sizing $(SIZING) --out build/cells
 
 include layout/layout.mk

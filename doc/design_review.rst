@@ -21,7 +21,7 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
      - Headroom, output swing and P1dB bind at slow_hot, not fast_cold.
      - high
      - The sizer judges the headroom of M1 and of the conducting switch at the IF trough, and its P1dB estimate, at every corner of the specification. On the sizer's block, M1's headroom is least at slow_hot, the switch's at tt and the P1dB estimate at fast_cold, where the gain and with it the swing are largest (sizer note, Binding targets). The crossing corners, slow_cold among them, are not in the sizer's search, and a run of the extracted sizer's block at all four meets every conversion row (sizer note, Crossing corners).
-     - The sizer's worst-corner tests, and the headroom figures of the compression bench, which comes with that bench (pending).
+     - The sizer's worst-corner tests, and the compression bench's headroom figures at every corner. These lie 126 to 191 mV under the sizer's estimates, which treat the tail node as at rest, so our headroom targets are missed on the bench while input_p1db is met with 3.3 dB to spare (sizer note, Compression point against the bench; pending).
    * - R3
      - The gain model left out the RF coupling divider and M1's output conductance.
      - high
@@ -50,8 +50,8 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R8
      - The compression sweep ends before the 1 dB point.
      - medium
-     - None yet. The compression bench is not built.
-     - The input_p1db row, which comes with the compression bench (pending).
+     - The compression bench sweeps to +5 dBm and stops only after a level has fallen 1.5 dB. Where no level falls 1 dB, its post script prints the top of the sweep and says that it is a lower bound (benches note, Compression). On the extracted block every corner crosses, between -12 and -11 dBm.
+     - The input_p1db row at all three corners, the post script's tests in tests/test_compression.py (a curve that never compresses, one that recovers after its first crossing, points in both orders), and tests/test_large_signal.py, which holds the conversion bench's gain at the crossing 1 dB under its small-signal gain.
    * - R9
      - One IF pole leaves the LO near -5 dBc at the output.
      - low

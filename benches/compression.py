@@ -1,0 +1,165 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+import pandas
+from scipy import interpolate, optimize
+
+from conversion import (
+    IF_HZ,
+    RF_HZ,
+    SETTLING_LIMIT_PCT,
+    MeasurementError,
+    read_waveform,
+    settling_pct,
+    split_periods,
+    tone_amplitude,
+)
+
+RECORD = "compression_record.txt"
+REFERENCE_OHM = 100.0
+REFERENCE_DBM = -35.0
+HEADROOM_DBM = -15.0
+COMPRESSION_DB = 1.0
+
+# The level that the RF tone at the pin gives against the level that the deck set (dB).
+LEVEL_TOLERANCE_DB = 0.05
+
+
+def dbm(peak):
+    """Level of a tone of this peak voltage in dBm, referred to 100 ohm."""
+    return 10 * math.log10(peak ** 2 / (2 * REFERENCE_OHM) / 1e-3)
+
+
+def read_record(folder, name=RECORD):
+    """The deck's levels and waveform files, as a table sorted by level."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise MeasurementError(f"record {path} not found")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["index", "level_dbm", "file"]:
+        raise MeasurementError(f"{path}: the first line is not the header 'index level_dbm file'")
+    rows = []
+    for number, fields in enumerate(lines[1:], 2):
+        try:
+            index, level, name = int(fields[0]), float(fields[1]), fields[2]
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path}:{number}: not an index, a level and a file: {' '.join(fields)[:60]}")
+        if len(fields) != 3 or not math.isfinite(level):
+            raise MeasurementError(f"{path}:{number}: not an index, a level and a file: {' '.join(fields)[:60]}")
+        rows.append({"index": index, "set_dbm": level, "file": name})
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} holds {len(rows)} levels, too few for a sweep")
+    table = pandas.DataFrame(rows).sort_values("set_dbm", ignore_index=True)
+    if table["set_dbm"].duplicated().any():
+        raise MeasurementError(f"{path} holds a level twice")
+    return table
+
+
+def measure_level(path):
+    """Level at the pin, gain and settling of one level's waveform."""
+    time, columns = read_waveform(path)
+    difference, rf = columns[0], columns[1]
+    period = split_periods(time)
+    window = slice(period, 2 * period + 1)
+    if_amplitude = tone_amplitude(time[window], difference[window], IF_HZ)
+    rf_amplitude = tone_amplitude(time[window], rf[window], RF_HZ)
+    if rf_amplitude <= 0 or if_amplitude <= 0:
+        raise MeasurementError(f"{path}: no RF or IF tone in the waveform")
+    return {
+        "level_dbm": dbm(rf_amplitude),
+        "gain_db": 20 * math.log10(if_amplitude / rf_amplitude),
+        "settling_pct": settling_pct(difference, period, if_amplitude),
+    }
+
+
+def measure_sweep(folder, table):
+    """The record's table with each level's figures; fails a level that has not settled or is not the level set."""
+    figures = [measure_level(Path(folder) / name) for name in table["file"]]
+    table = table.join(pandas.DataFrame(figures))
+    for row in table.itertuples():
+        if not row.settling_pct <= SETTLING_LIMIT_PCT:
+            raise MeasurementError(
+                f"the level of {row.set_dbm:g} dBm has not settled: its window differs from the IF period before it "
+                f"by {row.settling_pct:.3f} % of the IF tone (limit {SETTLING_LIMIT_PCT} %)"
+            )
+        if not abs(row.level_dbm - row.set_dbm) <= LEVEL_TOLERANCE_DB:
+            raise MeasurementError(
+                f"the RF tone at the pin is at {row.level_dbm:.3f} dBm where the deck set {row.set_dbm:g} dBm"
+            )
+    return table
+
+
+def compression_point(levels, gains):
+    """Input level where the gain first falls COMPRESSION_DB below its value at the lowest level.
+
+    Returns the level and whether the sweep crossed; where it never did, the top of the sweep is a lower bound.
+    Linear interpolation between the last level above the crossing and the first one below it.
+    """
+    order = numpy.argsort(levels)
+    levels = numpy.asarray(levels, dtype=float)[order]
+    gains = numpy.asarray(gains, dtype=float)[order]
+    if len(levels) < 2 or not numpy.all(numpy.isfinite(levels)) or not numpy.all(numpy.isfinite(gains)):
+        raise MeasurementError("the sweep needs two or more finite levels and gains")
+    excess = gains[0] - gains - COMPRESSION_DB
+    crossed = numpy.flatnonzero(excess >= 0)
+    if len(crossed) == 0:
+        return float(levels[-1]), False
+    first = crossed[0]
+    curve = interpolate.interp1d(levels[first - 1:first + 1], excess[first - 1:first + 1])
+    if excess[first] == 0:
+        return float(levels[first]), True
+    return optimize.brentq(curve, levels[first - 1], levels[first], xtol=1e-6), True
+
+
+# HEADROOM
+def headroom(path):
+    """Least VDS - VDSAT of M1, and of M2 and M3 while each conducts, over the window (V)."""
+    time, columns = read_waveform(path)
+    if len(columns) != 6:
+        raise MeasurementError(f"{path}: {len(columns)} waveforms, not the six of the headroom level")
+    difference, _, m1, m2, m3, gates = columns
+    period = split_periods(time)
+    window = slice(period, 2 * period + 1)
+    m1, m2, m3, gates = m1[window], m2[window], m3[window], gates[window]
+    if not numpy.any(gates >= 0) or not numpy.any(gates <= 0):
+        raise MeasurementError(f"{path}: the LO does not turn both switches on in the window")
+    return {
+        "m1": float(numpy.min(m1)),
+        "switch": float(min(numpy.min(m2[gates >= 0]), numpy.min(m3[gates <= 0]))),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("compression: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        table = measure_sweep(folder, read_record(folder))
+        if not abs(table["set_dbm"].iloc[0] - REFERENCE_DBM) < 1e-9:
+            raise MeasurementError(f"the sweep starts at {table['set_dbm'].iloc[0]:g} dBm, not {REFERENCE_DBM:g} dBm")
+        at_headroom = table[(table["set_dbm"] - HEADROOM_DBM).abs() < 1e-9]
+        if len(at_headroom) != 1:
+            raise MeasurementError(f"the sweep holds no level at {HEADROOM_DBM:g} dBm for the headroom")
+        margins = headroom(Path(folder) / at_headroom["file"].iloc[0])
+        point, crossed = compression_point(table["set_dbm"], table["gain_db"])
+    except MeasurementError as error:
+        print(f"compression: {error}", file=sys.stderr)
+        return 1
+
+    table["compression_db"] = table["gain_db"].iloc[0] - table["gain_db"]
+    print(table[["set_dbm", "level_dbm", "gain_db", "compression_db", "settling_pct"]].to_string(index=False))
+    if not crossed:
+        print(f"the gain never falls {COMPRESSION_DB:g} dB up to {point:.3f} dBm, the top of the sweep, "
+              "so input_p1db_dbm is a lower bound")
+    print(f"input_p1db_dbm = {point:.4f}")
+    print(f"headroom_m1_mv = {1e3 * margins['m1']:.3f}")
+    print(f"headroom_switch_mv = {1e3 * margins['switch']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -4,7 +4,7 @@ toko-mixsize sizes CMOS active downconversion mixers on IHP SG13G2 1.2 V devices
 
 ## Status
 
-The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC, a 5-bit sign-magnitude current DAC on the loads, is sized by the sizer and laid out with the block. The offset bench trims each mismatch sample with a search in the deck, and `make mc` runs it on 300 samples (the benches note, Offset). The other benches come later. `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
+The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC, a 5-bit sign-magnitude current DAC on the loads, is sized by the sizer and laid out with the block. The offset bench trims each mismatch sample with a search in the deck, and `make mc` runs it on 300 samples (the benches note, Offset). The compression bench sweeps the RF level for the 1 dB compression point and the headroom of M1 and the switches, and the intermod bench drives two tones for the third-order intercept (the benches note, Compression and Intermodulation). `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
 
 ## Commands
 
@@ -35,7 +35,7 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 | Path | Holds |
 |---|---|
 | `tool/` | gm/ID and passives tables and their lookups, the mixer model and prediction, the sizer and our targets, netlist rendering |
-| `cells/` | one jinja2 SPICE template per cell |
+| `cells/` | jinja2 SPICE templates rendered from the sizing: the cell, and the copies of M1, M2 and M3 for the compression bench |
 | `layout/` | PCell capture, laygo2 templates and grids, the block's generator, GDS export |
 | `benches/` | ngspice decks and their post scripts |
 | `views/` | hand-over views (none yet) |

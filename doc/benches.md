@@ -59,6 +59,67 @@ The same comparison on the hand-sized block, in a layout of the generator before
 
 On the extracted block the bench's 300 ns run takes about 3.5 min on one core in the signoff run of `.ci/run`.
 
+## Compression
+
+The deck drives the block as the conversion bench does, with the same LO, loads and trim code at full scale. An ngspice control loop steps the RF level through -35, -25, -20 and -15 dBm and then up from -12 to +5 dBm in 1 dB steps. Each level is its own transient from the operating point, with the conversion bench's settling and window (the IF period from 100 ns and the window from 200 to 300 ns), at a 10 ps step, 41 points to a cycle of the 2.41 GHz tone. The deck writes each level's IF difference and RF at the pin to a file of its own and lists the files in `compression_record.txt`.
+
+The loop stops after the first level whose gain has fallen 1.5 dB below the gain at -35 dBm, since the levels above it add nothing to the crossing and cost about 2 min each on the extracted block. It judges this from one bin of a discrete Fourier transform at each tone, and the post script measures every level again from the files.
+
+| Figure | Printed by | Meaning |
+|---|---|---|
+| input_p1db_dbm | post script | RF level at which the gain has first fallen 1 dB below its value at -35 dBm |
+| headroom_m1_mv | post script | least VDS - VDSAT of M1 over the window at -15 dBm |
+| headroom_switch_mv | post script | least VDS - VDSAT of M2 or M3 over the window at -15 dBm, each while its gate is the higher |
+
+The post script takes each level's gain as the conversion post script does and fails a level whose window differs from the IF period before it by more than 1 %, as there. It also fails a level whose RF tone at the pin reads more than 0.05 dB from the level that the deck set. The linear interpolation of `linearize` at 10 ps reads the 2.41 GHz tone 0.02 dB low, the same at every level, so the compression point is found on the levels that the deck set. The crossing is the first level whose gain has fallen 1 dB or more, interpolated linearly against the level below it. Where no level has fallen 1 dB, the post script prints the top of the sweep and says that it is a lower bound.
+
+### Headroom
+
+The extracted block's devices have no fixed names, so the deck reads VDSAT from copies. Each copy is one piece of M1, M2 or M3 at its sized width, length and fingers (`build/cells/copies.spice`, which the netlist generator writes from the sizing). E sources put the block's gate, drain and source voltages on it, from the nets G1, T, GP, GN, DP and DN, and its bulk is at ground. The test `tests/test_large_signal.py` holds each copy's VDSAT within 0.01 mV of that of the first piece of its device in the schematic, over 10 ns at -15 dBm at tt (`tests/cases/headroom_copies.sp`). The run gave under 1e-11 mV, while M2's VDSAT moved over 210 mV.
+
+The post script takes the least VDS - VDSAT over the window at -15 dBm. For a switch it counts only the times at which its gate is above the other switch's gate. Each switch's least falls at the trough of its own side's IF, and M1's where the tail node is lowest.
+
+### Figures
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| input P1dB, schematic (dBm) | -10.80 | -10.86 | -10.98 |
+| input P1dB, extracted (dBm) | -11.44 | -11.67 | -11.51 |
+| M1 headroom, schematic (mV) | 39 | 4 | 54 |
+| M1 headroom, extracted (mV) | 27 | -12 | 46 |
+| switch headroom, schematic (mV) | -131 | -81 | -155 |
+| switch headroom, extracted (mV) | -111 | -64 | -131 |
+
+The extracted figures come from `signoff sim signoff/sbmixer.toml compression --corner tt,slow_hot,fast_cold --samples 0`, and the schematic ones from the same command with `--schematic`. On the extracted block each corner ran 7 levels, up to -10 dBm, in 11.1 min on one core, with the three intermod runs on three more cores. The sizer note (Compression point against the bench) sets these figures beside the sizer's estimates.
+
+### Second simulation
+
+The test `tests/test_large_signal.py` runs the compression and intermod benches on the schematic at tt through `signoff sim`. It then runs the conversion bench at the compression point that the sweep found and holds its gain to 1.0 dB within 0.1 dB under the same bench at -40 dBm. A level off by a factor of 2 in amplitude would be 6 dB from the crossing and move that drop by several dB.
+
+## Intermodulation
+
+The deck drives two RF tones of equal level at 2.410 and 2.411 GHz, from two sources in series at the pin, with the LO, loads and trim code of the conversion bench. Every tone makes a whole number of cycles in 1 us, so the IF tones at 10 and 11 MHz and the third-order products at 9 and 12 MHz fall on bins of an unwindowed FFT over a 1 us window. The window runs from 200 ns, where the conversion bench's window starts, to 1200 ns. A control loop runs the levels -30 and -25 dBm a tone, each its own transient at a 10 ps step, and writes each level's IF difference and RF at the pin.
+
+The deck runs at a reltol of 1e-4. At the default of 1e-3 the extracted block left an error floor of about 5 uV in the bins near 9 MHz, against products of 16 to 34 uV at -30 dBm, and the products rose 3.5 to 3.7 dB per dB between the levels. We keep the levels at -30 and -25 dBm, because from -25 to -20 dBm the products rise 3.65 to 3.94 dB per dB on the schematic, where fifth-order terms join in.
+
+| Figure | Printed by | Meaning |
+|---|---|---|
+| iip3_dbm | post script | input third-order intercept a tone at -30 dBm, the lesser of the two sides |
+
+The post script checks that each tone at the pin is within 0.05 dB of the level set, and that the IF difference steps by no more than 1 % of the IF tones' peak across the window. A step leaks into every bin at about the step over pi times the bin number, so 1 % leaves the 9 MHz bin about 69 dB under the IF tones, well under the products at these levels. It then checks that the IF tones rise 1 dB per dB within 0.1 and the products 3 dB per dB within 0.3 from one level to the other. The intercept of each side is the level plus half the IF tone's height over its product in dB, and iip3_dbm is the lesser side's at -30 dBm.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| IIP3, schematic (dBm) | 2.28 | 0.48 | 3.20 |
+| IIP3, extracted (dBm) | 0.01 | -1.20 | 0.47 |
+| rise of the products, extracted (dB per dB) | 3.11 | 3.06 | 3.14 |
+
+The figures come from `signoff sim signoff/sbmixer.toml intermod --corner tt,slow_hot,fast_cold --samples 0`, with `--schematic` for the schematic. On the extracted block each corner took 13.5 min on one core. The schematic runs at the default reltol gave 2.22, 0.50 and 3.29 dBm, within 0.1 dB of these.
+
+### Second simulation
+
+The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -20 dBm. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB.
+
 ## Offset
 
 The deck holds the RF pin at 0 V with a source and drives only the LO, as the conversion bench does, into the same 0.5 pF loads. Ideal sources VD0 to VD4 set the trim code, each at 0 V or the supply. An ngspice control loop in the deck runs the trim search on one mismatch sample. It sets the code with alter, so the circuit and its sample stay the same from one transient to the next. Each transient measures the IF DC offset, the mean of V(IFP) - V(IFN) over 24 whole LO periods (10 ns) from 60 ns, and also the mean over the 10 ns before that window.

@@ -205,6 +205,25 @@ The sizer judges the specification's three corners only. We ran the conversion a
 
 The prediction is furthest from the extracted gain at fast_hot, 0.72 dB, against 0.46 dB at the specification's corners. As with the hand-sized block, the startup post script refuses these corners because the sizing carries reference currents for the specification's corners only, so bias_ratio is read from the deck's own output.
 
+## Compression point against the bench
+
+The compression bench measures the input P1dB and both headrooms at each corner (benches note, Compression). The extracted figures come from `signoff sim signoff/sbmixer.toml compression --corner tt,slow_hot,fast_cold --samples 0`, and the schematic ones from the same command with `--schematic`.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| sizer's P1dB estimate (dBm) | -11.70 | -10.65 | -11.78 |
+| bench P1dB, schematic (dBm) | -10.80 | -10.86 | -10.98 |
+| bench P1dB, extracted (dBm) | -11.44 | -11.67 | -11.51 |
+| extracted less estimate (dB) | +0.26 | -1.02 | +0.27 |
+| sizer's M1 headroom (mV) | 155 | 114 | 174 |
+| bench M1 headroom, extracted (mV) | 27 | -12 | 46 |
+| sizer's switch headroom (mV) | 56 | 70 | 60 |
+| bench switch headroom, extracted (mV) | -111 | -64 | -131 |
+
+The estimate lands within 0.3 dB of the extracted block at tt and fast_cold and is 1.0 dB high at slow_hot. The least bench figure, -11.67 dBm at slow_hot, is 3.3 dB above the specification's -15 dBm, so our margin of 3 dB covered the difference.
+
+The headroom estimates are far off. The sizer solves the pair at each LO phase as if the tail node were at rest, with M1's gate at its bias. In the bench the tail node swings at twice the LO frequency, and M1's VDS - VDSAT runs from 39 to 451 mV over the window at -15 dBm on the schematic at tt. Each switch is in triode at the LO peak that falls at the trough of its own side's IF, and at slow_hot M1 is too, for part of each LO period. Both of our headroom targets of 50 mV are therefore missed on the bench by up to 181 mV, though the compression point meets its row with room. The item is on the pending list. A sizer that is to hold the headroom needs the tail node's swing, from a transient of the pair or a fit to the bench.
+
 ## Extraction
 
 We traced the sizer's block's loss from schematic to extracted netlist net by net. Each run was the conversion bench at tt, through `signoff sim --schematic` on a copy of the extracted netlist with one net's wiring capacitance removed or its wiring resistance shorted, or on a copy of the schematic with lumped wiring of the extracted size added. The scripts of these runs are not kept in the repository.
