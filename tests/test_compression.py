@@ -136,6 +136,16 @@ def test_missing_waveform_fails(tmp_path):
         sweep_point(folder)
 
 
+def test_garbled_waveform_fails(tmp_path):
+    folder = write_sweep(tmp_path, KNEE)
+    path = folder / "compression_2.txt"
+    lines = path.read_text().splitlines()
+    lines[50] = lines[50].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(compression.MeasurementError, match="not a row of numbers"):
+        sweep_point(folder)
+
+
 def test_level_that_has_not_settled_fails(tmp_path):
     folder = write_sweep(tmp_path, KNEE)
     write_level(folder / "compression_1.txt", -20, 10.0, decay_volts=0.01)

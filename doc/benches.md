@@ -57,7 +57,7 @@ The same comparison on the hand-sized block, in a layout of the generator before
 | extracted, window at 1000 ns | 9.3984 | 8.2034 | 10.351 |
 | extracted, -40 dBm | 9.3845 | 8.1956 | 10.335 |
 
-On the extracted block the bench's 300 ns run takes about 3.5 min on one core in the signoff run of `.ci/run`.
+On the extracted block the bench's 300 ns run takes about 3 min on one core in the signoff run of `.ci/run` with KLU (178 s at tt on 1801adf).
 
 ## Compression
 
@@ -90,7 +90,7 @@ The post script takes the least VDS - VDSAT over the window at -15 dBm. For a sw
 | switch headroom, schematic (mV) | -131 | -81 | -155 |
 | switch headroom, extracted (mV) | -111 | -64 | -131 |
 
-The extracted figures come from `signoff sim signoff/sbmixer.toml compression --corner tt,slow_hot,fast_cold --samples 0`, and the schematic ones from the same command with `--schematic`. On the extracted block each corner ran 7 levels, up to -10 dBm, in 11.1 min on one core, with the three intermod runs on three more cores. The sizer note (Compression point against the bench) sets these figures beside the sizer's estimates.
+The extracted figures come from `signoff sim signoff/sbmixer.toml compression --corner tt,slow_hot,fast_cold --samples 0`, and the schematic ones from the same command with `--schematic`. On the extracted block each corner ran 7 levels, up to -10 dBm, in 11.1 min on one core, with the three intermod runs on three more cores, and in 11.2 to 11.6 min in the signoff run of `.ci/run` on 1801adf, which gave the same figures. The sizer note (Compression point against the bench) sets these figures beside the sizer's estimates.
 
 ### Second simulation
 
@@ -114,7 +114,7 @@ The post script checks that each tone at the pin is within 0.05 dB of the level 
 | IIP3, extracted (dBm) | 0.01 | -1.20 | 0.47 |
 | rise of the products, extracted (dB per dB) | 3.11 | 3.06 | 3.14 |
 
-The figures come from `signoff sim signoff/sbmixer.toml intermod --corner tt,slow_hot,fast_cold --samples 0`, with `--schematic` for the schematic. On the extracted block each corner took 13.5 min on one core. The schematic runs at the default reltol gave 2.22, 0.50 and 3.29 dBm, within 0.1 dB of these.
+The figures come from `signoff sim signoff/sbmixer.toml intermod --corner tt,slow_hot,fast_cold --samples 0`, with `--schematic` for the schematic. On the extracted block each corner took 13.5 min on one core, and 13.8 to 14.0 min in the signoff run of `.ci/run` on 1801adf. The schematic runs at the default reltol gave 2.22, 0.50 and 3.29 dBm, within 0.1 dB of these.
 
 ### Second simulation
 
