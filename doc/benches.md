@@ -94,13 +94,13 @@ The extracted figures come from `signoff sim signoff/sbmixer.toml compression --
 
 ### Second simulation
 
-The test `tests/test_large_signal.py` runs the compression and intermod benches on the schematic at tt through `signoff sim`. It then runs the conversion bench at the compression point that the sweep found and holds its gain to 1.0 dB within 0.1 dB under the same bench at -40 dBm. A level off by a factor of 2 in amplitude would be 6 dB from the crossing and move that drop by several dB.
+The test `tests/test_large_signal.py` runs the compression and intermod benches on the schematic at tt through `signoff sim`. It then runs the conversion bench at the compression point that the sweep found and holds its gain to 1.0 dB within 0.1 dB under the same bench at -40 dBm. A level off by a factor of 2 in amplitude would be 6 dB from the crossing and move that drop by several dB. In the pytest run of `.ci/run` on 1801adf the sweep crossed at -10.796 dBm, and the conversion bench gave 9.6292 dB at -40 dBm and 8.6127 dB there, a drop of 1.017 dB.
 
 ## Intermodulation
 
 The deck drives two RF tones of equal level at 2.410 and 2.411 GHz, from two sources in series at the pin, with the LO, loads and trim code of the conversion bench. Every tone makes a whole number of cycles in 1 us, so the IF tones at 10 and 11 MHz and the third-order products at 9 and 12 MHz fall on bins of an unwindowed FFT over a 1 us window. The window runs from 200 ns, where the conversion bench's window starts, to 1200 ns. A control loop runs the levels -30 and -25 dBm a tone, each its own transient at a 10 ps step, and writes each level's IF difference and RF at the pin.
 
-The deck runs at a reltol of 1e-4. At the default of 1e-3 the extracted block left an error floor of about 5 uV in the bins near 9 MHz, against products of 16 to 34 uV at -30 dBm, and the products rose 3.5 to 3.7 dB per dB between the levels. We keep the levels at -30 and -25 dBm, because from -25 to -20 dBm the products rise 3.65 to 3.94 dB per dB on the schematic, where fifth-order terms join in.
+The deck runs at a reltol of 1e-4. At the default of 1e-3 the extracted block left an error floor of about 5 uV in the bins near 9 MHz, against products of 16 to 34 uV at -30 dBm, and the products rose 3.5 to 3.7 dB per dB between the levels. We keep the levels at -30 and -25 dBm, because from -25 to -20 dBm the products rise 3.65 to 3.94 dB per dB on the schematic, too fast for a third-order intercept.
 
 | Figure | Printed by | Meaning |
 |---|---|---|
@@ -118,7 +118,7 @@ The figures come from `signoff sim signoff/sbmixer.toml intermod --corner tt,slo
 
 ### Second simulation
 
-The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -20 dBm. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB.
+The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -20 dBm. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB. In the pytest run of `.ci/run` on 1801adf the drop of 0.0485 dB gave 2.54 dBm, against 2.28 dBm from the two tones.
 
 ## Offset
 
