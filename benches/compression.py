@@ -5,32 +5,18 @@ from pathlib import Path
 
 import numpy
 import pandas
-from scipy import interpolate, optimize
+from scipy import interpolate
 
-from conversion import (
-    IF_HZ,
-    RF_HZ,
-    SETTLING_LIMIT_PCT,
-    MeasurementError,
-    read_waveform,
-    settling_pct,
-    split_periods,
-    tone_amplitude,
-)
+from conversion import SETTLING_LIMIT_PCT, MeasurementError, measure_columns, read_waveform, split_periods
+from tool.sizer import dbm
 
 RECORD = "compression_record.txt"
-REFERENCE_OHM = 100.0
 REFERENCE_DBM = -35.0
 HEADROOM_DBM = -15.0
 COMPRESSION_DB = 1.0
 
 # The level that the RF tone at the pin gives against the level that the deck set (dB).
 LEVEL_TOLERANCE_DB = 0.05
-
-
-def dbm(peak):
-    """Level of a tone of this peak voltage in dBm, referred to 100 ohm."""
-    return 10 * math.log10(peak ** 2 / (2 * REFERENCE_OHM) / 1e-3)
 
 
 def read_record(folder, name=RECORD):
@@ -61,17 +47,11 @@ def read_record(folder, name=RECORD):
 def measure_level(path):
     """Level at the pin, gain and settling of one level's waveform."""
     time, columns = read_waveform(path)
-    difference, rf = columns[0], columns[1]
-    period = split_periods(time)
-    window = slice(period, 2 * period + 1)
-    if_amplitude = tone_amplitude(time[window], difference[window], IF_HZ)
-    rf_amplitude = tone_amplitude(time[window], rf[window], RF_HZ)
-    if rf_amplitude <= 0 or if_amplitude <= 0:
-        raise MeasurementError(f"{path}: no RF or IF tone in the waveform")
+    figures = measure_columns(time, columns[0], columns[1])
     return {
-        "level_dbm": dbm(rf_amplitude),
-        "gain_db": 20 * math.log10(if_amplitude / rf_amplitude),
-        "settling_pct": settling_pct(difference, period, if_amplitude),
+        "level_dbm": dbm(figures["rf_mv"] / 1e3),
+        "gain_db": figures["gain_db"],
+        "settling_pct": figures["settling_pct"],
     }
 
 
@@ -107,11 +87,9 @@ def compression_point(levels, gains):
     crossed = numpy.flatnonzero(excess >= 0)
     if len(crossed) == 0:
         return float(levels[-1]), False
-    first = crossed[0]
-    curve = interpolate.interp1d(levels[first - 1:first + 1], excess[first - 1:first + 1])
-    if excess[first] == 0:
-        return float(levels[first]), True
-    return optimize.brentq(curve, levels[first - 1], levels[first], xtol=1e-6), True
+    # The excess rises from below 0 to 0 or above across the bracket, so the level is interpolated on it.
+    bracket = slice(crossed[0] - 1, crossed[0] + 1)
+    return float(interpolate.interp1d(excess[bracket], levels[bracket])(0.0)), True
 
 
 # HEADROOM

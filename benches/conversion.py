@@ -92,6 +92,11 @@ def settling_pct(difference, period, if_amplitude):
 
 def measure(path):
     time, (difference, rf) = read_waveform(path)
+    return measure_columns(time, difference, rf)
+
+
+def measure_columns(time, difference, rf):
+    """Gain, LO feedthrough and settling from the IF difference and the RF over the period before the window and the window."""
     period = split_periods(time)
     window = slice(period, 2 * period + 1)
     if_amplitude = tone_amplitude(time[window], difference[window], IF_HZ)

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy
 import pandas
 
-from compression import LEVEL_TOLERANCE_DB, dbm, read_record
+from compression import LEVEL_TOLERANCE_DB, read_record
 from conversion import LO_HZ, MeasurementError, read_waveform, tone_amplitude
+from tool.sizer import dbm
 
 RECORD = "intermod_record.txt"
 LOWER_HZ = 2.410e9

@@ -1,4 +1,5 @@
 import csv
+import os
 import shutil
 import subprocess
 import sys
@@ -35,16 +36,37 @@ def run_signoff(command, cwd=ROOT, timeout=1200):
     return output
 
 
-# TT SCHEMATIC CONVERSION RUNS
-def start_run(folder, extra):
+# TT SCHEMATIC RUNS
+def start_run(folder, extra, bench="conversion"):
     # --samples 0 leaves out the mismatch samples of the gain_mismatch row, which these tests do not compare.
     command = [
-        "signoff", "sim", CONFIGURATION, "conversion", "--schematic", "--corner", "tt", "--samples", "0", "-j", "1",
+        "signoff", "sim", CONFIGURATION, bench, "--schematic", "--corner", "tt", "--samples", "0", "-j", "1",
         "--out", str(folder),
     ]
     return subprocess.Popen(
-        command + extra, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True
+        command + list(extra), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+        start_new_session=True,
     )
+
+
+def finish_runs(runs, timeout, printed=None):
+    """Waits for every run; a run that fails or times out ends the others too, ngspice included.
+
+    With printed, a run passes when its output holds each of those texts, whatever the rows it judged.
+    """
+    try:
+        for name, run in runs.items():
+            output, _ = run.communicate(timeout=timeout)
+            if printed is None:
+                assert run.returncode == 0, f"{name} run failed:\n{output[-3000:]}"
+            else:
+                assert all(text in output for text in printed), f"{name} run printed no figures:\n{output[-3000:]}"
+    finally:
+        for run in runs.values():
+            if run.poll() is None:
+                # signoff gives ngspice a process group of its own, so the whole session is ended.
+                subprocess.run(["pkill", "-KILL", "-s", str(run.pid)], check=False)
+                run.wait()
 
 
 @pytest.fixture(scope="session")
@@ -60,18 +82,17 @@ def conversion_runs(tmp_path_factory):
         "late": start_run(folder / "late", ["--at", f"window_ns={LATE_WINDOW_NS}"]),
         "quiet": start_run(folder / "quiet", ["--at", f"rf_dbm={QUIET_RF_DBM}"]),
     }
-    # A run that times out or fails leaves none of the others running, ngspice included.
-    try:
-        for name, run in runs.items():
-            output, _ = run.communicate(timeout=900)
-            assert "conversion tt" in output and "settling_pct=" in output, f"{name} run printed no figures:\n{output[-3000:]}"
-    finally:
-        for run in runs.values():
-            if run.poll() is None:
-                # signoff gives ngspice a process group of its own, so the whole session is ended.
-                subprocess.run(["pkill", "-KILL", "-s", str(run.pid)], check=False)
-                run.wait()
+    finish_runs(runs, timeout=900, printed=("conversion tt", "settling_pct="))
     return {name: folder / name for name in runs}
+
+
+# POST SCRIPTS
+def run_post(script, folder):
+    """Runs a bench's post script on a folder as signoff does, and returns the finished process."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(
+        [sys.executable, str(ROOT / "benches" / script)], cwd=ROOT, env=environment, capture_output=True, text=True
+    )
 
 
 def run_printed(folder, name, deck, printed):

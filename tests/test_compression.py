@@ -1,13 +1,12 @@
 import math
-import os
-import subprocess
-import sys
 
 import numpy
 import pytest
 
 import compression
-from conftest import ROOT
+from conftest import run_post
+from conversion import IF_HZ, RF_HZ
+from tool.sizer import peak
 
 STEP = 50e-12
 START = 100e-9
@@ -16,12 +15,12 @@ START = 100e-9
 def write_level(path, level_dbm, gain_db, headroom=None, decay_volts=0.0):
     """One level's record in ngspice wrdata form: the IF period before the window and the window."""
     time = START + numpy.arange(int(round(200e-9 / STEP)) + 1) * STEP
-    rf_peak = math.sqrt(2 * compression.REFERENCE_OHM * 1e-3 * 10 ** (level_dbm / 10))
+    rf_peak = peak(level_dbm)
     if_peak = rf_peak * 10 ** (gain_db / 20)
-    rf = rf_peak * numpy.sin(2 * math.pi * compression.RF_HZ * time)
+    rf = rf_peak * numpy.sin(2 * math.pi * RF_HZ * time)
     difference = (
-        if_peak * numpy.cos(2 * math.pi * compression.IF_HZ * time + 0.3)
-        + 0.1 * if_peak * numpy.cos(2 * math.pi * 3 * compression.IF_HZ * time)
+        if_peak * numpy.cos(2 * math.pi * IF_HZ * time + 0.3)
+        + 0.1 * if_peak * numpy.cos(2 * math.pi * 3 * IF_HZ * time)
         + decay_volts * numpy.exp(-(time - START) / 30e-9)
     )
     columns = [difference, rf]
@@ -36,8 +35,8 @@ def standard_headroom(time):
     return {
         "m1": 0.120 + 0.010 * numpy.sin(2 * math.pi * 4.8e9 * time),
         # M2 dips to 0 V while its gate is low; only the conducting half counts.
-        "m2": numpy.where(gates >= 0, 0.060 + 0.02 * numpy.cos(2 * math.pi * compression.IF_HZ * time), 0.0),
-        "m3": numpy.where(gates <= 0, 0.070 + 0.02 * numpy.cos(2 * math.pi * compression.IF_HZ * time), 0.0),
+        "m2": numpy.where(gates >= 0, 0.060 + 0.02 * numpy.cos(2 * math.pi * IF_HZ * time), 0.0),
+        "m3": numpy.where(gates <= 0, 0.070 + 0.02 * numpy.cos(2 * math.pi * IF_HZ * time), 0.0),
         "gates": gates,
     }
 
@@ -165,7 +164,7 @@ def test_tone_at_another_level_than_set_fails(tmp_path):
 def test_switch_headroom_takes_the_conducting_switch_in_either_order(tmp_path, m2, m3, least):
     def levels(time):
         values = standard_headroom(time)
-        ripple = 0.02 * numpy.cos(2 * math.pi * compression.IF_HZ * time)
+        ripple = 0.02 * numpy.cos(2 * math.pi * IF_HZ * time)
         values["m2"] = numpy.where(values["gates"] >= 0, m2 + ripple, -1.0)
         values["m3"] = numpy.where(values["gates"] <= 0, m3 - ripple, -1.0)
         return values
@@ -183,16 +182,8 @@ def test_headroom_level_without_its_waveforms_fails(tmp_path):
 
 
 # POST SCRIPT
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "compression.py")], cwd=ROOT, env=environment,
-        capture_output=True, text=True,
-    )
-
-
 def test_post_script_prints_its_figures(tmp_path):
-    run = run_post(write_sweep(tmp_path, KNEE))
+    run = run_post("compression.py", write_sweep(tmp_path, KNEE))
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines() if " = " in line)
     assert float(figures["input_p1db_dbm"]) == pytest.approx(-13.0, abs=0.01)
@@ -202,7 +193,7 @@ def test_post_script_prints_its_figures(tmp_path):
 
 
 def test_post_script_says_when_the_figure_is_a_lower_bound(tmp_path):
-    run = run_post(write_sweep(tmp_path, [(-35, 10.0), (-15, 10.0), (5, 9.5)]))
+    run = run_post("compression.py", write_sweep(tmp_path, [(-35, 10.0), (-15, 10.0), (5, 9.5)]))
     assert run.returncode == 0, run.stderr
     assert "input_p1db_dbm = 5.0000" in run.stdout
     assert "lower bound" in run.stdout
@@ -211,6 +202,6 @@ def test_post_script_says_when_the_figure_is_a_lower_bound(tmp_path):
 @pytest.mark.parametrize("points", [[(-30, 10.0), (-15, 10.0), (-10, 8.0)], [(-35, 10.0), (-20, 10.0), (-10, 8.0)]],
                          ids=["no -35 dBm level", "no -15 dBm level"])
 def test_post_script_fails_without_its_levels(tmp_path, points):
-    run = run_post(write_sweep(tmp_path, points))
+    run = run_post("compression.py", write_sweep(tmp_path, points))
     assert run.returncode != 0
     assert "compression:" in run.stderr

@@ -1,13 +1,11 @@
 import math
-import os
-import subprocess
-import sys
 
 import numpy
 import pytest
 
 import intermod
-from conftest import ROOT
+from conftest import run_post
+from tool.sizer import peak as peak_of
 
 STEP = 20e-12
 START = 200e-9
@@ -17,7 +15,7 @@ GAIN = 3.0
 def write_level(path, level_dbm, iip3_lower, iip3_upper, step_volts=0.0, upper_offset_db=0.0):
     """A 1 us two-tone record whose third-order products give the intercepts asked for, per side."""
     time = START + numpy.arange(int(round(1e-6 / STEP)) + 1) * STEP
-    peak = math.sqrt(2 * 100 * 1e-3 * 10 ** (level_dbm / 10))
+    peak = peak_of(level_dbm)
     upper_peak = peak * 10 ** (upper_offset_db / 20)
     rf = peak * numpy.sin(2 * math.pi * intermod.LOWER_HZ * time) + upper_peak * numpy.sin(
         2 * math.pi * intermod.UPPER_HZ * time
@@ -138,16 +136,8 @@ def test_one_level_is_not_enough(tmp_path):
 
 
 # POST SCRIPT
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "intermod.py")], cwd=ROOT, env=environment,
-        capture_output=True, text=True,
-    )
-
-
 def test_post_script_prints_the_intercept(tmp_path):
-    run = run_post(write_sweep(tmp_path, iip3=(-1.0, -1.5)))
+    run = run_post("intermod.py", write_sweep(tmp_path, iip3=(-1.0, -1.5)))
     assert run.returncode == 0, run.stderr
     assert "iip3_dbm = -1.50" in run.stdout
 
@@ -155,6 +145,6 @@ def test_post_script_prints_the_intercept(tmp_path):
 def test_post_script_fails_on_a_missing_waveform(tmp_path):
     folder = write_sweep(tmp_path)
     (folder / "intermod_0.txt").unlink()
-    run = run_post(folder)
+    run = run_post("intermod.py", folder)
     assert run.returncode != 0
     assert "intermod:" in run.stderr

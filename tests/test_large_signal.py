@@ -1,11 +1,10 @@
 import math
 import shutil
-import subprocess
 
 import pytest
 
 import compression
-from conftest import CONFIGURATION, NETLIST, ROOT, row_value, run_signoff
+from conftest import NETLIST, ROOT, finish_runs, row_value, run_signoff, start_run
 
 COPIES = ROOT / "build" / "cells" / "copies.spice"
 
@@ -19,34 +18,6 @@ SINGLE_TONE_DBM = -20
 COPY_TOLERANCE_MV = 0.01
 
 
-def start(folder, bench, extra=()):
-    command = [
-        "signoff", "sim", CONFIGURATION, bench, "--schematic", "--corner", "tt", "--samples", "0", "-j", "1",
-        "--out", str(folder), *extra,
-    ]
-    return subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                            start_new_session=True)
-
-
-def finish(runs, timeout, printed=None):
-    """Waits for every run; a run that fails or times out ends the others too, ngspice included.
-
-    With printed, a run passes when it printed that figure, whatever the rows it judged.
-    """
-    try:
-        for name, run in runs.items():
-            output, _ = run.communicate(timeout=timeout)
-            if printed is None:
-                assert run.returncode == 0, f"{name} run failed:\n{output[-3000:]}"
-            else:
-                assert f"{printed}=" in output, f"{name} run printed no {printed}:\n{output[-3000:]}"
-    finally:
-        for run in runs.values():
-            if run.poll() is None:
-                subprocess.run(["pkill", "-KILL", "-s", str(run.pid)], check=False)
-                run.wait()
-
-
 @pytest.fixture(scope="module")
 def sweeps(tmp_path_factory):
     """Folders of the compression and intermod benches on the schematic at tt, run side by side."""
@@ -56,15 +27,15 @@ def sweeps(tmp_path_factory):
         if not path.is_file():
             pytest.fail(f"{path} not built (run make first)")
     folder = tmp_path_factory.mktemp("large_signal")
-    finish({name: start(folder / name, name) for name in ("compression", "intermod")}, timeout=1800)
+    finish_runs({name: start_run(folder / name, [], bench=name) for name in ("compression", "intermod")}, timeout=1800)
     return {name: folder / name for name in ("compression", "intermod")}
 
 
 def test_compression_point_against_the_conversion_bench(sweeps, conversion_runs, tmp_path):
     point = row_value(sweeps["compression"], "input_p1db")
     # At the compression point the supply current is past the prediction's row, so the run ends non-zero.
-    run = start(tmp_path, "conversion", ["--at", f"rf_dbm={point:.4f}"])
-    finish({"at the point": run}, timeout=900, printed="gain_db")
+    run = start_run(tmp_path, ["--at", f"rf_dbm={point:.4f}"])
+    finish_runs({"at the point": run}, timeout=900, printed=("gain_db=",))
     small = row_value(conversion_runs["quiet"], "conversion_gain")
     compressed = row_value(tmp_path, "conversion_gain")
     assert small - compressed == pytest.approx(1.0, abs=DROP_TOLERANCE_DB), (
