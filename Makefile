@@ -48,26 +48,39 @@ build/cells/sbmixer.spice build/cells/copies.spice &: $(SIZING) cells/sbmixer.sp
 include layout/layout.mk
 
 # TESTS AND SIGN-OFF
+# pytest spreads the test files over the cores, one worker each, and keeps a file's tests on one worker so that its
+# module fixtures are made once.
+TEST_CORES := $(shell nproc)
+TIME := /usr/bin/time
+
 test: all
-	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) -m pytest -q tests
-	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/sbmixer.toml; status=$$?; \
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(TIME) -f "time: pytest, %e s wall, %U s user, %S s system" \
+	  $(PYTHON) -m pytest -q -n $(TEST_CORES) --dist loadscope tests
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(TIME) -f "time: signoff, %e s wall, %U s user, %S s system" \
+	  signoff run signoff/sbmixer.toml; status=$$?; \
 	echo "PENDING (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
 
-# MONTE CARLO OF THE TRIM
-# The offset bench on MC_SAMPLES mismatch samples at tt on the extracted block, then our check of every sample
-# against the binding rows. MC_VIEW=--schematic runs the schematic instead.
+# MONTE CARLO OF THE TRIM AND THE GAIN
+# The offset bench on MC_SAMPLES mismatch samples at tt on the extracted block, then the conversion bench on the
+# first MC_GAIN_SAMPLES of the same seeds, then our check of every offset sample against the binding rows and the
+# least gain. MC_VIEW=--schematic runs the schematic instead.
 MC_SAMPLES := 300
+MC_GAIN_SAMPLES := 40
 MC_CORES := $(shell nproc)
 MC_VIEW :=
 MC_OUT := build/mc
 
 mc: netlist gds
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/sbmixer.toml offset $(MC_VIEW) --corner tt \
-	  --samples $(MC_SAMPLES) -j $(MC_CORES) --out $(MC_OUT); status=$$?; \
-	$(PYTHON) -m tool mc-check $(MC_OUT) --samples $(MC_SAMPLES) && exit $$status
+	  --samples $(MC_SAMPLES) -j $(MC_CORES) --out $(MC_OUT)/offset; offset=$$?; \
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim signoff/sbmixer.toml conversion $(MC_VIEW) --corner tt \
+	  --samples $(MC_GAIN_SAMPLES) -j $(MC_CORES) --out $(MC_OUT)/conversion; conversion=$$?; \
+	$(PYTHON) -m tool mc-check $(MC_OUT)/offset --samples $(MC_SAMPLES) \
+	  --gain $(MC_OUT)/conversion --gain-samples $(MC_GAIN_SAMPLES) || exit 1; \
+	[ $$offset -eq 0 ] && [ $$conversion -eq 0 ]
 
 # SCHEMATIC OPERATING POINTS
 # Prints the schematic operating points of the built block at each corner.

@@ -44,10 +44,11 @@ XM3COPY m3_drain m3_gate m3_source 0 m3_copy
 .csparam if_hz = 10MEG
 
 * SWEEP
-* The sweep stops early once a level has compressed by stop_db against the first level, since the levels above it
-* cost time and add nothing to the crossing. The post script finds the crossing from the written waveforms.
+* The sweep stops at the first level that has compressed by stop_db against the first level, since the levels above
+* it cost time and add nothing to the crossing. The post script finds the crossing from the written waveforms, so
+* stop_db sits 0.1 dB over the crossing's 1 dB to leave room for the estimate's error over the record.
 .csparam headroom_dbm = -15
-.csparam stop_db = 1.5
+.csparam stop_db = 1.1
 
 .control
 set num_threads=1
@@ -58,7 +59,7 @@ let index = 0
 let reference = 0
 set wr_singlescale=false
 
-foreach level -35 -25 -20 -15 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5
+foreach level -35 -15 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5
   * LEVEL
   let peak = sqrt(200 * 10 ^ (($level - 30) / 10))
   alter @vrf[sin] = [ 0 $&peak $&rf_hz ]

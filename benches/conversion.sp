@@ -32,9 +32,15 @@ CIFN ifn 0 0.5p
 .csparam window_start = {window_ns * 1n}
 .csparam window_stop = {(window_ns + 100) * 1n}
 
+* TIME STEP
+* 41 points to a cycle of the RF tone, as in the compression and intermod benches. The benches note (Conversion,
+* Time step) gives the runs at half this step.
+.param step_ps = 10
+.csparam time_step = {step_ps * 1p}
+
 .control
 set num_threads=1
-tran 5p $&window_stop $&record_start 5p
+tran $&time_step $&window_stop $&record_start $&time_step
 meas tran supply_a avg i(vdd) from=$&window_start to=$&window_stop
 let supply_ma = -1000 * supply_a
 print supply_ma

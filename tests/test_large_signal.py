@@ -13,7 +13,7 @@ DROP_TOLERANCE_DB = 0.1
 # The intercept from two tones against the one that the single-tone gain drop gives (dB). A factor of 2 in a
 # product's amplitude moves the intercept 3 dB, and one in the level 6 dB.
 INTERCEPT_TOLERANCE_DB = 1.5
-SINGLE_TONE_DBM = -20
+SINGLE_TONE_DBM = -15
 # VDSAT of a headroom copy against the block's own device (mV).
 COPY_TOLERANCE_MV = 0.01
 

@@ -81,3 +81,80 @@ def test_limits_without_binding_rows_fail(tmp_path, capsys):
     limits.write_text('kind = "analog"\nkit = "nokit"\n[[spec]]\nname = "gain"\nfigure = "conversion.gain_db"\nmin = 6\n')
     assert montecarlo.main([str(tmp_path), "--samples", str(SAMPLES), "--limits", str(limits)]) == 1
     assert "no binding row" in capsys.readouterr().err
+
+
+# LEAST GAIN
+def write_gain_run(folder, gains=(9.1, 8.7, 9.4)):
+    """A values.csv of the conversion bench's samples as signoff sim leaves it, and each sample's deck."""
+    lines = ["row,where,value,unit,netlist", "conversion_gain,tt,9.36,dB,extracted"]
+    for sample, value in enumerate(gains, 1):
+        lines.append(f"gain_mismatch,tt sample {sample},{value},dB,extracted")
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    for sample in range(1, len(gains) + 1):
+        deck = folder / "spec" / "conversion" / f"tt_sample_{sample}" / "run.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(f"* run at tt\n.option seed={100 + sample} \n")
+
+
+def check_with_gain(folder, *extra):
+    return montecarlo.main([str(folder / "offset"), "--samples", str(SAMPLES), "--gain", str(folder / "conversion"),
+                            "--gain-samples", str(SAMPLES)] + list(extra))
+
+
+@pytest.mark.parametrize(
+    "gains, named",
+    [((8.7, 9.1, 9.4), "8.7 dB at tt sample 1 (seed 101)"), ((9.4, 9.1, 8.7), "8.7 dB at tt sample 3 (seed 103)")],
+)
+def test_least_gain_is_printed_with_its_sample(tmp_path, capsys, gains, named):
+    (tmp_path / "offset").mkdir()
+    write_run(tmp_path / "offset")
+    write_gain_run(tmp_path / "conversion", gains)
+    assert check_with_gain(tmp_path) == 0
+    assert f"least gain_mismatch of 3 samples: {named}" in capsys.readouterr().out
+
+
+def test_least_gain_under_the_stretch_row_does_not_fail(tmp_path, capsys):
+    (tmp_path / "offset").mkdir()
+    write_run(tmp_path / "offset")
+    write_gain_run(tmp_path / "conversion", (9.1, 5.999, 9.4))
+    assert check_with_gain(tmp_path) == 0
+    assert "5.999 dB at tt sample 2" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda folder: (folder / "conversion" / "spec" / "values.csv").unlink(), "not found"),
+        (lambda folder: write_gain_run(folder / "conversion", (9.1, 8.7)), "gain_mismatch has 2 values for 3 samples"),
+        (lambda folder: write_gain_run(folder / "conversion", (9.1, "8.7dB", 9.4)), "not a number"),
+    ],
+)
+def test_missing_or_garbled_gains_fail(tmp_path, capsys, change, message):
+    (tmp_path / "offset").mkdir()
+    write_run(tmp_path / "offset")
+    write_gain_run(tmp_path / "conversion")
+    change(tmp_path)
+    assert check_with_gain(tmp_path) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_gain_folder_without_its_count_fails(tmp_path, capsys):
+    write_run(tmp_path)
+    assert montecarlo.main([str(tmp_path), "--samples", str(SAMPLES), "--gain", str(tmp_path)]) == 1
+    assert "go together" in capsys.readouterr().err
+
+
+def test_configuration_without_the_gain_row_fails(tmp_path, capsys):
+    (tmp_path / "offset").mkdir()
+    write_run(tmp_path / "offset")
+    write_gain_run(tmp_path / "conversion")
+    configuration = tmp_path / "sbmixer.toml"
+    configuration.write_text('include = "signoff/sbmixer.limits.toml"\n')
+    assert check_with_gain(tmp_path, "--configuration", str(configuration)) == 1
+    assert "no row gain_mismatch" in capsys.readouterr().err
+
+
+def test_gain_row_comes_from_the_configuration():
+    row = montecarlo.gain_row()
+    assert row["gain_mismatch"]["min"] == 6 and row["gain_mismatch"]["figure"] == "conversion.gain_db"

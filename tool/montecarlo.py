@@ -8,7 +8,10 @@ import numpy
 import pandas
 
 LIMITS = Path("signoff/sbmixer.limits.toml")
+CONFIGURATION = Path("signoff/sbmixer.toml")
 BENCH = "offset"
+GAIN_BENCH = "conversion"
+GAIN_ROW = "gain_mismatch"
 VALUES = Path("spec") / "values.csv"
 COLUMNS = ["row", "where", "value"]
 WHERE = re.compile(r"tt sample (\d+)")
@@ -34,6 +37,18 @@ def binding_rows(limits=LIMITS):
     if not rows:
         raise ResultError(f"{limits} has no binding row on the {BENCH} bench's samples")
     return rows
+
+
+def gain_row(configuration=CONFIGURATION):
+    """Our row on the conversion bench's mismatch samples, from the configuration."""
+    try:
+        spec = tomllib.loads(Path(configuration).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultError(f"{configuration}: not readable: {error}")
+    found = [row for row in spec if row.get("name") == GAIN_ROW]
+    if len(found) != 1 or found[0].get("figure") != f"{GAIN_BENCH}.gain_db" or "min" not in found[0]:
+        raise ResultError(f"{configuration} has no row {GAIN_ROW} with a min on {GAIN_BENCH}.gain_db")
+    return {GAIN_ROW: found[0]}
 
 
 def read_values(folder, rows, samples):
@@ -83,9 +98,14 @@ def misses(table, rows):
     return found
 
 
-def seed(folder, where):
+def least(table):
+    """The row of the least value, the first sample of equal ones."""
+    return table.sort_values(["value", "sample"]).iloc[0]
+
+
+def seed(folder, where, bench=BENCH):
     """The seed of one sample, from the deck that signoff ran for it."""
-    deck = Path(folder) / "spec" / BENCH / where.replace(" ", "_") / "run.sp"
+    deck = Path(folder) / "spec" / bench / where.replace(" ", "_") / "run.sp"
     if not deck.is_file():
         return f"seed unknown, {deck} not found"
     match = SEED.search(deck.read_text())
@@ -97,15 +117,31 @@ def main(argv=None):
     parser.add_argument("folder", help="the signoff sim run folder (--out)")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--gain", help="the signoff sim run folder of the conversion bench's samples")
+    parser.add_argument("--gain-samples", type=int)
+    parser.add_argument("--configuration", default=str(CONFIGURATION))
     args = parser.parse_args(argv)
     try:
         if args.samples < 1:
             raise ResultError(f"--samples {args.samples} is not a count of samples")
         rows = binding_rows(args.limits)
         table = read_values(args.folder, rows, args.samples)
+        if (args.gain is None) != (args.gain_samples is None):
+            raise ResultError("--gain and --gain-samples go together")
+        if args.gain is not None:
+            if args.gain_samples < 1:
+                raise ResultError(f"--gain-samples {args.gain_samples} is not a count of samples")
+            gains = read_values(args.gain, gain_row(args.configuration), args.gain_samples)
     except ResultError as error:
         print(f"mc-check: {error}", file=sys.stderr)
         return 1
+
+    # LEAST GAIN
+    # gain_mismatch is a stretch row of ours, so the least gain is printed beside the binding rows and gates nothing.
+    if args.gain is not None:
+        entry = least(gains)
+        print(f"least {GAIN_ROW} of {args.gain_samples} samples: {entry['value']:g} dB at {entry['where']} "
+              f"({seed(args.gain, entry['where'], GAIN_BENCH)})")
     found = misses(table, rows)
     for entry, how in found:
         unit = rows[entry.row].get("unit", "")

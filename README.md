@@ -4,7 +4,7 @@ toko-mixsize sizes CMOS active downconversion mixers on IHP SG13G2 1.2 V devices
 
 ## Status
 
-The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC, a 5-bit sign-magnitude current DAC on the loads, is sized by the sizer and laid out with the block. The offset bench trims each mismatch sample with a search in the deck, and `make mc` runs it on 300 samples (the benches note, Offset). The compression bench sweeps the RF level for the 1 dB compression point and the headroom of M1 and the switches, and the intermod bench drives two tones for the third-order intercept (the benches note, Compression and Intermodulation). `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
+The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC, a 5-bit sign-magnitude current DAC on the loads, is sized by the sizer and laid out with the block. The offset bench trims each mismatch sample with a search in the deck, and `make mc` runs it on 300 samples and the conversion bench on 40 (the benches note, Offset). The compression bench sweeps the RF level for the 1 dB compression point and the headroom of M1 and the switches, and the intermod bench drives two tones for the third-order intercept (the benches note, Compression and Intermodulation). `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
 
 ## Commands
 
@@ -17,8 +17,8 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 | `make passives` | builds the rppd and cap_cmim table into `build/passives/` (`python -m tool passives`) |
 | `python -m tool predict` | predicts the gain and supply current of `build/sizing.json` at every corner, with the model's terms, for example `python -m tool predict --corner slow_hot` |
 | `make gmid-plot` | redraws `doc/gmid.png` from the tables |
-| `make test` | `make`, then pytest, then `signoff run signoff/sbmixer.toml`, then prints `signoff/pending` |
-| `make mc` | runs the offset bench on 300 mismatch samples at tt and names each sample that misses trimmed_offset or trim_coverage (`MC_SAMPLES`, `MC_CORES`, `MC_VIEW`) |
+| `make test` | `make`, then pytest on every core (`TEST_CORES`), then `signoff run signoff/sbmixer.toml`, then prints `signoff/pending` |
+| `make mc` | runs the offset bench on 300 mismatch samples at tt and the conversion bench on the first 40 of them, names each sample that misses trimmed_offset or trim_coverage, and prints the least gain (`MC_SAMPLES`, `MC_GAIN_SAMPLES`, `MC_CORES`, `MC_VIEW`) |
 | `make operating-point` | prints the schematic operating points of the built block, without and with the LO |
 
 `.ci/run` runs `make test` on a clean clone.
@@ -27,7 +27,7 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 
 - `signoff`, the machine's sign-off command. It judges DRC, LVS, extraction and every row of the specification on the extracted netlist. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is on the pending list.
 - ngspice with the OSDI models of the kit, KLayout (the application, for the kit's PCells), Magic and Netgen (used by `signoff`), and the ihp-sg13g2 kit under `$PDK_ROOT`.
-- Python 3.11 and the packages pinned in `pyproject.toml` (jinja2, numpy, scipy, pandas, laygo2, klayout, matplotlib, spicelib, pytest and what they import). All are served by PyPI.
+- Python 3.11 and the packages pinned in `pyproject.toml` (jinja2, numpy, scipy, pandas, laygo2, klayout, matplotlib, spicelib, pytest, pytest-xdist and what they import). All are served by PyPI.
 - `PDK_ROOT` pointing at the folder that holds ihp-sg13g2. `.ci/run` sets it to `/opt/pdk` when it is unset.
 
 ## Layout of the repository
