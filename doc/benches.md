@@ -59,11 +59,26 @@ The same comparison on the hand-sized block, in a layout of the generator before
 
 On the extracted block the bench's 300 ns run takes about 3 min on one core in the signoff run of `.ci/run` with KLU (178 s at tt on 1801adf).
 
+### Time step
+
+The deck runs at a 10 ps step, 41 points to a cycle of the RF tone, as the compression and intermod benches do. It ran at 5 ps before. We ran the extracted block at both steps with `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --samples 0` on 5bee258, adding `--at step_ps=5` for the old step (at tt the deck of ad1212a, which ran at 5 ps):
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| gain at 5 ps (dB) | 9.3607 | 8.2259 | 10.239 |
+| gain at 10 ps (dB) | 9.3732 | 8.2426 | 10.2461 |
+| supply at 5 ps (mA) | 1.3245 | 1.5093 | 1.182 |
+| supply at 10 ps (mA) | 1.3235 | 1.5085 | 1.1805 |
+| LO feedthrough at 5 ps (dBc) | -40.862 | -39.311 | -41.906 |
+| LO feedthrough at 10 ps (dBc) | -40.891 | -39.344 | -41.933 |
+
+The gain reads up to 0.017 dB higher at 10 ps. Most of that is the linear interpolation of `linearize`, which reads the RF tone 0.02 dB low at 10 ps and 0.005 dB low at 5 ps. The run at tt took 3.6 min at 10 ps and 5.1 min at 5 ps, side by side on a busy machine. The 5 ps gains are those of the KLU runs above.
+
 ## Compression
 
-The deck drives the block as the conversion bench does, with the same LO, loads and trim code at full scale. An ngspice control loop steps the RF level through -35, -25, -20 and -15 dBm and then up from -12 to +5 dBm in 1 dB steps. Each level is its own transient from the operating point, with the conversion bench's settling and window (the IF period from 100 ns and the window from 200 to 300 ns), at a 10 ps step, 41 points to a cycle of the 2.41 GHz tone. The deck writes each level's IF difference and RF at the pin to a file of its own and lists the files in `compression_record.txt`.
+The deck drives the block as the conversion bench does, with the same LO, loads and trim code at full scale. An ngspice control loop steps the RF level through -35 and -15 dBm and then up from -12 to +5 dBm in 1 dB steps. The level at -35 dBm is the small-signal reference and the one at -15 dBm gives the headroom. Each level is its own transient from the operating point, with the conversion bench's settling and window (the IF period from 100 ns and the window from 200 to 300 ns), at a 10 ps step, 41 points to a cycle of the 2.41 GHz tone. The deck writes each level's IF difference and RF at the pin to a file of its own and lists the files in `compression_record.txt`.
 
-The loop stops after the first level whose gain has fallen 1.5 dB below the gain at -35 dBm, since the levels above it add nothing to the crossing and cost about 2 min each on the extracted block. It judges this from one bin of a discrete Fourier transform at each tone, and the post script measures every level again from the files.
+The loop stops after the first level whose gain has fallen 1.1 dB below the gain at -35 dBm, since the levels above it add nothing to the crossing and cost about 1.6 min each on the extracted block. It judges this from one bin of a discrete Fourier transform at each tone over the whole record, and the post script measures every level again from the window. The two agreed within 0.002 dB at -11 dBm at every corner in the runs below, so the 0.1 dB over the crossing's 1 dB leaves the post script a level past the crossing.
 
 | Figure | Printed by | Meaning |
 |---|---|---|
@@ -90,7 +105,9 @@ The post script takes the least VDS - VDSAT over the window at -15 dBm. For a sw
 | switch headroom, schematic (mV) | -131 | -81 | -155 |
 | switch headroom, extracted (mV) | -111 | -64 | -131 |
 
-The extracted figures come from `signoff sim signoff/sbmixer.toml compression --corner tt,slow_hot,fast_cold --samples 0`, and the schematic ones from the same command with `--schematic`. On the extracted block each corner ran 7 levels, up to -10 dBm, in 11.1 min on one core, with the three intermod runs on three more cores, and in 11.2 to 11.6 min in the signoff run of `.ci/run` on 1801adf, which gave the same figures. The sizer note (Compression point against the bench) sets these figures beside the sizer's estimates.
+The extracted figures come from `signoff sim signoff/sbmixer.toml compression --corner tt,slow_hot,fast_cold --samples 0`, and the schematic ones from the same command with `--schematic`, both on 1801adf, when the sweep held seven levels up to -10 dBm. The sizer note (Compression point against the bench) sets these figures beside the sizer's estimates.
+
+The sweep of four levels, -35, -15, -12 and -11 dBm, gave the same figures on the extracted block in the same command on 5bee258: input P1dB -11.435, -11.670 and -11.513 dBm, M1 headroom 26.8, -11.6 and 45.7 mV and switch headroom -110.5, -63.7 and -131.3 mV. The levels that it leaves out lie below the headroom level, and the gain at -11 dBm had fallen 1.14, 1.20 and 1.19 dB. Each corner took 8.5 min on one core of a machine loaded with about nine runs, where the seven levels had taken 11.2 to 11.6 min in the signoff run of `.ci/run` on 1801adf.
 
 ### Second simulation
 
