@@ -1,6 +1,6 @@
 import sys
 
-from tool import gmid, montecarlo, netlist, passives, predict, sizer
+from tool import coverage, gmid, montecarlo, netlist, passives, predict, sizer
 
 COMMANDS = {
     "tables": gmid.main_tables,
@@ -11,6 +11,7 @@ COMMANDS = {
     "predict": predict.main,
     "size": sizer.main,
     "mc-check": montecarlo.main,
+    "coverage-check": coverage.main,
 }
 
 
