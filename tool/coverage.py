@@ -59,9 +59,11 @@ def run(arguments, timeout):
     finally:
         if process.poll() is None:
             # signoff gives ngspice a process group of its own, so the whole session is ended.
-            subprocess.run(["pkill", "-KILL", "-s", str(process.pid)], check=False)
-            process.kill()
-            process.wait()
+            try:
+                subprocess.run(["pkill", "-KILL", "-s", str(process.pid)], check=False)
+            finally:
+                process.kill()
+                process.wait()
     if process.returncode != 0:
         raise CheckError(f"{' '.join(arguments)} exited with {process.returncode}:\n{output[-3000:]}")
     return output
@@ -108,7 +110,7 @@ def main(argv=None):
             raise CheckError(f"{arguments.out} could not be emptied")
         run(command(bench, arguments.out), arguments.timeout)
         value = read_coverage(arguments.out, bench, figure)
-    except CheckError as error:
+    except (CheckError, OSError) as error:
         print(f"coverage-check: no result: {error}", file=sys.stderr)
         return 2
 
