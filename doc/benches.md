@@ -198,6 +198,19 @@ On the block, the test runs the bench on the schematic at tt and takes sample 1.
 
 The hand calculation leaves out the switching pair's output resistance and the load's own mismatch.
 
+### Planted fault
+
+The switch_halved fault draws and netlists M3 at half its sized width. Its [[fault]] entry does not name the trim_coverage row, whose 40 extracted samples would run for hours on the one core that signoff gives a fault. It runs our coverage check instead, `python -m tool coverage-check`, in the patched copy after `make netlist`, which remakes only the netlist. signoff runs the same command on a clean copy too, where it must pass.
+
+The check runs this bench once, on the schematic at tt without mismatch, through `signoff sim signoff/sbmixer.toml offset --schematic --corner tt --samples 0 -j 1 --out build/coverage-check`. It reads coverage_mv from the deck's log, prints it, and below the row's limit exits with status 1 and prints "trim range does not cover the offset", the text that the entry names. A run that fails or takes over 900 s, a post script that refused the run, or a log that lacks the figure, garbles it or prints it twice ends the check with status 2 and "no result", which signoff does not take for a catch. `tests/test_coverage_check.py` tries each of these on written folders without ngspice, and `tests/test_switch_halved.py` holds that the patch changes only M3 in the netlist.
+
+| Copy | coverage_mv | Check |
+|---|---|---|
+| clean | 25.857 mV | passes |
+| switch_halved | -40.909 mV | catches the fault |
+
+Both figures come from `signoff run signoff/sbmixer.toml --only faults -j 2` on 35df2e0, with this entry moved first among the faults so that it did not wait behind the conversion faults. signoff decided the fault 40 s after the run started, 21 s of them for the clean copy's command. The check by hand on the clean clone gave the same figure in 27 s. M3 at half width moves the offset past the whole range by tens of millivolts, which no mismatch sample brings back.
+
 ### Monte Carlo
 
 `make mc` runs the bench on 300 mismatch samples at tt on the extracted block through `signoff sim`, on every core, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view, and `make mc MC_VIEW=--schematic` runs the schematic.
