@@ -41,7 +41,7 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
      - Sizing faults planted in the sizer stop or are repaired by it.
      - medium
      - The faults go into the cell template and the layout generator after sizing, and their build remakes the netlist and the GDS only, so the sizer never sees them. transconductor_quartered draws M1 at a quarter of its sized width, and switch_halved M3 at half its sized width.
-     - The transconductor_quartered fault, which must fail conversion_gain on the sizer's block. switch_halved is not a [[fault]] entry, since signoff would run its 40 extracted samples on one core for about 2.8 h (pending). tests/test_switch_halved.py applies its patch to a copy and holds the schematic's coverage below 0 at tt (-40.9 mV, clean 25.9 mV).
+     - The transconductor_quartered fault, which must fail conversion_gain on the sizer's block, and the switch_halved fault, which our coverage check `python -m tool coverage-check` must catch on the schematic at tt (coverage -40.909 mV against 25.857 mV clean, benches note, Offset).
    * - R7
      - The prediction needs the res and cap corner and must print magnitudes.
      - medium

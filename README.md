@@ -19,6 +19,7 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 | `make gmid-plot` | redraws `doc/gmid.png` from the tables |
 | `make test` | `make`, then pytest on every core (`TEST_CORES`), then `signoff run signoff/sbmixer.toml`, then prints `signoff/pending` |
 | `make mc` | runs the offset bench on 300 mismatch samples at tt and the conversion bench on the first 40 of them, names each sample that misses trimmed_offset or trim_coverage, and prints the least gain (`MC_SAMPLES`, `MC_GAIN_SAMPLES`, `MC_CORES`, `MC_VIEW`) |
+| `python -m tool coverage-check` | runs the offset bench on the schematic at tt without mismatch and fails where the trim coverage is below the specification's limit (the switch_halved fault's command) |
 | `make operating-point` | prints the schematic operating points of the built block, without and with the LO |
 
 `.ci/run` runs `make test` on a clean clone.

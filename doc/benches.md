@@ -230,7 +230,7 @@ Both figures come from `signoff run signoff/sbmixer.toml --only faults -j 2` on 
 
 ### Monte Carlo
 
-`make mc` runs the bench on 300 mismatch samples at tt on the extracted block through `signoff sim`, on every core, into `build/mc`. `python -m tool mc-check` then reads `build/mc/spec/values.csv` and fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value. It takes the rows and their limits from the specification. MC_SAMPLES, MC_CORES and MC_VIEW change the count, the cores and the view, and `make mc MC_VIEW=--schematic` runs the schematic.
+`make mc` runs the bench on 300 mismatch samples at tt on the extracted block through `signoff sim`, on every core, into `build/mc/offset`, and then the conversion bench on the first 40 of the same seeds into `build/mc/conversion`. `python -m tool mc-check` then reads both runs' `spec/values.csv`. It fails, naming each sample and its seed, where trimmed_offset or trim_coverage misses its limit, or where a sample has no value, and it prints the least gain of the conversion samples with its sample and seed. It takes the binding rows and their limits from the specification and the gain_mismatch row from our configuration. The least gain gates nothing, since gain_mismatch is a stretch row. MC_SAMPLES, MC_GAIN_SAMPLES, MC_CORES and MC_VIEW change the counts, the cores and the view, and `make mc MC_VIEW=--schematic` runs the schematic.
 
 We ran `make mc` on commit d3981eb, with the KLU solver, on 8 cores. It took 44.6 min of wall time, for part of which two other signoff sim runs shared the cores at a lower priority, and a sample took 58 to 96 s on one core, 70 s on average. mc-check passed: all 300 samples hold trimmed_offset and trim_coverage.
 
@@ -243,6 +243,16 @@ We ran `make mc` on commit d3981eb, with the KLU solver, on 8 cores. It took 44.
 | codes over 300 samples | -7 to +4 |
 
 The sigma of 300 samples is larger than that of the 40 in CI (2.66 mV) and than the sizer's estimate of 2.87 mV, and the range still covers the worst sample with 13.8 mV to spare. On the worst trimmed sample, codes -1 and -2 leave -1.034 and +1.007 mV, a step of 2.04 mV, and the search keeps the smaller of the two, about half the step. The largest LSB, 2.07 mV, is past our target of 2 mV for the DAC's nominal LSB, a target of ours that the specification does not set.
+
+The conversion bench on the first 40 seeds ran on 5bee258 with the command that `make mc` runs, `signoff sim signoff/sbmixer.toml conversion --corner tt --samples 40 -j 3`, in 27.3 min on 3 cores beside other runs (60 min of CPU, 1.5 min a sample). mc-check's reading of it, through the same functions, gives the least gain.
+
+| Figure | Value |
+|---|---|
+| conversion gain, least of 40 samples | 8.424 dB (sample 14, seed 14), limit of gain_mismatch 6 dB |
+| conversion gain over 40 samples | mean 9.278 dB, sigma 0.400 dB, greatest 9.916 dB |
+| conversion gain without mismatch | 9.373 dB |
+
+The offset part of `make mc` was not run again on 5bee258. Its offset bench and the block are those of d3981eb, whose 300 samples are above.
 
 ### Figures at tt
 
