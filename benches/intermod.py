@@ -185,10 +185,10 @@ def corrections(transfer, tones=TONES):
     """
     values = {}
     for side, ((_, tone_hz), (_, product_hz)) in tones.pairs().items():
-        ratio = transfer(product_hz) / transfer(tone_hz)
-        if not math.isfinite(ratio) or ratio <= 0:
-            raise MeasurementError(f"the IF transfer gives a ratio of {ratio:g} between {product_hz:g} and {tone_hz:g} Hz")
-        values[side] = 10 * math.log10(ratio)
+        gains = [transfer(frequency) for frequency in (product_hz, tone_hz)]
+        if not all(math.isfinite(gain) and gain > 0 for gain in gains):
+            raise MeasurementError(f"the IF transfer is {gains[0]:g} at {product_hz:g} Hz and {gains[1]:g} at {tone_hz:g} Hz")
+        values[side] = 10 * math.log10(gains[0] / gains[1])
     return values
 
 
