@@ -54,7 +54,7 @@ class Tones:
         }
 
 
-TONES = Tones(2.410e9, 2.415e9)
+TONES = Tones(2.410e9, 2.4125e9)
 
 # A step across the window leaks into bin k at about step / (pi k) of its size. The limit keeps that leakage 70 dB
 # under the IF tones in the lowest product's bin, about 10 dB under the products at -30 dBm.
@@ -86,7 +86,7 @@ def split_window(time, tones):
 
 
 def measure_level(path, tones=TONES):
-    """Per-tone level at the pin, the IF tones and products, the step across the window and its change from the window before."""
+    """Per-tone level at the pin, the IF tones and products, and the step across the window, which ends the record."""
     time, columns = read_waveform(path)
     if len(columns) != 2:
         raise MeasurementError(f"{path}: {len(columns)} waveforms, not the IF difference and the RF")
@@ -110,10 +110,6 @@ def measure_level(path, tones=TONES):
     if peak <= 0 or figures["product_lower"] <= 0 or figures["product_upper"] <= 0:
         raise MeasurementError(f"{path}: no IF tones or no third-order products")
     figures["step_pct"] = 100 * abs(difference[window][-1] - difference[window][0]) / peak
-    figures["settling_pct"] = math.nan
-    if count >= 2 * period:
-        change = difference[window][:-1] - difference[count - 2 * period:count - period]
-        figures["settling_pct"] = 100 * math.sqrt(numpy.mean(change ** 2)) / (peak / math.sqrt(2))
     return figures
 
 
@@ -242,7 +238,7 @@ def main(tones=TONES, name="intermod"):
     for product in ("product_lower", "product_upper"):
         table[f"{product}_dbc"] = 20 * numpy.log10(table[product] / (table["if_lower"] + table["if_upper"]) * 2)
     print(table[["set_dbm", "lower_dbm", "upper_dbm", "product_lower_dbc", "product_upper_dbc", "step_pct",
-                 "settling_pct", "iip3_lower_dbm", "iip3_upper_dbm", "uncorrected_dbm", "iip3_dbm"]].to_string(index=False))
+                 "iip3_lower_dbm", "iip3_upper_dbm", "uncorrected_dbm", "iip3_dbm"]].to_string(index=False))
     print(f"step limit {step_limit_pct(tones):.4f} % of the IF tones' peak")
     print("rise between the levels, dB per dB: " + ", ".join(f"{side} {value:.3f}" for side, value in rises.items()))
     print(f"IF transfer at {corner}: upper tone over lower tone {tilt:+.4f} dB, measured at -30 dBm "

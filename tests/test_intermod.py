@@ -17,21 +17,17 @@ FLAT = {"lower": 0.0, "upper": 0.0}
 
 # A single IF pole at 20 MHz, and by hand its corrections: half the product's gain over its tone's, in dB.
 POLE_HZ = 20e6
-POLE_LOWER_DB = 5 * math.log10((1 + (10 / 20) ** 2) / (1 + (5 / 20) ** 2))
-POLE_UPPER_DB = 5 * math.log10((1 + (15 / 20) ** 2) / (1 + (20 / 20) ** 2))
+POLE_LOWER_DB = 5 * math.log10((1 + (10 / 20) ** 2) / (1 + (7.5 / 20) ** 2))
+POLE_UPPER_DB = 5 * math.log10((1 + (12.5 / 20) ** 2) / (1 + (15 / 20) ** 2))
 
 
 def single_pole(frequency):
     return 1 / math.sqrt(1 + (frequency / POLE_HZ) ** 2)
 
 
-def write_level(path, level_dbm, iip3_lower, iip3_upper, step_pct=0.0, upper_offset_db=0.0, windows=2, tones=TONES,
-                drift_pct=0.0):
-    """A two-tone record of whole windows, the last one measured, whose products give the intercepts asked for.
-
-    step_pct adds a ramp that steps across each window by that much of the IF tones' peak. drift_pct adds a component
-    at the lower IF tone that grows by that much of the tone over each window and is zero at every window's edge.
-    """
+def write_level(path, level_dbm, iip3_lower, iip3_upper, step_pct=0.0, upper_offset_db=0.0, windows=1, tones=TONES):
+    """A two-tone record whose products give the intercepts asked for, with a ramp that steps across each window by
+    step_pct of the IF tones' peak."""
     time = numpy.arange(int(round(windows * tones.window_s / STEP)) + 1) * STEP
     peak = peak_of(level_dbm)
     upper_peak = peak * 10 ** (upper_offset_db / 20)
@@ -45,7 +41,6 @@ def write_level(path, level_dbm, iip3_lower, iip3_upper, step_pct=0.0, upper_off
         + fundamental * 10 ** (-(iip3_lower - level_dbm) / 10) * numpy.cos(2 * math.pi * tones.product_lower_hz * time)
         + fundamental * 10 ** (-(iip3_upper - level_dbm) / 10) * numpy.sin(2 * math.pi * tones.product_upper_hz * time)
         + step_pct / 100 * fundamental * time / tones.window_s
-        + drift_pct / 100 * fundamental * numpy.sin(2 * math.pi * tones.if_lower_hz * time) * time / tones.window_s
         + 0.02
     )
     numpy.savetxt(path, numpy.column_stack([time, difference, time, rf]), fmt="%.12e")
@@ -79,22 +74,23 @@ def corner_environment(monkeypatch, name="tt"):
 
 # TONES AND WINDOW
 def test_tones_products_and_bins():
-    assert (TONES.if_lower_hz, TONES.if_upper_hz) == pytest.approx((10e6, 15e6))
-    assert (TONES.product_lower_hz, TONES.product_upper_hz) == pytest.approx((5e6, 20e6))
-    assert TONES.window_s == pytest.approx(200e-9)
-    assert [TONES.bin(f) for f in (5e6, 10e6, 15e6, 20e6)] == [1, 2, 3, 4]
-    assert intermod.step_limit_pct() == pytest.approx(0.0993, abs=1e-4)
+    assert (TONES.if_lower_hz, TONES.if_upper_hz) == pytest.approx((10e6, 12.5e6))
+    assert (TONES.product_lower_hz, TONES.product_upper_hz) == pytest.approx((7.5e6, 15e6))
+    assert TONES.window_s == pytest.approx(400e-9)
+    assert [TONES.bin(f) for f in (7.5e6, 10e6, 12.5e6, 15e6)] == [3, 4, 5, 6]
+    assert intermod.step_limit_pct() == pytest.approx(0.298, abs=1e-3)
+    assert intermod.step_limit_pct(intermod.Tones(2.410e9, 2.415e9)) == pytest.approx(0.0993, abs=1e-4)
     assert intermod.step_limit_pct(intermod.Tones(2.410e9, 2.411e9)) == pytest.approx(0.894, abs=1e-3)
 
 
-def test_step_leaks_into_the_first_bin_as_the_limit_assumes(tmp_path):
-    # Products 80 dB under the tones leave the first bin to the step's leakage, about step / pi.
+def test_step_leaks_into_the_lower_product_as_the_limit_assumes(tmp_path):
+    # Products 80 dB under the tones leave the lower product's bin, the third, to the step's leakage, about step / 3 pi.
     path = tmp_path / "level.txt"
     write_level(path, -30, 10.0, 10.0, step_pct=1.0)
     figures = intermod.measure_level(path)
     fundamental = GAIN * peak_of(-30)
     assert figures["step_pct"] == pytest.approx(1.0, rel=1e-3)
-    assert figures["product_lower"] == pytest.approx(0.01 * fundamental / math.pi, rel=0.02)
+    assert figures["product_lower"] == pytest.approx(0.01 * fundamental / (3 * math.pi), rel=0.02)
 
 
 # INTERCEPT
@@ -137,8 +133,8 @@ def test_intercept_matches_hand_calculation():
 # CORRECTION
 def test_correction_of_a_single_pole_matches_hand_calculation():
     correction = intermod.corrections(single_pole)
-    assert POLE_LOWER_DB == pytest.approx(0.3529, abs=1e-4)
-    assert POLE_UPPER_DB == pytest.approx(-0.5360, abs=1e-4)
+    assert POLE_LOWER_DB == pytest.approx(0.1988, abs=1e-4)
+    assert POLE_UPPER_DB == pytest.approx(-0.2531, abs=1e-4)
     assert correction["lower"] == pytest.approx(POLE_LOWER_DB, abs=1e-9)
     assert correction["upper"] == pytest.approx(POLE_UPPER_DB, abs=1e-9)
 
@@ -163,8 +159,8 @@ def test_corrected_intercepts_in_the_table(tmp_path):
 
 
 @pytest.mark.parametrize("transfer", [
-    lambda f: 0.0 if f < 7e6 else 1.0,
-    lambda f: 0.0 if 7e6 < f < 12e6 else 1.0,
+    lambda f: 0.0 if f < 8e6 else 1.0,
+    lambda f: 0.0 if 9e6 < f < 11e6 else 1.0,
     lambda f: math.nan,
     lambda f: -1.0,
 ])
@@ -225,20 +221,11 @@ def test_tone_level_just_inside_and_past_the_tolerance(tmp_path, offset_db, pass
             intermod.measure(folder)
 
 
-def test_settling_figure_sees_a_drift_that_the_step_misses(tmp_path):
+def test_record_with_a_lead_in_is_measured_on_its_last_window(tmp_path):
     path = tmp_path / "level.txt"
-    write_level(path, -30, 0.0, 0.0, drift_pct=2.0)
+    write_level(path, -30, 0.0, 0.0, step_pct=0.05, windows=1.5)
     figures = intermod.measure_level(path)
-    assert figures["step_pct"] < 1e-6
-    assert figures["settling_pct"] > 1.0
-
-
-def test_record_of_one_window_has_no_settling_figure(tmp_path):
-    path = tmp_path / "level.txt"
-    write_level(path, -30, 0.0, 0.0, windows=1)
-    figures = intermod.measure_level(path)
-    assert math.isnan(figures["settling_pct"])
-    assert figures["step_pct"] < 1e-6
+    assert figures["step_pct"] == pytest.approx(0.05, rel=1e-3)
 
 
 # RECORD AND WAVEFORMS
