@@ -98,27 +98,77 @@ The test `tests/test_large_signal.py` runs the compression and intermod benches 
 
 ## Intermodulation
 
-The deck drives two RF tones of equal level at 2.410 and 2.411 GHz, from two sources in series at the pin, with the LO, loads and trim code of the conversion bench. Every tone makes a whole number of cycles in 1 us, so the IF tones at 10 and 11 MHz and the third-order products at 9 and 12 MHz fall on bins of an unwindowed FFT over a 1 us window. The window runs from 200 ns, where the conversion bench's window starts, to 1200 ns. A control loop runs the levels -30 and -25 dBm a tone, each its own transient at a 10 ps step, and writes each level's IF difference and RF at the pin.
+The deck drives two RF tones of equal level at 2.410 and 2.4125 GHz, from two sources in series at the pin, with the LO, loads and trim code of the conversion bench. Every tone makes a whole number of cycles in 400 ns, so the IF tones and the third-order products fall on bins of an unwindowed FFT over a 400 ns window. The window runs from 200 ns, where the conversion bench's window starts, to 600 ns. A control loop runs the levels -30 and -25 dBm a tone, each its own transient from 0 at a 10 ps step, and writes each level's IF difference and RF at the pin over the window.
 
-The deck runs at a reltol of 1e-4. At the default of 1e-3 the extracted block left an error floor of about 5 uV in the bins near 9 MHz, against products of 16 to 34 uV at -30 dBm, and the products rose 3.5 to 3.7 dB per dB between the levels. We keep the levels at -30 and -25 dBm, because from -25 to -20 dBm the products rise 3.65 to 3.94 dB per dB on the schematic, too fast for a third-order intercept.
+| Tone | IF (MHz) | Bin of the window |
+|---|---|---|
+| second-order product at the spacing | 2.5 | 1 |
+| lower third-order product | 7.5 | 3 |
+| lower IF tone | 10 | 4 |
+| upper IF tone | 12.5 | 5 |
+| upper third-order product | 15 | 6 |
+
+The deck runs at a reltol of 1e-4. At the default of 1e-3 the extracted block left an error floor of about 5 uV in the bins near the products, against products of 16 to 34 uV at -30 dBm, and the products rose 3.5 to 3.7 dB per dB between the levels. We keep the levels at -30 and -25 dBm, because from -25 to -20 dBm the products rise 3.65 to 3.94 dB per dB on the schematic, too fast for a third-order intercept.
 
 | Figure | Printed by | Meaning |
 |---|---|---|
-| iip3_dbm | post script | input third-order intercept a tone at -30 dBm, the lesser of the two sides |
+| iip3_dbm | post script | input third-order intercept a tone at -30 dBm, the lesser of the two sides, each product referred to the input through the gain at its own frequency |
 
-The post script checks that each tone at the pin is within 0.05 dB of the level set, and that the IF difference steps by no more than 1 % of the IF tones' peak across the window. A step leaks into every bin at about the step over pi times the bin number, so 1 % leaves the 9 MHz bin about 69 dB under the IF tones, well under the products at these levels. It then checks that the IF tones rise 1 dB per dB within 0.1 and the products 3 dB per dB within 0.3 from one level to the other. The intercept of each side is the level plus half the IF tone's height over its product in dB, and iip3_dbm is the lesser side's at -30 dBm.
+### Tone spacing
+
+The bench first ran with tones 1 MHz apart and a 1 us window, the longest single run of the signoff check. A 5 MHz spacing would cut the window to 200 ns, but with the lower tone at 2.410 GHz the lower product falls at 5 MHz, on the second-order product of the two tones. A balanced pair would cancel that product in the IF difference, and here it reaches the difference at about the level of the third-order products. In the 1 us deck it sits at 1 MHz, 65.2 dB under the IF tones at -30 dBm on the schematic at tt, and rises 2.2 dB per dB. With tones at 2.410 and 2.415 GHz the lower product rose 3.57 dB per dB on the schematic at tt and 3.75 to 3.87 on the extracted block at every corner, so the post script refused every run. Those runs, the bench on d1070fa with the commands under Figures, took 4.8 to 5.9 min a corner on the extracted block.
+
+Moving both tones up by 5 MHz, to 2.415 and 2.420 GHz, clears that bin but still disagrees with the 1 us deck. On the schematic at tt the upper product rose 3.60 dB per dB, and the lower side read 2.99 dBm, 0.65 dB above the 1 us deck. At slow_hot on the extracted block it read -0.98 dBm, 0.16 dB above. We ran it from a copy of the deck, not kept.
+
+A 2.5 MHz spacing keeps the lower tone and its 10 MHz IF at those of the conversion bench, and agrees with the 1 us deck within 0.1 dB at every corner (Second simulation below). Its window is 400 ns, so a run takes about 0.6 of the time of the 1 us deck.
+
+### Checks
+
+The post script checks that each tone at the pin is within 0.05 dB of the level set, and that the IF difference steps by no more than 0.298 % of the IF tones' peak across the window. A step leaks into bin k at about the step over pi k, so the limit leaves the lower product's bin, the third, 70 dB under the IF tones. That is 8 to 13 dB under the products at -30 dBm on the extracted block. The runs below stepped by 0.003 to 0.010 %.
+
+We judge the step and not the window's change from the record before it, as the conversion bench does. That comparison needs a whole window before this one. Starting it at 0 puts the LO's onset in it, and starting it at 200 ns runs the record to 1000 ns, as long as the 1 us deck. In the 5 MHz deck, whose record held a 200 ns window before its window, the comparison read 25 to 32 % of the IF tones at every run, all of it the onset. The step does not see a gain drift that passes through zero at both edges of the window. The conversion bench's settling check bounds that drift on the same block from the same start at 200 ns.
+
+The post script then checks that the IF tones rise 1 dB per dB within 0.1 and the products 3 dB per dB within 0.3 from one level to the other.
+
+### Intercept
+
+The products lie at other IF frequencies than their tones, where the IF load has rolled off by other amounts. The post script therefore refers each product to the input through the gain at its own frequency. It takes the shape of the IF transfer from the mixer model's IF load, with the model's operating point at the corner that signoff names (mixer model note). The intercept of each side is the level plus half the IF tone's height over its product in dB, plus half the gain at the product over the gain at the tone in dB. iip3_dbm is the lesser side's at -30 dBm. The post script prints both corrections and the intercept without them.
+
+| Corner | Correction, lower side (dB) | Correction, upper side (dB) | Upper IF tone over lower, model (dB) | Same, extracted block at -30 dBm (dB) |
+|---|---|---|---|---|
+| tt | +0.143 | -0.199 | -0.347 | -0.394 |
+| slow_hot | +0.140 | -0.195 | -0.340 | -0.387 |
+| fast_cold | +0.143 | -0.199 | -0.348 | -0.394 |
+
+The corrections reach 0.2 dB, too much to leave out. The extracted block rolls off about 0.05 dB more between its tones than the model. That would make each correction about 14 % larger, by under 0.03 dB.
+
+### Figures
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| IIP3, schematic (dBm) | 2.28 | 0.48 | 3.20 |
-| IIP3, extracted (dBm) | 0.01 | -1.20 | 0.47 |
-| rise of the products, extracted (dB per dB) | 3.11 | 3.06 | 3.14 |
+| IIP3, schematic (dBm) | 2.360 | 0.519 | 3.306 |
+| IIP3, extracted (dBm) | 0.021 | -1.171 | 0.435 |
+| rise of the products, extracted (dB per dB) | 3.12 | 3.06 | 3.15 |
+| step across the window, extracted, -30 and -25 dBm (%) | 0.007, 0.006 | 0.005, 0.003 | 0.009, 0.008 |
+| run time, extracted, one core (min) | 8.4 | 8.5 | 8.7 |
+| run time, schematic, one core (s) | 135 | 135 | 141 |
 
-The figures come from `signoff sim signoff/sbmixer.toml intermod --corner tt,slow_hot,fast_cold --samples 0`, with `--schematic` for the schematic. On the extracted block each corner took 13.5 min on one core, and 13.8 to 14.0 min in the signoff run of `.ci/run` on 1801adf. The schematic runs at the default reltol gave 2.22, 0.50 and 3.29 dBm, within 0.1 dB of these.
+The figures come from `signoff sim signoff/sbmixer.toml intermod --corner tt --samples 0 -j 1` and the same at slow_hot and fast_cold, with `--schematic` for the schematic, on 48c47b8. The runs shared the machine with up to three other runs of ours and with other work, at a load of about 12 on 8 cores.
 
 ### Second simulation
 
-The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -20 dBm. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB. In the pytest run of `.ci/run` on 1801adf the drop of 0.0485 dB gave 2.54 dBm, against 2.28 dBm from the two tones.
+The 1 us deck stays as `tests/cases/intermod_long.sp`, the bench's deck before the spacing changed, with `tests/cases/intermod_long.toml`. Its post script is the bench's for tones 1 MHz apart, with the same checks and the step limit for its lower product's bin, the ninth. Its corrections are +0.06 dB on the lower side and -0.07 dB on the upper side. It runs outside CI, for example with `signoff sim tests/cases/intermod_long.toml intermod_long --corner slow_hot --samples 0 -j 1`.
+
+| Run | 400 ns bench (dBm) | 1 us deck (dBm) | 1 us deck without correction (dBm) | Bench less 1 us deck (dB) |
+|---|---|---|---|---|
+| schematic, tt | 2.360 | 2.342 | 2.281 | +0.017 |
+| extracted, tt | 0.021 | 0.075 | 0.014 | -0.054 |
+| extracted, slow_hot | -1.171 | -1.140 | -1.200 | -0.031 |
+| extracted, fast_cold | 0.435 | 0.530 | 0.469 | -0.095 |
+
+The 1 us deck ran with the same commands on 48c47b8, its configuration and bench in place of the bench's. Without correction it gives the figures of its former post script. It took 244 s on the schematic at tt and 13.8 to 15.4 min a corner on the extracted block, beside the bench's runs.
+
+The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -20 dBm. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB. In the pytest run of `.ci/run` on 1801adf the drop of 0.0485 dB gave 2.54 dBm, against 2.28 dBm from the 1 us deck. The test passed against the 400 ns bench on 48c47b8.
 
 ## Offset
 
