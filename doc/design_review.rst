@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row for each finding of "Design review of the plan" (R1 to R10), for each finding of its part "Review of the first landed block" (R11 and R12) and for each case of the second review that held for the plan (S1 and S2). Each row names the failing case, its severity, our fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names the part that brings it, and the item is on the pending list.
+We keep one row for each finding of "Design review of the plan" (R1 to R10), for each finding of its part "Review of the first landed block" (R11 and R12), for the findings of its part "Review of the plan for closing the pending list" that our work has reached (R14 and R17) and for each case of the second review that held for the plan (S1 and S2). Each row names the failing case, its severity, our fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names the part that brings it, and the item is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,17 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
      - Mirror mismatch gives an offset sigma of 3.3 mV in schematic samples, the extracted layout adds a systematic offset, and a current spread of that size moves the gain between samples.
      - medium
      - The trim range covers both parts with room. The extracted block has -0.97 mV of its own at tt without mismatch, and the sizer's range of 15 LSB is over 9 of its estimated sigmas after our allowance of 1.5 mV for it. The gain of the mismatch samples is the stretch row gain_mismatch of our own (benches note, Offset).
-     - The untrimmed_offset_sigma, trimmed_offset, trim_coverage and gain_mismatch rows over 40 samples on the extracted block, and the nominal offset runs in the benches note.
+     - The untrimmed_offset_sigma, trimmed_offset and trim_coverage rows over 40 samples and gain_mismatch over 8 on the extracted block, `make mc`'s least gain over 40 (row R14), and the nominal offset runs in the benches note.
+   * - R14
+     - signoff gives each fault the cores divided by the number of faults, one each with five faults, and the conversion faults run their three extracted corners in turn. 32 more extracted conversion samples for gain_mismatch would cost about 96 core-minutes in a CI run that took 44 min and 196 core-minutes on ad1212a, before the rule check, the antenna deck and the views' comparison.
+     - high
+     - gain_mismatch keeps 8 samples in CI, and `make mc` runs the conversion bench on the first 40 seeds and prints the least gain, 8.42 dB (benches note, Offset). CI was cut by running pytest on every core with one set of conversion runs for all its workers, the conversion bench at 10 ps, the compression sweep at four levels, the intermod bench on a 400 ns window, and switch_halved as a fault of one schematic run (benches note, Run time).
+     - The phase and CPU times of the CI run in the benches note (Run time), which `.ci/run` prints for each phase.
+   * - R17
+     - Tones at 2.410 and 2.415 GHz in a 200 ns record put the lower product at 5 MHz, in bin 1, where a step across the window leaks about step / (pi k) into bin k. The limit of 1 % of the tones left about -50 dBc there, against products 58 to 60 dB under the tones at -30 dBm.
+     - medium
+     - The step limit scales to the lowest product's bin and keeps the leakage there 70 dB under the IF tones. A 5 MHz spacing also put the lower product on the second-order product at the spacing, which reaches the IF difference at about the level of the third-order products, so the bench takes 2.5 MHz and a 400 ns window. Each product is referred to the input through the gain at its own frequency (benches note, Intermodulation).
+     - The intermod post script's tests (a step just either side of the scaled limit, the correction against a hand calculation), and the 1 us deck as a second simulation, within 0.1 dB at tt on the schematic and at every corner on the extracted block.
    * - S1
      - The startup bench divided by an operating point that could itself sit in the zero-current state, so a reference that never started could show a ratio of 1.
      - high
