@@ -1,4 +1,4 @@
-# The intermod bench's 1 us deck of two tones 1 MHz apart, the second simulation of the 200 ns bench.
+# The intermod bench's 1 us deck of two tones 1 MHz apart, the second simulation of the bench on its 400 ns window.
 # signoff sim tests/cases/intermod_long.toml intermod_long --corner slow_hot --samples 0 -j 1
 include = "signoff/sbmixer.toml"
 
