@@ -44,7 +44,7 @@ A window just at the limit is therefore about 0.04 dB off the settled gain. The 
 
 ### Second simulation
 
-The test `tests/test_settling.py` runs the bench on the schematic at tt three times in parallel through `signoff sim`: as it is, with the window moved to 1000 ns (eleven of the slowest time constants), and with the RF at -40 dBm. Both gains must agree with the bench within 0.05 dB. It takes 75 s of wall time on 8 cores, most of it in the 1100 ns run. The gain_mismatch row gives the conversion bench 40 mismatch samples at tt, which `signoff sim` runs unless it has `--samples 0`, so the test passes that.
+The test `tests/test_settling.py` runs the bench on the schematic at tt three times in parallel through `signoff sim`: as it is, with the window moved to 1000 ns (eleven of the slowest time constants), and with the RF at -40 dBm. Both gains must agree with the bench within 0.05 dB. The three runs are made once for all pytest workers, by the first worker that needs them, and serve the prediction and sizer tests too. The gain_mismatch row gives the conversion bench 8 mismatch samples at tt, which `signoff sim` runs unless it has `--samples 0`, so the test passes that.
 
 The same comparison on the hand-sized block, in a layout of the generator before the sizer, at all three corners, from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold` with `--at window_ns=1000` or `--at rf_dbm=-40` added:
 
@@ -345,3 +345,47 @@ The random part comes from the 40 samples of the signoff run in `.ci/run` on a c
 | time of the 40 samples on 8 cores, beside the conversion runs | 17.4 min |
 
 The trim range covers the layout's own offset and the random part together with 16.7 mV to spare on the worst sample, about 6 sigma.
+
+## Run time
+
+`.ci/run` prints the wall and CPU time of each phase on lines that start with `time:`. The figures below come from `.ci/run` on a clean clone of e5c9228 with an empty HOME, on 8 cores, with nothing else of ours running. The spec check's runs are timed from the files that each run leaves in `build/signoff/sbmixer/spec`, and each fault's from its folder in `build/signoff/sbmixer/faults`. Each run is one ngspice process on one core, with at most 8 at once, so a run's wall time is its CPU time.
+
+| Phase | Wall | CPU (user) |
+|---|---|---|
+| `make` (venv, tables, sizer, netlists, GDS) | 1.8 min | 7.4 min |
+| pytest, 440 tests on 8 workers | 4.1 min | 9.8 min |
+| signoff lock, drc, lvs, pex | 0.2 min | |
+| signoff spec, 60 runs | 13.2 min | 89.5 min |
+| signoff faults, 5 at one core each | 3.9 min | 7.8 min |
+| whole `.ci/run` | 23.0 min | 113.6 min |
+
+The whole run ended SIGNOFF PASS, with signoff at 17.0 min of wall and 96.3 min of CPU. On ad1212a the same run took 44.0 min of wall and 196 min of CPU, and pytest alone 10.9 min.
+
+| Bench of the spec check | Runs | Minutes a run | CPU (min) |
+|---|---|---|---|
+| offset, 40 samples | 40 | 0.85 to 1.17 | 39.2 |
+| compression, four levels | 3 | 6.0 to 6.1 | 18.1 |
+| intermod, 400 ns window | 3 | 5.6 to 5.7 | 16.9 |
+| conversion, 3 corners and 8 samples | 11 | 1.2 to 1.5 | 15.3 |
+| startup | 3 | 0.05 | 0.2 |
+
+| Fault | Wall on its core |
+|---|---|
+| model_four_over_pi, three extracted conversion corners | 230 s |
+| transconductor_quartered, netlist and GDS, three extracted conversion corners | 184 s |
+| pair_spacing_cut, GDS and drc | 18 s |
+| switch_halved, netlist and our coverage check, with the check on a clean copy | 16 s and 16 s |
+| load_opened, GDS and lvs | 6 s |
+
+The five largest consumers of CPU are the offset bench (39 min), the compression bench (18 min), the intermod bench (17 min), the conversion bench (15 min) and pytest (10 min). signoff starts the intermod runs last, after the binding rows' runs, so they end the spec check 13.1 min after its start, while the runs before them end at 10.6 min.
+
+We cut the run in these places, each with the figures that it keeps:
+
+- pytest runs on every core (pytest-xdist, `--dist loadscope`, so that a file's module fixtures are made once), and its three schematic conversion runs are made once for all workers instead of once in each test file that uses them.
+- The conversion bench runs at 10 ps instead of 5 ps (Conversion, Time step).
+- The compression sweep runs four levels instead of seven (Compression, Figures).
+- The intermod bench has a 400 ns window instead of 1 us (Intermodulation).
+- switch_halved is a fault of one schematic offset run, not 40 extracted samples (Offset, Planted fault).
+- gain_mismatch keeps 8 samples in CI, and `make mc` runs the 40 (Offset, Monte Carlo).
+
+A machine with 2 cores has about 114 min of CPU to spend, so the same run takes about an hour there. We have not run it on 2 cores.
