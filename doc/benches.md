@@ -185,7 +185,7 @@ The 1 us deck stays as `tests/cases/intermod_long.sp`, the bench's deck before t
 
 The 1 us deck ran with the same commands on 48c47b8, its configuration and bench in place of the bench's. Without correction it gives the figures of its former post script. It took 244 s on the schematic at tt and 13.8 to 15.4 min a corner on the extracted block, beside the bench's runs.
 
-The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -15 dBm, the sweep's first level above the reference since 5bee258, where it took -20 dBm before. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB. In the pytest run of `.ci/run` on 1801adf the drop of 0.0485 dB gave 2.54 dBm, against 2.28 dBm from the 1 us deck. The test passed against the 400 ns bench on 48c47b8.
+The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -15 dBm, the sweep's first level above the reference since 5bee258, where it took -20 dBm before. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB. In the pytest run of `.ci/run` on 1801adf the drop of 0.0485 dB gave 2.54 dBm, against 2.28 dBm from the 1 us deck. The test passed against the 400 ns bench on 48c47b8, and with the drop at -15 dBm in the pytest run of `.ci/run` on e5c9228.
 
 ## Offset
 
