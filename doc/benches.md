@@ -276,7 +276,7 @@ The check runs this bench once, on the schematic at tt without mismatch, through
 | clean | 25.857 mV | passes |
 | switch_halved | -40.909 mV | catches the fault |
 
-Both figures come from `signoff run signoff/sbmixer.toml --only faults -j 2` on 35df2e0, with this entry moved first among the faults so that it did not wait behind the conversion faults. signoff decided the fault 40 s after the run started, 21 s of them for the clean copy's command. The check by hand on the clean clone gave the same figure in 27 s. M3 at half width moves the offset past the whole range by tens of millivolts, which no mismatch sample brings back.
+Both figures come from the faults check of `.ci/run` on e5c9228, where the check took 16 s on the clean copy and 16 s under the fault (Run time). `signoff run signoff/sbmixer.toml --only faults -j 2` on 35df2e0 and `python -m tool coverage-check` alone in a clean clone gave the same figures. M3 at half width moves the offset past the whole range by tens of millivolts, which no mismatch sample brings back.
 
 ### Monte Carlo
 
