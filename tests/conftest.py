@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from tool import session  # noqa: E402
+
 NETLIST = ROOT / "build" / "cells" / "sbmixer.spice"
 CONFIGURATION = "signoff/sbmixer.toml"
 
@@ -23,18 +25,10 @@ QUIET_RF_DBM = -40
 # SIGNOFF SIM
 def run_signoff(command, cwd=ROOT, timeout=1200):
     """Runs signoff sim in a session of its own, so that a time-out ends ngspice too; returns its output."""
-    run = subprocess.Popen(
-        ["signoff", "sim"] + command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-        start_new_session=True,
-    )
     try:
-        output, _ = run.communicate(timeout=timeout)
-    finally:
-        if run.poll() is None:
-            subprocess.run(["pkill", "-KILL", "-s", str(run.pid)], check=False)
-            run.wait()
-    assert run.returncode == 0, output[-3000:]
-    return output
+        return session.run(["signoff", "sim"] + command, timeout, cwd=cwd)
+    except session.SessionError as error:
+        pytest.fail(str(error))
 
 
 # TT SCHEMATIC RUNS
@@ -44,10 +38,7 @@ def start_run(folder, extra, bench="conversion"):
         "signoff", "sim", CONFIGURATION, bench, "--schematic", "--corner", "tt", "--samples", "0", "-j", "1",
         "--out", str(folder),
     ]
-    return subprocess.Popen(
-        command + list(extra), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-        start_new_session=True,
-    )
+    return session.start(command + list(extra), cwd=ROOT)
 
 
 def finish_runs(runs, timeout, printed=None):
@@ -64,10 +55,7 @@ def finish_runs(runs, timeout, printed=None):
                 assert all(text in output for text in printed), f"{name} run printed no figures:\n{output[-3000:]}"
     finally:
         for run in runs.values():
-            if run.poll() is None:
-                # signoff gives ngspice a process group of its own, so the whole session is ended.
-                subprocess.run(["pkill", "-KILL", "-s", str(run.pid)], check=False)
-                run.wait()
+            session.end(run)
 
 
 @pytest.fixture(scope="session")

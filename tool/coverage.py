@@ -2,10 +2,10 @@ import argparse
 import math
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from tool import session
 from tool.montecarlo import LIMITS, ResultError, binding_rows
 
 CONFIGURATION = "signoff/sbmixer.toml"
@@ -42,31 +42,6 @@ def command(bench, out):
         "signoff", "sim", CONFIGURATION, bench, "--schematic", "--corner", CORNER, "--samples", "0", "-j", "1",
         "--out", out,
     ]
-
-
-def run(arguments, timeout):
-    """Runs a command in a session of its own, so that a time-out ends ngspice too; returns its output."""
-    try:
-        process = subprocess.Popen(
-            arguments, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True
-        )
-    except OSError as error:
-        raise CheckError(f"{arguments[0]} did not start: {error}")
-    try:
-        output, _ = process.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{' '.join(arguments)} did not finish within {timeout} s")
-    finally:
-        if process.poll() is None:
-            # signoff gives ngspice a process group of its own, so the whole session is ended.
-            try:
-                subprocess.run(["pkill", "-KILL", "-s", str(process.pid)], check=False)
-            finally:
-                process.kill()
-                process.wait()
-    if process.returncode != 0:
-        raise CheckError(f"{' '.join(arguments)} exited with {process.returncode}:\n{output[-3000:]}")
-    return output
 
 
 def read_coverage(folder, bench, figure):
@@ -108,9 +83,9 @@ def main(argv=None):
         shutil.rmtree(arguments.out, ignore_errors=True)
         if Path(arguments.out).exists():
             raise CheckError(f"{arguments.out} could not be emptied")
-        run(command(bench, arguments.out), arguments.timeout)
+        session.run(command(bench, arguments.out), arguments.timeout)
         value = read_coverage(arguments.out, bench, figure)
-    except (CheckError, OSError) as error:
+    except (CheckError, session.SessionError, OSError) as error:
         print(f"coverage-check: no result: {error}", file=sys.stderr)
         return 2
 
