@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 SIZING := build/sizing.json
 
-.PHONY: all venv tables passives gmid-plot sizing netlist gds test clean operating-point mc
+.PHONY: all venv tables passives gmid-plot sizing netlist gds rules test clean operating-point mc
 
 all: venv tables passives sizing netlist gds
 

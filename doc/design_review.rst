@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row for each finding of "Design review of the plan" (R1 to R10), for each finding of its part "Review of the first landed block" (R11 and R12), for the findings of its part "Review of the plan for closing the pending list" that our work has reached (R14 and R17) and for each case of the second review that held for the plan (S1 and S2). Each row names the failing case, its severity, our fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names the part that brings it, and the item is on the pending list.
+We keep one row for each finding of "Design review of the plan" (R1 to R10), for each finding of its part "Review of the first landed block" (R11 and R12), for the findings of its part "Review of the plan for closing the pending list" that our work has reached (R14 and R17), for each case of the second review that held for the plan (S1 and S2), and for what our layout rule check found (L1 and L2). Each row names the failing case, its severity, our fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names the part that brings it, and the item is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,16 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
      - medium
      - The step limit scales to the lowest product's bin and keeps the leakage there 70 dB under the IF tones. A 5 MHz spacing also put the lower product on the second-order product at the spacing, which reaches the IF difference at about the level of the third-order products, so the bench takes 2.5 MHz and a 400 ns window. Each product is referred to the input through the gain at its own frequency (benches note, Intermodulation).
      - The intermod post script's tests (a step just either side of the scaled limit, the correction against a hand calculation), and the 1 us deck as a second simulation, within 0.1 dB at tt on the schematic and at every corner on the extracted block.
+   * - L1
+     - The kit's KLayout deck finds M2.e beside one wide line but not between two. On a layout of two Metal2 lines at 0.23 um with a 1.1 um run it reports M2.e when one line is 0.40 um wide and the other 0.20 um, and nothing when both are 0.40 um wide.
+     - medium
+     - Our rule check measures the space from each wide line to all the layer's metal, the other wide lines included, for every wide-line rule on Metal1 to Metal5 and TopMetal2 (layout note, Rule check). The block has no violation, and its least space beside a wide line is 0.24 um on Metal2 and Metal3.
+     - The wide-line rows of the rules bench, and the two-wide-line cases of tests/test_rules.py on each layer.
+   * - L2
+     - The LO switch gates come nearest the antenna limit. Each LO net carries the 481 um2 Metal5 bottom plate of CLOP or CLON against 3.12 um2 of gate, and the kit's deck gives them a cumulative ratio of 163 against 200 without a diode (Ant.b).
+     - low
+     - None needed on this sizing, since the deck finds no gate over its limits. A larger CLOP or smaller switch pieces would cross Ant.b, and an antenna diode on GP and GN would then be drawn in the layout and the schematic template (layout note, Rule check).
+     - The antenna row of the rules bench on every landing.
    * - S1
      - The startup bench divided by an operating point that could itself sit in the zero-current state, so a reference that never started could show a ratio of 1.
      - high

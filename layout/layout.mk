@@ -19,3 +19,9 @@ build/layout/sbmixer.json: build/layout/pcells.json $(SIZING) layout/sbmixer.py 
 build/gds/sbmixer.gds: build/layout/sbmixer.json layout/export.py
 	mkdir -p build/gds
 	$(call klayout_script,export)
+
+# RULE CHECK
+# Our own layout rule check, on the layout and on the netlist that signoff extracts from it, as the rules bench runs it.
+rules: netlist gds
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff extract signoff/sbmixer.toml sbmixer
+	$(PYTHON) layout/rules.py build/gds/sbmixer.gds --netlist build/extracted/sbmixer.spice --work build/rules

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
+import rules  # noqa: E402
 import sbmixer  # noqa: E402
 import templates  # noqa: E402
 GDS = ROOT / "build" / "gds" / "sbmixer.gds"
@@ -142,23 +143,6 @@ def switch_rows(layout, sizing):
     return [sorted(row, key=lambda item: item[1]) for _, row in sorted(rows.items())]
 
 
-def ring_region(layout):
-    """Substrate ties: P+ Activ outside NWell."""
-    top = layout.cell(CELL)
-    activ = db.Region(top.begin_shapes_rec(layer(layout, "Activ")))
-    implant = db.Region(top.begin_shapes_rec(layer(layout, "pSD")))
-    well = db.Region(top.begin_shapes_rec(layer(layout, "NWell")))
-    return ((activ & implant) - well).merged()
-
-
-def device_region(layout):
-    top = layout.cell(CELL)
-    found = db.Region()
-    for name in ("GatPoly", "MIM", "PolyRes"):
-        found += db.Region(top.begin_shapes_rec(layer(layout, name)))
-    return found.merged()
-
-
 # CHECKS
 def check_common_centroid(rows):
     """Two rows of pieces, each with a shorted dummy at both ends, in the order ABBA over BAAB."""
@@ -191,24 +175,6 @@ def check_mirror(layout, pair, names=("Activ", "GatPoly", "Metal1", "PolyRes", "
         if not (first ^ second).sized(-TOLERANCE).is_empty():
             raise AssertionError(f"{name} of the pair at x={pair[0].bbox().left} and x={pair[1].bbox().left} "
                                  f"is not mirrored about x={centre_x(layout) / 1000:.3f} um")
-
-
-def check_ring(layout):
-    """A closed ring of substrate ties, labelled VSS on its Metal1, encloses every device."""
-    devices = device_region(layout)
-    for polygon in ring_region(layout).each():
-        if polygon.holes() == 0:
-            continue
-        hole = db.Region()
-        for index in range(polygon.holes()):
-            hole += db.Region(db.Polygon(list(polygon.each_point_hole(index))))
-        if (devices - hole).is_empty():
-            labels = [shape.text for shape in layout.cell(CELL).shapes(layout.layer(*LABEL)).each(db.Shapes.STexts)]
-            if not any(text.string == "VSS" and db.Region(polygon).interacting(
-                    db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() for text in labels):
-                raise AssertionError("the substrate ring carries no VSS label on Metal1")
-            return
-    raise AssertionError("no closed ring of substrate ties encloses all devices")
 
 
 def dac_instances(layout, sizing):
@@ -269,6 +235,13 @@ def sizing():
 
 def broken_copy(layout):
     return layout.dup()
+
+
+def flattened(layout):
+    copy = layout.dup()
+    top = copy.cell(CELL)
+    top.flatten(True)
+    return copy, top
 
 
 def pair(layout, shape):
@@ -364,21 +337,20 @@ def test_capacitor_pairs_are_mirrored(layout, sizing, name):
 
 
 def test_guard_ring_is_closed(layout):
-    check_ring(layout)
+    # Our rule check reads a flattened copy, and the fixture is shared with the other tests.
+    ring = rules.guard_ring(*flattened(layout))
+    assert ring == {"guard_ring_breaks": 0, "guard_ring_outside_um2": 0}
 
 
 def test_ring_check_catches_a_gap(layout):
-    broken = broken_copy(layout)
-    top = broken.cell(CELL)
-    top.flatten(True)
+    broken, top = flattened(layout)
     box = top.bbox()
     cut = db.Region(db.Box(box.left - 100, box.center().y - 1000, box.left + 3000, box.center().y + 1000))
     for index in broken.layer_indexes():
         kept = db.Region(top.shapes(index)) - cut
         top.shapes(index).clear(db.Shapes.SPolygons | db.Shapes.SBoxes | db.Shapes.SPaths)
         top.shapes(index).insert(kept)
-    with pytest.raises(AssertionError, match="no closed ring"):
-        check_ring(broken)
+    assert rules.guard_ring(broken, top)["guard_ring_breaks"] >= 1
 
 
 def test_dac_ports_are_on_metal(layout):

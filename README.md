@@ -4,7 +4,7 @@ toko-mixsize sizes CMOS active downconversion mixers on IHP SG13G2 1.2 V devices
 
 ## Status
 
-The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC, a 5-bit sign-magnitude current DAC on the loads, is sized by the sizer and laid out with the block. The offset bench trims each mismatch sample with a search in the deck, and `make mc` runs it on 300 samples and the conversion bench on 40 (the benches note, Offset). The compression bench sweeps the RF level for the 1 dB compression point and the headroom of M1 and the switches, and the intermod bench drives two tones for the third-order intercept (the benches note, Compression and Intermodulation). `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
+The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC, a 5-bit sign-magnitude current DAC on the loads, is sized by the sizer and laid out with the block. The offset bench trims each mismatch sample with a search in the deck, and `make mc` runs it on 300 samples and the conversion bench on 40 (the benches note, Offset). The compression bench sweeps the RF level for the 1 dB compression point and the headroom of M1 and the switches, and the intermod bench drives two tones for the third-order intercept (the benches note, Compression and Intermodulation). Our layout rule check holds the block's guard ring, LU.b, wide-metal spacing and antennas on every landing (the layout note, Rule check). `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
 
 ## Commands
 
@@ -20,6 +20,7 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 | `make test` | `make`, then pytest on every core (`TEST_CORES`), then `signoff run signoff/sbmixer.toml`, then prints `signoff/pending` |
 | `make mc` | runs the offset bench on 300 mismatch samples at tt and the conversion bench on the first 40 of them, names each sample that misses trimmed_offset or trim_coverage, and prints the least gain (`MC_SAMPLES`, `MC_GAIN_SAMPLES`, `MC_CORES`, `MC_VIEW`) |
 | `python -m tool coverage-check` | runs the offset bench on the schematic at tt without mismatch and fails where the trim coverage is below the specification's limit (the switch_halved fault's command) |
+| `make rules` | extracts the block with signoff and runs our layout rule check on it: guard ring, LU.b, wide-metal spacing and the kit's antenna deck (the layout note, Rule check) |
 | `make operating-point` | prints the schematic operating points of the built block, without and with the LO |
 
 `.ci/run` runs `make test` on a clean clone.
@@ -37,9 +38,9 @@ The block's core is built: transconductor, switching pair, loads, both IF poles,
 |---|---|
 | `tool/` | gm/ID and passives tables and their lookups, the mixer model and prediction, the sizer and our targets, netlist rendering |
 | `cells/` | jinja2 SPICE templates rendered from the sizing: the cell, and the copies of M1, M2 and M3 for the compression bench |
-| `layout/` | PCell capture, laygo2 templates and grids, the block's generator, GDS export |
+| `layout/` | PCell capture, laygo2 templates and grids, the block's generator, GDS export, our layout rule check |
 | `benches/` | ngspice decks and their post scripts |
 | `views/` | hand-over views (none yet) |
 | `signoff/` | configuration, locked limits copy, pending list |
 | `doc/` | sizer note, hand sizing note, gm/ID tables note and plot, passives note, mixer model note, benches note, design review table |
-| `tests/` | pytest tests, `cases/` (own inputs, the hand-written sizing and fault patches), `fixtures/` |
+| `tests/` | pytest tests, `cases/` (own inputs, the hand-written sizing, fault patches and the rule check's layouts), `fixtures/` |

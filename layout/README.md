@@ -119,6 +119,47 @@ To try another sizing, we capture and generate it in a folder of its own, with t
 - The kit's PCell library writes a file of a fixed name to the temporary folder on loading and deletes it after, so two KLayout runs at once would race on it. Each KLayout script of the flow runs with its own `TMPDIR` under `build/tmp`.
 - The channel router's free places shift with the block's width. A trunk 4.2 um wide leaves CLOP's tabs no place, so the trunks are 3.4 um wide.
 
+## Rule check
+
+Extraction cannot see the guard ring, since LVS takes the ptap tiles as wires, and the kit's deck checks LU.b only as a pass or fail. So `layout/rules.py`, a KLayout Python script of ours, measures the ring, LU.b and the wide-metal spacing on the flattened block and runs the kit's antenna deck, which signoff leaves out. It prints each figure as `name = number`. `make rules` runs it on the block after signoff has extracted it. In the sign-off it is the bench `rules`, and rows of our configuration hold every figure.
+
+- **Guard ring.** A substrate tie is Activ in pSD outside NWell that holds a contact under Metal1. The ring is the tie with a hole whose outline encloses the most, and it must lie on the Metal1 that carries the VSS label. `guard_ring_breaks` is 0 when the ring is closed. Without a closed ring, each tie on the outline of the ties' bounding box counts as one opening, and there is at least one. `guard_ring_outside_um2` is the Activ and GatPoly area outside the ring's outline.
+- **LU.b.** `lu_b_um` is the greatest distance from N+ Activ outside NWell to a substrate tie. The check samples each N+ box on a 0.1 um grid and refines the eight farthest points with scipy, since the farthest point may lie halfway between two ties.
+- **Wide-metal spacing.** The check opens each metal by half a rule's width to find the lines wider than it, and measures the space from them to the layer's metal wherever the parallel run passes the rule's. It prints the violations of each rule (`m1_e_violations` and so on) and the least space beside a wide line on each layer under its 1 um rule, looked for up to 2 um away (10 um on TopMetal2).
+- **Antennas.** The kit's antenna deck runs in batch on one thread, and `antenna_violations` counts the items in its report. The deck reports a gate once for each layer at which its cumulative ratio is over the limit.
+
+| Rule (SG13G2 layout rules) | Layer | Line wider than | Parallel run over | Least space |
+|---|---|---|---|---|
+| M1.e (5.16) | Metal1 | 0.3 um | 1 um | 0.22 um |
+| M2.e to M5.e (5.17) | Metal2 to Metal5 | 0.39 um | 1 um | 0.24 um |
+| M1.f to M5.f (5.16, 5.17) | Metal1 to Metal5 | 10 um | 10 um | 0.6 um |
+| TM2.bR (5.25) | TopMetal2 | 5 um | 50 um | 5 um |
+
+The check measures the space between two wide lines as well as beside one. The kit's deck, run on a layout of two Metal2 lines at 0.23 um with a 1.1 um run, reports M2.e when one line is 0.40 um wide and the other 0.20 um, and nothing when both are 0.40 um wide.
+
+Before it measures, the check compares the layout's gate area, Activ under GatPoly, with the total of w times l over the transistors of the netlist that signoff extracted, and stops where they differ by more than 1 %. So its figures are those of the layout under sign-off, and signoff takes only the figures of a command that reads the extracted netlist.
+
+It ends non-zero with no figures where the GDS is missing or unreadable or has no cell sbmixer, where no VSS label lies on Metal1 or the closed ring is not on the labelled Metal1, where N+ Activ lies outside NWell in a layout with no substrate tie, and where the antenna deck cannot be found, fails or writes no report.
+
+### Figures of the block
+
+| Figure | Block | Row's limit |
+|---|---|---|
+| guard_ring_breaks | 0 | 0 |
+| guard_ring_outside_um2 | 0 | 0 |
+| lu_b_um | 18.02 | 20 |
+| violations of each wide-line rule | 0 | 0 |
+| least space beside a wide line | Metal1 0.94, Metal2 0.24, Metal3 0.24, Metal4 0.285, Metal5 0.30 um, no wide TopMetal2 | |
+| antenna_violations | 0 | 0 |
+
+These are the figures of the rules bench in {RUN}. The farthest N+ Activ from a tie lies at (34.73, 19.02) um, 18.02 um above the ring's lower side, in the outermost bit switch of the DAC's left half.
+
+The antenna deck found no gate over its limits, so nothing was mended. The gates nearest the limit are those of the LO switches. Each LO net carries the 481 um2 Metal5 bottom plate of CLOP or CLON against 3.12 um2 of gate in four switch pieces, a ratio of 154 from the plate alone, and the deck's cumulative ratio on them reaches 163 at Metal5 against 200 without a diode (Ant.b). We read these ratios from a run of the kit's deck on the block with the Ant.b and Ant.e ratios set to 1 in a copy of its rule values, which reports every gate with its ratios. A larger CLOP or smaller switch pieces would cross Ant.b, and the rules bench would then fail.
+
+### Planted fault
+
+The guard_ring_removed fault draws the ring without its ptap tiles, Activ and pSD, and keeps its Metal1, so M1's sources, the VSS ends of RT and RS and the VSS label stay joined. On that copy LVS still passes and the kit's deck fails LU.b alone, at 27 places. Our check finds the ring open, with 460.7 um2 of devices outside and `lu_b_um` at 51.46, and the fault's entry holds it to the guard_ring_breaks row.
+
 ## Checks
 
-`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and the closed guard ring with its VSS label. It checks that the DAC holds every unit, switch and end dummy, that its transistors mirror about the centre line, and that D0 to D4 are labelled on metal in the top cell. Each check also runs on a broken copy, which must fail. Cases for a small M1 capture the kit's PCells for a sizing of their own and check that the NMOS group keeps clear of R2N. Cases at corners of the sizer's ranges do the same and check that the loads keep apart, that TopMetal1 keeps its space and leaves no notch, that the right column's lines clear the IFN landing and that RT and RS reach the ring. Further cases drive the channel router on a block of via templates alone, without the kit, including the shield tracks around quiet nets and the tracks drawn across the trunks. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
+`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and, through the rule check, the closed guard ring with its VSS label. It checks that the DAC holds every unit, switch and end dummy, that its transistors mirror about the centre line, and that D0 to D4 are labelled on metal in the top cell. Each check also runs on a broken copy, which must fail. Cases for a small M1 capture the kit's PCells for a sizing of their own and check that the NMOS group keeps clear of R2N. Cases at corners of the sizer's ranges do the same and check that the loads keep apart, that TopMetal1 keeps its space and leaves no notch, that the right column's lines clear the IFN landing and that RT and RS reach the ring. Further cases drive the channel router on a block of via templates alone, without the kit, including the shield tracks around quiet nets and the tracks drawn across the trunks. `tests/test_rules.py` holds the rule check to small layouts that `tests/cases/rules_layouts.py` draws, each with the figure worked out from its drawn distances, within 1 nm: a closed ring, one with a 0.1 um gap, a device just outside it, two rings in both orders, N+ at 19.9 and 20.1 um from a tie, diagonally from it and halfway between two, and each wide-line rule just past and at its space, with the wide line on either side, two wide lines, a line of just the rule's width and runs of 0.9 and 1.0 um. A missing GDS, one without the cell or the VSS label, and a failing antenna deck must end the check non-zero. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
