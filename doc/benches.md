@@ -276,7 +276,7 @@ The check runs this bench once, on the schematic at tt without mismatch, through
 | clean | 25.857 mV | passes |
 | switch_halved | -40.909 mV | catches the fault |
 
-Both figures come from the faults check of `.ci/run` on e5c9228, where the check took 16 s on the clean copy and 16 s under the fault (Run time). `signoff run signoff/sbmixer.toml --only faults -j 2` on 35df2e0 and `python -m tool coverage-check` alone in a clean clone gave the same figures. M3 at half width moves the offset past the whole range by tens of millivolts, which no mismatch sample brings back.
+Both figures come from the faults check of `.ci/run` on e5c9228, where the check took 16 s on the clean copy and 16 s under the fault. `signoff run signoff/sbmixer.toml --only faults -j 2` on 35df2e0 and `python -m tool coverage-check` alone in a clean clone gave the same figures. M3 at half width moves the offset past the whole range by tens of millivolts, which no mismatch sample brings back.
 
 ### Monte Carlo
 
@@ -348,36 +348,40 @@ The trim range covers the layout's own offset and the random part together with 
 
 ## Run time
 
-`.ci/run` prints the wall and CPU time of each phase on lines that start with `time:`. The figures below come from `.ci/run` on a clean clone of e5c9228 with an empty HOME, on 8 cores, with nothing else of ours running. The spec check's runs are timed from the files that each run leaves in `build/signoff/sbmixer/spec`, and each fault's from its folder in `build/signoff/sbmixer/faults`. Each run is one ngspice process on one core, with at most 8 at once, so a run's wall time is its CPU time.
+`.ci/run` prints the wall and CPU time of each phase on lines that start with `time:`. The figures below come from `.ci/run` on a clean clone of 3c51888 with an empty HOME, on 8 cores, with nothing else of ours running. The spec check's runs are timed from the files that each run leaves in `build/signoff/sbmixer/spec`, and each fault's from its folder in `build/signoff/sbmixer/faults`. Each run is one ngspice process on one core, with at most 8 at once, so a run's wall time is its CPU time.
 
 | Phase | Wall | CPU (user) |
 |---|---|---|
-| `make` (venv, tables, sizer, netlists, GDS) | 1.8 min | 7.4 min |
-| pytest, 440 tests on 8 workers | 4.1 min | 9.8 min |
+| `make` (venv, tables, sizer, netlists, GDS) | 1.8 min | 7.1 min |
+| pytest, 548 tests on 8 workers | 4.2 min | 9.8 min |
 | signoff lock, drc, lvs, pex | 0.2 min | |
-| signoff spec, 60 runs | 13.2 min | 89.5 min |
-| signoff faults, 5 at one core each | 3.9 min | 7.8 min |
-| whole `.ci/run` | 23.0 min | 113.6 min |
+| signoff spec, 63 runs | 14.5 min | 99.2 min |
+| signoff faults, 6 at one core each | 4.0 min | 8.0 min |
+| whole `.ci/run` | 24.5 min | 123.6 min |
 
-The whole run ended SIGNOFF PASS, with signoff at 17.0 min of wall and 96.3 min of CPU. On ad1212a the same run took 44.0 min of wall and 196 min of CPU, and pytest alone 10.9 min.
+The whole run ended SIGNOFF PASS, with signoff at 18.5 min of wall and 106.7 min of CPU. On ad1212a the same run took 44.0 min of wall and 196 min of CPU, and pytest alone 10.9 min. Each bench's runs took 7 to 14 % longer than in the run on e5c9228, which had the same decks, so the machine was slower in this run.
 
 | Bench of the spec check | Runs | Minutes a run | CPU (min) |
 |---|---|---|---|
-| offset, 40 samples | 40 | 0.85 to 1.17 | 39.2 |
-| compression, four levels | 3 | 6.0 to 6.1 | 18.1 |
-| intermod, 400 ns window | 3 | 5.6 to 5.7 | 16.9 |
-| conversion, 3 corners and 8 samples | 11 | 1.2 to 1.5 | 15.3 |
-| startup | 3 | 0.05 | 0.2 |
+| offset, 40 samples | 40 | 0.97 to 1.16 | 43.0 |
+| compression, four levels | 3 | 6.3 to 6.5 | 19.2 |
+| intermod, 400 ns window | 3 | 6.3 to 6.4 | 19.1 |
+| conversion, 3 corners and 8 samples | 11 | 1.4 to 1.8 | 17.5 |
+| rules, our layout rule check | 3 | 0.06 to 0.07 | 0.2 |
+| startup | 3 | 0.06 to 0.08 | 0.2 |
+
+signoff runs the rules bench once for each corner, although its `no_corners` reason says that no corner bears on it, at 4 s a run.
 
 | Fault | Wall on its core |
 |---|---|
-| model_four_over_pi, three extracted conversion corners | 230 s |
-| transconductor_quartered, netlist and GDS, three extracted conversion corners | 184 s |
-| pair_spacing_cut, GDS and drc | 18 s |
-| switch_halved, netlist and our coverage check, with the check on a clean copy | 16 s and 16 s |
+| model_four_over_pi, three extracted conversion corners | 234 s |
+| transconductor_quartered, netlist and GDS, three extracted conversion corners | 189 s |
+| pair_spacing_cut, GDS and drc | 19 s |
+| guard_ring_removed, GDS and the rules bench | 19 s |
+| switch_halved, netlist and our coverage check, with the check on a clean copy | 14 s |
 | load_opened, GDS and lvs | 6 s |
 
-The five largest consumers of CPU are the offset bench (39 min), the compression bench (18 min), the intermod bench (17 min), the conversion bench (15 min) and pytest (10 min). signoff starts the intermod runs last, after the binding rows' runs, so they end the spec check 13.1 min after its start, while the runs before them end at 10.6 min.
+The five largest consumers of CPU are the offset bench (43 min), the compression bench (19 min), the intermod bench (19 min), the conversion bench (18 min) and pytest (10 min). signoff starts the intermod runs last, after the binding rows' runs, so they end the spec check 14.5 min after its start, while the runs before them end at 11.8 min.
 
 We cut the run in these places, each with the figures that it keeps:
 
@@ -388,4 +392,4 @@ We cut the run in these places, each with the figures that it keeps:
 - switch_halved is a fault of one schematic offset run, not 40 extracted samples (Offset, Planted fault).
 - gain_mismatch keeps 8 samples in CI, and `make mc` runs the 40 (Offset, Monte Carlo).
 
-A machine with 2 cores has about 114 min of CPU to spend, so the same run takes about an hour there. We have not run it on 2 cores.
+A machine with 2 cores has about 124 min of CPU to spend, so the same run takes about an hour there. We have not run it on 2 cores.

@@ -152,13 +152,13 @@ It ends non-zero with no figures where the GDS is missing or unreadable or has n
 | least space beside a wide line | Metal1 0.94, Metal2 0.24, Metal3 0.24, Metal4 0.285, Metal5 0.30 um, no wide TopMetal2 | |
 | antenna_violations | 0 | 0 |
 
-These are the figures of the rules bench in {RUN}. The farthest N+ Activ from a tie lies at (34.73, 19.02) um, 18.02 um above the ring's lower side, in the outermost bit switch of the DAC's left half.
+These are the figures of the rules bench in the CI run on 3c51888. The farthest N+ Activ from a tie lies at (34.73, 19.02) um, 18.02 um above the ring's lower side, in the outermost bit switch of the DAC's left half.
 
-The antenna deck found no gate over its limits, so nothing was mended. The gates nearest the limit are those of the LO switches. Each LO net carries the 481 um2 Metal5 bottom plate of CLOP or CLON against 3.12 um2 of gate in four switch pieces, a ratio of 154 from the plate alone, and the deck's cumulative ratio on them reaches 163 at Metal5 against 200 without a diode (Ant.b). We read these ratios from a run of the kit's deck on the block with the Ant.b and Ant.e ratios set to 1 in a copy of its rule values, which reports every gate with its ratios. A larger CLOP or smaller switch pieces would cross Ant.b, and the rules bench would then fail.
+The antenna deck found no gate over its limits, so nothing was mended. The gates nearest the limit are those of the LO switches. Each LO net carries the 481 um2 Metal5 bottom plate of CLOP or CLON against 3.12 um2 of gate in four switch pieces, a ratio of 154 from the plate alone, and the deck's cumulative ratio on them reaches 163 at Metal5 against 200 without a diode (Ant.b). We read these ratios from a run of the kit's deck on the block of 3c51888 with the Ant.b and Ant.e ratios set to 1 in a copy of its rule values, which reports every gate with its ratios. A larger CLOP or smaller switch pieces would cross Ant.b, and the rules bench would then fail.
 
 ### Planted fault
 
-The guard_ring_removed fault draws the ring without its ptap tiles, Activ and pSD, and keeps its Metal1, so M1's sources, the VSS ends of RT and RS and the VSS label stay joined. On that copy LVS still passes and the kit's deck fails LU.b alone, at 27 places. Our check finds the ring open, with 460.7 um2 of devices outside and `lu_b_um` at 51.46, and the fault's entry holds it to the guard_ring_breaks row.
+The guard_ring_removed fault draws the ring without its ptap tiles, Activ and pSD, and keeps its Metal1, so M1's sources, the VSS ends of RT and RS and the VSS label stay joined. The fault's entry holds it to the guard_ring_breaks row, which read 1 at every corner in the CI run on 3c51888. On a copy of 3c51888 with the patch applied, `signoff run signoff/sbmixer.toml --only drc,lvs` passed LVS and failed DRC on LU.b alone, at 27 places, and our check gave 460.7 um2 of devices outside the ring and `lu_b_um` at 51.46.
 
 ## Checks
 
