@@ -10,11 +10,14 @@ import klayout.db as db
 import klayout.rdb as rdb
 import numpy as np
 from scipy import optimize
+from spicelib.utils.float_unit import scan_eng
 
 CELL = "sbmixer"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSDBlock": (7, 21), "Metal1": (8, 0), "Metal2": (10, 0),
-          "pSD": (14, 0), "Metal3": (30, 0), "NWell": (31, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-          "TopMetal2": (134, 0)}
+          "pSD": (14, 0), "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "PolyRes": (128, 0), "TopMetal2": (134, 0)}
+# The ring must enclose the transistors, the rppd bodies and the MIM capacitors.
+DEVICE_LAYERS = ("Activ", "GatPoly", "MIM", "PolyRes")
 # Port labels sit on the text purpose of their metal, which the kit's LVS deck and Magic read.
 VSS_LABELS = ((8, 25), (8, 0))
 ANTENNA_DECK = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc"
@@ -36,8 +39,8 @@ WIDE_RULES = [
     ("tm2_br", "TopMetal2", 5.0, 50.0, 5.00, 10.0),
 ]
 # The least space on each layer is taken under the layer's first rule, whose condition holds wherever a later one's does.
-LEAST_SPACE_RULES = {"Metal1": "m1_e", "Metal2": "m2_e", "Metal3": "m3_e", "Metal4": "m4_e", "Metal5": "m5_e",
-                     "TopMetal2": "tm2_br"}
+LEAST_SPACE = {"m1_e": "m1_wide_space_um", "m2_e": "m2_wide_space_um", "m3_e": "m3_wide_space_um",
+               "m4_e": "m4_wide_space_um", "m5_e": "m5_wide_space_um", "tm2_br": "tm2_wide_space_um"}
 
 # LU.b points are sampled on this grid (um) before scipy refines the farthest ones.
 LU_GRID_UM = 0.1
@@ -47,7 +50,8 @@ DECK_TIMEOUT_S = 300
 # The layout's gate area and the extracted netlist's agree to this fraction when both are of one block.
 GATE_AREA_TOLERANCE = 0.01
 TRANSISTOR = re.compile(r"^x\S*\s.*\bsg13_(?:lv|hv)_(?:n|p)mos\b", re.IGNORECASE)
-SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+# A size is a number in metres with at most one of these scale letters, as the extracted netlist writes it.
+SIZE = re.compile(r"\b(w|l)=([0-9.eE+-]+[munp]?)(?=\s|$)", re.IGNORECASE)
 
 
 class RuleError(Exception):
@@ -55,8 +59,8 @@ class RuleError(Exception):
 
 
 # READING
-def read(path, cell=CELL):
-    """The layout and its top cell, flattened."""
+def load(path, cell=CELL):
+    """The layout as drawn, once it has the cell."""
     path = Path(path)
     if not path.is_file():
         raise RuleError(f"{path} not found; run 'make gds' first")
@@ -67,6 +71,12 @@ def read(path, cell=CELL):
         raise RuleError(f"{path} is not a readable layout: {error}")
     if not layout.has_cell(cell):
         raise RuleError(f"{path} has no cell {cell}")
+    return layout
+
+
+def read(path, cell=CELL):
+    """The layout and its top cell, flattened."""
+    layout = load(path, cell)
     top = layout.cell(cell)
     top.flatten(True)
     return layout, top
@@ -91,26 +101,33 @@ def vss_labels(layout, top):
     return found
 
 
+def substrate_ties(layout, top):
+    """Activ in pSD outside NWell that holds a contact under Metal1, and those contacts."""
+    contacts = region(layout, top, "Cont") & region(layout, top, "Metal1")
+    ties = (region(layout, top, "Activ") & region(layout, top, "pSD")) - region(layout, top, "NWell")
+    return ties.interacting(contacts), contacts
+
+
 # GUARD RING
 def guard_ring(layout, top):
     """guard_ring_breaks and guard_ring_outside_um2.
 
-    A substrate tie is Activ in pSD outside NWell that holds a contact under Metal1. The ring is the tie with a hole
-    whose outline encloses the most. Without one, every tie on the outline of the ties' bounding box counts as a
-    piece of an open ring, and the openings are as many as the pieces, at least one.
+    The ring is the substrate tie with a hole whose outline encloses the most. Without one, every tie on the outline
+    of the ties' bounding box counts as a piece of an open ring, and the openings are as many as the pieces, at least
+    one. The area outside counts every device layer.
     """
     dbu = layout.dbu
-    activ = region(layout, top, "Activ")
-    metal1 = region(layout, top, "Metal1")
-    contacts = region(layout, top, "Cont") & metal1
-    ties = ((activ & region(layout, top, "pSD")) - region(layout, top, "NWell")).interacting(contacts)
-    devices = (activ + region(layout, top, "GatPoly")).merged()
+    ties, contacts = substrate_ties(layout, top)
+    devices = db.Region()
+    for name in DEVICE_LAYERS:
+        devices += region(layout, top, name)
+    devices.merge()
 
     labels = vss_labels(layout, top)
     if not labels:
         raise RuleError("no VSS label on Metal1 in the top cell")
     spots = db.Region([db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1) for text in labels])
-    vss_metal = metal1.interacting(spots)
+    vss_metal = region(layout, top, "Metal1").interacting(spots)
     if vss_metal.is_empty():
         raise RuleError("the VSS label lies on no Metal1")
 
@@ -163,11 +180,9 @@ def distance(points, edges):
 def lu_b(layout, top):
     """lu_b_um: the greatest distance from N+ Activ outside NWell to a contacted substrate tie."""
     dbu = layout.dbu
-    activ = region(layout, top, "Activ")
-    well = region(layout, top, "NWell")
-    contacts = region(layout, top, "Cont") & region(layout, top, "Metal1")
-    ties = ((activ & region(layout, top, "pSD")) - well).interacting(contacts)
-    n_plus = activ - region(layout, top, "pSD") - region(layout, top, "nSDBlock") - well
+    ties, _ = substrate_ties(layout, top)
+    n_plus = (region(layout, top, "Activ") - region(layout, top, "pSD") - region(layout, top, "nSDBlock")
+              - region(layout, top, "NWell"))
     if n_plus.is_empty():
         return {"lu_b_um": 0.0}
     if ties.is_empty():
@@ -204,9 +219,9 @@ def wide_spacing(layout, top):
     """Violations of each wide-line rule, and the least space beside a wide line on each layer (um)."""
     dbu = layout.dbu
     figures = {}
-    least = {}
+    metals = {}
     for name, layer, width, run, space, search in WIDE_RULES:
-        metal = region(layout, top, layer)
+        metal = metals.setdefault(layer, region(layout, top, layer))
         half = int(round(width / dbu / 2))
         wide = metal.sized(-half).sized(half) & metal
         # A run of more than run_um starts 1 dbu above it.
@@ -217,10 +232,8 @@ def wide_spacing(layout, top):
         close = [pair for pair in pairs.each() if pair.distance() < int(round(space / dbu))]
         spots = db.Region([pair.polygon(1) for pair in close]).merged()
         figures[f"{name}_violations"] = spots.count()
-        if LEAST_SPACE_RULES[layer] == name and pairs.count():
-            least[layer] = min(pair.distance() for pair in pairs.each()) * dbu
-    for layer, value in least.items():
-        figures[f"{LEAST_SPACE_RULES[layer].split('_')[0]}_wide_space_um"] = value
+        if name in LEAST_SPACE and pairs.count():
+            figures[LEAST_SPACE[name]] = min(pair.distance() for pair in pairs.each()) * dbu
     return figures
 
 
@@ -281,21 +294,16 @@ def netlist_gate_area(path):
     for line in lines:
         if not TRANSISTOR.match(line):
             continue
-        sizes = dict(re.findall(r"\b(w|l)=([0-9.eE+-]+[unmp]?)(?=\s|$)", line, re.IGNORECASE))
+        sizes = {name.lower(): text for name, text in SIZE.findall(line)}
         if set(sizes) != {"w", "l"}:
             raise RuleError(f"{path}: a transistor without w and l: {line.strip()[:80]}")
-        total += value_um(sizes["w"]) * value_um(sizes["l"])
+        try:
+            total += scan_eng(sizes["w"]) * scan_eng(sizes["l"]) * 1e12
+        except ValueError:
+            raise RuleError(f"{path}: a size that is not a number: {line.strip()[:80]}")
     if total == 0:
         raise RuleError(f"{path} holds no transistor")
     return total
-
-
-def value_um(text):
-    number = re.fullmatch(r"([0-9.eE+-]+?)([unmp]?)", text, re.IGNORECASE)
-    try:
-        return float(number.group(1)) * SCALE[number.group(2).lower()]
-    except (AttributeError, ValueError):
-        raise RuleError(f"the size {text} is not a number")
 
 
 def check_netlist(layout, top, netlist):
@@ -318,11 +326,8 @@ def measure(gds, cell=CELL, work=None, deck=None, netlist=None):
     figures.update(guard_ring(layout, top))
     figures.update(lu_b(layout, top))
     figures.update(wide_spacing(layout, top))
-    if work is None:
-        with tempfile.TemporaryDirectory() as folder:
-            figures.update(antenna(gds, cell, folder, deck))
-    else:
-        figures.update(antenna(gds, cell, work, deck))
+    with tempfile.TemporaryDirectory() as folder:
+        figures.update(antenna(gds, cell, work or folder, deck))
     return figures
 
 

@@ -32,17 +32,10 @@ class LayoutMissing(Exception):
 
 # READING
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutMissing(f"{path} does not exist; run 'make gds' first")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LayoutMissing(f"{path} is not a readable GDS: {error}")
-    if not layout.has_cell(CELL):
-        raise LayoutMissing(f"{path} has no cell {CELL}")
-    return layout
+        return rules.load(path, CELL)
+    except rules.RuleError as error:
+        raise LayoutMissing(str(error))
 
 
 def read_sizing(path=SIZING):
@@ -272,7 +265,7 @@ def move(instance, dx, dy):
 
 # TESTS
 def test_missing_gds_fails_clearly(tmp_path):
-    with pytest.raises(LayoutMissing, match="does not exist; run 'make gds' first"):
+    with pytest.raises(LayoutMissing, match="not found; run 'make gds' first"):
         read_gds(tmp_path / "nothing.gds")
 
 

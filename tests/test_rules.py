@@ -124,6 +124,11 @@ def test_netlist_of_another_layout_fails(line, message, tmp_path):
         rules.check_netlist(layout, top, netlist(tmp_path, line))
 
 
+def test_netlist_sizes_in_metres_are_read(tmp_path):
+    layout, top = rules.read(draw("ring_closed", tmp_path))
+    rules.check_netlist(layout, top, netlist(tmp_path, "X1 d g s VSS sg13_lv_nmos w=1e-6 l=1.3e-7"))
+
+
 def test_netlist_continuation_lines_are_read(tmp_path):
     path = tmp_path / "extracted.spice"
     path.write_text("X1 d g s VSS sg13_lv_nmos\n+ w=1u l=0.13u\nX2 d g s VSS sg13_lv_pmos w=500n l=0.26u\n")

@@ -6,8 +6,8 @@ from pathlib import Path
 OUT = Path(__file__).with_suffix(".json")
 CELL = "sbmixer"
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0),
-          "Metal3": (30, 0), "NWell": (31, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0),
-          "Metal1.text": (8, 25)}
+          "Metal3": (30, 0), "NWell": (31, 0), "MIM": (36, 0), "Metal4": (50, 0), "Metal5": (67, 0),
+          "PolyRes": (128, 0), "TopMetal2": (134, 0), "Metal1.text": (8, 25)}
 WIDE = {"Metal1": (0.30, "m1"), "Metal2": (0.39, "m2"), "Metal3": (0.39, "m3"), "Metal4": (0.39, "m4"),
         "Metal5": (0.39, "m5")}
 SPACE = {"Metal1": 0.22, "Metal2": 0.24, "Metal3": 0.24, "Metal4": 0.24, "Metal5": 0.24}
@@ -69,6 +69,17 @@ def ring_cases():
         ring(0, 0, 20000, 20000) + inside + device(20500, 9000), vss_label(10000, 500),
         {"guard_ring_breaks": 0, "guard_ring_outside_um2": DEVICE_UM2},
         about="a transistor 0.5 um outside the closed ring")
+    # A 5 um MIM and a 0.5 um by 4 um rppd body, each inside the ring or 0.5 um outside it.
+    for name, shape, area in (("capacitor", "MIM", 25.0), ("resistor", "PolyRes", 2.0)):
+        size = (5000, 5000) if shape == "MIM" else (500, 4000)
+        cases[f"ring_{name}_inside"] = case(
+            ring(0, 0, 20000, 20000) + inside + [[shape, 2000, 2000, 2000 + size[0], 2000 + size[1]]],
+            vss_label(10000, 500), {"guard_ring_breaks": 0, "guard_ring_outside_um2": 0.0},
+            about=f"a {shape} shape inside the closed ring")
+        cases[f"ring_{name}_outside"] = case(
+            ring(0, 0, 20000, 20000) + inside + [[shape, 20500, 2000, 20500 + size[0], 2000 + size[1]]],
+            vss_label(10000, 500), {"guard_ring_breaks": 0, "guard_ring_outside_um2": area},
+            about=f"a {shape} shape 0.5 um outside the closed ring")
     # An inner ring around one corner that encloses no transistor; the outer ring encloses all.
     inner = ring(2000, 2000, 6000, 6000)
     outer = ring(0, 0, 20000, 20000)

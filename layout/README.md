@@ -123,7 +123,7 @@ To try another sizing, we capture and generate it in a folder of its own, with t
 
 Extraction cannot see the guard ring, since LVS takes the ptap tiles as wires, and the kit's deck checks LU.b only as a pass or fail. So `layout/rules.py`, a KLayout Python script of ours, measures the ring, LU.b and the wide-metal spacing on the flattened block and runs the kit's antenna deck, which signoff leaves out. It prints each figure as `name = number`. `make rules` runs it on the block after signoff has extracted it. In the sign-off it is the bench `rules`, and rows of our configuration hold every figure.
 
-- **Guard ring.** A substrate tie is Activ in pSD outside NWell that holds a contact under Metal1. The ring is the tie with a hole whose outline encloses the most, and it must lie on the Metal1 that carries the VSS label. `guard_ring_breaks` is 0 when the ring is closed. Without a closed ring, each tie on the outline of the ties' bounding box counts as one opening, and there is at least one. `guard_ring_outside_um2` is the Activ and GatPoly area outside the ring's outline.
+- **Guard ring.** A substrate tie is Activ in pSD outside NWell that holds a contact under Metal1. The ring is the tie with a hole whose outline encloses the most, and it must lie on the Metal1 that carries the VSS label. `guard_ring_breaks` is 0 when the ring is closed. Without a closed ring, each tie on the outline of the ties' bounding box counts as one opening, and there is at least one. `guard_ring_outside_um2` is the area of Activ, GatPoly, MIM and rppd bodies (PolyRes) outside the ring's outline.
 - **LU.b.** `lu_b_um` is the greatest distance from N+ Activ outside NWell to a substrate tie. The check samples each N+ box on a 0.1 um grid and refines the eight farthest points with scipy, since the farthest point may lie halfway between two ties.
 - **Wide-metal spacing.** The check opens each metal by half a rule's width to find the lines wider than it, and measures the space from them to the layer's metal wherever the parallel run passes the rule's. It prints the violations of each rule (`m1_e_violations` and so on) and the least space beside a wide line on each layer under its 1 um rule, looked for up to 2 um away (10 um on TopMetal2).
 - **Antennas.** The kit's antenna deck runs in batch on one thread, and `antenna_violations` counts the items in its report. The deck reports a gate once for each layer at which its cumulative ratio is over the limit.
@@ -162,4 +162,4 @@ The guard_ring_removed fault draws the ring without its ptap tiles, Activ and pS
 
 ## Checks
 
-`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and, through the rule check, the closed guard ring with its VSS label. It checks that the DAC holds every unit, switch and end dummy, that its transistors mirror about the centre line, and that D0 to D4 are labelled on metal in the top cell. Each check also runs on a broken copy, which must fail. Cases for a small M1 capture the kit's PCells for a sizing of their own and check that the NMOS group keeps clear of R2N. Cases at corners of the sizer's ranges do the same and check that the loads keep apart, that TopMetal1 keeps its space and leaves no notch, that the right column's lines clear the IFN landing and that RT and RS reach the ring. Further cases drive the channel router on a block of via templates alone, without the kit, including the shield tracks around quiet nets and the tracks drawn across the trunks. `tests/test_rules.py` holds the rule check to small layouts that `tests/cases/rules_layouts.py` draws, each with the figure worked out from its drawn distances, within 1 nm: a closed ring, one with a 0.1 um gap, a device just outside it, two rings in both orders, N+ at 19.9 and 20.1 um from a tie, diagonally from it and halfway between two, and each wide-line rule just past and at its space, with the wide line on either side, two wide lines, a line of just the rule's width and runs of 0.9 and 1.0 um. A missing GDS, one without the cell or the VSS label, and a failing antenna deck must end the check non-zero. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
+`tests/test_layout.py` reads the GDS back and checks the common-centroid order with shorted dummies at the row ends, the mirror pairs (M1's halves, RLP and RLN, R2P and R2N, CLOP and CLON, C2P and C2N) and, through the rule check, the closed guard ring with its VSS label. It checks that the DAC holds every unit, switch and end dummy, that its transistors mirror about the centre line, and that D0 to D4 are labelled on metal in the top cell. Each check also runs on a broken copy, which must fail. Cases for a small M1 capture the kit's PCells for a sizing of their own and check that the NMOS group keeps clear of R2N. Cases at corners of the sizer's ranges do the same and check that the loads keep apart, that TopMetal1 keeps its space and leaves no notch, that the right column's lines clear the IFN landing and that RT and RS reach the ring. Further cases drive the channel router on a block of via templates alone, without the kit, including the shield tracks around quiet nets and the tracks drawn across the trunks. `tests/test_rules.py` holds the rule check to small layouts that `tests/cases/rules_layouts.py` draws, each with the figure worked out from its drawn distances, within 1 nm: a closed ring, one with a 0.1 um gap, a transistor, a MIM and an rppd body each just outside it, two rings in both orders, N+ at 19.9 and 20.1 um from a tie, diagonally from it and halfway between two, and each wide-line rule just past and at its space, with the wide line on either side, two wide lines, a line of just the rule's width and runs of 0.9 and 1.0 um. A missing GDS, one without the cell or the VSS label, and a failing antenna deck must end the check non-zero. The sign-off is `signoff run signoff/sbmixer.toml --only drc,lvs,pex` after `make netlist gds`.
