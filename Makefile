@@ -1,9 +1,9 @@
 PYTHON := .venv/bin/python
 SIZING := build/sizing.json
 
-.PHONY: all venv tables passives gmid-plot sizing netlist gds rules test clean operating-point mc
+.PHONY: all venv tables passives gmid-plot sizing netlist gds rules views views-update test clean operating-point mc
 
-all: venv tables passives sizing netlist gds
+all: venv tables passives sizing netlist gds views
 
 # VIRTUAL ENVIRONMENT
 venv: .venv/installed
@@ -46,6 +46,7 @@ build/cells/sbmixer.spice build/cells/copies.spice &: $(SIZING) cells/sbmixer.sp
 	$(PYTHON) -m tool.netlist --sizing $(SIZING) --out build/cells
 
 include layout/layout.mk
+include views/views.mk
 
 # TESTS AND SIGN-OFF
 # pytest spreads the test files over the cores, one worker each, and keeps a file's tests on one worker so that its

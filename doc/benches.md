@@ -346,6 +346,10 @@ The random part comes from the 40 samples of the signoff run in `.ci/run` on a c
 
 The trim range covers the layout's own offset and the random part together with 16.7 mV to spare on the worst sample, about 6 sigma.
 
+## Model
+
+The model bench runs the block and its Verilog-A model side by side at tt, with the conversion bench's gain run and the offset bench's window at five trim codes. The views note (Model bench) describes it and gives its figures.
+
 ## Run time
 
 `.ci/run` prints the wall and CPU time of each phase on lines that start with `time:`. The figures below come from `.ci/run` on a clean clone of 3c51888 with an empty HOME, on 8 cores, with nothing else of ours running. The spec check's runs are timed from the files that each run leaves in `build/signoff/sbmixer/spec`, and each fault's from its folder in `build/signoff/sbmixer/faults`. Each run is one ngspice process on one core, with at most 8 at once, so a run's wall time is its CPU time.
