@@ -1,9 +1,7 @@
-import math
 import os
 import sys
 from pathlib import Path
 
-import pandas
 
 import conversion
 import offset
@@ -42,24 +40,7 @@ def measure_gain(folder):
 # CODE RUNS
 def read_codes(path):
     """The code runs' record as a table of each side's figures by code, each side with every code of CODES in order."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"record {path} not found")
-    try:
-        table = pandas.read_csv(path, sep=r"\s+", dtype=str)
-    except (pandas.errors.ParserError, pandas.errors.EmptyDataError) as error:
-        raise MeasurementError(f"{path}: not a table: {error}")
-    if list(table.columns) != COLUMNS:
-        raise MeasurementError(f"{path}: columns {list(table.columns)}, not {COLUMNS}")
-    if table.isna().any().any():
-        raise MeasurementError(f"{path}: a row has missing fields")
-    for column in COLUMNS[1:]:
-        try:
-            table[column] = pandas.to_numeric(table[column], errors="raise")
-        except ValueError as error:
-            raise MeasurementError(f"{path}: {column} is not numeric: {error}")
-    if not table[COLUMNS[1:]].map(math.isfinite).all().all():
-        raise MeasurementError(f"{path}: a value is not finite")
+    table = offset.read_table(path, COLUMNS, MeasurementError)
     expected = [(side, code) for side in SIDES for code in CODES]
     if list(zip(table["side"], table["code"])) != expected:
         raise MeasurementError(f"{path}: rows {list(zip(table['side'], table['code']))}, not {expected}")

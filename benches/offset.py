@@ -34,26 +34,33 @@ class MeasurementError(Exception):
     pass
 
 
-def read_record(path):
-    """The deck's record, one row for each transient in the order it ran."""
+def read_table(path, columns, error=MeasurementError):
+    """A record that a deck wrote with echo: a header of columns, then rows whose first field is a name and the
+    rest finite numbers."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"record {path} not found")
+        raise error(f"record {path} not found")
     try:
         table = pandas.read_csv(path, sep=r"\s+", dtype=str)
-    except (pandas.errors.ParserError, pandas.errors.EmptyDataError) as error:
-        raise MeasurementError(f"{path}: not a table: {error}")
-    if list(table.columns) != COLUMNS:
-        raise MeasurementError(f"{path}: columns {list(table.columns)}, not {COLUMNS}")
+    except (pandas.errors.ParserError, pandas.errors.EmptyDataError) as reason:
+        raise error(f"{path}: not a table: {reason}")
+    if list(table.columns) != columns:
+        raise error(f"{path}: columns {list(table.columns)}, not {columns}")
     if table.isna().any().any():
-        raise MeasurementError(f"{path}: a row has missing fields")
-    for column in COLUMNS[1:]:
+        raise error(f"{path}: a row has missing fields")
+    for column in columns[1:]:
         try:
             table[column] = pandas.to_numeric(table[column], errors="raise")
-        except ValueError as error:
-            raise MeasurementError(f"{path}: {column} is not numeric: {error}")
-    if not table[COLUMNS[1:]].map(math.isfinite).all().all():
-        raise MeasurementError(f"{path}: a value is not finite")
+        except ValueError as reason:
+            raise error(f"{path}: {column} is not numeric: {reason}")
+    if not table[columns[1:]].map(math.isfinite).all().all():
+        raise error(f"{path}: a value is not finite")
+    return table
+
+
+def read_record(path):
+    """The deck's record, one row for each transient in the order it ran."""
+    table = read_table(path, COLUMNS)
     if (table["code"] != table["code"].round()).any() or (table["code"].abs() > FULL_SCALE).any():
         raise MeasurementError(f"{path}: a code is not an integer from -{FULL_SCALE} to {FULL_SCALE}")
     table["code"] = table["code"].astype(int)

@@ -58,36 +58,44 @@ def finish_runs(runs, timeout, printed=None):
             session.end(run)
 
 
+def shared_folder(tmp_path_factory, worker_id, name, make):
+    """A folder that make fills once for every worker of the session.
+
+    Under pytest-xdist each worker has a session of its own, so the folder lies in the folder that the workers share,
+    and the first worker to need it fills it while the others wait on the lock.
+    """
+    root = tmp_path_factory.getbasetemp()
+    if worker_id != "master":
+        root = root.parent
+    folder = root / name
+    with open(root / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (folder / "done").is_file():
+            shutil.rmtree(folder, ignore_errors=True)
+            folder.mkdir()
+            make(folder)
+            (folder / "done").touch()
+    return folder
+
+
 @pytest.fixture(scope="session")
 def conversion_runs(tmp_path_factory, worker_id):
-    """Folders of three tt schematic runs of the conversion bench: as written, a late window and a lower RF level.
-
-    Under pytest-xdist each worker has a session of its own, so the runs go into the folder that the workers share,
-    and the first worker to need them makes them while the others wait on the lock.
-    """
+    """Folders of three tt schematic runs of the conversion bench: as written, a late window and a lower RF level."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     if not NETLIST.is_file():
         pytest.fail(f"{NETLIST} not built (run make first)")
-    root = tmp_path_factory.getbasetemp()
-    if worker_id != "master":
-        root = root.parent
-    folder = root / "conversion"
-    names = ("bench", "late", "quiet")
-    with open(root / "conversion.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = folder / "done"
-        if not done.is_file():
-            shutil.rmtree(folder, ignore_errors=True)
-            folder.mkdir()
-            runs = {
-                "bench": start_run(folder / "bench", []),
-                "late": start_run(folder / "late", ["--at", f"window_ns={LATE_WINDOW_NS}"]),
-                "quiet": start_run(folder / "quiet", ["--at", f"rf_dbm={QUIET_RF_DBM}"]),
-            }
-            finish_runs(runs, timeout=900, printed=("conversion tt", "settling_pct="))
-            done.touch()
-    return {name: folder / name for name in names}
+
+    def make(folder):
+        runs = {
+            "bench": start_run(folder / "bench", []),
+            "late": start_run(folder / "late", ["--at", f"window_ns={LATE_WINDOW_NS}"]),
+            "quiet": start_run(folder / "quiet", ["--at", f"rf_dbm={QUIET_RF_DBM}"]),
+        }
+        finish_runs(runs, timeout=900, printed=("conversion tt", "settling_pct="))
+
+    folder = shared_folder(tmp_path_factory, worker_id, "conversion", make)
+    return {name: folder / name for name in ("bench", "late", "quiet")}
 
 
 # POST SCRIPTS

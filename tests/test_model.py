@@ -1,4 +1,3 @@
-import fcntl
 import math
 import re
 import shutil
@@ -11,7 +10,7 @@ import pytest
 
 import conversion
 import model
-from conftest import CONFIGURATION, ROOT, finish_runs
+from conftest import CONFIGURATION, ROOT, finish_runs, shared_folder
 from tool import session
 
 VA = ROOT / "views" / "sbmixer.va"
@@ -31,21 +30,13 @@ def bench(tmp_path_factory, worker_id):
     """Folder of the model bench's run on the extracted block at tt, made once for all workers."""
     if not OSDI.is_file():
         pytest.fail(f"{OSDI} not built (run make first)")
-    root = tmp_path_factory.getbasetemp()
-    if worker_id != "master":
-        root = root.parent
-    folder = root / "model"
-    with open(root / "model.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        done = folder / "done"
-        if not done.is_file():
-            shutil.rmtree(folder, ignore_errors=True)
-            folder.mkdir()
-            command = ["signoff", "sim", CONFIGURATION, "model", "--corner", "tt", "--samples", "0", "-j", "1",
-                       "--out", str(folder / "run")]
-            finish_runs({"model": session.start(command, cwd=ROOT)}, timeout=1800)
-            done.touch()
-    return folder / "run" / "spec" / "model" / "tt"
+
+    def make(folder):
+        command = ["signoff", "sim", CONFIGURATION, "model", "--corner", "tt", "--samples", "0", "-j", "1",
+                   "--out", str(folder / "run")]
+        finish_runs({"model": session.start(command, cwd=ROOT)}, timeout=1800)
+
+    return shared_folder(tmp_path_factory, worker_id, "model", make) / "run" / "spec" / "model" / "tt"
 
 
 def compile_model(folder, patch=None):
