@@ -100,4 +100,18 @@ The sign-magnitude code runs from -15 to +15, so -15 is the lowest code that the
 
 The rows hold at tt only, since the defaults are the block's at tt.
 
+`signoff sim signoff/sbmixer.toml model --corner tt` on 8599560 gave these figures, in 392 s on one core.
+
+| Figure at tt | Block | Model | Error | Row's bound |
+|---|---|---|---|---|
+| gain at code 0 (dB) | 9.3144 | 9.3150 | 0.0006 dB | 0.2 dB |
+| IF level at code 0 (V) | 0.90788 | 0.90790 | 0.022 mV | 5 mV |
+| V(IFP) - V(IFN) at code 0 (mV) | -0.9734 | -0.9656 | 0.4 % of one LSB | 5 % |
+| step per code at -15 (mV) | -1.8090 | -1.8390 | 1.660 % | 5 % |
+| step per code at -1 (mV) | -1.8695 | -1.8390 | 1.627 % | 5 % |
+| step per code at +1 (mV) | -1.8694 | -1.8390 | 1.627 % | 5 % |
+| step per code at +15 (mV) | -1.8107 | -1.8390 | 1.564 % | 5 % |
+| supply at code 0 (mA) | 1.25260 | 1.25260 | | |
+| supply at -15 and +15 (mA) | 1.31882, 1.31883 | 1.30848 | 0.785 % | 2 % |
+
 `tests/test_model.py` runs the bench on the extracted block at tt and holds its figures to the rows' bounds. It then runs the bench's deck with the block taken out, once with the model as built and once with each of two patches applied to a copy. A model with its transconductance doubled must miss model_gain by 6 dB, and one that sinks the code's current from the other side must miss model_code_step. The test also checks the model alone against hand figures: the gain at a 2 MHz IF against `gain_db` less the IF network's roll-off, the level, the supply and the step at four codes. A code input 60 mV beyond either rail must stop the simulation with the message, and one 40 mV beyond must not.
