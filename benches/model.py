@@ -2,7 +2,6 @@ import os
 import sys
 from pathlib import Path
 
-
 import conversion
 import offset
 

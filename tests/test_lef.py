@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "views"))
 
 import lef  # noqa: E402
+from ports import read_ports  # noqa: E402
 
 GDS = ROOT / "build" / "gds" / "sbmixer.gds"
 COMMITTED = ROOT / "views" / "sbmixer.lef"
@@ -200,7 +201,7 @@ def test_configuration_without_the_cell_fails(tmp_path):
     config.write_text('[[cell]]\nname = "other"\nports = "D0"\n')
     path = draw(tmp_path / "in.gds", [("Metal3", db.Box(0, 0, 1000, 400))], [("Metal3", "D0", 500, 200)])
     out = tmp_path / "out.lef"
-    fails(run(path, out, "--config", str(config)), out, "no [[cell]] sbmixer")
+    fails(run(path, out, "--config", str(config)), out, "0 [[cell]] entries named sbmixer")
 
 
 # THE BLOCK
@@ -220,7 +221,7 @@ def test_committed_lef_is_the_scripts_output(block):
 
 def test_block_pins_and_obstructions_are_its_metal(block):
     found = sections(block)
-    assert [name.split()[1] for name in found if name != "OBS"] == lef.configured_ports(lef.CONFIG, "sbmixer")
+    assert [name.split()[1] for name in found if name != "OBS"] == read_ports(lef.CONFIG)
     layout, top = lef.read(GDS, "sbmixer")
     for name, number in lef.METALS.items():
         pins = sum((region(shapes[name]) for key, shapes in found.items() if key != "OBS" and name in shapes),

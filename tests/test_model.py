@@ -116,12 +116,13 @@ def test_model_holds_the_block(bench):
 
 
 def test_model_alone_repeats_the_bench(bench, alone):
-    # The block's presence changes the simulator's steps, so the model's figures move a little.
+    # The model runs in a circuit of its own in the bench too, so the two runs agree to the printed digits.
     figures = printed(bench)
     block, built, codes = alone["built"]
-    assert abs(abs(built["gain_db"] - block["gain_db"]) - figures["gain_error_db"]) < 0.005
-    assert abs(codes["code_step_error_pct"] - figures["code_step_error_pct"]) < 0.5
-    assert abs(codes["if_level_error_mv"] - figures["if_level_error_mv"]) < 0.05
+    assert abs(built["gain_db"] - block["gain_db"]) == pytest.approx(figures["gain_error_db"], abs=1e-4)
+    assert codes["code_step_error_pct"] == pytest.approx(figures["code_step_error_pct"], abs=1e-3)
+    assert codes["if_level_error_mv"] == pytest.approx(figures["if_level_error_mv"], abs=1e-3)
+    assert codes["supply_error_pct"] == pytest.approx(figures["supply_error_pct"], abs=1e-3)
 
 
 def test_doubled_gain_fails(alone):
@@ -140,23 +141,7 @@ def test_reversed_code_fails(alone):
         assert reversed_codes["model_steps"][code] == pytest.approx(-built["model_steps"][code], rel=0.02)
 
 
-def test_missing_model_is_refused(tmp_path):
-    configuration = tmp_path / "sbmixer.toml"
-    missing = tmp_path / "sbmixer.osdi"
-    text = (ROOT / CONFIGURATION).read_text()
-    assert text.count('osdi = ["build/views/sbmixer.osdi"]') == 1
-    configuration.write_text(text.replace('osdi = ["build/views/sbmixer.osdi"]', f'osdi = ["{missing}"]'))
-    process = session.start(["signoff", "sim", str(configuration), "model", "--schematic", "--corner", "tt",
-                             "--samples", "0", "--out", str(tmp_path / "run")], cwd=ROOT)
-    try:
-        output, _ = process.communicate(timeout=300)
-    finally:
-        session.end(process)
-    assert f"there is no file {missing}" in output, output[-2000:]
-    assert "gain_error_db=" not in output
-
-
-# MODEL ALONE AGAINST HAND FIGURES
+# MODEL ALONE AGAINST CLOSED-FORM FIGURES
 # A deck of the model alone, with an IF of 2 MHz, so that the window of two IF periods is short. The LO pins are
 # driven without source resistors and the IF pins carry no next stage.
 IF_HZ = 2e6
@@ -190,10 +175,10 @@ wrdata alone.txt difference v(rf)
 """
 
 
-def model_alone(folder, code=(0, 0, 0, 0, 0), rf=0.0, vdd=VDD):
+def model_alone(folder, code=(0, 0, 0, 0, 0), rf=0.0, vdd=VDD, osdi=OSDI):
     folder.mkdir(parents=True, exist_ok=True)
     levels = dict(zip(("d0", "d1", "d2", "d3", "d4"), code))
-    (folder / "alone.sp").write_text(ALONE.format(vdd=vdd, rf=rf, osdi=OSDI, **levels))
+    (folder / "alone.sp").write_text(ALONE.format(vdd=vdd, rf=rf, osdi=osdi, **levels))
     return subprocess.run(["ngspice", "-b", "alone.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
 
 
@@ -204,7 +189,7 @@ def measured(done, name):
 
 
 def if_response(frequency):
-    """The model's IF network by hand: each side's load, RL against twice the CIF and the R2 and C2 branch, then R2
+    """The model's IF network in closed form: each side's load, RL against twice the CIF and the R2 and C2 branch, then R2
     into C2."""
     omega = 2j * math.pi * frequency
     load = DEFAULTS["load_resistance"]
@@ -250,6 +235,14 @@ def test_code_input_beyond_the_rails(level, fails, tmp_path):
         assert done.returncode == 0 and message not in done.stdout + done.stderr, done.stdout[-2000:]
 
 
+def test_missing_model_is_refused(tmp_path):
+    missing = tmp_path / "sbmixer.osdi"
+    done = model_alone(tmp_path, osdi=missing)
+    assert done.returncode != 0
+    assert f'Error opening osdi lib "{missing}"' in done.stdout + done.stderr, done.stderr[-2000:]
+    assert not (tmp_path / "alone.txt").exists()
+
+
 # POST SCRIPT
 def code_table(block_steps=(-1.8, -1.8, -1.8, -1.8), model_steps=(-1.8, -1.8, -1.8, -1.8), settling=0.0,
                block_supply=(1.25, 1.30, 1.254, 1.254, 1.30), model_supply=None):
@@ -283,7 +276,7 @@ def test_record_round_trip(tmp_path):
     assert codes["block_lsb_mv"] == pytest.approx(1.8)
 
 
-def test_step_error_by_hand(tmp_path):
+def test_step_error_against_its_formula(tmp_path):
     # The model's step at +15 is 1.9 against the block's 1.8 mV, 5.56 %.
     table = code_table(model_steps=(-1.8, -1.8, -1.8, -1.9))
     codes = model.measure_codes(model.read_codes(write_record(tmp_path, table)))
@@ -363,7 +356,7 @@ def gain_waveforms(folder, block_amplitude=0.03, model_amplitude=0.03, columns=2
     return folder
 
 
-def test_gain_by_hand(tmp_path):
+def test_gain_against_its_formula(tmp_path):
     block, estimate = model.measure_gain(gain_waveforms(tmp_path, 0.03, 0.031))
     assert block["gain_db"] == pytest.approx(20 * math.log10(3), abs=1e-3)
     assert estimate["gain_db"] - block["gain_db"] == pytest.approx(20 * math.log10(0.031 / 0.03), abs=1e-4)

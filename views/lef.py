@@ -1,12 +1,12 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
 
+from ports import CELL, DIRECTIONS, PortError, read_ports
+
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "sbmixer"
 CONFIG = ROOT / "signoff" / "sbmixer.toml"
 
 # Metals by the names of the kit's technology LEF, bottom up, with their GDS layer numbers. Metal is drawn on
@@ -23,16 +23,9 @@ POINTS_A_LINE = 8
 # The kit's LEF has 1000 database units to the micron, so every coordinate is a whole number of nm.
 DBU_UM = 0.001
 
-PINS = {
-    "VDD": ("INOUT", "POWER"),
-    "VSS": ("INOUT", "GROUND"),
-    "RF": ("INPUT", "SIGNAL"),
-    "LOP": ("INPUT", "SIGNAL"),
-    "LON": ("INPUT", "SIGNAL"),
-    "IFP": ("OUTPUT", "SIGNAL"),
-    "IFN": ("OUTPUT", "SIGNAL"),
-    **{f"D{bit}": ("INPUT", "SIGNAL") for bit in range(5)},
-}
+# LEF's words for each direction, and the supplies' USE.
+LEF_DIRECTIONS = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
+USES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
 class LefError(Exception):
@@ -59,18 +52,6 @@ def read(path, cell):
     if top.bbox().empty():
         raise LefError(f"the cell {cell} in {path} is empty")
     return layout, top
-
-
-def configured_ports(config, cell):
-    try:
-        with open(config, "rb") as file:
-            entries = tomllib.load(file).get("cell", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LefError(f"{config} cannot be read: {error}")
-    for entry in entries:
-        if entry.get("name") == cell and entry.get("ports"):
-            return entry["ports"].split()
-    raise LefError(f"{config} has no [[cell]] {cell} with ports")
 
 
 def metal(layout, top, number):
@@ -122,8 +103,8 @@ def abstract(layout, top, ports):
     The outline bounds every layer of the flattened cell, implants and labels included.
     """
     for port in ports:
-        if port not in PINS:
-            raise LefError(f"the port {port} has no direction in views/lef.py")
+        if port not in DIRECTIONS:
+            raise LefError(f"the port {port} has no direction in views/ports.py")
     metals = {name: metal(layout, top, number) for name, number in METALS.items()}
     extractor, layers = nets(layout, top)
     owners = {}
@@ -217,7 +198,7 @@ def lef(cell, outline, pins, obstructions):
         "  SYMMETRY X Y ;",
     ]
     for port, layers in pins.items():
-        direction, use = PINS[port]
+        direction, use = LEF_DIRECTIONS[DIRECTIONS[port]], USES.get(port, "SIGNAL")
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for name in METALS:
             if name in layers:
@@ -241,12 +222,12 @@ def main(argv=None):
     parser.add_argument("--config", default=str(CONFIG), help="the signoff configuration that lists the cell's ports")
     args = parser.parse_args(argv)
     try:
-        ports = args.ports.split() if args.ports else configured_ports(args.config, args.cell)
+        ports = args.ports.split() if args.ports else read_ports(args.config, args.cell)
         if len(set(ports)) != len(ports):
             raise LefError(f"a port is named twice in {' '.join(ports)}")
         layout, top = read(args.gds, args.cell)
         text = lef(args.cell, *abstract(layout, top, ports))
-    except LefError as error:
+    except (LefError, PortError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

@@ -1,26 +1,26 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
+from ports import DIRECTIONS, PortError, read_ports
+
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "sbmixer"
 XSCHEM_VERSION = "3.4.7"
 
-# Each port's direction, the side of the box that it leaves and its place along that side.
-PINS = {
-    "VDD": ("inout", "top", 0),
-    "VSS": ("inout", "bottom", 0),
-    "RF": ("in", "left", -100),
-    "LOP": ("in", "left", -70),
-    "LON": ("in", "left", -50),
-    "D0": ("in", "left", 10),
-    "D1": ("in", "left", 30),
-    "D2": ("in", "left", 50),
-    "D3": ("in", "left", 70),
-    "D4": ("in", "left", 90),
-    "IFP": ("out", "right", -70),
-    "IFN": ("out", "right", -50),
+# The side of the box that each port leaves and its place along that side.
+PLACES = {
+    "VDD": ("top", 0),
+    "VSS": ("bottom", 0),
+    "RF": ("left", -100),
+    "LOP": ("left", -70),
+    "LON": ("left", -50),
+    "D0": ("left", 10),
+    "D1": ("left", 30),
+    "D2": ("left", 50),
+    "D3": ("left", 70),
+    "D4": ("left", 90),
+    "IFP": ("right", -70),
+    "IFN": ("right", -50),
 }
 SIDES = ("top", "left", "right", "bottom")
 
@@ -31,41 +31,6 @@ PIN_HALF = 2.5
 TEXT_SIZE = 0.2
 # A text hangs below its anchor, so a pin name this far above its wire sits centred on it.
 NAME_RAISE = 7
-
-
-class SymbolError(Exception):
-    pass
-
-
-# READING
-def read_ports(path, cell=CELL):
-    """The cell's ports in order, from the ports string of its [[cell]] entry."""
-    path = Path(path)
-    if not path.is_file():
-        raise SymbolError(f"{path} not found")
-    try:
-        configuration = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SymbolError(f"{path} is not readable TOML: {error}")
-    entries = [entry for entry in configuration.get("cell", [])
-               if isinstance(entry, dict) and entry.get("name") == cell]
-    if len(entries) != 1:
-        raise SymbolError(f"{path} has {len(entries)} [[cell]] entries named {cell}, not one")
-    ports = entries[0].get("ports")
-    if not isinstance(ports, str) or not ports.split():
-        raise SymbolError(f"{path}: cell {cell} has no ports string")
-    ports = ports.split()
-
-    repeated = sorted({port for port in ports if ports.count(port) > 1})
-    if repeated:
-        raise SymbolError(f"{path}: cell {cell} repeats the ports {' '.join(repeated)}")
-    unknown = [port for port in ports if port not in PINS]
-    if unknown:
-        raise SymbolError(f"{path}: the ports {' '.join(unknown)} have no direction in views/symbol.py")
-    missing = [port for port in PINS if port not in ports]
-    if missing:
-        raise SymbolError(f"{path}: cell {cell} lacks the ports {' '.join(missing)} that the symbol draws")
-    return ports
 
 
 def shown(path):
@@ -89,7 +54,8 @@ def pin_end(side, place):
 
 
 def pin_lines(name, number):
-    direction, side, place = PINS[name]
+    direction = DIRECTIONS[name]
+    side, place = PLACES[name]
     x, y = pin_end(side, place)
     if side == "top":
         stub = f"L 4 {x} {y} {x} {TOP} {{}}"
@@ -111,7 +77,7 @@ def pin_lines(name, number):
 def symbol(ports, source):
     """The symbol text. Pins are drawn side by side, and sim_pinnumber keeps @pinlist in the cell's port order."""
     numbers = {port: index + 1 for index, port in enumerate(ports)}
-    drawn = sorted(ports, key=lambda port: (SIDES.index(PINS[port][1]), PINS[port][2]))
+    drawn = sorted(ports, key=lambda port: (SIDES.index(PLACES[port][0]), PLACES[port][1]))
 
     lines = [
         f"v {{xschem version={XSCHEM_VERSION} file_version=1.2",
@@ -149,7 +115,10 @@ def main(argv=None):
 
     try:
         ports = read_ports(args.toml)
-    except SymbolError as error:
+        unplaced = [port for port in ports if port not in PLACES]
+        if unplaced:
+            raise PortError(f"the ports {' '.join(unplaced)} have no place on the symbol")
+    except PortError as error:
         print(f"symbol: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(symbol(ports, shown(args.toml)))

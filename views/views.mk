@@ -3,11 +3,11 @@
 # rebuilt check of the sign-off holds the committed copies to the built ones. make views-update copies them over.
 views: build/views/sbmixer.sym build/views/sbmixer.lef build/views/sbmixer.osdi
 
-build/views/sbmixer.sym: views/symbol.py signoff/sbmixer.toml .venv/installed
+build/views/sbmixer.sym: views/symbol.py views/ports.py signoff/sbmixer.toml .venv/installed
 	mkdir -p build/views
 	$(PYTHON) views/symbol.py signoff/sbmixer.toml --out $@
 
-build/views/sbmixer.lef: views/lef.py build/gds/sbmixer.gds signoff/sbmixer.toml .venv/installed
+build/views/sbmixer.lef: views/lef.py views/ports.py build/gds/sbmixer.gds signoff/sbmixer.toml .venv/installed
 	mkdir -p build/views
 	$(PYTHON) views/lef.py build/gds/sbmixer.gds --out $@
 

@@ -10,7 +10,7 @@ We hand sbmixer over with three views beside its GDS and netlist: an xschem symb
 
 ## Ports
 
-Every view has the cell's ports in the cell's order.
+Every view has the cell's ports in the cell's order. The symbol and the LEF read them from the cell's entry, and take each port's direction from one table, `views/ports.py`.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -26,7 +26,7 @@ Every view has the cell's ports in the cell's order.
 
 `views/symbol.py` reads the `ports` string of the `[[cell]]` entry and draws a box with the inputs on the left, the IF outputs on the right, VDD on top and VSS below. Each pin carries `sim_pinnumber` in port order, so xschem lists the pins in the cell's order whatever the drawing order. The block has no xschem schematic, so the symbol's `spice_sym_def` includes `sbmixer.spice` in place of the empty subcircuit that xschem would otherwise write. A design that places the symbol puts the block's netlist under that name beside its deck.
 
-The script refuses a missing or unreadable configuration, a cell without ports, a repeated port, a port that it has no direction for and a port of its table that the cell lacks.
+The port reader refuses a missing or unreadable configuration, a cell without ports, a repeated port, a port with no direction and a port of the direction table that the cell lacks.
 
 `tests/test_symbol.py` netlists a small schematic that places the symbol, with xschem in batch and no display, and checks that the instance line lists the nets in the cell's port order. The same test on a copy with two pin numbers swapped must fail.
 
@@ -54,7 +54,7 @@ The PINs are the labelled straps only, and the rest of VDD and VSS is OBS. A rou
 
 The model takes its capacitances from the poles, `first_pole` from RL against twice CIF and `second_pole` from R2 against C2. It sets the transconductance so that the gain at low IF, with the LO at `lo_amplitude`, is `gain_db`. It does so through the fundamental of the steering at that amplitude, which it sums over 32 phases. The tail's DC follows from `if_level`, so the IF level tracks VDD one for one, as the block's does.
 
-Two checks stop a simulation with a message. A code input more than `code_margin` (50 mV) beyond 0 or VDD gives `sbmixer: D3 at 1.26 V lies outside 0 to VDD (1.2 V)`, and a `supply` below the loads' current gives its own message. ngspice refuses a missing `.osdi` file, and signoff names the missing file of its `spice.osdi`.
+Two checks stop a simulation with a message. A code input more than `code_margin` (50 mV) beyond 0 or VDD gives `sbmixer: D3 at 1.26 V lies outside 0 to VDD (1.2 V)`, and a `supply` below the loads' current gives its own message. ngspice refuses a missing `.osdi` file and names it, which the test holds.
 
 The steered current charges no capacitance of the model's own, so ngspice's error control cannot see the LO crossings. The model therefore bounds the time step there, to a quarter of the time that the LO takes to cross `lo_scale`. Without the bound, at the offset bench's 12 steps an LO period, the mean at code -1 came out 60 % of one code low. With twice the bound, the gain at the conversion bench's 10 ps step came out 0.09 dB low against a 2 ps run.
 
@@ -114,4 +114,4 @@ The rows hold at tt only, since the defaults are the block's at tt.
 | supply at code 0 (mA) | 1.25260 | 1.25260 | | |
 | supply at -15 and +15 (mA) | 1.31882, 1.31883 | 1.30848 | 0.785 % | 2 % |
 
-`tests/test_model.py` runs the bench on the extracted block at tt and holds its figures to the rows' bounds. It then runs the bench's deck with the block taken out, once with the model as built and once with each of two patches applied to a copy. A model with its transconductance doubled must miss model_gain by 6 dB, and one that sinks the code's current from the other side must miss model_code_step. The test also checks the model alone against hand figures: the gain at a 2 MHz IF against `gain_db` less the IF network's roll-off, the level, the supply and the step at four codes. A code input 60 mV beyond either rail must stop the simulation with the message, and one 40 mV beyond must not.
+`tests/test_model.py` runs the bench on the extracted block at tt and holds its figures to the rows' bounds. It then runs the bench's deck with the block taken out, once with the model as built and once with each of two patches applied to a copy. A model with its transconductance doubled must miss model_gain by 6 dB, and one that sinks the code's current from the other side must miss model_code_step. The test also checks the model alone against closed-form figures: the gain at a 2 MHz IF against `gain_db` less the IF network's roll-off, the level, the supply and the step at four codes. A code input 60 mV beyond either rail must stop the simulation with the message, and one 40 mV beyond must not.
