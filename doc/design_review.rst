@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-We keep one row for each finding of "Design review of the plan" (R1 to R10), for each finding of its part "Review of the first landed block" (R11 and R12), for the findings of its part "Review of the plan for closing the pending list" that our work has reached (R14 and R17), for each case of the second review that held for the plan (S1 and S2), and for what our layout rule check found (L1 and L2). Each row names the failing case, its severity, our fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names the part that brings it, and the item is on the pending list.
+We keep one row for each finding of "Design review of the plan" (R1 to R10), for each finding of its part "Review of the first landed block" (R11 and R12), for the findings of its part "Review of the plan for closing the pending list" that our work has reached (R14 and R17), for each finding of its part "Review of the plan for the next release" (R18 to R22), for each case of the second review that held for the plan (S1 and S2), and for what our layout rule check found (L1 and L2). Each row names the failing case, its severity, our fix or the reason for none, and the test or run that covers it. Where the covering part is not built yet, the row names the part that brings it, and the item is on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -82,6 +82,31 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
      - medium
      - The step limit scales to the lowest product's bin and keeps the leakage there 70 dB under the IF tones. A 5 MHz spacing also put the lower product on the second-order product at the spacing, which reaches the IF difference at about the level of the third-order products, so the bench takes 2.5 MHz and a 400 ns window. Each product is referred to the input through the gain at its own frequency (benches note, Intermodulation).
      - The intermod post script's tests (a step just either side of the scaled limit, the correction against a hand calculation), and the 1 us deck as a second simulation, within 0.1 dB at tt on the schematic and at every corner on the extracted block.
+   * - R18
+     - With Gm_1 = Gm_2, C1 = C2 and a peak gain of 0 dB, ifbiquad's BP and LP nodes swing as much as its input at f0, so all four transconductors see both tones. The integrators' distortion, each of them twice Gm_in, reaches BP through the loop and adds. A loop of cubic transconductors at an overdrive of 0.2 V gives -33.0 dBc where Gm_in alone gives -44.7 dBc, against the specification's -40 dBc.
+     - high
+     - ifbiquad's model sums the third-order products of all four pairs at their own swings, and the sizer meets our IM3 target by the integrators' linear range (degeneration with split tails, a lower gm/ID, or a smaller LP swing by scaling C2 with Gm_1). Not built yet (pending, mixsize:ifbiquad:sizing).
+     - A test of the model's IM3 against an ideal-element loop deck with cubic transconductors, then ifbiquad's intermod bench on the schematic at three corners before layout. Both come with ifbiquad's model and benches.
+   * - R19
+     - RC is 1.22 times nominal at slow_hot and 0.80 times at fast_cold, so ifbiquad's f0 at the middle code lies at 8.17 and 12.43 MHz. Four binary tuning bits at a 3 % step leave 10 MHz outside the range at fast_cold, and a span with 10 % to spare on each side would need steps of 4.8 to 7.2 %.
+     - high
+     - Five tuning bits T0..T4 at about 2.5 % a step, reaching 8.9 to 13.1 MHz with the largest step near 4 %. The sizer checks the span at both RC extremes with rppd's temperature coefficient and the switches' resistance, and refuses a span without 10 % to spare on each side. Not built yet (pending, mixsize:ifbiquad:sizing).
+     - A sizer test with a span just under the need, which must be refused, and f0 at the end codes printed by the response bench at both extremes and in the crossing runs. Both come with ifbiquad's sizing and benches.
+   * - R20
+     - A CI budget of 180 core-minutes for three blocks needs 90 minutes on a 2-core machine, and sbmixer's sign-off alone took 135 core-minutes on 4fbc5b8. CI must end within 60 minutes on every machine it runs on, 2 cores included.
+     - high
+     - Our budget for the whole of CI with three blocks is about 110 core-minutes: make 8, pytest 10, sbmixer's sign-off with its faults 35, dbmixer's 40, ifbiquad's 10 and the tile's 5 (benches note, Run time). sbmixer's benches were cut first, each against its long form as a second simulation (benches note, Run time).
+     - The phase and CPU times of each CI run in the benches note (Run time), and a CI run on two cores.
+   * - R21
+     - At L = 0.5 um and gm/ID 10 a transconductor with its PMOS loads has an intrinsic gain of about 14, and ifbiquad's BP node carries the output conductances of Gm_in, Gm_q and Gm_2. Sized by closed forms that leave them out, an ideal-element AC deck gives Q 1.84 and a peak gain of -3.7 dB, outside the specification's -1 to +1 dB.
+     - high
+     - ifbiquad's model solves the two node equations with every output conductance from the gm/ID tables, Gm_in is sized to the whole damping at BP, and Gm_q is lowered to match. Not built yet (pending, mixsize:ifbiquad:sizing).
+     - A test of the model's Q and peak gain against an ideal-element AC deck within 1 %, then the response bench on the schematic at tt. Both come with ifbiquad's model and benches.
+   * - R22
+     - Each of dbmixer's loads carries the whole current of one transconductor device, twice an sbmixer load's at the same gm * RL. For 8 dB the IF common mode falls to 0.63 to 0.77 V at slow_hot, below ifbiquad's input common mode of 0.8 V.
+     - high
+     - The sizer holds dbmixer's IF common mode at or above 0.85 V at every corner with the DAC at full scale, by a bleed of part of each device's current, and dbmixer's conversion bench prints if_cm_mv for the if_common_mode row of its specification. Not built yet (pending, mixsize:dbmixer:sizing).
+     - A sizer test with a case just under the floor, the if_common_mode row at every corner, and the chain bench at slow_hot and ss at -20 C. These come with dbmixer's sizing and benches and the tile.
    * - L1
      - The kit's KLayout deck finds M2.e beside one wide line but not between two. On a layout of two Metal2 lines at 0.23 um with a 1.1 um run it reports M2.e when one line is 0.40 um wide and the other 0.20 um, and nothing when both are 0.40 um wide.
      - medium
