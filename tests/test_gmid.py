@@ -334,6 +334,40 @@ def test_lookup_command_exits_non_zero_off_grid(tables):
     assert "kit nokit" in wrong_kit.stderr
 
 
+# LOOKUP AGAINST WHOLE PLANES
+# The lookup blends only the grid points around a query. The sizer's output is byte for byte that of a blend of whole
+# planes only while the two agree to the last bit, so the comparison is exact, at the grid's corners and at points
+# drawn with a fixed seed.
+@pytest.mark.parametrize("device", gmid.DEVICES)
+def test_value_is_the_blend_of_whole_planes(tables, device):
+    table = gmid.load(device, "tt", 27, folder=tables)
+    random = np.random.default_rng(31)
+    queries = [("ids", 0.25, 0.5, 0.6, 0.0), ("vth", 5.0, 1.2, 1.2, 0.7), ("gm", 0.13, 0.0, 0.0, 0.0)]
+    for _ in range(300):
+        queries.append((str(random.choice(gmid.QUANTITIES)), float(random.uniform(0.13, 5.0)),
+                        float(random.uniform(0.0, 1.2)), float(random.uniform(0.0, 1.2)), float(random.uniform(0.0, 0.7))))
+    for quantity, length_um, vgs, vds, vsb in queries:
+        lengths = table.length_weights(length_um)
+        vgs_position = gmid.bracket(table.vgs, vgs, "VGS", "V")
+        vds_position = gmid.bracket(table.vds, vds, "VDS", "V")
+        vsb_position = gmid.bracket(table.vsb, vsb, "VSB", "V")
+        planes = [gmid.blend(table.along_vgs(quantity, index, vds_position, vsb_position), vgs_position)
+                  for index, _ in lengths]
+        whole = table.across_lengths(quantity, length_um, lengths, planes)
+        assert table.value(quantity, length_um, vgs, vds, vsb) == whole, (quantity, length_um, vgs, vds, vsb)
+
+
+def test_lookup_off_the_grid_fails_after_a_good_one_at_that_length(tables):
+    table = gmid.load("sg13_lv_nmos", "tt", 27, folder=tables)
+    table.value("ids", 0.3, 0.5, 0.6)
+    with pytest.raises(gmid.GmidError, match="VGS = 1.3 V is outside the table"):
+        table.value("ids", 0.3, 1.3, 0.6)
+    with pytest.raises(gmid.GmidError, match="quantity idd"):
+        table.value("idd", 0.3, 0.5, 0.6)
+    with pytest.raises(gmid.GmidError, match="L = 6 um is outside the table"):
+        table.value("ids", 6.0, 0.5, 0.6)
+
+
 # GREATEST AND LEAST GM/ID
 def made_up_table(ratios_by_length):
     """Two lengths, one VSB, two VDS, with gm/ID along VGS as given and 1 uA everywhere."""

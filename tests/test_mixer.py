@@ -117,7 +117,7 @@ def simulated(kit, tmp_path_factory):
     decks = {("pair", lo_side): pair_deck(kit, lo_side) for lo_side in (HARD_LO,) + SOFT_LOS}
     decks.update({("square", vgs): square_law_deck(kit, vgs) for vgs in SQUARE_LAW_BIASES})
     decks[("known", 0)] = known_tones_deck()
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {key: pool.submit(measure, folder, f"{key[0]}_{key[1]}", deck) for key, deck in decks.items()}
         return {key: future.result() for key, future in futures.items()}
 

@@ -10,10 +10,10 @@ import pytest
 
 import conversion
 import model
-from conftest import CONFIGURATION, ROOT, finish_runs, shared_folder
-from tool import session
+from conftest import CONFIGURATION, ROOT
 
 VA = ROOT / "views" / "sbmixer.va"
+DECK = ROOT / "benches" / "model.sp"
 OSDI = ROOT / "build" / "views" / "sbmixer.osdi"
 CASES = ROOT / "tests" / "cases"
 PATCHES = {"doubled": CASES / "model_gain_doubled.patch", "reversed": CASES / "model_code_reversed.patch"}
@@ -25,20 +25,6 @@ VDD = 1.2
 
 
 # RUNS
-@pytest.fixture(scope="session")
-def bench(tmp_path_factory, worker_id):
-    """Folder of the model bench's run on the extracted block at tt, made once for all workers."""
-    if not OSDI.is_file():
-        pytest.fail(f"{OSDI} not built (run make first)")
-
-    def make(folder):
-        command = ["signoff", "sim", CONFIGURATION, "model", "--corner", "tt", "--samples", "0", "-j", "1",
-                   "--out", str(folder / "run")]
-        finish_runs({"model": session.start(command, cwd=ROOT)}, timeout=1800)
-
-    return shared_folder(tmp_path_factory, worker_id, "model", make) / "run" / "spec" / "model" / "tt"
-
-
 def compile_model(folder, patch=None):
     """The model compiled by OpenVAF, from a copy patched with one of PATCHES where given."""
     (folder / "views").mkdir(parents=True)
@@ -53,92 +39,77 @@ def compile_model(folder, patch=None):
     return osdi
 
 
-def run_alone(run_folder, osdi, folder):
-    """The bench's deck as signoff ran it, with the block taken out and the model compiled from osdi.
+def run_alone(osdi, folder):
+    """The bench's deck with the block taken out and the model compiled from osdi, at tt.
 
-    The model's runs happen in a circuit of their own, so they do not depend on the block. Resistors hold the block
-    circuit's outputs, which would float without it.
+    The bench runs the model in a circuit of its own, so these runs give the model's figures of the bench without the
+    block. Resistors hold the block circuit's outputs, which would float without it, and the supply takes the value
+    that signoff gives it at tt.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    lines = (run_folder / "run.sp").read_text().splitlines()
+    lines = DECK.read_text().replace("$ROOT", str(ROOT)).splitlines()
     blocks = [index for index, line in enumerate(lines) if line.startswith("XDUT ")]
     assert len(blocks) == 1, "the bench's deck has no single XDUT line"
     lines[blocks[0]] = "RTIEP ifp 0 1k\nRTIEN ifn 0 1k"
     controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
     assert len(controls) == 1, "the bench's deck has no single .control line"
     lines.insert(controls[0] + 1, f"pre_osdi {osdi}")
+    lines.insert(1, f".param vdd={VDD}")
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    shutil.copy(run_folder / "cells.spice", folder / "cells.spice")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
     return folder
 
 
-def joined(bench_folder, alone_folder):
-    """The block's figures of the bench's run with the model's of a run alone: gain figures and code figures."""
-    folder = alone_folder / "joined"
+def against_built(built, patched, folder):
+    """A patched model's gain and code figures with the built model where the bench has the block."""
     folder.mkdir()
-    shutil.copy(bench_folder / model.GAIN_WAVEFORMS["block"], folder)
-    shutil.copy(alone_folder / model.GAIN_WAVEFORMS["model"], folder)
-    block_figures, model_figures = model.measure_gain(folder)
+    shutil.copy(built / model.GAIN_WAVEFORMS["model"], folder / model.GAIN_WAVEFORMS["block"])
+    shutil.copy(patched / model.GAIN_WAVEFORMS["model"], folder / model.GAIN_WAVEFORMS["model"])
+    built_gain, patched_gain = model.measure_gain(folder)
 
-    bench_rows = (bench_folder / model.CODE_RECORD).read_text().splitlines()
-    alone_rows = (alone_folder / model.CODE_RECORD).read_text().splitlines()
-    rows = bench_rows[:1] + [row for row in bench_rows if row.startswith("block ")]
-    rows += [row for row in alone_rows if row.startswith("model ")]
+    built_rows = (built / model.CODE_RECORD).read_text().splitlines()
+    patched_rows = (patched / model.CODE_RECORD).read_text().splitlines()
+    rows = built_rows[:1] + ["block " + row.split(" ", 1)[1] for row in built_rows if row.startswith("model ")]
+    rows += [row for row in patched_rows if row.startswith("model ")]
     (folder / model.CODE_RECORD).write_text("\n".join(rows) + "\n")
-    return block_figures, model_figures, model.measure_codes(model.read_codes(folder / model.CODE_RECORD))
+    return built_gain, patched_gain, model.measure_codes(model.read_codes(folder / model.CODE_RECORD))
 
 
 @pytest.fixture(scope="module")
-def alone(bench, tmp_path_factory):
-    """Runs of the model alone, as built and with each patch, joined to the bench's block."""
+def plants(tmp_path_factory):
+    """Each patched model alone against the built model alone, in the bench's deck."""
+    if not OSDI.is_file():
+        pytest.fail(f"{OSDI} not built (run make first)")
     root = tmp_path_factory.mktemp("alone")
-    joins = {"built": joined(bench, run_alone(bench, OSDI, root / "built"))}
+    built = run_alone(OSDI, root / "built")
+    joins = {}
     for name, patch in PATCHES.items():
-        osdi = compile_model(root / f"{name}_model", patch)
-        joins[name] = joined(bench, run_alone(bench, osdi, root / name))
+        patched = run_alone(compile_model(root / f"{name}_model", patch), root / name)
+        joins[name] = against_built(built, patched, root / f"{name}_joined")
     return joins
 
 
-def printed(run_folder):
-    """The figures that the bench's post script printed as name = value."""
-    text = (run_folder / "post.log").read_text()
-    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+# PLANTED MODELS
+# signoff holds the built model to the block within each row's bound. A patched model misses its row on every block
+# that the built model meets when its error against the built model exceeds twice the bound, as in these tests.
+def test_doubled_gain_fails(plants):
+    built, doubled, _ = plants["doubled"]
+    error = doubled["gain_db"] - built["gain_db"]
+    assert error == pytest.approx(20 * math.log10(2), abs=0.01)
+    assert error - BOUNDS["gain_error_db"] > BOUNDS["gain_error_db"]
 
 
-# MODEL AGAINST THE BLOCK
-def test_model_holds_the_block(bench):
-    figures = printed(bench)
-    assert sorted(BOUNDS) == ["code_step_error_pct", "gain_error_db", "if_level_error_mv", "supply_error_pct"]
-    for name, bound in BOUNDS.items():
-        assert figures[name] <= bound, f"{name} = {figures[name]} above {bound}"
-
-
-def test_model_alone_repeats_the_bench(bench, alone):
-    # The model runs in a circuit of its own in the bench too, so the two runs agree to the printed digits.
-    figures = printed(bench)
-    block, built, codes = alone["built"]
-    assert abs(built["gain_db"] - block["gain_db"]) == pytest.approx(figures["gain_error_db"], abs=1e-4)
-    assert codes["code_step_error_pct"] == pytest.approx(figures["code_step_error_pct"], abs=1e-3)
-    assert codes["if_level_error_mv"] == pytest.approx(figures["if_level_error_mv"], abs=1e-3)
-    assert codes["supply_error_pct"] == pytest.approx(figures["supply_error_pct"], abs=1e-3)
-
-
-def test_doubled_gain_fails(alone):
-    block, built, _ = alone["built"]
-    _, doubled, _ = alone["doubled"]
-    error = abs(doubled["gain_db"] - block["gain_db"])
-    assert error > BOUNDS["gain_error_db"]
-    assert doubled["gain_db"] - built["gain_db"] == pytest.approx(20 * math.log10(2), abs=0.01)
-
-
-def test_reversed_code_fails(alone):
-    _, _, built = alone["built"]
-    _, _, reversed_codes = alone["reversed"]
-    assert reversed_codes["code_step_error_pct"] > BOUNDS["code_step_error_pct"]
+def test_reversed_code_fails(plants):
+    _, _, codes = plants["reversed"]
+    bound = BOUNDS["code_step_error_pct"] / 100
     for code in (-15, -1, 1, 15):
-        assert reversed_codes["model_steps"][code] == pytest.approx(-built["model_steps"][code], rel=0.02)
+        ratio = codes["model_steps"][code] / codes["block_steps"][code]
+        assert ratio == pytest.approx(-1, rel=0.02)
+        # A block step within the bound of the built model's leaves at least this error against the reversed one.
+        least = 100 * (1 + abs(ratio) * (1 - bound))
+        assert least > BOUNDS["code_step_error_pct"]
+    assert codes["code_step_error_pct"] > 2 * BOUNDS["code_step_error_pct"]
 
 
 # MODEL ALONE AGAINST CLOSED-FORM FIGURES

@@ -257,7 +257,7 @@ def test_build_of_a_deck_that_ngspice_rejects_fails(kit, tmp_path, monkeypatch, 
 
     monkeypatch.setattr(passives, "render_deck", broken)
     with pytest.raises(passives.PassivesError, match=f"{device}_typ_27C: ngspice failed"):
-        passives.build(out=tmp_path)
+        passives.build(out=tmp_path, jobs=2)
     assert not (tmp_path / passives.TABLE_NAME).exists()
 
 

@@ -1,4 +1,5 @@
 import argparse
+import bisect
 import math
 import os
 import subprocess
@@ -240,13 +241,22 @@ def load(device, process, temperature, kit=KIT, folder=TABLES):
 # LOOKUP
 def bracket(axis, value, name, unit):
     value = float(value)
-    if not math.isfinite(value) or value < axis[0] - EDGE or value > axis[-1] + EDGE:
+    if not axis[0] - EDGE <= value <= axis[-1] + EDGE:
         raise GmidError(f"{name} = {value:g} {unit} is outside the table, {axis[0]:g} to {axis[-1]:g} {unit}")
-    if len(axis) == 1:
+    last = len(axis) - 2
+    if last < 0:
         return 0, 0, 0.0
-    lower = min(max(int(np.searchsorted(axis, value, side="right")) - 1, 0), len(axis) - 2)
+    lower = bisect.bisect_right(axis, value) - 1
+    if lower < 0:
+        lower = 0
+    elif lower > last:
+        lower = last
     weight = (value - axis[lower]) / (axis[lower + 1] - axis[lower])
-    return lower, lower + 1, min(max(weight, 0.0), 1.0)
+    if weight < 0.0:
+        weight = 0.0
+    elif weight > 1.0:
+        weight = 1.0
+    return lower, lower + 1, weight
 
 
 def blend(values, position):
@@ -265,15 +275,26 @@ class Table:
         self.vds = np.asarray(vds, dtype=float)
         self.data = data
 
+        # The sizer makes millions of lookups, so the axes are kept as lists, which bisect searches faster than numpy.
+        self.axes = {
+            "L": self.lengths_um.tolist(),
+            "log L": np.log(self.lengths_um).tolist(),
+            "VGS": self.vgs.tolist(),
+            "VDS": self.vds.tolist(),
+            "VSB": self.vsb.tolist(),
+        }
+        self.plans = {}
+
     def describe(self):
         return f"{self.device} {self.process} {self.temperature:g} C"
 
     def length_weights(self, length_um):
-        bracket(self.lengths_um, length_um, "L", "um")
-        length_um = min(max(float(length_um), self.lengths_um[0]), self.lengths_um[-1])
+        axis = self.axes["L"]
+        bracket(axis, length_um, "L", "um")
+        length_um = min(max(float(length_um), axis[0]), axis[-1])
 
         # Lengths interpolate on a log scale, as the grid is close to geometric.
-        lower, upper, weight = bracket(np.log(self.lengths_um), math.log(length_um), "L", "um")
+        lower, upper, weight = bracket(self.axes["log L"], math.log(length_um), "L", "um")
         return [(lower, 1.0 - weight), (upper, weight)] if weight > 0 else [(lower, 1.0)]
 
     def across_lengths(self, quantity, length_um, weights, values):
@@ -289,13 +310,37 @@ class Table:
         plane = blend(self.data[quantity][index], vsb_position)
         return blend(plane.T, vds_position)
 
+    def length_plan(self, length_um, power):
+        """The lengths that a query at length_um blends, each with its weight and its factor across lengths."""
+        key = (length_um, power)
+        plan = self.plans.get(key)
+        if plan is None:
+            plan = [(index, weight, (self.lengths_um[index] / length_um) ** power)
+                    for index, weight in self.length_weights(length_um)]
+            self.plans[key] = plan
+        return plan
+
     def value(self, quantity, length_um, vgs, vds, vsb=0.0):
-        lengths = self.length_weights(length_um)
-        vgs_position = bracket(self.vgs, vgs, "VGS", "V")
-        vds_position = bracket(self.vds, vds, "VDS", "V")
-        vsb_position = bracket(self.vsb, vsb, "VSB", "V")
-        values = [blend(self.along_vgs(quantity, index, vds_position, vsb_position), vgs_position) for index, _ in lengths]
-        return self.across_lengths(quantity, length_um, lengths, values)
+        plan = self.length_plan(length_um, LENGTH_POWER.get(quantity, 0))
+        vgs_low, vgs_high, vgs_weight = bracket(self.axes["VGS"], vgs, "VGS", "V")
+        vds_low, vds_high, vds_weight = bracket(self.axes["VDS"], vds, "VDS", "V")
+        vsb_low, vsb_high, vsb_weight = bracket(self.axes["VSB"], vsb, "VSB", "V")
+        if quantity not in self.data:
+            raise GmidError(f"quantity {quantity}: tables hold {', '.join(QUANTITIES)}")
+
+        # Only the eight grid points around the query are blended, in the order of along_vgs, blend and
+        # across_lengths, so that each value is the same to the last bit as a blend of whole planes.
+        vsb_rest, vds_rest, vgs_rest = 1.0 - vsb_weight, 1.0 - vds_weight, 1.0 - vgs_weight
+        total = 0
+        for index, weight, factor in plan:
+            item = self.data[quantity][index].item
+            rows = []
+            for vgs_index in (vgs_low, vgs_high):
+                low = item(vsb_low, vgs_index, vds_low) * vsb_rest + item(vsb_high, vgs_index, vds_low) * vsb_weight
+                high = item(vsb_low, vgs_index, vds_high) * vsb_rest + item(vsb_high, vgs_index, vds_high) * vsb_weight
+                rows.append(low * vds_rest + high * vds_weight)
+            total = total + weight * (rows[0] * vgs_rest + rows[1] * vgs_weight) * factor
+        return total
 
     def point(self, length_um, vgs, vds, vsb=0.0):
         values = {quantity: self.value(quantity, length_um, vgs, vds, vsb) for quantity in QUANTITIES}
@@ -320,14 +365,14 @@ class Table:
 
     def at_gmid(self, gm_id, length_um, vds, vsb=0.0):
         lengths = self.length_weights(length_um)
-        vds_position = bracket(self.vds, vds, "VDS", "V")
-        vsb_position = bracket(self.vsb, vsb, "VSB", "V")
+        vds_position = bracket(self.axes["VDS"], vds, "VDS", "V")
+        vsb_position = bracket(self.axes["VSB"], vsb, "VSB", "V")
         points = []
         for index, _ in lengths:
             ids = self.along_vgs("ids", index, vds_position, vsb_position)
             gm = self.along_vgs("gm", index, vds_position, vsb_position)
             vgs = self.vgs_at_gmid(gm_id, ids, gm, self.lengths_um[index])
-            vgs_position = bracket(self.vgs, vgs, "VGS", "V")
+            vgs_position = bracket(self.axes["VGS"], vgs, "VGS", "V")
             point = {q: blend(self.along_vgs(q, index, vds_position, vsb_position), vgs_position) for q in QUANTITIES}
             point["vgs"] = vgs
             points.append(point)
