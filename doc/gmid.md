@@ -74,7 +74,7 @@ spicelib reads the raw files. The builder checks that every vector is present, c
 
 The overdrive is VGS - VT with PSP's vth at the same bias. It is the overdrive of the square-law mixer in "Lecture 20: Two- & Three-port Mixers", Square-law mixer, where C2 = (1/2) mu Cox W/L = gm / (2 (VGS - VT)). vdss is kept in the table only as PSP's own figure.
 
-The lookup interpolates linearly in VGS, VDS and VSB. Between two grid lengths it interpolates on log L, with currents and conductances taken as times L and the channel capacitances as over L, which follows their first-order dependence on L. The gm/ID query takes, at each of the two neighbouring lengths, the branch of gm/ID along VGS above its greatest value, where gm/ID falls steadily. Between two lengths its range is therefore the narrower of the two.
+The lookup interpolates linearly in VGS, VDS and VSB. Between two grid lengths it interpolates on log L, with currents and conductances taken as times L and the channel capacitances as over L, which follows their first-order dependence on L. A value query reads only the eight grid points around it at each of the two lengths, and blends them in the order of a blend of whole planes, so that it gives the same value to the last bit at a small part of the cost. `tests/test_gmid.py` holds the two equal at 300 points of each device. The gm/ID query takes, at each of the two neighbouring lengths, the branch of gm/ID along VGS above its greatest value, where gm/ID falls steadily. Between two lengths its range is therefore the narrower of the two.
 
 The lookup refuses with a message, and the command with exit status 1:
 - a kit other than ihp-sg13g2, a device, process corner or temperature that has no table (temperature is not interpolated),

@@ -244,16 +244,17 @@ We traced the sizer's block's loss from schematic to extracted netlist net by ne
 
 ## Run time
 
-The sizer runs no ngspice. The tables it reads are built once by `make tables` and `make passives`, and signoff verifies the sizing with one conversion run per corner of the specification.
+The sizer runs no ngspice. The tables it reads are built once by `make tables` and `make passives`, and signoff verifies the sizing with one conversion run per corner of the specification. Its time goes to a few million gm/ID lookups inside the brentq solutions of the bias, the tail node and the pair under the LO. Each lookup blends only the grid points around its query (the gm/ID tables note, The lookup), and gives the same value to the last bit as the blend of whole planes that it replaced, so `build/sizing.json` and the candidates file are unchanged apart from `sizer_seconds`.
 
-We timed `python -m tool size` on this machine, with 8 cores and other simulations on up to three of them (load average about 4).
+We timed `python -m tool size --out OUT --candidates CANDIDATES --jobs N` with `/usr/bin/time` on this machine, beside other simulations (load average 12 to 15 on 8 cores).
 
-| Processes | Wall time | CPU time |
-|---|---|---|
-| 8 | 74 s | 406 s |
-| 2 | 194 s | 362 s |
+| Commit | Processes | Wall time | CPU time (user) |
+|---|---|---|---|
+| bf6756f, whole planes | 2 | 349 s | 387 s |
+| b2cc725 | 2 | 54 s | 71 s |
+| b2cc725 | 8 | 55 s | 81 s |
 
-Both runs judged 656 designs, screening runs included, and chose the same one.
+All three judged 581 designs and chose the same one.
 
 ## Left out
 
