@@ -114,4 +114,4 @@ The rows hold at tt only, since the defaults are the block's at tt.
 | supply at code 0 (mA) | 1.25260 | 1.25260 | | |
 | supply at -15 and +15 (mA) | 1.31882, 1.31883 | 1.30848 | 0.785 % | 2 % |
 
-`tests/test_model.py` runs the bench on the extracted block at tt and holds its figures to the rows' bounds. It then runs the bench's deck with the block taken out, once with the model as built and once with each of two patches applied to a copy. A model with its transconductance doubled must miss model_gain by 6 dB, and one that sinks the code's current from the other side must miss model_code_step. The test also checks the model alone against closed-form figures: the gain at a 2 MHz IF against `gain_db` less the IF network's roll-off, the level, the supply and the step at four codes. A code input 60 mV beyond either rail must stop the simulation with the message, and one 40 mV beyond must not.
+`tests/test_model.py` runs the bench's deck with the block taken out, once with the model as built and once with each of two patches applied to a copy. It holds each patched model against the built one by more than twice its row's bound. The model with its transconductance doubled reads 6.02 dB above the built one, and the one that sinks the code's current from the other side reverses every step. The model rows themselves are judged by the sign-off run, which holds the built model to the extracted block. The test also checks the model alone against closed-form figures: the gain at a 2 MHz IF against `gain_db` less the IF network's roll-off, the level, the supply and the step at four codes. A code input 60 mV beyond either rail must stop the simulation with the message, and one 40 mV beyond must not.
