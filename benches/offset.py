@@ -14,17 +14,23 @@ FULL_SCALE = 15
 FIGURES = ["untrimmed_mv", "trimmed_mv", "coverage_mv", "code"]
 FIGURE = re.compile(r"(\w+)\s*=\s*(\S+)")
 
-# Largest change of a transient's mean from the equal window before it: 0.02 LSB of the same sample, and 0.2 % of
-# the untrimmed offset. The slow bias tail moves every window by about 0.13 % of the untrimmed offset, whatever the
-# code, so a sample far outside the trim range must still be measured and fail its coverage, not be refused here.
-# The benches note (Offset) gives the runs that set both terms.
+# Largest change of a window's mean from the equal window before it, where the search reads the window for its value:
+# 0.02 LSB of the same sample, and 0.2 % of the untrimmed offset. The slow bias tail moves every window by about
+# 0.13 % of the untrimmed offset, whatever the code, so a sample far outside the trim range must still be measured
+# and fail its coverage, not be refused here. The benches note (Offset) gives the runs that set both terms.
 SETTLING_LIMIT_LSB = 0.02
 SETTLING_TAIL = 0.002
 
-# Largest difference between the final run and the search's own run at the same code, in LSB.
-# Both runs simulate the same sample at the same code, so they agree to the solver's tolerance unless the
-# mismatch changed between them.
-REMEASURE_LIMIT_LSB = 0.01
+# Largest change of a bit's window from the window before it, where the search reads the window for its sign alone.
+# What is left of the code step in such a window was at most 0.35 of its change in the runs of the benches note
+# (Offset, Settling), so 1 LSB leaves under 0.4 LSB. The next step up puts right a bit that an error under half an
+# LSB turned.
+DECISION_LIMIT_LSB = 1.0
+
+# Largest difference between the final window and the search's window read for its value at the same code, in LSB,
+# and the fraction of the untrimmed offset that the slow bias tail adds between the two.
+REMEASURE_LIMIT_LSB = 0.02
+REMEASURE_TAIL = 0.002
 
 # The deck prints its figures with seven digits and writes the record with six.
 PRINTED_MV = 1e-4
@@ -59,7 +65,7 @@ def read_table(path, columns, error=MeasurementError):
 
 
 def read_record(path):
-    """The deck's record, one row for each transient in the order it ran."""
+    """The deck's record, one row for each step in the order it ran."""
     table = read_table(path, COLUMNS)
     if (table["code"] != table["code"].round()).any() or (table["code"].abs() > FULL_SCALE).any():
         raise MeasurementError(f"{path}: a code is not an integer from -{FULL_SCALE} to {FULL_SCALE}")
@@ -105,7 +111,7 @@ def read_figures(path):
 
 
 def measure(table):
-    """LSB, worst settling and the final run's difference from the search, from the record."""
+    """LSB, settling and decision errors and the final window's difference from the search, from the record."""
     rows = table.set_index("role")
     untrimmed = rows.loc["untrimmed", "window_mv"]
     full_scale = rows.loc["full_scale", "window_mv"]
@@ -113,14 +119,24 @@ def measure(table):
     lsb = abs(untrimmed - full_scale) / FULL_SCALE
     if not lsb > 0:
         raise MeasurementError("full scale leaves the offset where code 0 has it, so the LSB is zero")
-    search = table[table["role"].isin(SEARCH) & (table["code"] == final["code"])]
+
+    # KINDS OF WINDOW
+    # The deck keeps a bit whose window has the sign of the untrimmed offset, and reads that window for its value.
+    sign = 1 if untrimmed > 0 else -1
+    change = (table["window_mv"] - table["previous_mv"]).abs()
+    bits = table["role"].str.fullmatch(r"bit[0-3]")
+    sign_only = bits & (sign * table["window_mv"] <= 0)
+
+    search = table[table["role"].isin(SEARCH) & ~sign_only & (table["code"] == final["code"])]
     if search.empty:
-        raise MeasurementError(f"the search never ran the final code {final['code']}")
+        raise MeasurementError(f"the search never read the final code {final['code']} for its value")
     return {
         "lsb_mv": lsb,
-        "settling_lsb": (table["window_mv"] - table["previous_mv"]).abs().max() / lsb,
+        "settling_lsb": change[~sign_only].max() / lsb,
         "settling_limit_lsb": SETTLING_LIMIT_LSB + SETTLING_TAIL * abs(untrimmed) / lsb,
+        "decision_lsb": change[sign_only].max() / lsb if sign_only.any() else 0.0,
         "remeasure_lsb": (search["window_mv"] - final["window_mv"]).abs().max() / lsb,
+        "remeasure_limit_lsb": REMEASURE_LIMIT_LSB + REMEASURE_TAIL * abs(untrimmed) / lsb,
         "untrimmed_mv": untrimmed,
         "trimmed_mv": abs(final["window_mv"]),
         "coverage_mv": abs(untrimmed - full_scale) - abs(untrimmed),
@@ -134,10 +150,15 @@ def check(measured, printed):
             f"a window has not settled: its mean differs from the window before it by {measured['settling_lsb']:.4f} LSB "
             f"(limit {measured['settling_limit_lsb']:.4f} LSB)"
         )
-    if not measured["remeasure_lsb"] <= REMEASURE_LIMIT_LSB:
+    if not measured["decision_lsb"] <= DECISION_LIMIT_LSB:
         raise MeasurementError(
-            f"the final run differs from the search at code {measured['code']} by {measured['remeasure_lsb']:.4f} LSB "
-            f"(limit {REMEASURE_LIMIT_LSB} LSB), so the sample changed between runs"
+            f"a bit was decided on a window that has not settled: its mean differs from the window before it by "
+            f"{measured['decision_lsb']:.4f} LSB (limit {DECISION_LIMIT_LSB} LSB)"
+        )
+    if not measured["remeasure_lsb"] <= measured["remeasure_limit_lsb"]:
+        raise MeasurementError(
+            f"the final window differs from the search at code {measured['code']} by {measured['remeasure_lsb']:.4f} "
+            f"LSB (limit {measured['remeasure_limit_lsb']:.4f} LSB)"
         )
     for name in FIGURES:
         if abs(printed[name] - measured[name]) > PRINTED_MV * max(1.0, abs(measured[name])):
@@ -154,6 +175,7 @@ def main():
         measured = measure(table)
         print(f"lsb_mv = {measured['lsb_mv']:.4f}")
         print(f"settling_lsb = {measured['settling_lsb']:.5f}")
+        print(f"decision_lsb = {measured['decision_lsb']:.5f}")
         print(f"remeasure_lsb = {measured['remeasure_lsb']:.5f}")
         check(measured, read_figures(Path(folder) / DECK_LOG))
     except MeasurementError as error:

@@ -1,11 +1,11 @@
-* sbmixer IF DC offset and its SAR trim
+* sbmixer IF DC offset and its SAR trim, in one transient
 
 * SUPPLY AND BLOCK
 VDD vdd 0 {vdd}
 XDUT vdd 0 rf lop lon ifp ifn d0 d1 d2 d3 d4 sbmixer
 
 * TRIM CODE
-* The control loop sets each bit to 0 V or to the supply with alter, so the mismatch sample stays the same.
+* The control loop sets each bit to 0 V or to the supply with alter while the transient is paused.
 VD0 d0 0 0
 VD1 d1 0 0
 VD2 d2 0 0
@@ -25,21 +25,30 @@ RLON lon_source lon 50
 CIFP ifp 0 0.5p
 CIFN ifn 0 0.5p
 
-* SETTLING AND WINDOW
+.save v(ifp) v(ifn)
+
+* SETTLING AND WINDOWS
 * The LO starts at phase 0, at its mean, so CLOP and CLON start at their settled charge.
-* The offset is the mean of V(IFP) - V(IFN) over lo_periods whole LO periods from window_ns.
-* The record also holds the equal window before it, and the post script fails the run where the two means differ
-* by more than its limit. The benches note (Offset) gives the runs that set the window.
-* The step is a whole fraction of the LO period, so that every window samples the LO ripple at the same
-* phases. A step of 40 ps, 10.4 to the period, left a window 0.06 LSB from the one before it.
+* An offset is the mean of V(IFP) - V(IFN) over lo_periods whole LO periods. The record also holds the equal
+* window before it, from which the post script judges each window's settling.
+* The untrimmed window starts at window_ns, after the LO's onset. A code step that switches S units of DAC current
+* is read for its sign alone after bit_settle_ns + settle_decade_ns * log10(S), and for its value
+* value_settle_ns later. The benches note (Offset) gives the runs that set these times.
+* Every time here is a whole number of LO periods, so that every window samples the LO ripple at the same phases.
 .param window_ns = 60
+.param bit_settle_ns = 12.5
+.param settle_decade_ns = 15
+.param value_settle_ns = 25
 .param lo_periods = 24
 .param lo_steps = 12
 .csparam high = {vdd}
 .csparam time_step = {1 / (2.4G * lo_steps)}
-.csparam previous_start = {window_ns * 1n - lo_periods / 2.4G}
-.csparam window_start = {window_ns * 1n}
-.csparam window_stop = {window_ns * 1n + lo_periods / 2.4G}
+.csparam window = {lo_periods / 2.4G}
+.csparam lo_period = {1 / 2.4G}
+.csparam first_window = {window_ns * 1n}
+.csparam bit_settle = {bit_settle_ns * 1n}
+.csparam settle_decade = {settle_decade_ns * 1n}
+.csparam value_settle = {value_settle_ns * 1n}
 
 .control
 set num_threads=1
@@ -52,12 +61,19 @@ let sign = -1
 let magnitude = 0
 let bit = 16
 let trial = 0
+let applied = 0
 let untrimmed = 0
 let kept = 0
 let final = 0
 let full_scale = 0
 
-* ONE TRANSIENT FOR EACH STEP
+* WINDOW STATE
+let window_start = first_window
+let sign_start = first_window
+let value_start = first_window
+let running = 0
+
+* ONE OR TWO WINDOWS FOR EACH STEP
 * 0 untrimmed, 1 to 4 bits D3 to D0, 5 the next code up, 6 the final code again, 7 full scale.
 while step < 8
   let go = 1
@@ -100,36 +116,84 @@ while step < 8
   if go = 1
     * CODE
     * Adding 0 turns a code of -0 into 0, which the record would print as -0.
+    * Every code after the untrimmed one lies on the side of the offset, so D4 never switches a current.
     let trial = trial + 0
     let level = high * (trial gt 0)
     alter vd4 dc = $&level
     let rest = abs(trial)
+    let before = abs(applied)
+    let switched = 8 * abs((rest ge 8) - (before ge 8))
     let level = high * (rest ge 8)
     alter vd3 dc = $&level
     let rest = rest - 8 * (rest ge 8)
+    let before = before - 8 * (before ge 8)
+    let switched = switched + 4 * abs((rest ge 4) - (before ge 4))
     let level = high * (rest ge 4)
     alter vd2 dc = $&level
     let rest = rest - 4 * (rest ge 4)
+    let before = before - 4 * (before ge 4)
+    let switched = switched + 2 * abs((rest ge 2) - (before ge 2))
     let level = high * (rest ge 2)
     alter vd1 dc = $&level
     let rest = rest - 2 * (rest ge 2)
+    let before = before - 2 * (before ge 2)
+    let switched = switched + abs((rest ge 1) - (before ge 1))
     let level = high * (rest ge 1)
     alter vd0 dc = $&level
+    let applied = trial
+
+    * WINDOW AFTER THE STEP
+    * The transient is paused at the end of the last window, where the code steps. A step that switches no
+    * current keeps the settling of the last one, so its window may follow the last window at once.
+    if step ge 1
+      let now = window_start + window
+      if switched gt 0
+        let settling = bit_settle + settle_decade * log10(switched)
+        let sign_start = now + lo_period * ceil(settling / lo_period - 1e-6)
+        let value_start = sign_start + value_settle
+      end
+      let window_start = value_start
+      if (step ge 1) and (step le 4)
+        let window_start = sign_start
+      end
+      if window_start lt now
+        let window_start = now
+      end
+    end
 
     * MEANS OVER THE WINDOW AND THE ONE BEFORE
-    tran $&time_step $&window_stop $&previous_start $&time_step
-    let difference = v(ifp) - v(ifn)
-    meas tran window_mean avg difference from=$&window_start to=$&window_stop
-    meas tran previous_mean avg difference from=$&previous_start to=$&window_start
-    let window_mv = 1000 * window_mean
-    let previous_mv = 1000 * previous_mean
-    set window_text = "$&window_mv"
-    set previous_text = "$&previous_mv"
-    * destroy all drops the transient's plot and returns to the const plot, where the search's vectors are.
-    destroy all
+    * A bit whose first window keeps it is measured again after the value's settling, since the next step up
+    * compares its offset with the next code's. The second window gives the bit's row and its decision.
+    let measuring = 1
+    while measuring = 1
+      let window_stop = window_start + window
+      let previous_start = window_start - window
+      delete all
+      stop when time > $&window_stop
+      if running = 0
+        let running = 1
+        let record_start = first_window - window
+        let record_stop = first_window + 20 * window + 8 * (bit_settle + settle_decade * log10(15) + value_settle)
+        tran $&time_step $&record_stop $&record_start $&time_step
+      else
+        resume
+      end
+      let difference = v(ifp) - v(ifn)
+      meas tran window_mean avg difference from=$&window_start to=$&window_stop
+      meas tran previous_mean avg difference from=$&previous_start to=$&window_start
+      let window_mv = 1000 * window_mean
+      let previous_mv = 1000 * previous_mean
+      set window_text = "$&window_mv"
+      set previous_text = "$&previous_mv"
+      * The decisions take the offset as the record prints it, so the record reproduces each of them.
+      let offset = $window_text
+      let measuring = 0
+      if (window_start lt value_start) and (sign * offset gt 0)
+        let window_start = value_start
+        let measuring = 1
+      end
+    end
     echo $role $&trial $window_text $previous_text >> offset_record.txt
-    * The decisions take the offset as the record prints it, so the record reproduces each of them.
-    let offset = $window_text
 
     * DECISION
     if step = 0
