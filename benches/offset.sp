@@ -1,4 +1,4 @@
-* sbmixer IF DC offset and its SAR trim, in one transient
+* sbmixer IF DC offset and its SAR trim, the search in one transient
 
 * SUPPLY AND BLOCK
 VDD vdd 0 {vdd}
@@ -34,6 +34,9 @@ CIFN ifn 0 0.5p
 * The untrimmed window starts at window_ns, after the LO's onset. A code step that switches S units of DAC current
 * is read for its sign alone after bit_settle_ns + settle_decade_ns * log10(S), and for its value
 * value_settle_ns later. The benches note (Offset) gives the runs that set these times.
+* The final code runs in a transient of its own from the operating point, with its window at window_ns, and full
+* scale follows in the same transient. The block remembers the DAC's earlier codes by up to 0.05 mV for longer than
+* 100 ns, which the figures must not carry.
 * Every time here is a whole number of LO periods, so that every window samples the LO ripple at the same phases.
 .param window_ns = 60
 .param bit_settle_ns = 12.5
@@ -72,9 +75,12 @@ let window_start = first_window
 let sign_start = first_window
 let value_start = first_window
 let running = 0
+let fresh = 0
+let now = 0
+let settling = 0
 
 * ONE OR TWO WINDOWS FOR EACH STEP
-* 0 untrimmed, 1 to 4 bits D3 to D0, 5 the next code up, 6 the final code again, 7 full scale.
+* 0 untrimmed, 1 to 4 bits D3 to D0, 5 the next code up, 6 the final code again from the operating point, 7 full scale.
 while step < 8
   let go = 1
   if step = 0
@@ -107,6 +113,7 @@ while step < 8
   if step = 6
     set role = final
     let trial = sign * magnitude
+    let fresh = 1
   end
   if step = 7
     set role = full_scale
@@ -153,12 +160,21 @@ while step < 8
         let value_start = sign_start + value_settle
       end
       let window_start = value_start
-      if (step ge 1) and (step le 4)
+      if step le 4
         let window_start = sign_start
       end
       if window_start lt now
         let window_start = now
       end
+    end
+
+    * FRESH TRANSIENT FOR THE FINAL CODE
+    if fresh = 1
+      let fresh = 0
+      let running = 0
+      let window_start = first_window
+      let sign_start = first_window
+      let value_start = first_window
     end
 
     * MEANS OVER THE WINDOW AND THE ONE BEFORE
