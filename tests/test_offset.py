@@ -183,12 +183,72 @@ def test_sample_far_outside_the_range_is_measured(tmp_path, monkeypatch, capsys)
     assert "has not settled" in capsys.readouterr().err
 
 
-def test_final_run_that_disagrees_with_the_search_fails(tmp_path, monkeypatch, capsys):
-    rows = [row if row[0] != "final" else ("final", 4, 1.33) for row in RECORD_ROWS]
-    write_run(tmp_path, rows=rows, printed={"trimmed_mv": 1.33})
+def test_final_window_that_disagrees_with_the_search_fails(tmp_path, monkeypatch, capsys):
+    # 0.02 LSB of 1.6 mV and 0.2 % of the untrimmed 7.7 mV, against bit2's 1.3 mV at code 4.
+    limit = 0.032 + 0.0154
+    rows = [row if row[0] != "final" else ("final", 4, 1.3 + 1.05 * limit) for row in RECORD_ROWS]
+    write_run(tmp_path, rows=rows, printed={"trimmed_mv": 1.3 + 1.05 * limit})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert offset.main() == 1
-    assert "the sample changed between runs" in capsys.readouterr().err
+    assert "the final window differs from the search" in capsys.readouterr().err
+    rows = [row if row[0] != "final" else ("final", 4, 1.3 + 0.95 * limit) for row in RECORD_ROWS]
+    write_run(tmp_path, rows=rows, printed={"trimmed_mv": 1.3 + 0.95 * limit})
+    assert offset.main() == 0
+
+
+def test_window_read_for_its_sign_is_not_a_value_of_the_search(tmp_path):
+    # bit0 at code 5 was read for its sign alone, so the final at code 5 is held to next's window only.
+    rows = [("final", 5, -0.3) if row[0] == "final" else row for row in RECORD_ROWS]
+    rows = [("bit0", 5, -0.5) if row[0] == "bit0" else row for row in rows]
+    write_run(tmp_path, rows=rows)
+    measured = offset.measure(offset.read_record(tmp_path / offset.RECORD))
+    assert measured["remeasure_lsb"] == pytest.approx(0.0)
+    rows = [("next", 5, -0.5) if row[0] == "next" else row for row in rows]
+    write_run(tmp_path, rows=rows)
+    measured = offset.measure(offset.read_record(tmp_path / offset.RECORD))
+    assert measured["remeasure_lsb"] == pytest.approx(0.2 / 1.6)
+
+
+def write_changes(folder, changes):
+    """RECORD_ROWS with each role's previous window moved by the change given in mV."""
+    lines = ["role code window_mv previous_mv"]
+    lines += [f"{role} {code} {value} {value + changes.get(role, 0.0)}" for role, code, value in RECORD_ROWS]
+    (folder / offset.RECORD).write_text("\n".join(lines) + "\n")
+    figures = {"untrimmed_mv": 7.7, "trimmed_mv": 1.3, "coverage_mv": 16.3, "code": 4}
+    (folder / offset.DECK_LOG).write_text("".join(f"{name} = {value:e}\n" for name, value in figures.items()))
+
+
+# Limits of a window read for its value and of one read for its sign alone, as changes from the window before, in mV.
+VALUE_CHANGE_LIMIT = 0.032 + 0.0154
+SIGN_CHANGE_LIMIT = 1.6
+
+
+@pytest.mark.parametrize("role", ["bit2", "next", "final", "full_scale"])
+def test_window_read_for_its_value_that_moved_fails(tmp_path, monkeypatch, capsys, role):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_changes(tmp_path, {role: 1.05 * VALUE_CHANGE_LIMIT})
+    assert offset.main() == 1
+    assert "has not settled" in capsys.readouterr().err
+    write_changes(tmp_path, {role: -0.95 * VALUE_CHANGE_LIMIT})
+    assert offset.main() == 0
+
+
+@pytest.mark.parametrize("role", ["bit3", "bit1", "bit0"])
+def test_window_read_for_its_sign_that_moved_fails(tmp_path, monkeypatch, capsys, role):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_changes(tmp_path, {role: 0.95 * SIGN_CHANGE_LIMIT})
+    assert offset.main() == 0
+    write_changes(tmp_path, {role: -1.05 * SIGN_CHANGE_LIMIT})
+    assert offset.main() == 1
+    assert "a bit was decided on a window that has not settled" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, second", [("bit2", "next"), ("next", "bit2"), ("bit3", "bit0"), ("bit0", "bit3")])
+def test_worst_window_is_taken_in_either_order(tmp_path, first, second):
+    write_changes(tmp_path, {first: 0.1, second: 0.3})
+    measured = offset.measure(offset.read_record(tmp_path / offset.RECORD))
+    kind = "settling_lsb" if first in ("bit2", "next") else "decision_lsb"
+    assert measured[kind] == pytest.approx(0.3 / 1.6)
 
 
 @pytest.mark.parametrize(
@@ -273,8 +333,7 @@ def block_runs(tmp_path_factory):
 
 def test_fixed_code_bench_keeps_the_offset_bench_circuit():
     fixture = set(CODE_DECK.read_text().splitlines())
-    lines = [line for line in DECK.read_text().splitlines() if line[:1] in "VRCX." and not line.startswith("VD")]
-    lines = [line for line in lines if not line.startswith((".control", ".endc", ".end", ".csparam high"))]
+    lines = [line for line in DECK.read_text().splitlines() if line[:1] in "VRCX" and not line.startswith("VD")]
     assert lines and all(line in fixture for line in lines), [line for line in lines if line not in fixture]
 
 
