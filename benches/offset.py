@@ -22,15 +22,16 @@ SETTLING_LIMIT_LSB = 0.02
 SETTLING_TAIL = 0.002
 
 # Largest change of a bit's window from the window before it, where the search reads the window for its sign alone.
-# What is left of the code step in such a window was at most 0.35 of its change in the runs of the benches note
-# (Offset, Settling), so 1 LSB leaves under 0.4 LSB. The next step up puts right a bit that an error under half an
-# LSB turned.
+# What was left of the code step in such a window was at most 0.31 of its change in the runs of the benches note
+# (Offset, Settling), so 1 LSB leaves well under the half LSB of a turned bit that the next step up puts right.
 DECISION_LIMIT_LSB = 1.0
 
-# Largest difference between the final window and the search's window read for its value at the same code, in LSB,
-# and the fraction of the untrimmed offset that the slow bias tail adds between the two.
+# Largest difference between the final window, from the operating point, and the search's windows at the same code
+# read for their value, in LSB, and the fraction of the untrimmed offset that the start-up's slow tail adds between
+# a window at 60 ns and the search's later ones. The search's windows also carry the DAC's earlier codes. The runs
+# of the benches note (Offset) gave at most 0.019 LSB over 40 samples and 0.97 % of the offset under switch_halved.
 REMEASURE_LIMIT_LSB = 0.02
-REMEASURE_TAIL = 0.002
+REMEASURE_TAIL = 0.015
 
 # The deck prints its figures with seven digits and writes the record with six.
 PRINTED_MV = 1e-4

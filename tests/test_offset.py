@@ -183,9 +183,24 @@ def test_sample_far_outside_the_range_is_measured(tmp_path, monkeypatch, capsys)
     assert "has not settled" in capsys.readouterr().err
 
 
+def test_far_sample_whose_final_window_lies_on_the_start_up_tail(tmp_path, monkeypatch, capsys):
+    # The LSB is 24.6 mV over 15, 1.64 mV. The final window at 60 ns keeps more of the slow tail than bit0's late
+    # window at the same code, within 0.02 LSB and 1.5 % of the untrimmed 60 mV.
+    limit = 0.02 * 1.64 + 0.015 * 60.0
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for factor, status in [(0.95, 0), (1.05, 1)]:
+        rows = [row if row[0] != "final" else ("final", -15, -35.4 - factor * limit) for row in FAR_ROWS]
+        lines = ["role code window_mv previous_mv"] + [f"{role} {code} {value} {value}" for role, code, value in rows]
+        (tmp_path / offset.RECORD).write_text("\n".join(lines) + "\n")
+        figures = {"untrimmed_mv": -60.0, "trimmed_mv": 35.4 + factor * limit, "coverage_mv": -35.4, "code": -15}
+        (tmp_path / offset.DECK_LOG).write_text("".join(f"{name} = {value:e}\n" for name, value in figures.items()))
+        assert offset.main() == status
+    assert "the final window differs from the search" in capsys.readouterr().err
+
+
 def test_final_window_that_disagrees_with_the_search_fails(tmp_path, monkeypatch, capsys):
-    # 0.02 LSB of 1.6 mV and 0.2 % of the untrimmed 7.7 mV, against bit2's 1.3 mV at code 4.
-    limit = 0.032 + 0.0154
+    # 0.02 LSB of 1.6 mV and 1.5 % of the untrimmed 7.7 mV, against bit2's 1.3 mV at code 4.
+    limit = 0.032 + 0.1155
     rows = [row if row[0] != "final" else ("final", 4, 1.3 + 1.05 * limit) for row in RECORD_ROWS]
     write_run(tmp_path, rows=rows, printed={"trimmed_mv": 1.3 + 1.05 * limit})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
