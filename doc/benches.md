@@ -189,7 +189,7 @@ The test `tests/test_large_signal.py` holds the intercept at tt on the schematic
 
 ## Offset
 
-The deck holds the RF pin at 0 V with a source and drives only the LO, as the conversion bench does, into the same 0.5 pF loads. Ideal sources VD0 to VD4 set the trim code, each at 0 V or the supply. An ngspice control loop in the deck runs the trim search on one mismatch sample. It sets the code with alter, so the circuit and its sample stay the same from one transient to the next. Each transient measures the IF DC offset, the mean of V(IFP) - V(IFN) over 24 whole LO periods (10 ns) from 60 ns, and also the mean over the 10 ns before that window.
+The deck holds the RF pin at 0 V with a source and drives only the LO, as the conversion bench does, into the same 0.5 pF loads. Ideal sources VD0 to VD4 set the trim code, each at 0 V or the supply. An ngspice control loop in the deck runs the trim search on one mismatch sample in one transient. It pauses the transient at the end of each window (`stop when time > T`), sets the next code with alter and resumes it, so the circuit and its sample stay the same throughout. The final code then runs in a second transient from the operating point, and full scale follows in it (Settling below says why). Each window measures the IF DC offset, the mean of V(IFP) - V(IFN) over 24 whole LO periods (10 ns), and also the mean over the 10 ns before it. The deck saves V(IFP) and V(IFN) only.
 
 We write a code as a signed integer, the magnitude on D3..D0 and the sign on D4.
 
@@ -201,33 +201,49 @@ We write a code as a signed integer, the magnitude on D3..D0 and the sign on D4.
 
 ### Search
 
-The search takes eight transients, or seven when the bits reach full scale.
+The search takes eight steps, or seven when the bits reach full scale.
 
 | Step | Code | Kept when |
 |---|---|---|
 | untrimmed | 0 | always, its sign sets D4 (a positive offset sets D4 = 1) |
 | bit3 to bit0 | the code so far with the bit added, from D3 down | the offset keeps the sign of the untrimmed offset |
 | next | the code so far plus one in magnitude, below 15 only | it leaves a smaller magnitude than the code so far |
-| final | the code that the search chose | the run that gives the trimmed offset |
-| full_scale | 15 on the side of the offset | the run that gives the coverage |
+| final | the code that the search chose | the window that gives the trimmed offset |
+| full_scale | 15 on the side of the offset | the window that gives the coverage |
 
-The next step repeats the bit0 trial when that bit was not kept. We run it anyway, so that a sample always takes the same steps.
+The next step repeats the bit0 code when that bit was not kept. We run it anyway, so that a sample always takes the same steps.
 
-The deck writes one row for each transient into `offset_record.txt` (role, code, window_mv, previous_mv) and prints its figures. The post script checks the record and prints three more.
+A bit's decision needs only the sign of its window, while the next step compares the magnitudes of two windows and the final and full-scale windows give the figures. Each step therefore reads its window after a settling time set by the size of its code step (Settling below). We count a step's size S in units of DAC current that it switches, the sum of the weights of the magnitude bits that change. From code 6 to code 5, for example, D1 turns off and D0 on, so S is 3.
+
+| Window | Starts after the code step |
+|---|---|
+| untrimmed, and final in its own transient | 60 ns from the start of the transient |
+| a bit's first window, read for its sign | 12.5 ns + 15 ns times log10(S), rounded up to whole LO periods |
+| a window read for its value | 25 ns after the first window's start |
+| a step that switches no current | at once after the last window, and no earlier than the value time of the last step |
+
+A bit whose first window has the sign of the untrimmed offset is kept, and the deck reads its value in a second window, since the next step up compares that value with the next code's. Its row in the record holds the second window, and the decision is taken on it. A bit whose first window has the other sign is not kept, and its row holds the first window. Over the 40 samples below the two transients together ran 370 to 446 ns, against 560 ns in eight transients of 70 ns before.
+
+The deck writes one row for each step into `offset_record.txt` (role, code, window_mv, previous_mv) and prints its figures. The post script checks the record and prints four more.
 
 | Figure | Printed by | Meaning |
 |---|---|---|
 | untrimmed_mv | deck | signed offset at code 0 |
-| trimmed_mv | deck | magnitude of the offset in the final run |
+| trimmed_mv | deck | magnitude of the offset in the final window |
 | coverage_mv | deck | magnitude of the change from code 0 to full scale on the side of the offset, less the magnitude of untrimmed_mv |
 | code | deck | final code, signed as in the table above |
 | lsb_mv | post script | the same change from code 0 to full scale, over 15 |
-| settling_lsb | post script | largest change of a window's mean from the window before it, in LSB, over all transients |
-| remeasure_lsb | post script | final run against the search's own run at the same code, in LSB |
+| settling_lsb | post script | largest change of a window's mean from the window before it, in LSB, over the windows read for their value and the untrimmed one |
+| decision_lsb | post script | the same over the bits' windows read for their sign alone |
+| remeasure_lsb | post script | final window against the search's windows at the same code read for their value, in LSB |
 
-The post script fails the run when the record or a figure is missing or garbled, when the steps are not those above, when settling_lsb is over 0.02 or remeasure_lsb over 0.01, and when a printed figure differs from the record. A failed post script voids the deck's figures too, so such a sample gives no trimmed_mv.
+The post script fails the run when the record or a figure is missing or garbled, when the steps are not those above, when a check below fails, and when a printed figure differs from the record. A failed post script voids the deck's figures too, so such a sample gives no trimmed_mv.
 
-The final run and the search's run at the same code simulate the same sample at the same code, and on the schematic they agree to the six digits of the record. A sample redrawn between the two would move the offset by millivolts, so remeasure_lsb shows that the sample was kept across the transients.
+| Check | Limit |
+|---|---|
+| settling_lsb | 0.02, plus 0.2 % of the untrimmed offset in LSB |
+| decision_lsb | 1 |
+| remeasure_lsb | 0.02, plus 1.5 % of the untrimmed offset in LSB |
 
 ### Settling
 
@@ -243,15 +259,65 @@ A run of code 0 to 400 ns at a 5 ps step on the schematic at tt, samples 1 and 2
 | 60 | -3.0 | -17.2 | +1.5 | -40.5 |
 | 100 | +1.7 | -11.0 | +3.6 | -24.0 |
 
-Sample 1 has an offset of -2.97 mV and sample 2 one of -7.63 mV. The window starts at 60 ns, where the ringing has gone. The limit is 0.02 LSB, which a window from 40 ns fails, plus 0.2 % of the untrimmed offset for the slow tail below. The second term came after the switch_halved fault (M3 at half width) gave untrimmed offsets of -60 and -87 mV on the schematic, whose windows moved by 0.056 LSB from the tail alone. A limit of 0.02 LSB alone refused those runs, and would refuse any sample beyond about 20 mV, where the coverage row must fail instead. Over the 40 samples of the specification settling_lsb was at most 0.0098, on sample 31, whose every step changed by about -17 uV. The change grows with the untrimmed offset, about -6 uV plus -1.3 uV per mV, which the second term of the limit holds with room at any offset.
+Sample 1 has an offset of -2.97 mV and sample 2 one of -7.63 mV. The untrimmed window starts at 60 ns, where the ringing has gone. Its limit is 0.02 LSB, which a window from 40 ns fails, plus 0.2 % of the untrimmed offset for the slow tail below. The second term came after the switch_halved fault (M3 at half width) gave untrimmed offsets of -60 and -87 mV on the schematic, whose windows moved by 0.056 LSB from the tail alone. A limit of 0.02 LSB alone refused those runs, and would refuse any sample beyond about 20 mV, where the coverage row must fail instead.
 
-The rule does not see the slow tail, which changes a 10 ns window by a tenth of what is left of it or less. The 60 ns window of code 0 read 0.6 % of the offset from the 390 ns window over 32 samples (`signoff sim` with the exploration deck, not kept), at most 56 uV on sample 31 (8.64 mV). The error follows the untrimmed offset at every code, not the offset left at the code. The whole bench with the window moved to 300 ns (`--at window_ns=300`, samples 1 to 8) chose the same codes, and trimmed_mv moved by at most 39 uV (0.02 LSB, sample 7, untrimmed -6.23 mV) and coverage_mv by at most 51 uV. We accept that error, which stays under 0.1 mV up to 15 mV of untrimmed offset, for a run five times shorter.
+The rule does not see the slow tail, which changes a 10 ns window by a tenth of what is left of it or less. The 60 ns window of code 0 read 0.6 % of the offset from the 390 ns window over 32 samples (`signoff sim` with the exploration deck, not kept), at most 56 uV on sample 31 (8.64 mV). The later windows of the search lie further down that tail than the untrimmed one.
 
-The time step is 40 ps (step_ps). On the schematic the 390 ns window moved by 0.7 uV on sample 1 and 2.6 uV on sample 2 from 5 ps to 20 ps, and the search's final offsets by 0.7 uV and 2.3 uV. On the extracted block at tt without mismatch (`signoff sim signoff/sbmixer.toml offset --corner tt --samples 0`, with `--at step_ps=40` and with the step at 20 ps), 40 ps moved each step of the search by at most 29 uV (0.016 LSB, at code -8), chose the same code and took 130 s for the sample against about 250 s.
+After a code step the difference settles through the IF poles and the DAC's own nodes. We stepped the code of the extracted block at tt, sample 1, within one transient and held each code for 60 ns, the last for 120 ns (ngspice on a copy of the run folder of `signoff sim signoff/sbmixer.toml offset --corner tt --samples 5 -j 2` on bf6756f, deck not kept). The error is the 10 ns window's mean less the last 10 ns of the same code, and the change is from the window before.
+
+| Settling (ns) | -8 to -4, S = 12: error, change (uV) | -4 to -5, S = 1: error, change (uV) | -5 to -15, S = 10: error, change (uV) |
+|---|---|---|---|
+| 10 | +1628, -4407 | -105, +811 | -2027, +8344 |
+| 20 | +358, -1270 | -2.5, +102 | -428, +1600 |
+| 30 | +78, -280 | +2.8, +5.4 | -93, +335 |
+| 40 | +15, -64 | +0.9, -2.0 | -18, +75 |
+
+A step of several units decays with a time constant of about 6.5 ns, 15 ns a decade, and the error left is about 0.28 of the change from the window before. D0 alone settles faster. The settling times follow from these runs.
+
+- A bit's first window must leave less than half an LSB, which the next step up puts right. If a bit that should be kept is dropped, the bits below it are all kept, and the next step up reaches the dropped code. A bit wrongly kept is impossible, since its second window decides. After 12.5 ns plus 15 ns a decade the first windows changed by at most 0.467 LSB over the 40 samples below (sample 22). Where bit0 was dropped and the next step read the same code (24 samples), bit0's window lay 0.21 to 0.31 of its change from the next step's window. We allow a change of 1 LSB.
+- A window read for its value starts 25 ns later. These windows and the untrimmed and final ones changed by at most 0.0157 LSB over the 40 samples (sample 25), within the limit of 0.02 LSB that held every window before.
+
+The block also remembers the DAC's earlier codes, for longer than any settling time that the search can afford. On sample 19 the search read code 2 at bit1, with D0 off since the start, at 0.4344 mV. In the single transient of 659bde5 the final window read the same code after D0 had been on for about 70 ns, at 0.3883 mV, 37.5 ns after D0 turned off. With the value windows at 40, 60 and 100 ns it read 0.3971, 0.3985 and 0.3990 mV, each window within 5 uV of the one before. The run of the deck before reads 0.4726 mV from the operating point. That single transient gave trimmed offsets from 84 uV below to 37 uV above the deck before over the 40 samples, with the same codes, and refused sample 19 on remeasure_lsb. The runs were `signoff sim signoff/sbmixer.toml offset --corner tt --samples 40 -j 2` on 659bde5 and ngspice on copies of its sample 19 with value_settle_ns changed (not kept).
+
+The final code therefore runs in a transient of its own from the operating point, with the untrimmed window's timing, as every step did before. Full scale follows in that transient after its settling time. The search still decides on windows that carry the DAC's history, and remeasure_lsb holds the final window to the search's windows at the same code read for their value. Its old limit of 0.01 LSB guarded against a sample redrawn between transients, which one transient cannot do. Over the 40 samples it reached 0.0190 LSB (sample 19), and we set 0.02 LSB. The start-up's slow tail adds a part that follows the untrimmed offset, since the final window lies at 60 ns and the search's windows up to about 250 ns later. Under switch_halved the untrimmed offset is -66.9 mV, and code -15 read -40.257 mV at bit0 and -40.909 mV in the final window, 0.97 % of the untrimmed offset apart. A limit of 0.2 % refused that run, and the coverage check gave no result, so the second term is 1.5 % of the untrimmed offset. For the 40 samples it adds about 0.05 LSB at most.
+
+The time step is a twelfth of the LO period, 34.7 ps (lo_steps). On the schematic the 390 ns window moved by 0.7 uV on sample 1 and 2.6 uV on sample 2 from 5 ps to 20 ps, and the search's final offsets by 0.7 uV and 2.3 uV. On the extracted block at tt without mismatch (`signoff sim signoff/sbmixer.toml offset --corner tt --samples 0`, with `--at step_ps=40` and with the step at 20 ps), 40 ps moved each step of the search by at most 29 uV (0.016 LSB, at code -8), chose the same code and took 130 s for the sample against about 250 s.
+
+`.save v(ifp) v(ifn)` does not speed the run. Sample 1 of the single transient of 659bde5, run alone in ngspice with and without the line side by side on a busy machine, took 68.1 s and 65.5 s of CPU, with the same figures.
+
+### Second simulation
+
+The deck before the single transient stays as `tests/cases/offset_restart.sp`, with its post script `tests/cases/offset_restart.py` and `tests/cases/offset_restart.toml`. It runs each step as its own transient from the operating point, with every window from 60 ns, and runs outside CI, for example with `signoff sim tests/cases/offset_restart.toml offset_restart --corner tt --samples 5 -j 2`.
+
+We hold the bench to it on the extracted block at tt. The deck before ran with `signoff sim signoff/sbmixer.toml offset --corner tt --samples 5 -j 2` on bf6756f, whose deck is the one kept. The kept configuration, `signoff sim tests/cases/offset_restart.toml offset_restart --corner tt --samples 5 -j 2` on 5938602, gave the same codes and every figure within 0.1 uV of that run. The bench ran with `signoff sim signoff/sbmixer.toml offset --corner tt --samples 40 -j 3` on 8d58a1a, whose deck is that of 5938602. Offsets are in mV.
+
+| Sample | Code, before and now | Untrimmed, before and now | Trimmed, before and now | Coverage, before and now |
+|---|---|---|---|---|
+| 1 | 2, 2 | 3.26097, 3.26097 | 0.465517, 0.465517 | 23.6988, 23.6870 |
+| 2 | -1, -1 | -1.6235, -1.6235 | 0.306175, 0.306175 | 26.5709, 26.5498 |
+| 3 | 0, 0 | 0.256336, 0.256336 | 0.256336, 0.256336 | 24.5577, 24.5433 |
+| 4 | 1, 1 | 1.83888, 1.83888 | 0.0787216, 0.0787216 | 26.2211, 26.2021 |
+| 5 | 1, 1 | 0.94033, 0.94033 | 0.769707, 0.769707 | 24.5300, 24.5126 |
+
+The untrimmed and final windows are the same windows as before, so they agree to the record's six digits. Full scale now starts 54 to 56 ns after the final window instead of 60 ns from the operating point, further down the start-up's tail, and the coverage reads 11 to 21 uV lower.
+
+Over the 40 samples we compare the bench with the signoff run of `.ci/run` on 4fbc5b8, whose block and offset deck are those of bf6756f.
+
+| Figure | Deck before | Bench |
+|---|---|---|
+| untrimmed offset, sigma of 40 samples | 2.658 mV | 2.658 mV |
+| trimmed offset, worst of 40 | 0.896484 mV (sample 10) | 0.896484 mV (sample 10) |
+| trim coverage, least of 40 | 16.678 mV (sample 14) | 16.652 mV (sample 14) |
+| codes | | the same at every sample |
+| coverage, bench less deck before | | -41 to +9 uV (sample 18 lowest) |
+
+signoff's extraction names the parasitic nets afresh in each run, and the order of the netlist moves a figure by up to about 3 uV between two runs of the same deck. The runs of this section happened to match.
+
+A sample took 70 s of CPU in the 40-sample run, 2813 s of user time for the whole `signoff sim`, three runs at a time beside the other work on the machine. The deck before took 96 s a sample in its 5-sample run, 482 s, two at a time. Run alone in ngspice side by side, sample 1 took 102.2 s of CPU with the deck before and 81.5 s with the bench, whose two transients run 424 ns on that sample, among the longest.
 
 ### Tests
 
-`tests/test_offset.py` runs the deck in ngspice on a synthetic sbmixer (`tests/cases/offset_synthetic.spice`), whose V(IFP) - V(IFN) is an offset of our choice less the signed code times an LSB of 1.6 mV, plus an LO term that only whole LO periods average out. The cases are offsets of both signs, offsets 0.01 LSB either side of a code boundary, an offset past full scale, and a copy of the deck with `tests/cases/offset_truncated.patch` applied, which never tries the next code up. The post script is tested on hand-written records and logs, missing, garbled and inconsistent.
+`tests/test_offset.py` runs the deck in ngspice on a synthetic sbmixer (`tests/cases/offset_synthetic.spice`), whose V(IFP) - V(IFN) is an offset of our choice less the signed code times an LSB of 1.6 mV, plus an LO term that only whole LO periods average out. The cases are offsets of both signs, offsets 0.01 LSB either side of a code boundary, an offset past full scale, and a copy of the deck with `tests/cases/offset_truncated.patch` applied, which never tries the next code up. The post script is tested on hand-written records and logs, missing, garbled and inconsistent, with each check just past and just within its limit and the worst window in either order.
 
 On the block, the test runs the bench on the schematic at tt and takes sample 1. A second bench, `tests/cases/offset_code.sp` with `tests/cases/offset_code.toml`, runs the same circuit with the code fixed through `--at code=...` and prints the offset and the current of the unit sink MD0 from the operating point. The search's final offset must agree with the fixed run at its code within 0.01 LSB. The LSB, the offset at code 0 less that at code +1, must agree with the unit current times RL from the sizing within 15 %.
 
@@ -265,6 +331,8 @@ On the block, the test runs the bench on the schematic at tt and takes sample 1.
 
 The hand calculation leaves out the switching pair's output resistance and the load's own mismatch.
 
+The final window now comes from the operating point, as the fixed run's does, and the test passed on 5938602. Two synthetic cases fail there, the offsets of 5.3 and -9.2 LSB, whose coverage reads 1.3 uV from the expected figure against a tolerance of 1 uV. The synthetic LO term is 6 mV at its peak, and a window whose edges fall between time points keeps about 1 uV of it. In the deck before, the untrimmed and full-scale windows both ran from the operating point on the same time points, and the residue cancelled in the coverage. Full scale now follows a code step in the second transient. The block's own LO ripple is 0.4 mV at its peak. Both cases stay in as they are.
+
 ### Planted fault
 
 The switch_halved fault draws and netlists M3 at half its sized width. Its [[fault]] entry does not name the trim_coverage row, whose 40 extracted samples would run for hours on the one core that signoff gives a fault. It runs our coverage check instead, `python -m tool coverage-check`, in the patched copy after `make netlist`, which remakes only the netlist. signoff runs the same command on a clean copy too, where it must pass.
@@ -273,10 +341,10 @@ The check runs this bench once, on the schematic at tt without mismatch, through
 
 | Copy | coverage_mv | Check |
 |---|---|---|
-| clean | 25.857 mV | passes |
-| switch_halved | -40.909 mV | catches the fault |
+| clean | 25.867 mV | passes |
+| switch_halved | -40.815 mV | catches the fault |
 
-Both figures come from the faults check of `.ci/run` on e5c9228, where the check took 16 s on the clean copy and 16 s under the fault. `signoff run signoff/sbmixer.toml --only faults -j 2` on 35df2e0 and `python -m tool coverage-check` alone in a clean clone gave the same figures. M3 at half width moves the offset past the whole range by tens of millivolts, which no mismatch sample brings back.
+Both figures come from `python -m tool coverage-check` on 5938602, in a clean copy and in a copy with the fault's patch applied and the netlist remade. The deck before gave 25.857 and -40.909 mV in the faults check of `.ci/run` on e5c9228, where the check took 16 s on the clean copy and 16 s under the fault. M3 at half width moves the offset past the whole range by tens of millivolts, which no mismatch sample brings back.
 
 ### Monte Carlo
 
@@ -330,7 +398,7 @@ Without mismatch, the extracted block has an offset of its own with the LO on. W
 | slow_hot | -1.008 | -1 | 0.957 |
 | fast_cold | -0.914 | -1 | 0.909 |
 
-The random part comes from the 40 samples of the signoff run in `.ci/run` on a clean clone, on the extracted block at tt.
+The random part comes from the 40 samples of the signoff run in `.ci/run` on a clean clone, on the extracted block at tt. Those runs, like the rest of this section and Monte Carlo and Figures at tt above, used the deck before the single transient. The bench gives the same codes, untrimmed and trimmed offsets and coverages within 0.05 mV on the same 40 seeds (Second simulation).
 
 | Figure | Value |
 |---|---|
