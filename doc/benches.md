@@ -313,7 +313,7 @@ Over the 40 samples we compare the bench with the signoff run of `.ci/run` on 4f
 
 signoff's extraction names the parasitic nets afresh in each run, and the order of the netlist moves a figure by up to about 3 uV between two runs of the same deck. The runs of this section happened to match.
 
-A sample took 70 s of CPU in the 40-sample run, 2813 s of user time for the whole `signoff sim`, three runs at a time beside the other work on the machine. The deck before took 96 s a sample in its 5-sample run, 482 s, two at a time. Run alone in ngspice side by side on the same extracted netlist, sample 2 took 107.9 s of CPU with the deck before and 67.0 s with the bench, whose two transients run 370 ns there, as in 23 of the 40 samples. Sample 1, at 424 ns, took 102.2 s and 81.5 s.
+A sample took 70 s of CPU in the 40-sample run, 2813 s of user time for the whole `signoff sim`, three runs at a time beside the other work on the machine. The deck before took 96 s a sample in its 5-sample run, 482 s, two at a time. Run alone in ngspice side by side on the same extracted netlist, sample 2 took 107.9 s of CPU with the deck before and 67.0 s with the bench, whose two transients run 370 ns there, as in 22 of the 40 samples. Sample 1, at 424 ns, took 102.2 s and 81.5 s.
 
 ### Tests
 
