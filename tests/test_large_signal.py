@@ -47,7 +47,7 @@ def test_intercept_against_single_tone_gain_drop(sweeps):
     # For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone
     # with two tones of the same level, so the intercept is the level plus the drop's inverse in dB.
     folder = sweeps["compression"] / "spec" / "compression" / "tt"
-    table = compression.measure_sweep(folder, compression.read_record(folder)).set_index("set_dbm")
+    table = compression.measure_sweep(folder, compression.read_levels(folder)).set_index("set_dbm")
     drop = 1 - 10 ** (-(table.loc[-35, "gain_db"] - table.loc[SINGLE_TONE_DBM, "gain_db"]) / 20)
     assert drop > 0, f"the gain rises from -35 to {SINGLE_TONE_DBM} dBm"
     estimate = SINGLE_TONE_DBM + 10 * math.log10(1 / drop)
