@@ -64,8 +64,10 @@ XM3COPY m3_drain m3_gate m3_source 0 m3_copy
 * of the linear gain drop, which rises slope times as fast as the level. Without a crossing the next level lies
 * margin_db over the point that the highest level predicts. Inside a bracket that is too wide the point lies
 * where the two ends' logarithms give it, or where the upper end predicts it when the lower end has not yet
-* compressed, and the next level lies refine_db from it towards the bracket's middle. The benches note
-* (Compression) gives the runs that set slope.
+* compressed. Where the point lies within bracket_db less least_db of an end, the next level lies refine_db from
+* it towards the other end, or nearer where a bracket of bracket_db with that end needs no more. Otherwise it lies
+* refine_db from the point towards the bracket's middle. The benches note (Compression) gives the runs that set
+* slope.
 .csparam reference_dbm = -35
 .csparam headroom_dbm = -15
 .csparam top_dbm = 5
@@ -74,6 +76,7 @@ XM3COPY m3_drain m3_gate m3_source 0 m3_copy
 .csparam slope = 1.25
 .csparam margin_db = 0.4
 .csparam refine_db = 0.2
+.csparam least_db = 0.05
 
 .control
 set num_threads=1
@@ -178,9 +181,10 @@ while done eq 0
   end
 
   * NEXT LEVEL
+  * Levels lie on a grid of 0.01 dB, so the bracket's width is compared with a little room for the rounding.
   let next = top_dbm + 100
   if upper le top_dbm
-    if upper - lower le bracket_db
+    if upper - lower lt bracket_db + 0.005
       let done = 1
     else
       let low_compression = compression[lower_index]
@@ -191,10 +195,24 @@ while done eq 0
       else
         let point = upper - (high_drop - one_db_drop) / slope
       end
-      if point - lower lt upper - point
-        let next = point + refine_db
-      else
+      if upper - point le bracket_db - least_db
         let next = point - refine_db
+        if next lt upper - bracket_db
+          let next = upper - bracket_db
+        end
+      else
+        if point - lower le bracket_db - least_db
+          let next = point + refine_db
+          if next gt lower + bracket_db
+            let next = lower + bracket_db
+          end
+        else
+          if point - lower lt upper - point
+            let next = point + refine_db
+          else
+            let next = point - refine_db
+          end
+        end
       end
       if next lt lower + 0.1
         let next = lower + 0.1
