@@ -19,13 +19,15 @@ COMPRESSION_DB = 1.0
 
 # The level that the RF tone at the pin gives against the level that the deck set (dB).
 LEVEL_TOLERANCE_DB = 0.05
-# The widest pair of levels across the crossing, over which linear interpolation stays within a few hundredths
-# of a dB on this block's curve (dB).
+# The widest pair of levels across the crossing (dB). Linear interpolation over 1 dB read the block's point up to
+# 0.05 dB low, since the curve steepens (benches note, Compression).
 BRACKET_DB = 1.0
 # Each record is resampled at this step from the simulator's points, which the deck writes as they are.
 RESAMPLE_STEP = 10e-12
-# Fewest points in a headroom window, a tenth of what the deck's step gives.
+# Fewest points in a headroom window, a tenth of what the deck's step gives, and the step at which the splines
+# through them are searched for the troughs.
 MINIMUM_POINTS = 500
+TROUGH_STEP = 1e-12
 
 
 def read_record(folder, name):
@@ -165,14 +167,17 @@ def compression_point(levels, gains):
 def headroom(time, columns, start):
     """Least VDS - VDSAT of M1, and of M2 and M3 while each conducts, over the window of the record from start (V).
 
-    Taken on the simulator's own points, since a spline would carry a switch's fall into the time its gate is high.
+    The troughs are sharp, so the least is taken on cubic splines through the simulator's points at TROUGH_STEP.
     """
     if len(columns) != len(COLUMNS):
         raise MeasurementError(f"{len(columns)} waveforms, not the {len(COLUMNS)} of the headroom level")
-    window = (time >= start + 1 / IF_HZ) & (time <= start + 2 / IF_HZ)
-    if numpy.count_nonzero(window) < MINIMUM_POINTS:
-        raise MeasurementError(f"the window of the headroom level holds {numpy.count_nonzero(window)} points")
-    _, _, m1, m2, m3, gates = columns[:, window]
+    window_start, window_stop = start + 1 / IF_HZ, start + 2 / IF_HZ
+    inside = numpy.flatnonzero((time >= window_start) & (time <= window_stop))
+    if len(inside) < MINIMUM_POINTS:
+        raise MeasurementError(f"the window of the headroom level holds {len(inside)} points")
+    span = slice(max(inside[0] - 3, 0), inside[-1] + 4)
+    grid = window_start + numpy.arange(int(round(1 / (IF_HZ * TROUGH_STEP))) + 1) * TROUGH_STEP
+    m1, m2, m3, gates = interpolate.CubicSpline(time[span], columns[2:, span], axis=1)(grid)
     if not numpy.any(gates >= 0) or not numpy.any(gates <= 0):
         raise MeasurementError("the LO does not turn both switches on in the window of the headroom level")
     return {

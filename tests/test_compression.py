@@ -32,15 +32,24 @@ def raw_time(start, stop):
     return start + numpy.concatenate([[0.0], numpy.cumsum(steps)])
 
 
-def standard_headroom(time):
-    gates = numpy.sin(2 * math.pi * 2.4e9 * time)
-    return {
-        "m1": 0.120 + 0.010 * numpy.sin(2 * math.pi * 4.8e9 * time),
-        # M2 dips to 0 V while its gate is low; only the conducting half counts.
-        "m2": numpy.where(gates >= 0, 0.060 + 0.02 * numpy.cos(2 * math.pi * IF_HZ * time), 0.0),
-        "m3": numpy.where(gates <= 0, 0.070 + 0.02 * numpy.cos(2 * math.pi * IF_HZ * time), 0.0),
-        "gates": gates,
-    }
+def switch_senses(gates, m2, m3):
+    """Each switch's margin holds its level with an IF ripple while its gate is the higher, and falls smoothly by
+    up to 0.1 V while it is the lower. Only the conducting half counts."""
+    def senses(time):
+        values = {"gates": gates(time)}
+        ripple = 0.02 * numpy.cos(2 * math.pi * IF_HZ * time)
+        values["m2"] = m2 + ripple - 0.1 * numpy.minimum(values["gates"], 0) ** 4
+        values["m3"] = m3 - ripple - 0.1 * numpy.maximum(values["gates"], 0) ** 4
+        values["m1"] = 0.120 + 0.010 * numpy.sin(2 * math.pi * 4.8e9 * time)
+        return values
+    return senses
+
+
+def lo(time):
+    return numpy.sin(2 * math.pi * 2.4e9 * time)
+
+
+standard_headroom = switch_senses(lo, 0.060, 0.070)
 
 
 def level_waveforms(time, level_dbm, gain_db, pin_dbm=None, decay_volts=0.0, start=0.0):
@@ -256,26 +265,31 @@ def headroom_record(tmp_path, senses):
 
 @pytest.mark.parametrize("m2, m3, least", [(0.060, 0.070, 0.040), (0.070, 0.060, 0.040), (0.050, 0.075, 0.030)])
 def test_switch_headroom_takes_the_conducting_switch_in_either_order(tmp_path, m2, m3, least):
+    margins = compression.headroom(*headroom_record(tmp_path, switch_senses(lo, m2, m3)))
+    # The splines carry a little of the fall into the conducting half, under 0.1 mV at these points.
+    assert margins["switch"] == pytest.approx(least, abs=1e-4)
+    assert margins["m1"] == pytest.approx(0.110, abs=2e-5)
+
+
+def test_trough_between_points_against_hand_calculation(tmp_path):
+    # M1's sense dips by 50 mV over about 100 ps at 491.027 ns, 13 ps from the points on either side.
+    dip = 4.91027e-7
+
     def senses(time):
         values = standard_headroom(time)
-        ripple = 0.02 * numpy.cos(2 * math.pi * IF_HZ * time)
-        values["m2"] = numpy.where(values["gates"] >= 0, m2 + ripple, -1.0)
-        values["m3"] = numpy.where(values["gates"] <= 0, m3 - ripple, -1.0)
+        values["m1"] = 0.120 - 0.05 * numpy.exp(-(((time - dip) / 100e-12) ** 2))
         return values
 
-    margins = compression.headroom(*headroom_record(tmp_path, senses))
-    assert margins["switch"] == pytest.approx(least, abs=2e-4)
-    assert margins["m1"] == pytest.approx(0.110, abs=2e-4)
+    time, columns, start = headroom_record(tmp_path, senses)
+    trough = 0.070
+    assert compression.headroom(time, columns, start)["m1"] == pytest.approx(trough, abs=1e-4)
+    window = (time >= start + 1 / IF_HZ) & (time <= start + 2 / IF_HZ)
+    assert columns[2][window].min() > trough + 5e-4
 
 
 def test_headroom_without_the_lo_fails(tmp_path):
-    def senses(time):
-        values = standard_headroom(time)
-        values["gates"] = numpy.full_like(time, 0.3)
-        return values
-
     with pytest.raises(MeasurementError, match="does not turn both switches on"):
-        compression.headroom(*headroom_record(tmp_path, senses))
+        compression.headroom(*headroom_record(tmp_path, switch_senses(lambda time: numpy.full_like(time, 0.3), 0.06, 0.07)))
 
 
 def test_headroom_window_with_too_few_points_fails(tmp_path):

@@ -10,9 +10,21 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import compression
-from conversion import MeasurementError, read_waveform
+from conversion import IF_HZ, MeasurementError, read_waveform
 
 HEADROOM_COLUMNS = 6
+
+
+def headroom(time, columns):
+    """Least VDS - VDSAT of M1, and of M2 and M3 while each conducts, on the linearised points of the window (V)."""
+    window = time >= time[0] + 1 / IF_HZ
+    _, _, m1, m2, m3, gates = (column[window] for column in columns)
+    if not numpy.any(gates >= 0) or not numpy.any(gates <= 0):
+        raise MeasurementError("the LO does not turn both switches on in the window of the headroom level")
+    return {
+        "m1": float(numpy.min(m1)),
+        "switch": float(min(numpy.min(m2[gates >= 0]), numpy.min(m3[gates <= 0]))),
+    }
 
 
 def measure(folder):
@@ -29,7 +41,7 @@ def measure(folder):
     time, columns = waveforms[at_headroom[0]]
     if len(columns) != HEADROOM_COLUMNS:
         raise MeasurementError(f"{len(columns)} waveforms at the headroom level, not {HEADROOM_COLUMNS}")
-    return table, compression.headroom(time, numpy.asarray(columns), time[0])
+    return table, headroom(time, columns)
 
 
 def main():
