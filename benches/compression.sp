@@ -230,6 +230,7 @@ while done eq 0
         let low_drop = 10 * log10(1 - 10 ^ (-low_compression / 20))
         let next = lower + (one_db_drop - low_drop) / slope + margin_db
       else
+        * A level that has not compressed measurably predicts nothing, so the next lies 6 dB over it.
         let next = lower + 6
       end
       if next gt top_dbm

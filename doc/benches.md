@@ -76,9 +76,7 @@ The gain reads up to 0.017 dB higher at 10 ps. Most of that is the linear interp
 
 ## Compression
 
-The deck drives the block as the conversion bench does, with the same LO, loads and trim code at full scale. An ngspice control loop steps the RF level through -35 and -15 dBm and then up from -12 to +5 dBm in 1 dB steps. The level at -35 dBm is the small-signal reference and the one at -15 dBm gives the headroom. Each level is its own transient from the operating point, with the conversion bench's settling and window (the IF period from 100 ns and the window from 200 to 300 ns), at a 10 ps step, 41 points to a cycle of the 2.41 GHz tone. The deck writes each level's IF difference and RF at the pin to a file of its own and lists the files in `compression_record.txt`.
-
-The loop stops after the first level whose gain has fallen 1.1 dB below the gain at -35 dBm, since the levels above it add nothing to the crossing and cost about 1.6 min each on the extracted block. It judges this from one bin of a discrete Fourier transform at each tone over the whole record, and the post script measures every level again from the window. The two agreed within 0.002 dB at -11 dBm at every corner in the runs below, so the 0.1 dB over the crossing's 1 dB leaves the post script a level past the crossing.
+The deck drives the block as the conversion bench does, with the same LO, loads and trim code at full scale. One transient carries every RF level. Each level adds its change of peak from a sine source of its own, and the sources sit in series at the pin. A source starts at a whole RF period, so that the tone keeps its phase and the pin sees no step. The control loop stops the run just past each window, sets the next source with `alter` and resumes. The level at -35 dBm is the small-signal reference and the one at -15 dBm gives the headroom.
 
 | Figure | Printed by | Meaning |
 |---|---|---|
@@ -86,15 +84,73 @@ The loop stops after the first level whose gain has fallen 1.1 dB below the gain
 | headroom_m1_mv | post script | least VDS - VDSAT of M1 over the window at -15 dBm |
 | headroom_switch_mv | post script | least VDS - VDSAT of M2 or M3 over the window at -15 dBm, each while its gate is the higher |
 
-The post script takes each level's gain as the conversion post script does and fails a level whose window differs from the IF period before it by more than 1 %, as there. It also fails a level whose RF tone at the pin reads more than 0.05 dB from the level that the deck set. The linear interpolation of `linearize` at 10 ps reads the 2.41 GHz tone 0.02 dB low, the same at every level, so the compression point is found on the levels that the deck set. The crossing is the first level whose gain has fallen 1 dB or more, interpolated linearly against the level below it. Where no level has fallen 1 dB, the post script prints the top of the sweep and says that it is a lower bound.
+### Levels
+
+The deck runs -35 and -15 dBm first and then chooses each further level from those already run. It stops when a crossing of 1 dB lies between two levels at most 1 dB apart, the spacing of the sweep that it replaces. After each window it reads the gain from one bin of a discrete Fourier transform at the IF over the window, against the peak that it set. The post script measures every level again.
+
+- Without a crossing, the next level lies 0.4 dB over the point that the highest level predicts. The prediction takes the logarithm of the linear gain drop to rise 1.25 dB per dB of level. Where the highest level has compressed by 0.01 dB or less, the next lies 6 dB over it.
+- Inside a bracket that is too wide, the point lies where the logarithms at the two ends give it, or where the upper end predicts it when the lower end has compressed by 0.01 dB or less. Where the point lies within 0.95 dB of an end, the next level lies 0.2 dB from it towards the other end, or nearer the point where a bracket of 1 dB with that end needs no more. Otherwise the next level lies 0.2 dB from the point towards the middle of the bracket.
+- Where no level crosses up to +5 dBm, the deck stops there and the post script prints +5 dBm as a lower bound. The deck runs at most eight levels.
+
+A cubic term alone would give a slope of 1 dB per dB. On the extracted block the logarithm rose 1.32 dB per dB from -15 to -12 dBm at tt and 1.16 at slow_hot, in the sweep of a transient a level (Figures below). A slope of 1 predicts the point 1.2 dB high at tt. With 1.25 the prediction lay 0.23 dB over the point at tt, 0.25 dB under it at slow_hot and 0.48 dB over it at fast_cold, so the first chosen level lay 0.15 to 0.88 dB over the point. On the extracted block the deck ran four levels at every corner, -35 dBm, -15 dBm, the level over the predicted point and one just under the point. On the schematic at tt the first chosen level lay 1.43 dB over the point, and the deck ran five.
+
+### Settling and step
+
+The first level starts with both tones at phase 0 and has the conversion bench's window from 200 to 300 ns, after the IF period from 100 ns (Conversion, Settling). Every later level settles for 40 ns after its source starts, and its record is again the IF period before the window and the window. The post script fails a level whose window differs from the IF period before it by more than 1 %, as the conversion post script does.
+
+We measured the settling after a change of level on the schematic at tt, with a copy of the deck that ran -35 dBm from 0, -15 dBm from 300 ns and -11.5 dBm from 700 ns in one transient at 10 ps (`signoff sim` with `--schematic --corner tt --samples 0`, on bf6756f, not kept). A window that starts later than the change by the settling below reads:
+
+| Settling (ns) | settling_pct, -15 dBm | gain, -15 dBm (dB) | settling_pct, -11.5 dBm | gain, -11.5 dBm (dB) |
+|---|---|---|---|---|
+| 0 | 22.9 | 9.4048 | 7.42 | 8.8709 |
+| 20 | 1.15 | 9.4052 | 0.33 | 8.8713 |
+| 30 | 0.23 | 9.4053 | 0.062 | 8.8713 |
+| 40 | 0.041 | 9.4053 | 0.019 | 8.8713 |
+| 200 | 0.002 | 9.4057 | 0.002 | 8.8718 |
+
+The change decays with a time constant of 6 to 7 ns. The mean of M1's gate over the window moved by under 0.02 mV from the change to 200 ns after it, so the bias network's slow time constant (Conversion, Settling) does not enter. At 40 ns the gain lies within 0.0005 dB of its value after 200 ns. On the extracted block settling_pct was at most 0.071 % at any later level and corner in the runs below, and 0.103 % at -35 dBm after the start.
+
+The step is 20 ps, 21 points to a cycle of the 2.41 GHz tone. The deck writes the simulator's own points for the whole run, and the post script resamples each record at 10 ps with cubic splines before it takes the tones. Linear interpolation at 20 ps, as `linearize` does, read the tone at -15 dBm 0.067 to 0.075 dB low in the run above with `--at step_ps=20`, past the post script's tolerance on the level at the pin (Checks). The splines read it within 0.0002 dB on the extracted block. At the step of 20 ps the gain at -35 dBm read 9.3226 dB at tt, against 9.3472 dB at 10 ps with `linearize`. Most of that is the reading of the RF tone, which is the same at every level and leaves the compression point alone.
+
+### Checks
+
+The post script takes each level's gain as the conversion post script does. It fails a level that has not settled, and a level whose RF tone at the pin reads more than 0.05 dB from the level that the deck set. The crossing is the first level whose gain has fallen 1 dB or more, interpolated linearly against the level below it. The post script fails the run when those two levels lie further apart than the deck's widest bracket (Levels), and where no level has fallen 1 dB, it prints the top of the sweep and says that it is a lower bound.
 
 ### Headroom
 
 The extracted block's devices have no fixed names, so the deck reads VDSAT from copies. Each copy is one piece of M1, M2 or M3 at its sized width, length and fingers (`build/cells/copies.spice`, which the netlist generator writes from the sizing). E sources put the block's gate, drain and source voltages on it, from the nets G1, T, GP, GN, DP and DN, and its bulk is at ground. The test `tests/test_large_signal.py` holds each copy's VDSAT within 0.01 mV of that of the first piece of its device in the schematic, over 10 ns at -15 dBm at tt (`tests/cases/headroom_copies.sp`). The run gave under 1e-11 mV, while M2's VDSAT moved over 210 mV.
 
-The post script takes the least VDS - VDSAT over the window at -15 dBm. For a switch it counts only the times at which its gate is above the other switch's gate. Each switch's least falls at the trough of its own side's IF, and M1's where the tail node is lowest.
+The post script takes the least VDS - VDSAT over the window at -15 dBm, on cubic splines through the simulator's points searched at a 1 ps step, since the troughs are sharp. For a switch it counts only the times at which its gate is above the other switch's gate. Each switch's least falls at the trough of its own side's IF, and M1's where the tail node is lowest.
 
 ### Figures
+
+Each corner on the extracted block, from `signoff sim signoff/sbmixer.toml compression --corner CORNER --samples 0 -j 1` on 6f328da for the deck of one transient, three at once. The sweep of a transient a level ran with the same command on bf6756f at tt and slow_hot, and with `signoff sim tests/cases/compression_sweep.toml compression_sweep --corner fast_cold --samples 0 -j 1` on fa4a3f7. CPU is the user time of the whole command under `/usr/bin/time`, on a machine loaded with about twelve runs. The same deck took 4.2 to 4.3 min a corner in runs of e2848bd two at once.
+
+| Figure | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| input P1dB, one transient (dBm) | -11.4073 | -11.6389 | -11.4734 |
+| input P1dB, a transient a level (dBm) | -11.4352 | -11.6697 | -11.5126 |
+| M1 headroom, one transient (mV) | 26.191 | -12.283 | 45.065 |
+| M1 headroom, a transient a level (mV) | 26.845 | -11.628 | 45.692 |
+| switch headroom, one transient (mV) | -111.712 | -64.807 | -132.418 |
+| switch headroom, a transient a level (mV) | -110.533 | -63.743 | -131.306 |
+| levels chosen after -15 dBm (dBm) | -10.79, -11.61 | -11.49, -11.84 | -10.59, -11.59 |
+| CPU, one transient (min) | 5.4 | 5.3 | 5.5 |
+| CPU, a transient a level (min) | 9.5 | 9.4 | 9.1 |
+
+The sweep of a transient a level ran -35, -15, -12 and -11 dBm and stopped at -11 dBm, whose gain had fallen 1.14, 1.20 and 1.19 dB. The compression points agree within 0.04 dB. Most of the difference is the sweep's linear interpolation over 1 dB of a curve that steepens. Interpolated on the logarithm of the linear gain drop instead, the sweep's levels give -11.392, -11.635 and -11.464 dBm, within 0.016 dB of the new deck. Both headrooms read 0.6 to 1.2 mV lower than in the sweep, past the 0.5 mV that we hold them to. The difference is in the reading of sharp troughs. The sweep took its least on the 10 ps grid of `linearize`, which cuts them. We ran the deck on the schematic at tt at both steps, with `signoff sim signoff/sbmixer.toml compression --schematic --corner tt --samples 0 -j 1` on 6f328da, adding `--at step_ps=10` for the second:
+
+| Run | input P1dB (dBm) | M1 headroom (mV) | switch headroom (mV) | CPU (min) |
+|---|---|---|---|---|
+| one transient, 20 ps | -10.7694 | 38.281 | -131.431 | 1.8 |
+| one transient, 10 ps | -10.7734 | 38.346 | -131.656 | 3.3 |
+| a transient a level, 10 ps | -10.7960 | 39.216 | -130.720 | 3.2 |
+
+The last row comes from `signoff sim tests/cases/compression_sweep.toml compression_sweep --schematic --corner tt --samples 0 -j 1` on e2848bd.
+
+The sweep's reading on the same points, the least on a linear 10 ps grid, gave 39.170 and -130.672 mV at 10 ps, within 0.05 mV of the sweep (a script not kept). The splines at 20 ps lie within 0.23 mV of those at 10 ps, where the least of the points alone lay 0.69 mV off for the switches.
+
+The sizer note (Compression point against the bench) sets the figures of 1801adf beside the sizer's estimates, from the runs when the sweep held seven levels up to -10 dBm:
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
@@ -105,13 +161,17 @@ The post script takes the least VDS - VDSAT over the window at -15 dBm. For a sw
 | switch headroom, schematic (mV) | -131 | -81 | -155 |
 | switch headroom, extracted (mV) | -111 | -64 | -131 |
 
-The extracted figures come from `signoff sim signoff/sbmixer.toml compression --corner tt,slow_hot,fast_cold --samples 0`, and the schematic ones from the same command with `--schematic`, both on 1801adf, when the sweep held seven levels up to -10 dBm. The sizer note (Compression point against the bench) sets these figures beside the sizer's estimates.
-
-The sweep of four levels, -35, -15, -12 and -11 dBm, gave the same figures on the extracted block in the same command on 5bee258: input P1dB -11.435, -11.670 and -11.513 dBm, M1 headroom 26.8, -11.6 and 45.7 mV and switch headroom -110.5, -63.7 and -131.3 mV. The levels that it leaves out lie below the headroom level, and the gain at -11 dBm had fallen 1.14, 1.20 and 1.19 dB. Each corner took 8.5 min on one core of a machine loaded with about nine runs, where the seven levels had taken 11.2 to 11.6 min in the signoff run of `.ci/run` on 1801adf.
+Those come from `signoff sim signoff/sbmixer.toml compression --corner tt,slow_hot,fast_cold --samples 0`, and the schematic ones from the same command with `--schematic`.
 
 ### Second simulation
 
-The test `tests/test_large_signal.py` runs the compression and intermod benches on the schematic at tt through `signoff sim`. It then runs the conversion bench at the compression point that the sweep found and holds its gain to 1.0 dB within 0.1 dB under the same bench at -40 dBm. A level off by a factor of 2 in amplitude would be 6 dB from the crossing and move that drop by several dB. In the pytest run of `.ci/run` on 1801adf the sweep crossed at -10.796 dBm, and the conversion bench gave 9.6292 dB at -40 dBm and 8.6127 dB there, a drop of 1.017 dB.
+The sweep of a transient a level is kept as `tests/cases/compression_sweep.sp`, with `tests/cases/compression_sweep.toml` and its post script, and runs outside CI with `signoff sim tests/cases/compression_sweep.toml compression_sweep --corner CORNER --samples 0 -j 1`. It is the deck before this change, each level its own transient from the operating point at 10 ps, read through `linearize`. The table under Figures holds the bench to it.
+
+The test `tests/test_large_signal.py` runs the compression and intermod benches on the schematic at tt through `signoff sim`. It then runs the conversion bench at the compression point that the bench found and holds its gain to 1.0 dB within 0.1 dB under the same bench at -40 dBm. A level off by a factor of 2 in amplitude would be 6 dB from the crossing and move that drop by several dB. In a run of the test file on e2848bd (`python -m pytest tests/test_large_signal.py`) the bench crossed at -10.7694 dBm, and the conversion bench gave 9.6129 dB at -40 dBm and 8.6175 dB there, a drop of 0.995 dB. The file took 9.1 min of CPU on one worker, with the three conversion runs that other tests share, and the compression run in it takes about 1.8 min.
+
+### Tests
+
+`tests/test_compression.py` runs the deck in ngspice on a synthetic sbmixer (`tests/cases/compression_synthetic.spice`), whose IF fundamental falls by 3/4 k3 A^2 + 5/8 k5 A^4 of itself at an RF peak A, so that the test knows the compression point in closed form. The cases are a point that the first chosen level brackets, a cubic far over -15 dBm whose first two chosen levels fall under the point, a fifth power whose first chosen level lies 4 dB over it, a point under -15 dBm, and a block that never compresses, which climbs to +5 dBm and gives the lower bound. Each must land within 0.05 dB of the closed form with a bracket of 1 dB or less. The post script is tested on written records and waveforms at uneven steps: either side of the level tolerance and of the widest bracket, a step that has not settled, levels in either order, a trough between points, which the splines must find within 0.1 mV, and a missing or garbled record or waveform.
 
 ## Intermodulation
 
