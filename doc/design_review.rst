@@ -50,8 +50,8 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R8
      - The compression sweep ends before the 1 dB point.
      - medium
-     - The compression bench sweeps to +5 dBm and stops only after a level has fallen 1.5 dB. Where no level falls 1 dB, its post script prints the top of the sweep and says that it is a lower bound (benches note, Compression). On the extracted block every corner crosses, between -12 and -11 dBm.
-     - The input_p1db row at all three corners, the post script's tests in tests/test_compression.py (a curve that never compresses, one that recovers after its first crossing, points in both orders), and tests/test_large_signal.py, which holds the conversion bench's gain at the crossing 1 dB under its small-signal gain.
+     - The compression bench runs the reference and headroom levels, then levels chosen around the point that the drop at -15 dBm predicts, until two levels at most 1 dB apart bracket the crossing. With no crossing it climbs to +5 dBm, and its post script prints the top and says that it is a lower bound (benches note, Compression). On the extracted block every corner crosses, between -12 and -11 dBm.
+     - The input_p1db row at all three corners, the post script's tests in tests/test_compression.py (a curve that never compresses, one that recovers after its first crossing, points in both orders, and the deck on a synthetic block whose first chosen level lands under, on and over its point), and tests/test_large_signal.py, which holds the conversion bench's gain at the crossing 1 dB under its small-signal gain.
    * - R9
      - One IF pole leaves the LO near -5 dBc at the output.
      - low
