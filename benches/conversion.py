@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import numpy
+from scipy.interpolate import CubicSpline
 
 from tool import predict
 from tool.sizing import load_sizing
@@ -20,6 +21,12 @@ SUPPLY = re.compile(r"supply_ma\s*=\s*(\S+)")
 # The window's change from the IF period before it, RMS over the IF tone's RMS.
 # The benches note (Conversion) gives the runs that set it.
 SETTLING_LIMIT_PCT = 1.0
+
+# The deck writes the simulator's own time points, and the post script puts them on an even grid by a cubic spline.
+# A linear interpolation, as linearize makes, read the 2.41 GHz tone at the pin 0.037 dB low at the deck's 15 ps step
+# on the extracted block. The spline's error on that tone stays under 0.001 dB up to the largest step allowed here.
+GRID_STEP = 10e-12
+LARGEST_STEP = 25e-12
 
 
 class MeasurementError(Exception):
@@ -73,6 +80,25 @@ def tone_amplitude(time, values, frequency):
     return 2.0 * abs(spectrum[int(round(cycles))]) / count
 
 
+def resample(time, columns, span, grid_step=GRID_STEP):
+    """The columns on an even grid over the last span of the record, by a cubic spline through the simulator's points."""
+    steps = numpy.diff(time)
+    if not numpy.all(steps > 0):
+        raise MeasurementError("the time points do not rise from one row to the next")
+    count = int(round(span / grid_step))
+    if abs(count * grid_step - span) > 1e-6 * grid_step:
+        raise MeasurementError(f"the {grid_step:.4g} s grid makes no whole number of samples in {span:.4g} s")
+    grid = time[-1] - span + numpy.arange(count + 1) * grid_step
+    if time[0] > grid[0] + 1e-3 * grid_step:
+        raise MeasurementError(f"the record spans {time[-1] - time[0]:.4g} s, less than the {span:.4g} s it must hold")
+    inside = time >= grid[0] - LARGEST_STEP
+    largest = steps[inside[1:]].max()
+    if largest > LARGEST_STEP + 1e-15:
+        raise MeasurementError(f"the simulator stepped {largest:.4g} s, more than {LARGEST_STEP:.4g} s, inside the record")
+    grid[-1] = time[-1]
+    return grid, [CubicSpline(time, values)(grid) for values in columns]
+
+
 def split_periods(time):
     """Sample count of one IF period; the record must hold the period before the window and the window."""
     count, step = uniform_window(time)
@@ -91,8 +117,12 @@ def settling_pct(difference, period, if_amplitude):
 
 
 def measure(path):
-    time, (difference, rf) = read_waveform(path)
-    return measure_columns(time, difference, rf)
+    """Figures from the deck's record, which ends with the window and holds the IF period before it."""
+    time, columns = read_waveform(path)
+    if len(columns) != 2:
+        raise MeasurementError(f"{path}: {len(columns)} waveforms, not the IF difference and the RF")
+    grid, (difference, rf) = resample(time, columns, 2 / IF_HZ)
+    return measure_columns(grid, difference, rf)
 
 
 def measure_columns(time, difference, rf):

@@ -23,28 +23,28 @@ CIFN ifn 0 0.5p
 * SETTLING AND WINDOW
 * Both tones start at phase 0, at their mean value, so the transient operating point already holds CRF, CLOP and CLON
 * at their settled charge. A source started at another phase steps its DC value through the coupling capacitor.
-* The LO's onset still shifts the mean of the tail node and of M1's gate a little. The slowest time constant is RB1
-* against CRF and M1's gate, about 90 ns, and 2.2 of them pass before the window at 200 ns (the LO coupling, RLOP
-* against CLOP, is about 11 ns, and the IF poles about 4 ns).
-* The record holds the IF period before the window too, and the post script fails the run where the two differ.
-.param window_ns = 200
-.csparam record_start = {(window_ns - 100) * 1n}
+* The LO's onset still shifts the mean of the tail node and of M1's gate a little. The benches note (Conversion,
+* Settling) gives the long run that sets the window's start.
+* The record holds the IF period before the window too, and the post script fails the run where the two differ. It
+* starts 1 ns early, so that the post script's spline has points on both sides of the record's first instant.
+.param window_ns = 150
+.csparam record_start = {(window_ns - 101) * 1n}
 .csparam window_start = {window_ns * 1n}
 .csparam window_stop = {(window_ns + 100) * 1n}
 
 * TIME STEP
-* 41 points to a cycle of the RF tone, as in the compression and intermod benches. The benches note (Conversion,
-* Time step) gives the runs at half this step.
-.param step_ps = 10
+* The deck writes the simulator's own points, and the post script reads them through a cubic spline. The benches note
+* (Conversion, Time step) compares this step with 10 ps.
+.param step_ps = 15
 .csparam time_step = {step_ps * 1p}
 
 .control
 set num_threads=1
+save v(ifp) v(ifn) v(rf) vdd#branch
 tran $&time_step $&window_stop $&record_start $&time_step
 meas tran supply_a avg i(vdd) from=$&window_start to=$&window_stop
 let supply_ma = -1000 * supply_a
 print supply_ma
-linearize v(ifp) v(ifn) v(rf)
 let difference = v(ifp) - v(ifn)
 set wr_singlescale=false
 wrdata conversion.txt difference v(rf)

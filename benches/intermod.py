@@ -8,7 +8,7 @@ import numpy
 import pandas
 
 from compression import LEVEL_TOLERANCE_DB, read_record
-from conversion import LO_HZ, MeasurementError, read_waveform, tone_amplitude, uniform_window
+from conversion import LO_HZ, MeasurementError, read_waveform, resample, tone_amplitude, uniform_window
 from tool import mixer, predict
 from tool.sizer import dbm
 from tool.sizing import load_sizing
@@ -90,7 +90,7 @@ def measure_level(path, tones=TONES):
     time, columns = read_waveform(path)
     if len(columns) != 2:
         raise MeasurementError(f"{path}: {len(columns)} waveforms, not the IF difference and the RF")
-    difference, rf = columns
+    time, (difference, rf) = resample(time, columns, tones.window_s)
     count, period = split_window(time, tones)
     window = slice(count - period, count + 1)
 

@@ -19,20 +19,30 @@ RLON lon_source lon 50
 CIFP ifp 0 0.5p
 CIFN ifn 0 0.5p
 
-* SETTLING AND WINDOW
-* The tones repeat together every 400 ns, so the window is 400 ns from 200 ns, where the conversion bench's window
-* starts. The post script fails a level whose IF difference steps across the window.
+* SETTLING AND WINDOWS
+* Both levels run in one transient, each with a 400 ns window, in which the tones repeat together. The first level's
+* window ends at the first instant at least 400 ns after window_ns where both tones pass through zero, which they do
+* together every 200 ns. There the deck stops, alters both sources to the second level and resumes. A source altered
+* at another instant would step its DC value through CRF, which settles with RB1 in about 90 ns.
+* The second level's window starts settle_ns after the alter. The benches note (Intermodulation, Settling) gives the
+* runs that set both. The post script fails a level whose IF difference steps across its window.
 * The tones are 2.5 MHz apart, not 5 MHz, because with IF tones at 10 and 15 MHz the lower third-order product falls
 * at 5 MHz, on the second-order product at the tones' spacing.
 .param window_ns = 200
-.csparam window_start = {window_ns * 1n}
-.csparam window_stop = {(window_ns + 400) * 1n}
+.param settle_ns = 50
+.csparam switch_time = {200n * ceil((window_ns + 400) / 200)}
+.csparam record_start = {200n * ceil((window_ns + 400) / 200) - 401n}
+.csparam record_stop = {200n * ceil((window_ns + 400) / 200) + (settle_ns + 400) * 1n}
 .csparam lower_hz = 2.410G
 .csparam upper_hz = 2.4125G
 
-* ACCURACY
+* TIME STEP AND ACCURACY
+* The deck writes the simulator's own points, and the post script reads them through a cubic spline, as in the
+* conversion bench. The step stays at 10 ps, since at 20 ps the products on the schematic at tt rose 3.86 dB per dB.
 * The products at -30 dBm are about 60 dB under the IF tones, near the extracted block's error floor at the default
 * reltol of 1e-3, which put the slope between the levels at 3.7 dB per dB on the extracted block at tt.
+.param step_ps = 10
+.csparam time_step = {step_ps * 1p}
 .options reltol=1e-4
 
 .control
@@ -41,21 +51,26 @@ save v(ifp) v(ifn) v(rf)
 echo index level_dbm file > intermod_record.txt
 let index = 0
 set wr_singlescale=false
+stop when time > $&switch_time
 
 foreach level -30 -25
   * LEVEL
   let peak = sqrt(200 * 10 ^ (($level - 30) / 10))
   alter @vrf1[sin] = [ 0 $&peak $&lower_hz ]
   alter @vrf2[sin] = [ 0 $&peak $&upper_hz ]
-  tran 10p $&window_stop $&window_start 10p
+  if index = 0
+    tran $&time_step $&record_stop $&record_start $&time_step
+  else
+    delete all
+    resume
+  end
 
   * WAVEFORM
+  * Each file ends with its level's window, and the second holds the first level's record before it.
   let difference = v(ifp) - v(ifn)
-  linearize difference v(rf)
   set file = intermod_{$&index}.txt
   wrdata $file difference v(rf)
   echo $&index $level $file >> intermod_record.txt
-  destroy all
   let index = index + 1
 end
 .endc

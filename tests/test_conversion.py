@@ -10,9 +10,18 @@ LO_PEAK = 0.002
 RF_PEAK = 0.014142
 
 
-def write_waveform(path, span=200e-9, step=5e-12, decay_volts=0.0, decay_seconds=20e-9):
-    """Two columns in ngspice wrdata form over the period before the window and the window, closed as linearize leaves it."""
-    time = numpy.arange(int(round(span / step)) + 1) * step + 100e-9
+def uneven_time(span, shortest, longest, seed=5):
+    """Time points of a simulator's record, its steps drawn between shortest and longest, ending at 300 ns."""
+    steps = numpy.random.default_rng(seed).uniform(shortest, longest, int(span / shortest) + 2)
+    time = numpy.concatenate([[0.0], numpy.cumsum(steps)])
+    time = time[:numpy.searchsorted(time, span) + 1]
+    return time - time[-1] + 300e-9
+
+
+def write_waveform(path, span=200e-9, step=5e-12, decay_volts=0.0, decay_seconds=20e-9, time=None):
+    """Two columns in ngspice wrdata form over the period before the window and the window."""
+    if time is None:
+        time = numpy.arange(int(round(span / step)) + 1) * step + 100e-9
     difference = (
         0.3
         + IF_PEAK * numpy.cos(2 * math.pi * conversion.IF_HZ * time + 0.4)
@@ -84,25 +93,63 @@ def test_slow_drift_of_the_gain_fails(tmp_path):
 
 
 def test_record_of_one_period_fails(tmp_path):
-    with pytest.raises(conversion.MeasurementError, match="not two IF periods"):
+    with pytest.raises(conversion.MeasurementError, match="less than the 2e-07 s"):
         conversion.measure(write_waveform(tmp_path / "conversion.txt", span=100e-9))
 
 
-def test_window_that_is_not_whole_cycles_fails(tmp_path):
-    with pytest.raises(conversion.MeasurementError, match="not two IF periods"):
-        conversion.measure(write_waveform(tmp_path / "conversion.txt", span=190e-9))
+def test_record_just_short_of_two_periods_fails(tmp_path):
+    with pytest.raises(conversion.MeasurementError, match="less than the 2e-07 s"):
+        conversion.measure(write_waveform(tmp_path / "conversion.txt", span=199.9e-9))
     time = numpy.arange(20001) * 5e-12
     with pytest.raises(conversion.MeasurementError, match="not a whole number"):
         conversion.tone_amplitude(time, numpy.zeros_like(time), 10.5e6)
 
 
-def test_uneven_time_points_fail(tmp_path):
+def test_lead_in_before_the_two_periods_is_left_out(tmp_path):
+    # A decay that has died out by 100 ns fills the first 50 ns of a longer record, which the check must not see.
+    time = numpy.arange(50001) * 5e-12 + 50e-9
+    path = write_waveform(tmp_path / "conversion.txt", time=time, decay_volts=1.0, decay_seconds=2e-9)
+    figures = conversion.measure(path)
+    assert figures["settling_pct"] < 1e-6
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(IF_PEAK / RF_PEAK), abs=0.01)
+
+
+# UNEVEN TIME POINTS
+def test_uneven_steps_read_the_rf_tone_as_even_ones(tmp_path):
+    # Steps of 12 to 20 ps, a little coarser than the deck's. A linear interpolation reads the 2.41 GHz tone about
+    # 0.04 dB low from these points, which the spline must not.
+    time = uneven_time(200.1e-9, 12e-12, 20e-12)
+    figures = conversion.measure(write_waveform(tmp_path / "conversion.txt", time=time))
+    assert 20 * math.log10(figures["rf_mv"] / (1e3 * RF_PEAK)) == pytest.approx(0.0, abs=0.001)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(IF_PEAK / RF_PEAK), abs=0.002)
+    assert figures["lo_feedthrough_dbc"] == pytest.approx(20 * math.log10(LO_PEAK / IF_PEAK), abs=0.01)
+    assert figures["settling_pct"] < 0.01
+    grid = 300e-9 - 100e-9 + numpy.arange(10001) * 10e-12
+    linear = numpy.interp(grid, time, RF_PEAK * numpy.cos(2 * math.pi * conversion.RF_HZ * time + 1.1))
+    linear_db = 20 * math.log10(conversion.tone_amplitude(grid, linear, conversion.RF_HZ) / RF_PEAK)
+    assert linear_db < -0.02
+
+
+@pytest.mark.parametrize("share, passes", [(0.98, True), (1.02, False)])
+def test_step_just_inside_and_past_the_largest(tmp_path, share, passes):
+    later = 300e-9 - numpy.arange(10001)[::-1] * 10e-12
+    earlier = later[0] - share * conversion.LARGEST_STEP - numpy.arange(10001)[::-1] * 10e-12
+    time = numpy.concatenate([earlier, later])
+    path = write_waveform(tmp_path / "conversion.txt", time=time)
+    if passes:
+        conversion.measure(path)
+    else:
+        with pytest.raises(conversion.MeasurementError, match="more than 2.5e-11 s"):
+            conversion.measure(path)
+
+
+def test_time_that_does_not_rise_fails(tmp_path):
     path = write_waveform(tmp_path / "conversion.txt")
     rows = numpy.loadtxt(path)
-    rows[10, 0] += 2e-12
-    rows[10, 2] += 2e-12
+    rows[10, 0] = rows[9, 0]
+    rows[10, 2] = rows[9, 2]
     numpy.savetxt(path, rows)
-    with pytest.raises(conversion.MeasurementError, match="evenly spaced"):
+    with pytest.raises(conversion.MeasurementError, match="do not rise"):
         conversion.measure(path)
 
 

@@ -27,9 +27,10 @@ def test_post_script_agrees_with_ngspice_fourier(tmp_path):
     if_fourier = fourier_fundamental(result.stdout, "v(difference)")
     rf_fourier = fourier_fundamental(result.stdout, "v(rf)")
 
-    # Fourier takes the last IF period, 100 to 200 ns, the post script's window.
+    # Fourier takes the last IF period, 100 to 200 ns, the post script's window. The post script reads a record at
+    # 20 ps, where a linear interpolation reads the 2.41 GHz tone 0.07 dB low, so the tolerance is 0.004 dB.
     figures = conversion.measure(tmp_path / "conversion.txt")
 
-    assert figures["if_mv"] == pytest.approx(1e3 * if_fourier, rel=0.005)
-    assert figures["rf_mv"] == pytest.approx(1e3 * rf_fourier, rel=0.005)
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(if_fourier / rf_fourier), abs=0.05)
+    assert figures["if_mv"] == pytest.approx(1e3 * if_fourier, rel=5e-4)
+    assert figures["rf_mv"] == pytest.approx(1e3 * rf_fourier, rel=5e-4)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(if_fourier / rf_fourier), abs=0.004)

@@ -25,10 +25,16 @@ def single_pole(frequency):
     return 1 / math.sqrt(1 + (frequency / POLE_HZ) ** 2)
 
 
-def write_level(path, level_dbm, iip3_lower, iip3_upper, step_pct=0.0, upper_offset_db=0.0, windows=1, tones=TONES):
+def write_level(path, level_dbm, iip3_lower, iip3_upper, step_pct=0.0, upper_offset_db=0.0, windows=1, tones=TONES,
+                uneven=False):
     """A two-tone record whose products give the intercepts asked for, with a ramp that steps across each window by
-    step_pct of the IF tones' peak."""
+    step_pct of the IF tones' peak. With uneven, the steps are drawn between 12 and 20 ps, as the simulator takes them."""
     time = numpy.arange(int(round(windows * tones.window_s / STEP)) + 1) * STEP
+    if uneven:
+        steps = numpy.random.default_rng(7).uniform(12e-12, STEP, int(windows * tones.window_s / 12e-12) + 2)
+        time = numpy.concatenate([[0.0], numpy.cumsum(steps)])
+        time = time[:numpy.searchsorted(time, windows * tones.window_s) + 1]
+        time = time - time[-1] + windows * tones.window_s
     peak = peak_of(level_dbm)
     upper_peak = peak * 10 ** (upper_offset_db / 20)
     rf = peak * numpy.sin(2 * math.pi * tones.lower_hz * time) + upper_peak * numpy.sin(
@@ -219,6 +225,17 @@ def test_tone_level_just_inside_and_past_the_tolerance(tmp_path, offset_db, pass
     else:
         with pytest.raises(intermod.MeasurementError, match="where the deck set -30"):
             intermod.measure(folder)
+
+
+def test_uneven_steps_read_the_levels_and_products(tmp_path):
+    # A linear interpolation of these points reads both RF tones about 0.04 dB low, near the level's tolerance.
+    path = tmp_path / "level.txt"
+    write_level(path, -30, 1.0, 2.0, uneven=True)
+    figures = intermod.measure_level(path)
+    assert figures["lower_dbm"] == pytest.approx(-30, abs=0.002)
+    assert figures["upper_dbm"] == pytest.approx(-30, abs=0.002)
+    row = dict(figures, lower_dbm=-30.0, upper_dbm=-30.0)
+    assert intermod.side_intercepts(row, FLAT) == pytest.approx({"lower": 1.0, "upper": 2.0}, abs=0.01)
 
 
 def test_record_with_a_lead_in_is_measured_on_its_last_window(tmp_path):
