@@ -184,3 +184,10 @@ def test_main_prints_figures_and_fails_without_deck_log_or_folder(tmp_path, monk
     assert "run.log not found" in captured.err
     monkeypatch.delenv("SIGNOFF_DIR")
     assert conversion.main() == 1
+
+
+def test_waveform_without_the_rf_fails(tmp_path):
+    path = write_waveform(tmp_path / "conversion.txt")
+    numpy.savetxt(path, numpy.loadtxt(path)[:, :2])
+    with pytest.raises(conversion.MeasurementError, match="1 waveforms, not the IF difference and the RF"):
+        conversion.measure(path)

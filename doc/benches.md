@@ -10,7 +10,7 @@ KLU changes no figure that we read. `signoff sim signoff/sbmixer.toml conversion
 
 ## Conversion
 
-The deck drives RF at 2.41 GHz into the pin from an ideal source and a differential LO at 2.40 GHz from 50 ohm per side, and loads each IF output with 0.5 pF. The trim code is at full scale, D0..D3 high and D4 low, so the DAC sinks its whole current from the DN load and the supply figure carries it. It writes the IF difference and the RF at the pin over two IF periods, the period before the window and the window itself. The post script takes the tones from an unwindowed FFT of the window, which holds a whole number of cycles of every tone.
+The deck drives RF at 2.41 GHz into the pin from an ideal source and a differential LO at 2.40 GHz from 50 ohm per side, and loads each IF output with 0.5 pF. The trim code is at full scale, D0..D3 high and D4 low, so the DAC sinks its whole current from the DN load and the supply figure carries it. The deck saves only the two IF outputs, the RF pin and the supply current. It writes the IF difference and the RF at the pin at the simulator's own time points, over the IF period before the window and the window itself. The post script puts both on an even 10 ps grid through a cubic spline and takes the tones from an unwindowed FFT of the window, which holds a whole number of cycles of every tone.
 
 | Figure | Printed by | Meaning |
 |---|---|---|
@@ -23,11 +23,18 @@ The deck drives RF at 2.41 GHz into the pin from an ideal source and a different
 
 The post script predicts gain and supply current with the mixer model at the corner that signoff names, and fails the run when that corner is missing or unknown (mixer model note, Prediction rows).
 
+| Setting | Value |
+|---|---|
+| window | 150 to 250 ns |
+| record | from 49 ns, the IF period before the window and 1 ns more for the spline |
+| time step | 15 ps, 28 points to a cycle of the RF tone |
+| grid of the post script | 10 ps |
+
 ### Settling
 
 The transient operating point takes each source's value at t = 0. Both tones therefore start at phase 0, at their mean, so that CRF, CLOP and CLON start at the charge they hold in steady state. A source started at any other phase steps its DC value through its coupling capacitor.
 
-The LO's onset still moves the bias a little. The switches follow the LO peaks and lift the mean of the tail node by about 0.1 V (hand sizing note, Operating points), and M1's gate bias moves by under 1 mV and settles through RB1 against CRF and M1's gate. That is the slowest time constant in the block. A fit of the gate's mean voltage in the bench run to 1 us on the schematic at tt gives 89.5 ns, and RB1 and CRF move in opposite directions at the other corners. The LO coupling (RLOP against CLOP) has about 11 ns, from the decay of the switch gates' difference in the landed bench, and the IF poles about 4 ns. The window starts at 200 ns, after 2.2 of the slowest time constants.
+The LO's onset still moves the bias a little. The switches follow the LO peaks and lift the mean of the tail node by about 0.1 V (hand sizing note, Operating points), and M1's gate bias moves by under 1 mV and settles through RB1 against CRF and M1's gate. That is the slowest time constant in the block. A fit of the gate's mean voltage in the bench run to 1 us on the schematic at tt gives 89.5 ns, and RB1 and CRF move in opposite directions at the other corners. The LO coupling (RLOP against CLOP) has about 11 ns, from the decay of the switch gates' difference in the landed bench, and the IF poles about 4 ns.
 
 The post script fails the run when the window differs from the period before it by more than its limit, and it prints settling_pct either way. A settled waveform repeats from one IF period to the next, whatever its harmonics, so any change is left over from a transient. The comparison sees a decaying step and a drifting gain alike. A step measured only across the window's edge would miss a gain drift whenever the IF crosses zero at that edge.
 
@@ -40,39 +47,70 @@ We set the limit from the bench as it first landed, with both sources started at
 | 300 | 0.44 | 9.679 |
 | 900 | 0.00 | 9.696 |
 
-A window just at the limit is therefore about 0.04 dB off the settled gain. The check bounds the error this well only for time constants up to about one IF period. A drift ten times slower would change little from one period to the next and still leave a large error, so a block with a slower bias network needs a longer record. On the hand-sized block the bench read 0.07 % at tt on the schematic and no more than 0.06 % on the extracted block at any corner (signoff sim runs below).
+A window just at the limit is therefore about 0.04 dB off the settled gain. The check bounds the error this well only for time constants up to about one IF period. A drift ten times slower would change little from one period to the next and still leave a large error, so a block with a slower bias network needs a longer record.
+
+We chose the window's start from one run of 1 us on the extracted block at tt, at a 10 ps step, that saved only the IF outputs, the RF pin and the supply current and wrote the whole record. It ran from a copy of the deck on bf6756f, not kept. We measured each window as the post script does, against the IF period before it:
+
+| Window start (ns) | settling_pct | gain_db | supply_ma | lo_feedthrough_dbc |
+|---|---|---|---|---|
+| 100 | 17.7 | 9.3551 | 1.3239 | -40.872 |
+| 120 | 1.51 | 9.3540 | 1.3238 | -40.871 |
+| 130 | 0.44 | 9.3537 | 1.3237 | -40.871 |
+| 150 | 0.081 | 9.3536 | 1.3237 | -40.871 |
+| 200 | 0.027 | 9.3531 | 1.3236 | -40.871 |
+| 300 | 0.006 | 9.3527 | 1.3235 | -40.871 |
+| 900 | 0.000 | 9.3525 | 1.3234 | -40.871 |
+
+From 130 to 150 ns the change falls by a factor of 2.3 every 10 ns, close to the 2.5 of the LO coupling's 11 ns. The bias drift of the slowest time constant moves the gain by only 0.001 dB and the supply by 0.02 % from 150 to 900 ns. We start the window at 150 ns, where settling_pct is under a tenth of its limit. A corner or sample whose onset lasted 30 ns longer than here would fail the check rather than pass a window that has not settled, as a window at 120 ns fails it at tt.
 
 ### Second simulation
 
 The test `tests/test_settling.py` runs the bench on the schematic at tt three times in parallel through `signoff sim`: as it is, with the window moved to 1000 ns (eleven of the slowest time constants), and with the RF at -40 dBm. Both gains must agree with the bench within 0.05 dB. The three runs are made once for all pytest workers, by the first worker that needs them, and serve the prediction and sizer tests too. The gain_mismatch row gives the conversion bench 8 mismatch samples at tt, which `signoff sim` runs unless it has `--samples 0`, so the test passes that.
 
-The same comparison on the hand-sized block, in a layout of the generator before the sizer, at all three corners, from `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold` with `--at window_ns=1000` or `--at rf_dbm=-40` added:
+The three runs in the pytest run of 5723efe, on the schematic at tt, read:
 
-| Run | tt | slow_hot | fast_cold |
+| Run | gain_db | supply_ma | settling_pct |
 |---|---|---|---|
-| schematic, bench | 9.6987 | 8.5078 | 10.669 |
-| schematic, window at 1000 ns | 9.6959 | | |
-| schematic, -40 dBm | 9.6997 | 8.4968 | 10.674 |
-| extracted, bench | 9.399 | 8.203 | 10.352 |
-| extracted, window at 1000 ns | 9.3984 | 8.2034 | 10.351 |
-| extracted, -40 dBm | 9.3845 | 8.1956 | 10.335 |
+| bench | 9.5932 | 1.2811 | 0.231 |
+| window at 1000 ns | 9.5877 | 1.2801 | 0.001 |
+| -40 dBm | 9.5966 | 1.2775 | 0.236 |
 
-On the extracted block the bench's 300 ns run takes about 3 min on one core in the signoff run of `.ci/run` with KLU (178 s at tt on 1801adf).
+The late window reads 0.0055 dB under the bench, a tenth of the test's tolerance. The schematic settles more slowly than the extracted block here, and its settling_pct of 0.23 % is the largest that we have seen at 150 ns. On the extracted block the long run above serves as the late window at tt, where the window at 900 ns reads 0.0011 dB under the one at 150 ns.
 
 ### Time step
 
-The deck runs at a 10 ps step, 41 points to a cycle of the RF tone, as the compression and intermod benches do. It ran at 5 ps before. We ran the extracted block at both steps with `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --samples 0` on 5bee258, adding `--at step_ps=5` for the old step (at tt the deck of ad1212a, which ran at 5 ps):
+The deck runs at a 15 ps step. It ran at 10 ps before, and at 5 ps before that, and wrote its record through `linearize`, whose linear interpolation read the RF tone 0.020 dB low at 10 ps and so the gain 0.020 dB high. The spline reads the tone within 0.001 dB at any step up to 25 ps, and the post script fails a record with a longer step inside it. The test `tests/test_fourier.py` holds the spline's reading to ngspice's `fourier` at a 1 ps step within 0.004 dB, from a record at 20 ps.
 
-| Figure | tt | slow_hot | fast_cold |
+We ran the bench on the extracted block at tt at three steps, with `signoff sim signoff/sbmixer.toml conversion --corner tt --samples 0 -j 1 --at step_ps=10` and the same with 15 and 20, on 5723efe:
+
+| Figure | 10 ps | 15 ps | 20 ps |
 |---|---|---|---|
-| gain at 5 ps (dB) | 9.3607 | 8.2259 | 10.239 |
-| gain at 10 ps (dB) | 9.3732 | 8.2426 | 10.2461 |
-| supply at 5 ps (mA) | 1.3245 | 1.5093 | 1.182 |
-| supply at 10 ps (mA) | 1.3235 | 1.5085 | 1.1805 |
-| LO feedthrough at 5 ps (dBc) | -40.862 | -39.311 | -41.906 |
-| LO feedthrough at 10 ps (dBc) | -40.891 | -39.344 | -41.933 |
+| gain_db | 9.3534 | 9.3399 | 9.3250 |
+| supply_ma | 1.3237 | 1.3213 | 1.3194 |
+| lo_feedthrough_dbc | -40.872 | -40.890 | -40.905 |
+| settling_pct | 0.081 | 0.109 | 0.134 |
+| CPU of the run (s) | 126 | 86 | 85 |
 
-The gain reads up to 0.017 dB higher at 10 ps. Most of that is the linear interpolation of `linearize`, which reads the RF tone 0.02 dB low at 10 ps and 0.005 dB low at 5 ps. The run at tt took 3.6 min at 10 ps and 5.1 min at 5 ps, side by side on a busy machine. The 5 ps gains are those of the KLU runs above.
+The run at 20 ps ran while that was the deck's own step, without `--at`. The CPU is the user time of the `signoff sim` command. The runs at 10 and 15 ps ran side by side and the one at 20 ps beside an intermod run, on a machine loaded by other work, so the times follow the steps only roughly.
+
+A coarser step lowers the gain and the supply current, by 0.014 dB and 0.18 % at 15 ps and by 0.028 dB and 0.32 % at 20 ps against 10 ps. A second run of 1 us at 20 ps, from the same copy of the deck, gave the same shifts within 0.002 dB and 0.02 % at every window from 150 ns on. At 15 ps the step moves the gain less than the spline's correction of `linearize` does, and a run takes about two thirds of the CPU at 10 ps, so we took it. At 20 ps the gain at tt would read 0.048 dB under the bench before, too close to the 0.05 dB to which we hold a change of the bench.
+
+### Against the bench before
+
+We ran the bench before and after on the extracted block at the three corners, side by side, with `signoff sim signoff/sbmixer.toml conversion --corner tt,slow_hot,fast_cold --samples 0 -j 1` on 5723efe and the same on the bench of bf6756f:
+
+| Figure | tt, before | tt, after | slow_hot, before | slow_hot, after | fast_cold, before | fast_cold, after |
+|---|---|---|---|---|---|---|
+| gain_db | 9.3732 | 9.3400 | 8.2426 | 8.2101 | 10.246 | 10.212 |
+| supply_ma | 1.3235 | 1.3213 | 1.5085 | 1.5057 | 1.1805 | 1.1790 |
+| lo_feedthrough_dbc | -40.891 | -40.890 | -39.344 | -39.346 | -41.933 | -41.927 |
+| gain_error_db | 0.3220 | 0.3553 | 0.3727 | 0.4052 | 0.3134 | 0.3474 |
+| current_error_pct | 3.239 | 3.076 | 2.824 | 2.645 | 3.871 | 3.751 |
+| settling_pct | 0.027 | 0.109 | 0.014 | 0.083 | 0.049 | 0.139 |
+
+The gain reads 0.033 to 0.034 dB lower at every corner. The spline takes 0.020 dB of that, the error of `linearize` on the RF tone, and the 15 ps step 0.014 dB. The supply current reads 0.13 to 0.19 % lower, from the step, and the prediction's errors move with the two figures, since the prediction is unchanged. settling_pct rises with the earlier window and stays under 0.14 %.
+
+A run took 141 s of CPU before and 91 s after, the user time of each `signoff sim` command over its three runs. The two commands ran side by side beside other work. The faults model_four_over_pi and transconductor_quartered run this bench at three corners each, and gain their share of the saving.
 
 ## Compression
 
@@ -115,7 +153,7 @@ The test `tests/test_large_signal.py` runs the compression and intermod benches 
 
 ## Intermodulation
 
-The deck drives two RF tones of equal level at 2.410 and 2.4125 GHz, from two sources in series at the pin, with the LO, loads and trim code of the conversion bench. Every tone makes a whole number of cycles in 400 ns, so the IF tones and the third-order products fall on bins of an unwindowed FFT over a 400 ns window. The window runs from 200 ns, where the conversion bench's window starts, to 600 ns. A control loop runs the levels -30 and -25 dBm a tone, each its own transient from 0 at a 10 ps step, and writes each level's IF difference and RF at the pin over the window.
+The deck drives two RF tones of equal level at 2.410 and 2.4125 GHz, from two sources in series at the pin, with the LO, loads and trim code of the conversion bench. Every tone makes a whole number of cycles in 400 ns, so the IF tones and the third-order products fall on bins of an unwindowed FFT over a 400 ns window. Both levels run in one transient at a 10 ps step. The tones start at -30 dBm each, and that level's window runs from 200 to 600 ns. There the deck stops, alters both sources to -25 dBm and resumes, and the second level's window runs from 650 to 1050 ns. The deck saves only the IF outputs and the RF pin. It writes each level's IF difference and RF at the pin at the simulator's own time points, in a file that ends with that level's window, and the post script reads them through the conversion post script's spline.
 
 | Tone | IF (MHz) | Bin of the window |
 |---|---|---|
@@ -139,11 +177,39 @@ Moving both tones up by 5 MHz, to 2.415 and 2.420 GHz, clears that bin but still
 
 A 2.5 MHz spacing keeps the lower tone and its 10 MHz IF at those of the conversion bench, and agrees with the 1 us deck within 0.1 dB at every corner (Second simulation below). Its window is 400 ns, so a run takes about 0.6 of the time of the 1 us deck.
 
+### Settling
+
+The deck alters the sources at 600 ns, where both tones pass through zero, which they do together every 200 ns. Altered at any other instant, the two sources would step their DC value through CRF, which settles with RB1 in about 90 ns. The first level's window therefore ends at a multiple of 200 ns, and `window_ns`, its start, moves its end to the first such instant at least 400 ns later.
+
+After the alter only the IF poles and the bias's small response to the RF level have to follow, and the second level settles in tens of nanoseconds. We cut the second level's record at the end of later windows in the bench's runs below and measured each as the post script does:
+
+| Start after the alter (ns) | Step, schematic, tt (%) | Step, extracted, slow_hot (%) | Rise of the products, extracted, slow_hot (dB per dB) |
+|---|---|---|---|
+| 20 | 0.219 | 0.283 | 3.029, 3.069 |
+| 30 | 0.047 | 0.066 | 3.055, 3.056 |
+| 40 | 0.011 | 0.016 | 3.059, 3.060 |
+| 50 | 0.003 | 0.004 | 3.059, 3.062 |
+
+The step falls by about a factor of 4 every 10 ns, and the rise of the products is steady from 40 ns. We start the second window 50 ns after the alter, where the step is a hundredth of its limit. Only the slope checks read the second level, since the intercept is taken at -30 dBm.
+
+The first window stays at 200 ns. In a trial of the one transient at a 20 ps step on the extracted block at slow_hot, from a copy of the deck on bf6756f that wrote its whole record, the intercept at -30 dBm moved with the window's start although every window passed the step check:
+
+| First window's start (ns) | Step (%) | Lower side (dBm) | Upper side (dBm) |
+|---|---|---|---|
+| 75 | 0.026 | -1.690 | -1.277 |
+| 100 | 0.103 | -1.485 | -1.373 |
+| 150 | 0.019 | -1.318 | -1.178 |
+| 200 | 0.008 | -1.357 | -0.944 |
+
+The products lie 57 dB under the IF tones, so a remnant of the onset far too small for the step check still moves them. An earlier window would need its own second simulation against the 1 us deck, which we have not run.
+
+The step also stays at 10 ps. On the schematic at tt the upper product rose 3.98 dB per dB between the levels at 15 ps, and the lower one 3.86 dB per dB at 20 ps, so the post script refused both runs. At 20 ps the intercept read 4.23 dBm there, against 2.38 dBm at 10 ps. The runs were `signoff sim signoff/sbmixer.toml intermod --schematic --corner tt --samples 0 -j 1` on the deck of 5723efe, with `--at step_ps=15`, and at 20 ps while that was the deck's own step.
+
 ### Checks
 
-The post script checks that each tone at the pin is within 0.05 dB of the level set, and that the IF difference steps by no more than 0.298 % of the IF tones' peak across the window. A step leaks into bin k at about the step over pi k, so the limit leaves the lower product's bin, the third, 70 dB under the IF tones. That is 8 to 13 dB under the products at -30 dBm on the extracted block. The runs below stepped by 0.003 to 0.010 %.
+The post script checks that each tone at the pin is within 0.05 dB of the level set, and that the IF difference steps by no more than 0.298 % of the IF tones' peak across the window. A step leaks into bin k at about the step over pi k, so the limit leaves the lower product's bin, the third, 70 dB under the IF tones. That is 8 to 13 dB under the products at -30 dBm on the extracted block. The runs below stepped by 0.004 to 0.009 % on the extracted block.
 
-We judge the step and not the window's change from the record before it, as the conversion bench does. That comparison needs a whole window before this one. Starting it at 0 puts the LO's onset in it, and starting it at 200 ns runs the record to 1000 ns, as long as the 1 us deck. In the 5 MHz deck, whose record held a 200 ns window before its window, the comparison read 25 to 32 % of the IF tones at every run, all of it the onset. The step does not see a gain drift that passes through zero at both edges of the window. The conversion bench's settling check bounds that drift on the same block from the same start at 200 ns.
+We judge the step and not the window's change from the record before it, as the conversion bench does. That comparison needs a whole window before this one. Starting it at 0 puts the LO's onset in it, and starting it at 200 ns runs the record to 1000 ns, as long as the 1 us deck. In the 5 MHz deck, whose record held a 200 ns window before its window, the comparison read 25 to 32 % of the IF tones at every run, all of it the onset. The step does not see a gain drift that passes through zero at both edges of the window. The conversion bench's settling check bounds that drift on the same block, from an earlier start at 150 ns.
 
 The post script then checks that the IF tones rise 1 dB per dB within 0.1 and the products 3 dB per dB within 0.3 from one level to the other.
 
@@ -163,14 +229,22 @@ The corrections reach 0.2 dB, too much to leave out. The extracted block rolls o
 
 | Figure | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| IIP3, schematic (dBm) | 2.360 | 0.519 | 3.306 |
-| IIP3, extracted (dBm) | 0.021 | -1.171 | 0.435 |
-| rise of the products, extracted (dB per dB) | 3.12 | 3.06 | 3.15 |
-| step across the window, extracted, -30 and -25 dBm (%) | 0.007, 0.006 | 0.005, 0.003 | 0.009, 0.008 |
-| run time, extracted, one core (min) | 8.4 | 8.5 | 8.7 |
-| run time, schematic, one core (s) | 135 | 135 | 141 |
+| IIP3, schematic (dBm) | 2.379 | | |
+| IIP3, extracted (dBm) | 0.029 | -1.150 | 0.451 |
+| rise of the products, extracted (dB per dB) | 3.10 | 3.06 | 3.13 |
+| step across the window, extracted, -30 and -25 dBm (%) | 0.007, 0.005 | 0.004, 0.004 | 0.009, 0.005 |
+| CPU of a run, extracted (min) | 9.6 | 7.7 | 9.6 |
 
-The figures come from `signoff sim signoff/sbmixer.toml intermod --corner tt --samples 0 -j 1` and the same at slow_hot and fast_cold, with `--schematic` for the schematic, on 48c47b8. The runs shared the machine with up to three other runs of ours and with other work, at a load of about 12 on 8 cores.
+The figures come from `signoff sim signoff/sbmixer.toml intermod --corner slow_hot --samples 0 -j 1`, the same with `--corner tt,fast_cold -j 2`, and `--schematic --corner tt` for the schematic, all on 5723efe. The CPU is the user time of each command over its runs. The runs at tt and fast_cold ran side by side and the one at slow_hot beside the bench before, on a machine loaded by other work.
+
+We ran the bench before, that of bf6756f, beside the new one at slow_hot on the extracted block and at tt on the schematic:
+
+| Run | Before (dBm) | After (dBm) | CPU before | CPU after |
+|---|---|---|---|---|
+| extracted, slow_hot | -1.170 | -1.150 | 9.2 min | 7.7 min |
+| schematic, tt | 2.360 | 2.379 | 156 s | 136 s |
+
+At -30 dBm the products read the same in both to 0.001 dB, since the first level runs the same transient. The intercept reads 0.020 dB higher because `linearize` read both RF tones 0.020 dB low before, as in the conversion bench. The one transient leaves out the second level's start from 0, 150 of the 1200 ns that the two transients ran before, and the run at slow_hot took 16 % less CPU.
 
 ### Second simulation
 
