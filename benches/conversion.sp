@@ -26,9 +26,10 @@ CIFN ifn 0 0.5p
 * The LO's onset still shifts the mean of the tail node and of M1's gate a little. The benches note (Conversion,
 * Settling) gives the long run that sets the window's start.
 * The record holds the IF period before the window too, and the post script fails the run where the two differ. It
-* starts 1 ns early, so that the post script's spline has points on both sides of the record's first instant.
+* starts 1 ns early, so that the post script's spline has points on both sides of the record's first instant, but not
+* before 0, where a window at 100 ns starts its record.
 .param window_ns = 150
-.csparam record_start = {(window_ns - 101) * 1n}
+.csparam record_start = {max(window_ns - 101, 0) * 1n}
 .csparam window_start = {window_ns * 1n}
 .csparam window_stop = {(window_ns + 100) * 1n}
 

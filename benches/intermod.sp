@@ -31,7 +31,7 @@ CIFN ifn 0 0.5p
 .param window_ns = 200
 .param settle_ns = 50
 .csparam switch_time = {200n * ceil((window_ns + 400) / 200)}
-.csparam record_start = {200n * ceil((window_ns + 400) / 200) - 401n}
+.csparam record_start = {max(200n * ceil((window_ns + 400) / 200) - 401n, 0)}
 .csparam record_stop = {200n * ceil((window_ns + 400) / 200) + (settle_ns + 400) * 1n}
 .csparam lower_hz = 2.410G
 .csparam upper_hz = 2.4125G

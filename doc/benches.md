@@ -244,20 +244,22 @@ We ran the bench before, that of bf6756f, beside the new one at slow_hot on the 
 | extracted, slow_hot | -1.170 | -1.150 | 9.2 min | 7.7 min |
 | schematic, tt | 2.360 | 2.379 | 156 s | 136 s |
 
-At -30 dBm the products read the same in both to 0.001 dB, since the first level runs the same transient. The intercept reads 0.020 dB higher because `linearize` read both RF tones 0.020 dB low before, as in the conversion bench. The one transient leaves out the second level's start from 0, 150 of the 1200 ns that the two transients ran before, and the run at slow_hot took 16 % less CPU.
+At -30 dBm the products read the same in both to 0.001 dB, since the first level runs the same transient. The intercept reads higher by as much as `linearize` read both RF tones low before, 0.020 dB here and 0.008 to 0.011 dB at tt and fast_cold on the extracted block (Second simulation). The one transient leaves out the second level's start from 0, 150 of the 1200 ns that the two transients ran before, and the run at slow_hot took 16 % less CPU.
 
 ### Second simulation
 
 The 1 us deck stays as `tests/cases/intermod_long.sp`, the bench's deck before the spacing changed, with `tests/cases/intermod_long.toml`. Its post script is the bench's for tones 1 MHz apart, with the same checks and the step limit for its lower product's bin, the ninth. Its corrections are +0.06 dB on the lower side and -0.07 dB on the upper side. It runs outside CI, for example with `signoff sim tests/cases/intermod_long.toml intermod_long --corner slow_hot --samples 0 -j 1`.
 
-| Run | 400 ns bench (dBm) | 1 us deck (dBm) | 1 us deck without correction (dBm) | Bench less 1 us deck (dB) |
-|---|---|---|---|---|
-| schematic, tt | 2.360 | 2.342 | 2.281 | +0.017 |
-| extracted, tt | 0.021 | 0.075 | 0.014 | -0.054 |
-| extracted, slow_hot | -1.171 | -1.140 | -1.200 | -0.031 |
-| extracted, fast_cold | 0.435 | 0.530 | 0.469 | -0.095 |
+| Run | Bench (dBm) | Bench before (dBm) | 1 us deck (dBm) | 1 us deck without correction (dBm) | Bench less 1 us deck (dB) |
+|---|---|---|---|---|---|
+| schematic, tt | 2.379 | 2.360 | 2.342 | 2.281 | +0.037 |
+| extracted, tt | 0.029 | 0.021 | 0.075 | 0.014 | -0.046 |
+| extracted, slow_hot | -1.150 | -1.170 | -1.141 | -1.201 | -0.009 |
+| extracted, fast_cold | 0.451 | 0.440 | 0.530 | 0.468 | -0.079 |
 
-The 1 us deck ran with the same commands on 48c47b8, its configuration and bench in place of the bench's. Without correction it gives the figures of its former post script. It took 244 s on the schematic at tt and 13.8 to 15.4 min a corner on the extracted block, beside the bench's runs.
+The bench and the bench before are the runs under Figures, with the bench before at tt and fast_cold on the extracted block from `signoff sim` of the bench of bf6756f at each corner alone. The 1 us deck ran with `signoff sim tests/cases/intermod_long.toml intermod_long --corner slow_hot --samples 0 -j 1` on bf6756f, and with `--corner tt,fast_cold -j 2` and `--schematic --corner tt` on 5723efe, which hold the same deck and block. Without correction it gives the figures of its former post script. It took 295 s of CPU on the schematic at tt and 22.4 min a corner at tt and fast_cold on the extracted block, side by side.
+
+The 1 us deck still writes its record through `linearize`, which reads its RF tones 0.011 to 0.020 dB low and so its intercepts as much low. Against it, the bench reads within 0.08 dB at every corner.
 
 The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -15 dBm, the sweep's first level above the reference since 5bee258, where it took -20 dBm before. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB. In the pytest run of `.ci/run` on 1801adf the drop of 0.0485 dB gave 2.54 dBm, against 2.28 dBm from the 1 us deck. The test passed against the 400 ns bench on 48c47b8, and with the drop at -15 dBm in the pytest run of `.ci/run` on e5c9228.
 
