@@ -261,7 +261,7 @@ The bench and the bench before are the runs under Figures, with the bench before
 
 The 1 us deck still writes its record through `linearize`, which reads its RF tones 0.011 to 0.020 dB low and so its intercepts as much low. Against it, the bench reads within 0.08 dB at every corner.
 
-The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -15 dBm, the sweep's first level above the reference since 5bee258, where it took -20 dBm before. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB. In the pytest run of `.ci/run` on 1801adf the drop of 0.0485 dB gave 2.54 dBm, against 2.28 dBm from the 1 us deck. The test passed against the 400 ns bench on 48c47b8, and with the drop at -15 dBm in the pytest run of `.ci/run` on e5c9228.
+The test `tests/test_large_signal.py` holds the intercept at tt on the schematic within 1.5 dB of the one that the compression sweep's gain drop gives. For a cubic term, the relative gain drop of one tone equals the ratio of a third-order product to its tone with two tones of that level, so the intercept is the level plus the inverse of the drop in dB. The test takes the drop at -15 dBm, the sweep's first level above the reference since 5bee258, where it took -20 dBm before. A factor of 2 in a product's amplitude moves the intercept 3 dB, and one in the level 6 dB. In the pytest run of `.ci/run` on 1801adf the drop of 0.0485 dB gave 2.54 dBm, against 2.28 dBm from the 1 us deck. The test passed against the 400 ns bench on 48c47b8, and with the drop at -15 dBm in the pytest run of `.ci/run` on e5c9228. It passed against the bench in one transient on 18bf464, run alone with `python -m pytest tests/test_large_signal.py`, where the intercept read 2.379 dBm.
 
 ## Offset
 
