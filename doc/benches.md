@@ -108,7 +108,7 @@ We ran the bench before and after on the extracted block at the three corners, s
 | current_error_pct | 3.239 | 3.076 | 2.824 | 2.645 | 3.871 | 3.751 |
 | settling_pct | 0.027 | 0.109 | 0.014 | 0.083 | 0.049 | 0.139 |
 
-The gain reads 0.033 to 0.034 dB lower at every corner. The spline takes 0.020 dB of that, the error of `linearize` on the RF tone, and the 15 ps step 0.014 dB. The supply current reads 0.13 to 0.19 % lower, from the step, and the prediction's errors move with the two figures, since the prediction is unchanged. settling_pct rises with the earlier window and stays under 0.14 %.
+The gain reads 0.033 to 0.034 dB lower at every corner. The spline takes 0.020 dB of that, the error of `linearize` on the RF tone, and the 15 ps step 0.014 dB. The supply current reads 0.13 to 0.19 % lower, from the step, and the prediction's errors move with the two figures, since the prediction is unchanged. settling_pct rises with the earlier window and stays under 0.14 %. The 8 mismatch samples of the gain_mismatch row read settling_pct from 0.093 to 0.127 % and gains from 8.867 to 9.821 dB, with `signoff sim signoff/sbmixer.toml conversion --corner tt --samples 8 -j 3` on b9cddad, at 96 s of CPU a run.
 
 A run took 141 s of CPU before and 91 s after, the user time of each `signoff sim` command over its three runs. The two commands ran side by side beside other work. The faults model_four_over_pi and transconductor_quartered run this bench at three corners each, and gain their share of the saving.
 
