@@ -4,7 +4,7 @@ toko-mixsize sizes CMOS active downconversion mixers on IHP SG13G2 1.2 V devices
 
 ## Status
 
-The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC, a 5-bit sign-magnitude current DAC on the loads, is sized by the sizer and laid out with the block. The offset bench trims each mismatch sample with a search in the deck, and `make mc` runs it on 300 samples and the conversion bench on 40 (the benches note, Offset). The compression bench sweeps the RF level for the 1 dB compression point and the headroom of M1 and the switches, and the intermod bench drives two tones for the third-order intercept (the benches note, Compression and Intermodulation). Our layout rule check holds the block's guard ring, LU.b, wide-metal spacing and antennas on every landing (the layout note, Rule check). The block is handed over with an xschem symbol, a LEF abstract written from its GDS and a Verilog-A model with the trim code, which the model bench holds to the extracted block at tt (the views note). `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
+The block's core is built: transconductor, switching pair, loads, both IF poles, RF and LO coupling, gate bias and the constant-gm reference with its start-up. The sizer chooses its sizes from the specification, our targets and the gm/ID and passives tables, through the mixer model (the sizer note). The gm/ID tables of sg13_lv_nmos and sg13_lv_pmos and a table of rppd and cap_cmim are built from source (the gm/ID tables note, the passives note). The mixer model predicts gain and supply current at every corner, and the conversion bench holds it to the extracted block (the mixer model note). The trim DAC, a 5-bit sign-magnitude current DAC on the loads, is sized by the sizer and laid out with the block. The offset bench trims each mismatch sample with a search that the deck runs in one transient, and `make mc` runs it on 300 samples and the conversion bench on 40 (the benches note, Offset). The compression bench steps the RF level in one transient through the levels that bracket the 1 dB compression point and gives the headroom of M1 and the switches, and the intermod bench drives two tones for the third-order intercept (the benches note, Compression and Intermodulation). Our layout rule check holds the block's guard ring, LU.b, wide-metal spacing and antennas on every landing (the layout note, Rule check). The block is handed over with an xschem symbol, a LEF abstract written from its GDS and a Verilog-A model with the trim code, which the model bench holds to the extracted block at tt (the views note). `signoff/pending` lists everything that is not built or not met, with its reason and best figure.
 
 ## Commands
 
