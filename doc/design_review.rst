@@ -95,7 +95,7 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R20
      - A CI budget of 180 core-minutes for three blocks needs 90 minutes on a 2-core machine, and sbmixer's sign-off alone took 135 core-minutes on 4fbc5b8. CI must end within 60 minutes on every machine it runs on, 2 cores included.
      - high
-     - Our budget for the whole of CI with three blocks is about 110 core-minutes: make 8, pytest 10, sbmixer's sign-off with its faults 35, dbmixer's 40, ifbiquad's 10 and the tile's 5 (benches note, Run time). sbmixer's benches were cut first, each held to its long form as a second simulation: the offset search in one transient with the final code in a second, the compression levels and the intermod levels in one transient each, and the conversion window from 150 ns at a 15 ps step. The sign-off still takes 119.5 core-minutes against our 35, and pytest 12.8 against our 10 (benches note, Run time, and pending).
+     - Our budget for the whole of CI with three blocks is about 110 core-minutes: make 8, pytest 10, sbmixer's sign-off with its faults 35, dbmixer's 40, ifbiquad's 10 and the tile's 5 (benches note, Run time). sbmixer's benches were cut first, each held to its long form as a second simulation: the offset search in one transient with the final code in a second, the compression levels and the intermod levels in one transient each, and the conversion window from 150 ns at a 15 ps step. The sign-off still takes 99.4 to 119.5 core-minutes against our 35, pytest 11.5 to 12.8 against our 10, and the 2-core run 62.0 min (benches note, Run time, and pending).
      - The phase and CPU times of each CI run in the benches note (Run time), and a CI run on two cores.
    * - R21
      - At L = 0.5 um and gm/ID 10 a transconductor with its PMOS loads has an intrinsic gain of about 14, and ifbiquad's BP node carries the output conductances of Gm_in, Gm_q and Gm_2. Sized by closed forms that leave them out, an ideal-element AC deck gives Q 1.84 and a peak gain of -3.7 dB, outside the specification's -1 to +1 dB.

@@ -556,48 +556,82 @@ The model bench runs the block and its Verilog-A model side by side at tt, with 
 
 ## Run time
 
-`.ci/run` prints the wall and CPU time of each phase on lines that start with `time:`. The figures below come from `.ci/run` on a clean clone of 3c51888 with an empty HOME, on 8 cores, with nothing else of ours running. The spec check's runs are timed from the files that each run leaves in `build/signoff/sbmixer/spec`, and each fault's from its folder in `build/signoff/sbmixer/faults`. Each run is one ngspice process on one core, with at most 8 at once, so a run's wall time is its CPU time.
+We budget CI for a machine of 2 cores, which gives about 110 core-minutes in 60 minutes once the parts that run one after another are counted. With three blocks and the tile, make for every block has 8 core-minutes, pytest 10, sbmixer's sign-off with its six faults 35, dbmixer's 40, ifbiquad's 10 and the tile's 5. With sbmixer alone the whole `.ci/run` has 53.
 
-| Phase | Wall | CPU (user) |
-|---|---|---|
-| `make` (venv, tables, sizer, netlists, GDS) | 1.8 min | 7.1 min |
-| pytest, 548 tests on 8 workers | 4.2 min | 9.8 min |
-| signoff lock, drc, lvs, pex | 0.2 min | |
-| signoff spec, 63 runs | 14.5 min | 99.2 min |
-| signoff faults, 6 at one core each | 4.0 min | 8.0 min |
-| whole `.ci/run` | 24.5 min | 123.6 min |
+`.ci/run` prints the wall and CPU (user) time of each phase on lines that start with `time:`. The 8-core run is `.ci/run` on a clean clone of f287b86 with an empty HOME and nothing else running. The 2-core run is the same on a clean clone of 91b930e, whose code is that of f287b86 (only README.md and this note differ), started under `taskset -c 0,1`, so that the run and all it starts see two cores.
 
-The whole run ended SIGNOFF PASS, with signoff at 18.5 min of wall and 106.7 min of CPU. On ad1212a the same run took 44.0 min of wall and 196 min of CPU, and pytest alone 10.9 min. Each bench's runs took 7 to 14 % longer than in the run on e5c9228, which had the same decks, so the machine was slower in this run.
-
-| Bench of the spec check | Runs | Minutes a run | CPU (min) |
+| Part | Wall (min) | CPU (min) | Budget CPU (min) |
 |---|---|---|---|
-| offset, 40 samples | 40 | 0.97 to 1.16 | 43.0 |
-| compression, four levels | 3 | 6.3 to 6.5 | 19.2 |
-| intermod, 400 ns window | 3 | 6.3 to 6.4 | 19.1 |
-| conversion, 3 corners and 8 samples | 11 | 1.4 to 1.8 | 17.5 |
-| rules, our layout rule check | 3 | 0.06 to 0.07 | 0.2 |
-| startup | 3 | 0.06 to 0.08 | 0.2 |
+| make | 2.3 | 7.1 | 8 |
+| pytest | 4.5 | 12.8 | 10 |
+| sbmixer signoff, spec and faults | 22.2 | 119.5 | 35 |
+| whole .ci/run, 8 cores | 29.0 | 139.4 | 53 |
+| whole .ci/run, 2 cores | 62.0 | 118.2 | |
 
-signoff runs the rules bench once for each corner, although its `no_corners` reason says that no corner bears on it, at 4 s a run.
+The first four rows are from the 8-core run. Both runs ended SIGNOFF PASS, with spec 30 of 30 and faults 6 of 6, and pytest passed 668 tests with the two expected failures of the offset tests (Offset, Tests). In the 2-core run make took 4.4 min of wall and 7.2 of CPU, pytest 6.7 and 11.5, and signoff 50.9 and 99.4.
 
-| Fault | Wall on its core |
-|---|---|
-| model_four_over_pi, three extracted conversion corners | 234 s |
-| transconductor_quartered, netlist and GDS, three extracted conversion corners | 189 s |
-| pair_spacing_cut, GDS and drc | 19 s |
-| guard_ring_removed, GDS and the rules bench | 19 s |
-| switch_halved, netlist and our coverage check, with the check on a clean copy | 14 s |
-| load_opened, GDS and lvs | 6 s |
+Only make meets its budget. sbmixer's sign-off needs 2.8 to 3.4 times its share, and the 2-core run ends 2.0 min past the 60 minutes. The pending list holds each missed budget with its figure.
 
-The five largest consumers of CPU are the offset bench (43 min), the compression bench (19 min), the intermod bench (19 min), the conversion bench (18 min) and pytest (10 min). signoff starts the intermod runs last, after the binding rows' runs, so they end the spec check 14.5 min after its start, while the runs before them end at 11.8 min.
+### Where the time goes
 
-We cut the run in these places, each with the figures that it keeps:
+signoff runs one ngspice process on one core for each run, at most as many at once as there are cores, so a run's wall time from its folder is its CPU time. In the 8-core run the spec check took 17.4 min of wall and the faults 4.75 min. The same runs take less CPU two at a time than eight at a time on this machine.
 
-- pytest runs on every core (pytest-xdist, `--dist loadscope`, so that a file's module fixtures are made once), and its three schematic conversion runs are made once for all workers instead of once in each test file that uses them.
-- The conversion bench runs at 10 ps instead of 5 ps (Conversion, Time step).
-- The compression sweep runs four levels instead of seven (Compression, Figures).
-- The intermod bench has a 400 ns window instead of 1 us (Intermodulation).
-- switch_halved is a fault of one schematic offset run, not 40 extracted samples (Offset, Planted fault).
-- gain_mismatch keeps 8 samples in CI, and `make mc` runs the 40 (Offset, Monte Carlo).
+| Bench of the spec check | Runs | Minutes a run, 8 cores | CPU, 8 cores (min) | CPU, 2 cores (min) |
+|---|---|---|---|---|
+| offset, 40 samples | 40 | 0.97 to 1.53 | 47.9 | 38.2 |
+| intermod, two levels in one transient | 3 | 8.4 to 9.3 | 26.4 | 21.7 |
+| conversion, 3 corners and 8 samples | 11 | 1.38 to 1.68 | 16.6 | 14.2 |
+| compression, chosen levels in one transient | 3 | 4.80 to 4.87 | 14.5 | 13.2 |
+| model | 1 | 3.7 | 3.7 | 3.0 |
+| startup | 3 | 0.11 to 0.12 | 0.3 | 0.4 |
 
-A machine with 2 cores has about 124 min of CPU to spend, so the same run takes about an hour there. We have not run it on 2 cores.
+| Fault | Wall on its core, 8 cores (min) | Same, 2 cores (min) |
+|---|---|---|
+| model_four_over_pi, three extracted conversion corners | 4.64 | 4.07 |
+| transconductor_quartered, netlist and GDS, three extracted conversion corners | 3.68 | 3.17 |
+| pair_spacing_cut, GDS and drc | 0.54 | 0.47 |
+| guard_ring_removed, GDS and the rules bench | 0.49 | 0.43 |
+| switch_halved, netlist and our coverage check, with the check on a clean copy | 0.28 | 0.31 |
+| load_opened, GDS and lvs | 0.17 | 0.16 |
+
+The same decks run slower 8 at a time than 2 or 3 at a time on this machine, and slower than on the machine that timed 3c51888, where a conversion run at 10 ps over 300 ns took 1.4 to 1.8 min. We therefore compare each bench before and after side by side, in its own section:
+
+| Bench | Change | CPU before and after | Section |
+|---|---|---|---|
+| offset | the search in one transient, the final code in a second one from the operating point | 107.9 and 67.0 s a sample | Offset, Second simulation |
+| compression | the reference, headroom and chosen levels in one transient at 20 ps, read on splines | 9.1 to 9.5 and 5.3 to 5.5 min a corner | Compression, Figures |
+| conversion | the window from 150 ns, a 15 ps step, read on splines | 141 and 91 s a run | Conversion, Against the bench before |
+| intermod | both levels in one transient, read on splines | 9.2 and 7.7 min at slow_hot | Intermodulation, Second simulation |
+| model | unchanged | 218 s | |
+
+The sizer's search now looks up the eight grid points around each query instead of whole planes, which took the sizing from 387 to 71 s of CPU (sizer note, Run time). tests/test_model.py holds its two planted models against the built model alone, without running the model bench on the extracted block (views note, Model bench).
+
+### Figures against the run before
+
+Every row's figure of the 8-core run on f287b86 lies within our tolerances of the signoff run of `.ci/run` on a clean clone of 4fbc5b8, the last landing, run on 4 cores of this machine. That run shared the machine with other work, so its times are not compared here.
+
+| Rows | Change from 4fbc5b8 | Tolerance |
+|---|---|---|
+| conversion_gain, gain_mismatch (8 samples) | -0.040 to -0.033 dB | 0.05 dB |
+| gain_prediction | +0.033 to +0.034 dB | 0.05 dB |
+| supply_current | -0.18 % at most | 0.5 % |
+| current_prediction | -0.18 to -0.12 points of percent | 0.5 % |
+| lo_feedthrough | -0.002 to +0.006 dB | 0.05 dB |
+| input_p1db | +0.028 to +0.039 dB | 0.1 dB |
+| input_ip3 | +0.008 to +0.020 dB | 0.3 dB |
+| trimmed_offset, untrimmed_offset_sigma (40 samples) | none | 0.05 mV |
+| trim_coverage (40 samples) | -0.041 to +0.009 mV | 0.05 mV |
+| model rows, startup, reference current, area and the rules bench | none | |
+
+The conversion gain reads lower since the post script no longer reads the RF tone through `linearize` (0.020 dB) and the step is 15 ps (0.014 dB). P1dB and the intercept read higher for the same reason, and the coverage lower since full scale follows the final window (Offset, Second simulation).
+
+### Out of reach
+
+Each extracted run costs about 5 to 6 ms of CPU a time step, whatever the bench. The extracted netlist holds 149 PSP transistors, each finger its own instance, with about 1,200 capacitors and 1,700 resistors, and the tones at 2.4 GHz hold the step at 10 to 35 ps. The spec check and faults need about 1.3 million steps: 40 offset samples of 370 to 446 ns at 34.7 ps, three intermod transients of 1050 ns at 10 ps, three compression transients of about 1000 ns at 20 ps, and 17 conversion runs of 250 ns at 15 ps. 35 core-minutes buy about 400,000. These attempts to go further failed:
+
+1. The whole offset search in one transient (659bde5) took 61.9 s a sample against 70.3 s, but the block remembers earlier codes for over 100 ns, and the trimmed offsets moved 84 uV below to 37 uV above the deck before, past the 0.05 mV we hold them to (Offset, Settling).
+2. The offset deck at 8 steps an LO period instead of 12, on 4 samples (`signoff sim signoff/sbmixer.toml offset --corner tt --samples 4 -j 4` on 8d58a1a with lo_steps at 8), took about 59 s a sample, and moved the untrimmed offsets by 0.4 to 0.7 mV.
+3. The conversion bench at 20 ps read the gain 0.048 dB under the bench before, too near our tolerance of 0.05 dB (Conversion, Time step). The intermod bench at 15 and 20 ps was refused by its own slope check, at 3.98 and 3.86 dB per dB, and a first window starting between 75 and 200 ns moved the intercept by up to 0.4 dB (Intermodulation, Settling).
+4. `.save` of only the nodes read made no difference, 68.1 against 65.5 s on an offset sample and 217.1 against 218.7 s on the model bench.
+
+pytest is 2.8 core-minutes over its budget. About 7 of its 12.8 are the schematic runs of tests/test_large_signal.py (the compression and intermod benches and the conversion bench at the compression point) and about 3.4 the three shared schematic conversion runs.
