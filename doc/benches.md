@@ -423,7 +423,7 @@ The time step is a twelfth of the LO period, 34.7 ps (lo_steps). On the schemati
 
 ### Second simulation
 
-The deck before the single transient stays as `tests/cases/offset_restart.sp`, with its post script `tests/cases/offset_restart.py` and `tests/cases/offset_restart.toml`. It runs each step as its own transient from the operating point, with every window from 60 ns, and runs outside CI, for example with `signoff sim tests/cases/offset_restart.toml offset_restart --corner tt --samples 5 -j 2`.
+The deck before the single transient stays as `tests/cases/offset_restart.sp`, with its post script `tests/cases/offset_restart.py` and `tests/cases/offset_restart.toml`. It runs each step as its own transient from the operating point, with every window from 60 ns, and runs outside CI, for example with `signoff sim tests/cases/offset_restart.toml offset_restart --corner tt --samples 5 -j 2`. Its post script reads the record and the figures through the bench's own readers and keeps the checks of the deck before, remeasure_lsb at 0.01 LSB among them, and `tests/test_offset_restart.py` holds each check on written records.
 
 We hold the bench to it on the extracted block at tt. The deck before ran with `signoff sim signoff/sbmixer.toml offset --corner tt --samples 5 -j 2` on bf6756f, whose deck is the one kept. The kept configuration, `signoff sim tests/cases/offset_restart.toml offset_restart --corner tt --samples 5 -j 2` on 5938602, gave the same codes and every figure within 0.1 uV of that run. The bench ran with `signoff sim signoff/sbmixer.toml offset --corner tt --samples 40 -j 3` on 8d58a1a, whose deck is that of 5938602. Offsets are in mV.
 
