@@ -3,6 +3,9 @@ from pathlib import Path
 
 import pytest
 
+from test_offset import RECORD_ROWS
+from test_offset import write_run as write_bench_run
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tests" / "cases" / "offset_restart.py"
 
@@ -11,30 +14,17 @@ offset_restart = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(offset_restart)
 
 # RECORD OF THE DECK BEFORE
-# Every step ran from the operating point, so the final run repeats the search's run at code 4 to the digit.
-ROWS = [
-    ("untrimmed", 0, 7.7),
-    ("bit3", 8, -5.1),
-    ("bit2", 4, 1.3),
-    ("bit1", 6, -1.9),
-    ("bit0", 5, -0.3),
-    ("next", 5, -0.3),
-    ("final", 4, 1.3),
-    ("full_scale", 15, -16.3),
-]
+# The bench's hand-written record serves here too. Every step of the deck before ran from the operating point, so
+# its final run repeats the search's run at code 4 to the digit.
 LSB_MV = 1.6
 
 
-def write_run(folder, rows=ROWS, drift_mv=0.0, trimmed_mv=1.3):
-    lines = ["role code window_mv previous_mv"]
-    lines += [f"{role} {code} {value} {value + drift_mv}" for role, code, value in rows]
-    (folder / offset_restart.RECORD).write_text("\n".join(lines) + "\n")
-    figures = {"untrimmed_mv": 7.7, "trimmed_mv": trimmed_mv, "coverage_mv": 16.3, "code": 4}
-    (folder / offset_restart.DECK_LOG).write_text("".join(f"{name} = {value:e}\n" for name, value in figures.items()))
+def write_run(folder, rows=RECORD_ROWS, drift_mv=0.0, trimmed_mv=1.3):
+    write_bench_run(folder, rows=rows, drift_mv=drift_mv, printed={"trimmed_mv": trimmed_mv})
 
 
 def with_final(value):
-    return [row if row[0] != "final" else ("final", 4, value) for row in ROWS]
+    return [row if row[0] != "final" else ("final", 4, value) for row in RECORD_ROWS]
 
 
 def test_record_gives_its_figures(tmp_path, monkeypatch, capsys):
