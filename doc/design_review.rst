@@ -21,7 +21,7 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
      - Headroom, output swing and P1dB bind at slow_hot, not fast_cold.
      - high
      - The sizer judges the headroom of M1 and of the conducting switch at the IF trough, and its P1dB estimate, at every corner of the specification. On the sizer's block, M1's headroom is least at slow_hot, the switch's at tt and the P1dB estimate at fast_cold, where the gain and with it the swing are largest (sizer note, Binding targets). The crossing corners, slow_cold among them, are not in the sizer's search, and a run of the extracted sizer's block at all four meets every conversion row (sizer note, Crossing corners).
-     - The sizer's worst-corner tests, and the compression bench's headroom figures at every corner. These lie 126 to 191 mV under the sizer's estimates, which treat the tail node as at rest, so our headroom targets are missed on the bench while input_p1db is met with 3.3 dB to spare (sizer note, Compression point against the bench; pending).
+     - The sizer's worst-corner tests, and the compression bench's headroom figures at tt, slow_hot and fast_cold. These lie 126 to 191 mV under the sizer's estimates, which treat the tail node as at rest, so our headroom targets are missed on the bench while input_p1db is met with 3.3 dB to spare at these corners, and is not measured at ff and 85 C (sizer note, Compression point against the bench; pending).
    * - R3
      - The gain model left out the RF coupling divider and M1's output conductance.
      - high
@@ -50,7 +50,7 @@ We keep one row for each finding of "Design review of the plan" (R1 to R10), for
    * - R8
      - The compression sweep ends before the 1 dB point.
      - medium
-     - The compression bench runs the reference and headroom levels, then levels chosen around the point that the drop at -15 dBm predicts, until two levels at most 1 dB apart bracket the crossing. With no crossing it climbs to +5 dBm, and its post script prints the top and says that it is a lower bound (benches note, Compression). On the extracted block every corner crosses, between -12 and -11 dBm.
+     - The compression bench runs the reference and headroom levels, then levels chosen around the point that the drop at -15 dBm predicts, until two levels at most 1 dB apart bracket the crossing. With no crossing it climbs to +5 dBm, and its post script prints the top and says that it is a lower bound (benches note, Compression). On the extracted block each of the bench's three corners crosses, between -12 and -11 dBm.
      - The input_p1db row at all three corners, the post script's tests in tests/test_compression.py (a curve that never compresses, one that recovers after its first crossing, points in both orders, and the deck on a synthetic block whose first chosen level lands under, on and over its point), and tests/test_large_signal.py, which holds the conversion bench's gain at the crossing 1 dB under its small-signal gain.
    * - R9
      - One IF pole leaves the LO near -5 dBc at the output.

@@ -220,9 +220,9 @@ The compression bench measures the input P1dB and both headrooms at each corner 
 | sizer's switch headroom (mV) | 56 | 70 | 60 |
 | bench switch headroom, extracted (mV) | -111 | -64 | -131 |
 
-The estimate lands within 0.3 dB of the extracted block at tt and fast_cold and is 1.0 dB high at slow_hot. The least bench figure, -11.67 dBm at slow_hot, is 3.3 dB above the specification's -15 dBm, so our margin of 3 dB covered the difference.
+The estimate lands within 0.3 dB of the extracted block at tt and fast_cold and is 1.0 dB high at slow_hot. The least figure of the three corners, -11.67 dBm at slow_hot, is 3.3 dB above the specification's -15 dBm, so there our margin of 3 dB covered the difference. The bench has not run at ff and 85 C, which the specification's range includes.
 
-The headroom estimates are far off. The sizer solves the pair at each LO phase as if the tail node were at rest, with M1's gate at its bias. In the bench the tail node swings at twice the LO frequency, and M1's VDS - VDSAT runs from 39 to 451 mV over the window at -15 dBm on the schematic at tt. Each switch is in triode at the LO peak that falls at the trough of its own side's IF, and at slow_hot M1 is too, for part of each LO period. Both of our headroom targets of 50 mV are therefore missed on the bench by up to 181 mV, though the compression point meets its row with room. The item is on the pending list. A sizer that is to hold the headroom needs the tail node's swing, from a transient of the pair or a fit to the bench.
+The headroom estimates are far off. The sizer solves the pair at each LO phase as if the tail node were at rest, with M1's gate at its bias. In the bench the tail node swings at twice the LO frequency, and M1's VDS - VDSAT runs from 39 to 451 mV over the window at -15 dBm on the schematic at tt. Each switch is in triode at the LO peak that falls at the trough of its own side's IF, and at slow_hot M1 is too, for part of each LO period. Both of our headroom targets of 50 mV are therefore missed on the bench by up to 181 mV, though at these corners the compression point meets its row with room. The item is on the pending list. A sizer that is to hold the headroom needs the tail node's swing, from a transient of the pair or a fit to the bench.
 
 ## Extraction
 
@@ -259,7 +259,7 @@ All three judged 581 designs and chose the same one.
 ## Left out
 
 - The noise estimate counts M1's channel noise with a factor of 1 and the loads. It leaves out the switches, which add most while both conduct. The noise target is ours, so the sizer holds the sizer's block to the hand-sized block's figure by the same estimate.
-- The input P1dB estimate leaves out the mixer's own third-order terms. The compression bench will measure it, and our margin of 3 dB stands for what it may show. For the chosen design, M1's own compression does not reach 1 dB within the gate swing that the tables cover, so the sizer takes the table's edge as a lower bound there, and the swing at the IF trough sets the estimate at every corner.
+- The input P1dB estimate leaves out the mixer's own third-order terms. Our margin of 3 dB stands for them. The compression bench measures the point at tt, slow_hot and fast_cold (Compression point against the bench). For the chosen design, M1's own compression does not reach 1 dB within the gate swing that the tables cover, so the sizer takes the table's edge as a lower bound there, and the swing at the IF trough sets the estimate at every corner.
 - The offset estimate counts the loads and the switches' VT, and leaves out the switches' current factor, M1 and the extracted layout's own offset. Our allowance of 1.5 mV stands for the last (Trim DAC).
 - The sizer judges the specification's corners only. The crossing corners were run once on the extracted block (Crossing corners, above).
 - The core's area factor comes from one layout, of the hand-sized block, and the DAC's from one, of the sizer's block. The DAC's row spans the block under the loads, so its factor is about 26.
